@@ -1,0 +1,229 @@
+"""Post steps of the benches: read the raw files a deck wrote in its run folder, print figures.
+
+Each function names exactly the files its deck writes; a missing file, an unreadable one or a
+waveform that measure.py does not trust raises MeasureError, except in startup, where the
+specification counts a missing, truncated or unverified run as a stuck one.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+
+import numpy as np
+
+from raksrc import measure as m
+
+# Control points of the tuning bench, 0.2 to 1.4 V by 0.1 V, as the deck names its files.
+TUNE_CONTROLS = [round(0.2 + 0.1 * i, 1) for i in range(13)]
+# Window of the tuning runs: from here to the end of each run (the deck's tstop follows control).
+TUNE_T_FROM = 30e-9
+
+STARTUP_CONTROLS = [0.2, 1.4]
+STARTUP_EDGE = 1e-9            # en starts rising here in every start-up run
+STARTUP_RELEASE = 31e-9        # end of the 1 ns latch-state kicks
+STARTUP_RUNS = ["en", "enslow"] + [f"s{b:03b}" for b in range(8)]
+
+PUSH_POINTS = ["lo", "mid", "hi"]
+PUSH_T_FROM = 30e-9
+PUSH_DV = 0.18
+
+VI_CONTROLS = [0.2, 0.8, 1.4]
+MISMATCH_T_FROM = 30e-9
+
+
+def tag(v: float) -> str:
+    """0.2 -> '0p2', as the decks name their raw files."""
+    return f"{v:.1f}".replace(".", "p")
+
+
+def _path(d: str, name: str) -> str:
+    return os.path.join(d, name)
+
+
+def _average(t: np.ndarray, y: np.ndarray) -> float:
+    """Time average of y over the samples t (uneven time steps)."""
+    area = float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+    return area / float(t[-1] - t[0])
+
+
+def _diff(p: m.Plot) -> np.ndarray:
+    return (p.vec("v(outp)") - p.vec("v(outn)")).real
+
+
+# ---------------------------------------------------------------------------------------------
+
+def tune_table(d: str) -> list[dict]:
+    """One row per control point: frequency, swing, power, duty."""
+    rows = []
+    for v in TUNE_CONTROLS:
+        p = m.transient(_path(d, f"tune_{tag(v)}.raw"))
+        t = p.vec("time").real
+        tn = m.tone(t, _diff(p), TUNE_T_FROM)
+        sel = t >= TUNE_T_FROM
+        vdd = p.vec("v(vdd)").real[sel]
+        isup = -p.vec("i(vsup)").real[sel]
+        power = _average(t[sel], vdd * isup)
+        row = {"vctl": v, "f_ghz": tn.f_hz / 1e9, "swing_mvpp": tn.vpp * 1e3,
+               "p_mw": power * 1e3, "duty_pct": tn.duty * 100}
+        tails = [n for n in p.names if n.lower().startswith("v(xdut.xring.") and "tail" in n.lower()]
+        if tails:
+            row["tail_v_min_mv"] = 1e3 * min(float(np.min(p.vec(n).real[sel])) for n in tails)
+        rows.append(row)
+    return rows
+
+
+def post_tune(d: str) -> None:
+    rows = tune_table(d)
+    f = [r["f_ghz"] for r in rows]
+    steps = [100.0 * (b / a - 1.0) for a, b in zip(f[:-1], f[1:])]
+    for r in rows:
+        print(f"# vctl {r['vctl']:.1f} V: f {r['f_ghz']:.4f} GHz, swing {r['swing_mvpp']:.1f} mVpp, "
+              f"power {r['p_mw']:.2f} mW, duty {r['duty_pct']:.2f} %", flush=True)
+    m.emit("f_lo_ghz", f[0])
+    m.emit("f_hi_ghz", f[-1])
+    m.emit("step_min_pct", m.worst_min(steps))
+    m.emit("step_max_pct", m.worst_max(steps))
+    m.emit("swing_min_mvpp", m.worst_min([r["swing_mvpp"] for r in rows]))
+    m.emit("p_top_mw", rows[-1]["p_mw"])
+    if all("tail_v_min_mv" in r for r in rows):
+        m.emit("tail_vds_min_mv", m.worst_min([r["tail_v_min_mv"] for r in rows]))
+
+
+# ---------------------------------------------------------------------------------------------
+
+def startup_run(path: str, kind: str, vctl: float) -> float:
+    """Start-up time (s) of one run; raises MeasureError for a stuck or unverified run."""
+    p = m.transient(path)
+    t = p.vec("time").real
+    diff = _diff(p)
+    tail = t >= t[-1] - 0.25 * (t[-1] - t[0])
+    xs = m.rising_crossings(t[tail], diff[tail])
+    if len(xs) < 4:
+        raise m.MeasureError(f"{os.path.basename(path)}: no settled oscillation at the end: stuck")
+    settled_pp = float(np.mean(m.cycle_pp(t[tail], diff[tail], xs)))
+    stage = [(p.vec(f"v(xdut.o{i}p)") - p.vec(f"v(xdut.o{i}n)")).real for i in (1, 2, 3)]
+    if kind.startswith("en"):
+        # DR9: stage 1 held apart while disabled, so the ring does not start from noise.
+        apart = float(np.interp(STARTUP_EDGE, t, stage[0]))
+        if abs(apart) < m.KICK_APART_MIN_V:
+            raise m.MeasureError(f"{os.path.basename(path)}: |o1p - o1n| = {abs(apart):.3f} V "
+                                 f"at the enable edge, below {m.KICK_APART_MIN_V} V: unverified")
+        edge = STARTUP_EDGE
+    else:
+        # The forced state must be there at release, on every stage.
+        want = [int(b) for b in kind[1:]]
+        at = STARTUP_RELEASE - 20e-12
+        for i, (w, s) in enumerate(zip(want, stage), start=1):
+            got = float(np.interp(at, t, s))
+            if (got > 0) != bool(w) or abs(got) < 0.05:
+                raise m.MeasureError(f"{os.path.basename(path)}: stage {i} reads {got:+.3f} V at "
+                                     f"release, not the forced state {kind}: unverified")
+        edge = STARTUP_RELEASE
+    return m.time_to_full_swing(t, diff, edge, settled_pp)
+
+
+def post_startup(d: str) -> None:
+    times, stuck = [], 0
+    for v in STARTUP_CONTROLS:
+        for kind in STARTUP_RUNS:
+            name = f"startup_{tag(v)}_{kind}.raw"
+            try:
+                ts = startup_run(_path(d, name), kind, v)
+            except m.MeasureError as exc:
+                stuck += 1
+                print(f"# {name}: counted stuck: {exc}", flush=True)
+                continue
+            times.append(ts)
+            print(f"# {name}: full swing after {ts * 1e9:.2f} ns", flush=True)
+    expected = len(STARTUP_CONTROLS) * len(STARTUP_RUNS)
+    print(f"# {expected - stuck} of {expected} runs reached full swing", flush=True)
+    m.emit("stuck_runs", stuck)
+    if times:
+        m.emit("t_start_ns", 1e9 * m.worst_max(times))
+    bias = _bias_settle(d)
+    if bias is not None:
+        m.emit("t_bias_ns", bias * 1e9)
+
+
+def _bias_settle(d: str) -> float | None:
+    """Time from the enable edge until the switched tail gate of stage 1 is within 10 %."""
+    path = _path(d, "startup_0p2_en.raw")
+    if not os.path.exists(path):
+        return None
+    p = m.transient(path)
+    names = [n for n in p.names if n.lower().startswith("v(xdut.xring.x1.") and "cg" in n.lower()]
+    if not names:
+        return None
+    t = p.vec("time").real
+    g = p.vec(names[0]).real
+    final = float(np.mean(g[t >= t[-1] - 5e-9]))
+    off = np.abs(g - final) > 0.1 * abs(final)
+    after = np.nonzero(off & (t >= STARTUP_EDGE))[0]
+    last = t[after[-1]] if len(after) else STARTUP_EDGE
+    return float(last - STARTUP_EDGE)
+
+
+# ---------------------------------------------------------------------------------------------
+
+def post_push(d: str) -> None:
+    f, vdd, ivi = [], [], []
+    for point in PUSH_POINTS:
+        p = m.transient(_path(d, f"push_{point}.raw"))
+        t = p.vec("time").real
+        f.append(m.tone(t, _diff(p), PUSH_T_FROM).f_hz)
+        sel = t >= PUSH_T_FROM
+        vdd.append(_average(t[sel], p.vec("v(vdd)").real[sel]))
+        ivi.append(_average(t[sel], p.vec("i(v.xdut.vsense_ivi)").real[sel]))
+    slopes = [100.0 * (f[i + 1] - f[i]) / (vdd[i + 1] - vdd[i]) / f[1] for i in (0, 1)]
+    islopes = [100.0 * (ivi[i + 1] - ivi[i]) / (vdd[i + 1] - vdd[i]) / ivi[1] for i in (0, 1)]
+    print(f"# f at {vdd[0]:.3f} / {vdd[1]:.3f} / {vdd[2]:.3f} V: "
+          + " / ".join(f"{x / 1e9:.5f}" for x in f) + " GHz", flush=True)
+    m.emit("pushing_pct_per_v", abs(m.worst_abs(slopes)))
+    m.emit("ivi_pct_per_v", abs(m.worst_abs(islopes)))
+
+
+# ---------------------------------------------------------------------------------------------
+
+def post_vi_loop(d: str) -> None:
+    margins = []
+    for v in VI_CONTROLS:
+        plots = m.read_raw(_path(d, f"vi_loop_{tag(v)}.raw"))
+        if len(plots) != 1:
+            raise m.MeasureError(f"vi_loop_{tag(v)}.raw: {len(plots)} plots, expected one")
+        p = plots[0]
+        mg = m.phase_margin(p.vec("frequency").real, p.vec("loopgain"))
+        print(f"# vctl {v:.1f} V: phase margin {mg.pm_deg:.1f} deg at {mg.ugf_hz / 1e6:.2f} MHz",
+              flush=True)
+        margins.append(mg)
+    worst = min(margins, key=lambda g: g.pm_deg)
+    m.emit("pm_deg", m.worst_min([g.pm_deg for g in margins]))
+    m.emit("ugf_mhz", worst.ugf_hz / 1e6)
+    log = open(_path(d, "run.log"), encoding="latin-1").read()
+    voff = {}
+    for key in ("0p2", "0p8"):
+        found = re.findall(rf"^voff_mv_{key}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise m.MeasureError(f"run.log: {len(found)} lines 'voff_mv_{key} = number'")
+        voff[key] = float(found[0])
+    m.emit("voff_mv", voff["0p2"])
+    m.emit("voff_diff_pct", 100.0 * abs(voff["0p2"] - voff["0p8"]) / abs(voff["0p8"]))
+
+
+# ---------------------------------------------------------------------------------------------
+
+def post_mismatch(d: str) -> None:
+    p = m.transient(_path(d, "mismatch.raw"))
+    t = p.vec("time").real
+    tn = m.tone(t, _diff(p), MISMATCH_T_FROM)
+    m.emit("f_mid_ghz", tn.f_hz / 1e9)
+    m.emit("duty_err_pct", abs(100.0 * tn.duty - 50.0))
+
+
+POSTS = {
+    "tune": post_tune,
+    "startup": post_startup,
+    "push": post_push,
+    "vi_loop": post_vi_loop,
+    "mismatch": post_mismatch,
+}

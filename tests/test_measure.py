@@ -1,0 +1,232 @@
+"""Cases of the measurement code: the specification's four and those of design review DR8."""
+
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from raksrc import benches
+from raksrc import measure as m
+
+
+def sine(f, cycles, amp=0.4, points_per_cycle=200, phase=0.0, t0=0.0):
+    t = t0 + np.arange(int(cycles * points_per_cycle) + 1) / (f * points_per_cycle)
+    return t, amp * np.sin(2 * np.pi * f * (t - t0) + phase)
+
+
+def write_raw(path, names, data, binary=True, complex_=False, cut=0):
+    """A raw file in ngspice's layout (header, then binary doubles or ASCII values)."""
+    kind = "complex" if complex_ else "real"
+    head = (f"Title: test\nDate: today\nPlotname: Test\nFlags: {kind}\n"
+            f"No. Variables: {len(names)}\nNo. Points: {len(data)}\nVariables:\n")
+    head += "".join(f"\t{i}\t{n}\tvoltage\n" for i, n in enumerate(names))
+    if binary:
+        arr = np.asarray(data, dtype=complex if complex_ else float)
+        if complex_:
+            flat = np.empty((arr.shape[0], 2 * arr.shape[1]))
+            flat[:, 0::2], flat[:, 1::2] = arr.real, arr.imag
+            arr = flat
+        body = (head + "Binary:\n").encode() + arr.astype("<f8").tobytes()
+    else:
+        lines = [head + "Values:\n"]
+        for i, row in enumerate(data):
+            vals = [f"{x.real:.15e},{x.imag:.15e}" if complex_ else f"{x:.15e}" for x in row]
+            lines.append(f" {i}\t" + "\n\t".join(vals) + "\n\n")
+        body = "".join(lines).encode()
+    if cut:
+        body = body[:-cut]
+    with open(path, "wb") as fh:
+        fh.write(body)
+
+
+# --- the specification's cases -----------------------------------------------------------------
+
+def test_sine_of_known_period_is_measured_tightly():
+    f0 = 1.234567e9
+    t, v = sine(f0, 40, phase=0.3)
+    tn = m.tone(t, v, 0.0)
+    assert tn.f_hz == pytest.approx(f0, rel=1e-4)       # a factor of 2 (or 0.01 %) shows
+    assert tn.vpp == pytest.approx(0.8, rel=1e-3)
+    assert tn.duty == pytest.approx(0.5, abs=1e-3)
+
+
+def test_swapped_polarity_gives_the_same_frequency_and_swing():
+    f0 = 0.45e9
+    t, v = sine(f0, 30)
+    a, b = m.tone(t, v, 0.0), m.tone(t, -v, 0.0)
+    assert b.f_hz == pytest.approx(a.f_hz, rel=1e-4)
+    assert b.vpp == pytest.approx(a.vpp, rel=1e-6)
+    # A square wave with 30 % duty reads 70 % once inverted: the error is symmetric about 50 %.
+    sq = np.where(np.mod(t * f0, 1.0) < 0.3, 0.4, -0.4)
+    assert m.tone(t, sq, 0.0).duty == pytest.approx(0.3, abs=0.01)
+    assert m.tone(t, -sq, 0.0).duty == pytest.approx(0.7, abs=0.01)
+
+
+@pytest.mark.parametrize("pick,expect", [(m.worst_max, 2.5), (m.worst_min, -1.0)])
+def test_worst_case_picks_in_both_orders(pick, expect):
+    vals = [-1.0, 2.5, 0.3]
+    assert pick(vals) == expect
+    assert pick(list(reversed(vals))) == expect
+    assert m.worst_abs([0.5, -3.0]) == m.worst_abs([-3.0, 0.5]) == -3.0
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_empty_and_truncated_raw_files_fail(tmp_path, binary):
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    with pytest.raises(m.MeasureError):
+        m.read_raw(str(empty))
+    t, v = sine(1e9, 12)
+    full = tmp_path / "full.raw"
+    write_raw(full, ["time", "v(outp)"], np.column_stack([t, v]), binary=binary)
+    assert len(m.read_raw(str(full))[0].data) == len(t)
+    cut = tmp_path / "cut.raw"
+    write_raw(cut, ["time", "v(outp)"], np.column_stack([t, v]), binary=binary, cut=40)
+    with pytest.raises(m.MeasureError):
+        m.read_raw(str(cut))
+    head_only = tmp_path / "head.raw"
+    head_only.write_bytes(full.read_bytes()[:150])
+    with pytest.raises(m.MeasureError):
+        m.read_raw(str(head_only))
+
+
+# --- design review DR8 ----------------------------------------------------------------------
+
+def test_flat_line_fails():
+    t = np.linspace(0, 50e-9, 5000)
+    with pytest.raises(m.MeasureError):
+        m.tone(t, np.zeros_like(t), 0.0)
+    with pytest.raises(m.MeasureError):
+        m.tone(t, np.full_like(t, 0.3), 0.0)
+
+
+def test_two_percent_chirp_fails():
+    f0, n = 1e9, 40
+    t = np.linspace(0, n / f0, 40 * 200)
+    # Instantaneous frequency rises by 2 % over the window.
+    phase = 2 * np.pi * f0 * (t + 0.01 * t * t / t[-1])
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.tone(t, 0.4 * np.sin(phase), 0.0)
+
+
+def test_nine_cycles_fail_and_ten_pass():
+    t, v = sine(1e9, 9.5, phase=-np.pi / 2 + 0.1)     # nine rising-to-rising cycles
+    with pytest.raises(m.MeasureError, match="cycles"):
+        m.tone(t, v, 0.0)
+    t, v = sine(1e9, 11.5, phase=-np.pi / 2 + 0.1)
+    assert m.tone(t, v, 0.0).cycles >= 10
+
+
+@pytest.mark.parametrize("pick", [m.worst_max, m.worst_min, m.worst_abs])
+def test_nan_fails_in_both_orders(pick):
+    with pytest.raises(m.MeasureError):
+        pick([math.nan, 1.0])
+    with pytest.raises(m.MeasureError):
+        pick([1.0, math.nan])
+    with pytest.raises(m.MeasureError):
+        pick([])
+
+
+def test_run_ending_before_it_settles_fails():
+    f0 = 1e9
+    t, v = sine(f0, 30)
+    growing = v * (1 - np.exp(-t / 12e-9))             # amplitude still rising in the window
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.tone(t, growing, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.tone(t, v, 0.0, t_to=t[-1] * 1.5)              # a window past the end of the run
+
+
+def two_pole(f, a0=1e4, p1=1e3, p2=30e6, p3=None):
+    s = 1j * f
+    g = a0 / ((1 + s / p1) * (1 + s / p2))
+    if p3:
+        g = g / (1 + s / p3)
+    return g
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    f = np.logspace(1, 10, 400)
+    mg = m.phase_margin(f, two_pole(f))
+    # Exact: |T| = 1 where a0 / sqrt((1+x1^2)(1+x2^2)) = 1.
+    from scipy.optimize import brentq
+    fu = brentq(lambda x: abs(two_pole(np.array([x]))[0]) - 1, 1e5, 1e9)
+    pm = 180 + np.degrees(np.angle(two_pole(np.array([fu]))[0]))
+    assert mg.ugf_hz == pytest.approx(fu, rel=0.01)
+    assert mg.pm_deg == pytest.approx(pm, abs=0.5)
+
+
+def test_phase_margin_unwraps_a_loop_past_180_degrees():
+    f = np.logspace(1, 10, 400)
+    g = two_pole(f, a0=1e5, p3=1e6)                     # three poles: unstable, PM < 0
+    mg = m.phase_margin(f, g)
+    assert mg.pm_deg < 0
+
+
+def test_zero_and_two_unity_gain_crossings_fail():
+    f = np.logspace(1, 10, 400)
+    with pytest.raises(m.MeasureError, match="no unity"):
+        m.phase_margin(f, 0.5 * two_pole(f) / 1e4)
+    # A resonance at 100 MHz lifts the gain back above unity after the first crossing.
+    peaked = two_pole(f) * (1 + 100 / (1 + ((f - 1e8) / 1e7) ** 2))
+    with pytest.raises(m.MeasureError, match="crossings"):
+        m.phase_margin(f, peaked)
+
+
+# --- start-up ---------------------------------------------------------------------------
+
+def test_full_swing_time_of_a_growing_sine():
+    f0 = 1e9
+    t, v = sine(f0, 60)
+    env = np.clip((t - 5e-9) / 10e-9, 0, 1)            # ramps to full amplitude 5..15 ns
+    ts = m.time_to_full_swing(t, v * env, 0.0, 0.8)
+    assert 12e-9 < ts < 15.5e-9
+
+
+def test_stuck_waveform_is_no_start():
+    t = np.linspace(0, 60e-9, 6000)
+    with pytest.raises(m.MeasureError):
+        m.time_to_full_swing(t, np.full_like(t, 0.4), 0.0, 0.8)
+
+
+def test_startup_counts_missing_runs_as_stuck(tmp_path, capsys):
+    benches.post_startup(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "stuck_runs = 20" in out
+    assert "t_start_ns" not in out
+
+
+# --- real ngspice raw files --------------------------------------------------------------
+
+NGSPICE = shutil.which("ngspice") or "ngspice"     # a missing ngspice fails the case
+
+
+@pytest.mark.parametrize("filetype", ["binary", "ascii"])
+def test_reads_ngspice_raw_files(tmp_path, filetype):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(f"""* RC driven by a 100 MHz sine
+v1 a 0 sin(0 1 100meg) ac 1
+r1 a b 1k
+c1 b 0 1p
+.control
+set filetype={filetype}
+tran 10p 200n
+write tran.raw v(a) v(b)
+ac dec 10 1meg 10g
+write ac.raw v(b)
+.endc
+.end
+""")
+    subprocess.run([NGSPICE, "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    p = m.transient(str(tmp_path / "tran.raw"))
+    tn = m.tone(p.vec("time").real, p.vec("v(a)").real, 50e-9)
+    assert tn.f_hz == pytest.approx(100e6, rel=1e-4)
+    ac = m.read_raw(str(tmp_path / "ac.raw"))[0]
+    h = ac.vec("v(b)")
+    f = ac.vec("frequency").real
+    assert np.iscomplexobj(h)
+    k = np.argmin(abs(f - 159.15e6))
+    assert abs(h[k]) == pytest.approx(1 / math.sqrt(2), rel=0.02)
