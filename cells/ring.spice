@@ -7,7 +7,7 @@
 *                            o3p/o3n also feed cmlbuf's input pair
 *   vbn vbnc vbl vbp         bias lines from bias (see dcell.spice), gate voltages only
 *   en                       CMOS enable, high = running (to the cascode-gate switches in each dcell)
-*   enb                      its complement from bias's enable inverters (drives the start kick)
+*   enb                      its complement from bias's enable inverters (gates the start kick)
 * Requires dcell.spice.
 
 .subckt ring vdd vss o1p o1n o2p o2n o3p o3n vbn vbnc vbl vbp en enb
@@ -23,15 +23,20 @@ XMd1n vss o1n vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ; copy of a cm
 XMd2p vss o2p vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ; copy of a cmlbuf input device (gate on o2p)
 XMd2n vss o2n vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ; copy of a cmlbuf input device (gate on o2n)
 
-* start kick (DR9): while en is low (enb high) o1n is pulled down against its load so that
-* |o1p - o1n| >= 0.2 V at the enable edge; released when en rises. Its twin on o1p is held off
-* (gate at vss) and its copies on the other four nodes keep every node's load equal.
-XMk1n o1n enb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; sinks ~1.5 mA at V_GS = vdd: overcomes the load at 0.2 V drop at the top of band
-XMk1p o1p vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; off twin: equal drain load on o1p
-XMk2p o2p vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; off copy: equal drain load
-XMk2n o2n vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; off copy: equal drain load
-XMk3p o3p vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; off copy: equal drain load
-XMk3n o3n vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; off copy: equal drain load
+* start kick (DR9): while en is low (enb high) the tails are off and every node rests at vdd
+* on its biased load; this cascoded copy of a tail sinks I_T from o1n, so o1n sits about
+* 0.6 dV (0.25 to 0.3 V) below o1p at the enable edge at every control voltage and corner: the
+* replica sets the load's drop at (1 + beta) I_T, and a triode load drops less than in proportion
+* at the smaller current. Released when en rises (enb low).
+XMk1c o1n enb k1 vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; switch-cascode, gate at enb: off when running
+XMk1 k1 vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; equal to a tail bottom (W=80 L=0.3): sinks I_T
+* off copies of the kick's drain device on the other five nodes keep every node's load equal;
+* junction areas as drawn with 16 fingers of 5 um (the drain junction is most of what they add)
+XMk1p o1p vss vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; off copy: equal drain load on o1p
+XMk2p o2p vss vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; off copy: equal drain load
+XMk2n o2n vss vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; off copy: equal drain load
+XMk3p o3p vss vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; off copy: equal drain load
+XMk3n o3n vss vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; off copy: equal drain load
 
 * wire loads
 C1p o1p vss 10f ; wire load (comes out when drawn)

@@ -1,0 +1,113 @@
+* bias: enable inverter chain, reference mirrors, tail/latch/load bias lines of the ring, buffer bias.
+* Everything here stays on while en is low (the lines are live, so start-up never waits for them).
+*
+* Ports
+*   vdd, vss   supply
+*   iref       20 uA flowing INTO the pin from the bench, sunk by an NMOS diode (pin about 1.0 V)
+*   ivi        I_vi flowing INTO the pin from vi's cascoded PMOS output; sunk by the tail master
+*              diode (pin = vbn, 0.55 to 0.85 V). A 7 uA floor (iref/20 x 7) is added on the same node,
+*              so the master carries (I_vi + 7 uA) = I_T/5 and each ring tail (5x) carries
+*              I_T = 5 I_vi + 35 uA
+*   en         CMOS enable input (high = running); the ring and cmlbuf take the same net
+*   enb        buffered complement of en (three inverters), drives the ring's start kick
+*   vbn        gate line of the ring tails: master W=16 L=0.3 at I_T/5 (tail W=80 L=0.3 at I_T)
+*   vbnc       cascode gate line of the ring, about 1.1 V from an NMOS diode at 100 uA (tracks Vtn)
+*   vbl        gate line of the latch tails: master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T)
+*   vbp        gate line of the triode PMOS loads, from the load replica: a copy of one load
+*              (W=3, 1/8 of the load) carrying (1+beta) I_T/8 held at vdd - dV by an OTA;
+*              dV = 20 uA x 20 kohm (poly) = 0.4 V below vdd, so dV follows no rail
+*   vbb        gate of an NMOS diode W=4 L=0.5 carrying 100 uA (buffer bias unit)
+*   ibias_oa   20 uA SUNK out of vi's op-amp bias pin (cascoded NMOS copy of iref)
+*   ioff       10 uA SOURCED into vi's ioff pin (cascoded PMOS copy of iref)
+
+.subckt bias vdd vss iref ivi en enb vbn vbnc vbl vbp vbb ibias_oa ioff
+
+* ---- enable inverters: en -> e1 -> e2 -> enb (three stages, fan-out ~3)
+XMe1p e1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; small: the en pin sees one gate pair
+XMe1n e1 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMe2p e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; fan-out ~2.5
+XMe2n e2 e1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; fan-out ~2.5
+XMe3p enb e2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ; drives the kick gate (W=4) and wiring in ~0.1 ns
+XMe3n enb e2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; drives the kick gate low at enable
+
+* ---- reference: iref NMOS diode and its NMOS copies (L=2 for output resistance)
+XMr iref iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA diode, V_ov ~0.2 V so cascoded copies stay saturated; long L so copies match
+XMn1 pmg iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA into the PMOS master (uncascoded: no start-up loop through vbnc)
+XMn2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through the PMOS cascode-gate diode
+XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ; 10 uA tail of the replica OTA: low gm, so its loop's unity gain stays below the replica-node pole at 0.2 V control
+XMn4c ibias_oa vbnci n4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the op-amp bias sink
+XMn4 n4 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA sunk from vi's ibias pin
+XMn5c vrf vbnci n5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the swing reference sink
+XMn5 n5 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through R_dv: dV = 0.4 V
+
+* ---- PMOS master (low-voltage cascode input) and its copies; LVT PMOS for headroom at 1.62 V
+XMpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; 1/4 density diode: vbpc = vdd - V_SG - V_ov for the cascodes
+XMpm pmx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; PMOS master at 20 uA (unit 2.5 uA/um)
+XMpmc pmg vbpc pmx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; master cascode (low-voltage cascode input)
+XMpo ioffx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; 10 uA = iref/2 sourced into ioff
+XMpoc ioff vbpc ioffx vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ; cascode: ioff pin moves 67 to 467 mV
+XMpf flx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ; 7 uA floor into the tail master: 5 x 7 = 35 uA per stage
+XMpfc ivi vbpc flx vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=0.5 nf=1 ; floor cascode
+XMpn cnx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ; 100 uA into the vbnc diode: its gm recovers the line from the enable edge in a few ns
+XMpnc vbnc vbpc cnx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
+XMpb bbx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ; 100 uA = 5 x iref into the vbb diode
+XMpbc vbb vbpc bbx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
+
+* ---- cascode gate line: NMOS diode from 20 uA, about 1.0 V; bypassed so the three dcells'
+*      switched cascode gates (about 0.5 pF in all) dip it little at the enable edge
+XMbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=1 nf=1 ; V_GS ~1.1 V at 100 uA: leaves ~0.35 V V_DS on the tail bottoms at full current; gm ~0.6 mS
+XMcbc vss vbnc vss vss sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ; MOS bypass, about 1.7 pF: the three cells' cascode gates (~0.45 pF) dip it ~0.2 V at enable and it recovers with C/gm ~ 3.5 ns
+
+* ---- internal cascode line vbnci: the same voltage as vbnc from a diode of the same density, for
+*      the cascodes inside bias only, so the enable edge's dip on vbnc (the ring's switched
+*      cascode gates charge from it) never reaches the master, the copies or the swing reference
+XMpi cix pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; 20 uA into the vbnci diode
+XMpic vbnci vbpc cix vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; cascode
+XMbi vbnci vbnci vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=1 nf=1 ; 1/5 of XMbc at 1/5 of its current: vbnci = vbnc
+XMcbi vss vbnci vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ; ~0.14 pF: holds the line against coupling from the copies
+
+* ---- buffer bias diode (interface: W=4 L=0.5, 100 uA)
+XMbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; buffer unit: cmlbuf copies this device
+
+* ---- tail master: ivi pin, low-voltage cascode input, 1/5 of a ring tail
+XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/5 of the tail cascode (W=80)
+XMv vm ivi vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5
+XRvbn ivi vbn sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbn line (place of the DR5 filter resistor)
+
+* ---- latch line: NMOS copy I_T/20 -> PMOS mirror -> latch master diode
+XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode of the copy
+XMq q1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; 1/20 of a tail: I_T/20
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; PMOS diode at I_T/20 (5 to 60 uA)
+XMpl2 vbl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into the latch master
+XMlc vbl vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
+XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4
+
+* ---- load replica: one load finger (1/8 of a load) carrying (I_T + beta I_T)/8
+XMrp rr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; one finger of the W=24 nf=8 load
+XMrtc rr vbnci rt vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ; tail copy cascode, 1/8 of W=80
+XMrt rt vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.3 nf=2 ; tail copy, I_T/8
+XMrlc rr vbnci rl vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; latch copy cascode, 1/8 of W=32
+XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch copy, beta I_T/8
+
+* ---- swing reference: vrf = vdd - 20 uA x R_dv
+XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA
+
+* ---- replica OTA (symmetric, three mirrors): vbp rises when rr rises above vrf
+XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; input on the replica node
+XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; input on the reference
+XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; LVT load: pair keeps V_DS at vdd = 1.62 V
+XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; matched load
+XMlo vbp da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; sources Ia into vbp
+XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; copies Ib to the NMOS mirror
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ; NMOS mirror diode
+XMno vbp nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
+XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 nf=2 ; ~2.5 pF to vdd: dominant pole (loop unity gain ~25 MHz at 0.2 V control), and vbp follows vdd steps
+
+* ---- wire loads on the bias line outputs
+Cw1 vbn vss 20f ; wire load (comes out when drawn)
+Cw2 vbnc vss 20f ; wire load (comes out when drawn)
+Cw3 vbl vss 20f ; wire load (comes out when drawn)
+Cw4 vbp vss 20f ; wire load (comes out when drawn)
+Cw5 vbb vss 20f ; wire load (comes out when drawn)
+
+.ends bias
