@@ -23,6 +23,7 @@ STARTUP_CONTROLS = [0.2, 1.4]
 STARTUP_EDGE = 1e-9            # en starts rising here in every start-up run
 STARTUP_RELEASE = 31e-9        # end of the 1 ns latch-state kicks
 STARTUP_RUNS = ["en", "enslow"] + [f"s{b:03b}" for b in range(8)]
+BIAS_NODE = "v(xdut.xring.xd1.gc)"   # stage 1's switched cascode gate, saved by the startup deck
 
 PUSH_POINTS = ["lo", "mid", "hi"]
 PUSH_T_FROM = 30e-9
@@ -33,8 +34,8 @@ MISMATCH_T_FROM = 30e-9
 
 
 def tag(v: float) -> str:
-    """0.2 -> '0p2', as the decks name their raw files."""
-    return f"{v:.1f}".replace(".", "p")
+    """0.2 -> '0.2', as the decks' foreach loops name their raw files."""
+    return f"{v:.1f}"
 
 
 def _path(d: str, name: str) -> str:
@@ -66,7 +67,7 @@ def tune_table(d: str) -> list[dict]:
         power = _average(t[sel], vdd * isup)
         row = {"vctl": v, "f_ghz": tn.f_hz / 1e9, "swing_mvpp": tn.vpp * 1e3,
                "p_mw": power * 1e3, "duty_pct": tn.duty * 100}
-        tails = [n for n in p.names if n.lower().startswith("v(xdut.xring.") and "tail" in n.lower()]
+        tails = [n for n in p.names if re.fullmatch(r"v\(xdut\.xring\.xd\d\.tn\)", n.lower())]
         if tails:
             row["tail_v_min_mv"] = 1e3 * min(float(np.min(p.vec(n).real[sel])) for n in tails)
         rows.append(row)
@@ -147,16 +148,16 @@ def post_startup(d: str) -> None:
 
 
 def _bias_settle(d: str) -> float | None:
-    """Time from the enable edge until the switched tail gate of stage 1 is within 10 %."""
-    path = _path(d, "startup_0p2_en.raw")
+    """Time from the enable edge until the switched cascode gate of stage 1 (the gate that turns
+    its tail and latch currents on) is within 10 % of its settled value, at 0.2 V control."""
+    path = _path(d, "startup_0.2_en.raw")
     if not os.path.exists(path):
         return None
     p = m.transient(path)
-    names = [n for n in p.names if n.lower().startswith("v(xdut.xring.x1.") and "cg" in n.lower()]
-    if not names:
+    if BIAS_NODE not in p.names:
         return None
     t = p.vec("time").real
-    g = p.vec(names[0]).real
+    g = p.vec(BIAS_NODE).real
     final = float(np.mean(g[t >= t[-1] - 5e-9]))
     off = np.abs(g - final) > 0.1 * abs(final)
     after = np.nonzero(off & (t >= STARTUP_EDGE))[0]
@@ -188,9 +189,10 @@ def post_push(d: str) -> None:
 def post_vi_loop(d: str) -> None:
     margins = []
     for v in VI_CONTROLS:
-        plots = m.read_raw(_path(d, f"vi_loop_{tag(v)}.raw"))
+        name = f"vi_loop_{tag(v).replace('.', 'p')}.raw"
+        plots = m.read_raw(_path(d, name))
         if len(plots) != 1:
-            raise m.MeasureError(f"vi_loop_{tag(v)}.raw: {len(plots)} plots, expected one")
+            raise m.MeasureError(f"{name}: {len(plots)} plots, expected one")
         p = plots[0]
         mg = m.phase_margin(p.vec("frequency").real, p.vec("loopgain"))
         print(f"# vctl {v:.1f} V: phase margin {mg.pm_deg:.1f} deg at {mg.ugf_hz / 1e6:.2f} MHz",

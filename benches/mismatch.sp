@@ -1,0 +1,21 @@
+* mismatch: one fixed-seed mismatch sample (signoff draws the sample) at 0.8 V control; the post
+* step (raksrc.measure mismatch) prints f_mid_ghz and duty_err_pct (|duty - 50 %| of the
+* differential output at the load), with no trim. 20 samples make the reported rows.
+.include $ROOT/cells/raksrc.spice
+
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+vctl vctl 0 0.8
+ven en 0 pwl(0 0 1n 0 1.05n {vdd})
+xdut vdd 0 vctl iref en outp outn raksrc
+rload outp outn 100
+cloadp outp 0 200f
+cloadn outn 0 200f
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+tran 2p 55n 0 5p
+write mismatch.raw v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,40 @@
+* tune: raksrc at 13 control points, 0.2 to 1.4 V by 0.1 V, into 100 ohm differential and
+* 200 fF per side. Each point starts with en low (a unique, kicked operating point), raises en
+* at 1 ns and runs to tstop; the post step (raksrc.measure tune) measures from 30 ns to the end:
+* 0.2 to 0.4 V run to 100 ns (at least 12 periods of the slowest corner, about 0.2 GHz at 0.2 V
+* and ss_hot, in the 70 ns window), 0.5 to 1.4 V to 55 ns; first and second halves of the window
+* must agree within 0.3 % in frequency and 2 % in amplitude.
+* Prints f_lo_ghz, f_hi_ghz, step_min_pct, step_max_pct, swing_min_mvpp, p_top_mw and
+* tail_vds_min_mv (least drain voltage of the tail bottom devices over the band, at the
+* crossings, from the saved tail nodes xd1..xd3.tn).
+.include $ROOT/cells/raksrc.spice
+
+vsup vdd 0 {vdd}
+* Bench reference current: 20 uA from vdd into iref (its power counts in p_top_mw).
+iref vdd iref 20u
+vctl vctl 0 0.2
+ven en 0 pwl(0 0 1n 0 1.05n {vdd})
+xdut vdd 0 vctl iref en outp outn raksrc
+* The six-port input: 100 ohm differential, 200 fF per side.
+rload outp outn 100
+cloadp outp 0 200f
+cloadn outn 0 200f
+
+.save v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1.tn) v(xdut.xring.xd2.tn) v(xdut.xring.xd3.tn)
+
+.control
+set num_threads=1
+foreach v 0.2 0.3 0.4
+  alter vctl dc = $v
+  tran 2p 100n 0 5p
+  write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1.tn) v(xdut.xring.xd2.tn) v(xdut.xring.xd3.tn)
+  destroy all
+end
+foreach v 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
+  alter vctl dc = $v
+  tran 2p 55n 0 5p
+  write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1.tn) v(xdut.xring.xd2.tn) v(xdut.xring.xd3.tn)
+  destroy all
+end
+.endc
+.end
