@@ -26,8 +26,8 @@ XMie_p enb_l en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; minimum-ish
 XMie_n enb_l en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
 
 * cascode-gate switch: gc follows vbnc while en is high, is held at vss while en is low
-XMsw_n vbnc en gc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; passes vbnc (about 1 V): charges gc (~0.15 pF) in ~0.3 ns with the PMOS half
-XMsw_p vbnc enb_l gc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; PMOS half of the gate: vbnc sits near vdd - Vtn at ss_cold
+XMsw_n vbnc en gc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; NMOS half of the gate switch: strong only while gc is low (its V_GS shrinks as gc nears vbnc)
+XMsw_p vbnc enb_l gc vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ; PMOS half, LVT (L >= 0.35 for this device): V_SG = vbnc ~1.1 V against |Vt| ~0.55 V at ss_cold, ~1 kohm: charges gc (~0.15 pF) in ~0.3 ns (a standard PMOS, |Vt| ~1.1 V at ss_cold, took 20 ns)
 XMoff gc enb_l vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; holds gc at vss when disabled: tail and latch off
 
 * input pair: LVT for headroom at the crossing (gates at vdd - dV/2), L min for speed

@@ -66,7 +66,8 @@ def tune_table(d: str) -> list[dict]:
         isup = -p.vec("i(vsup)").real[sel]
         power = _average(t[sel], vdd * isup)
         row = {"vctl": v, "f_ghz": tn.f_hz / 1e9, "swing_mvpp": tn.vpp * 1e3,
-               "p_mw": power * 1e3, "duty_pct": tn.duty * 100}
+               "p_mw": power * 1e3, "duty_pct": tn.duty * 100,
+               "hd3_dbc": m.harmonic_dbc(t, _diff(p), TUNE_T_FROM, 3)}
         tails = [n for n in p.names if re.fullmatch(r"v\(xdut\.xring\.xd\d\.tn\)", n.lower())]
         if tails:
             row["tail_v_min_mv"] = 1e3 * min(float(np.min(p.vec(n).real[sel])) for n in tails)
@@ -80,13 +81,17 @@ def post_tune(d: str) -> None:
     steps = [100.0 * (b / a - 1.0) for a, b in zip(f[:-1], f[1:])]
     for r in rows:
         print(f"# vctl {r['vctl']:.1f} V: f {r['f_ghz']:.4f} GHz, swing {r['swing_mvpp']:.1f} mVpp, "
-              f"power {r['p_mw']:.2f} mW, duty {r['duty_pct']:.2f} %", flush=True)
+              f"power {r['p_mw']:.2f} mW, duty {r['duty_pct']:.2f} %, "
+              f"third harmonic {r['hd3_dbc']:.1f} dBc", flush=True)
     m.emit("f_lo_ghz", f[0])
     m.emit("f_hi_ghz", f[-1])
     m.emit("step_min_pct", m.worst_min(steps))
     m.emit("step_max_pct", m.worst_max(steps))
     m.emit("swing_min_mvpp", m.worst_min([r["swing_mvpp"] for r in rows]))
     m.emit("p_top_mw", rows[-1]["p_mw"])
+    # Diagnostic of the second review's case 2 (third harmonic at the load, from the transistor
+    # runs); the specification's row is the model's hd3_dbc.
+    m.emit("hd3_tran_max_dbc", m.worst_max([r["hd3_dbc"] for r in rows]))
     if all("tail_v_min_mv" in r for r in rows):
         m.emit("tail_vds_min_mv", m.worst_min([r["tail_v_min_mv"] for r in rows]))
 

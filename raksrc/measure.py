@@ -262,6 +262,28 @@ def time_to_full_swing(t: np.ndarray, v: np.ndarray, t_edge: float, settled_pp: 
     return float(xs[first] - t_edge)
 
 
+def harmonic_dbc(t: np.ndarray, v: np.ndarray, t_from: float, n: int = 3) -> float:
+    """Level of the n-th harmonic against the fundamental (dBc) of a settled oscillation.
+
+    The window runs over a whole number of cycles between rising zero crossings from t_from on
+    (at least 10), is resampled evenly, and both tones are read by projection on the measured
+    frequency (a single-bin DFT, so no leakage from a fractional cycle count)."""
+    tone(t, v, t_from)                           # raises on too few cycles or an unsettled run
+    sel = t >= t_from
+    xs = rising_crossings(t[sel], v[sel])
+    ta, tb = float(xs[0]), float(xs[-1])
+    cycles = len(xs) - 1
+    grid = np.linspace(ta, tb, 64 * 2 * n * cycles, endpoint=False)
+    y = np.interp(grid, t, v)
+    w = 2.0 * np.pi * cycles / (tb - ta)
+    def amp(k: int) -> float:
+        return float(abs(np.mean(y * np.exp(-1j * k * w * (grid - ta)))))
+    a1, an = amp(1), amp(n)
+    if not a1 > 0.0:
+        raise MeasureError("no fundamental")
+    return 20.0 * math.log10(max(an, 1e-12 * a1) / a1)
+
+
 # ---------------------------------------------------------------------------------------------
 # Loop gain
 # ---------------------------------------------------------------------------------------------

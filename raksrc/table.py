@@ -16,13 +16,13 @@ def main(argv: list[str]) -> int:
         print(f"measure error: {exc}", file=sys.stderr)
         return 1
     print(f"Tuning table, run folder {argv[1]}")
-    print("| vctl (V) | f (GHz) | step (%) | swing (mVpp) | power (mW) | duty (%) |")
-    print("|---|---|---|---|---|---|")
+    print("| vctl (V) | f (GHz) | step (%) | swing (mVpp) | power (mW) | duty (%) | HD3 (dBc) |")
+    print("|---|---|---|---|---|---|---|")
     prev = None
     for r in rows:
         step = "" if prev is None else f"{100 * (r['f_ghz'] / prev - 1):+.1f}"
         print(f"| {r['vctl']:.1f} | {r['f_ghz']:.4f} | {step} | {r['swing_mvpp']:.0f} | "
-              f"{r['p_mw']:.2f} | {r['duty_pct']:.1f} |")
+              f"{r['p_mw']:.2f} | {r['duty_pct']:.1f} | {r['hd3_dbc']:.1f} |")
         prev = r["f_ghz"]
     return 0
 

@@ -230,3 +230,21 @@ write ac.raw v(b)
     assert np.iscomplexobj(h)
     k = np.argmin(abs(f - 159.15e6))
     assert abs(h[k]) == pytest.approx(1 / math.sqrt(2), rel=0.02)
+
+
+def test_third_harmonic_of_a_square_wave_and_of_a_known_mix():
+    """A square wave has its third harmonic at 1/3 of the fundamental (-9.54 dBc); a sine with a
+    third harmonic of 0.1 reads -20 dBc. Both at a frequency that does not fit the window."""
+    f = 0.4537e9
+    t = np.linspace(0, 60e-9, 600001)
+    square = np.sign(np.sin(2 * np.pi * f * t))
+    assert m.harmonic_dbc(t, square, 10e-9) == pytest.approx(-9.54, abs=0.1)
+    mix = np.sin(2 * np.pi * f * t) + 0.1 * np.sin(3 * 2 * np.pi * f * t + 0.3)
+    assert m.harmonic_dbc(t, mix, 10e-9) == pytest.approx(-20.0, abs=0.05)
+    assert m.harmonic_dbc(t, np.sin(2 * np.pi * f * t), 10e-9) < -80.0
+
+
+def test_third_harmonic_of_too_few_cycles_fails():
+    t = np.linspace(0, 20e-9, 200001)
+    with pytest.raises(m.MeasureError):
+        m.harmonic_dbc(t, np.sin(2 * np.pi * 0.3e9 * t), 0.0)
