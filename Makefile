@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/raksrc.toml
 SIM_OUT := build/sim
 
-.PHONY: sim test deps pytest signoff
+.PHONY: sim plots test deps pytest signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,6 +14,10 @@ deps:
 sim: deps
 	signoff sim $(CONFIG) tune --corner tt --out $(SIM_OUT)
 	$(PYTHON) -m raksrc.table $(SIM_OUT)/spec/tune/tt
+
+# The datasheet's tuning curve (docs/tuning_tt.png, a generated file) from the make sim run.
+plots: sim
+	$(PYTHON) -m raksrc.plots $(SIM_OUT)/spec/tune/tt docs/tuning_tt.png
 
 # pytest exits 5 when it collects no test: any non-zero exit fails the target.
 pytest: deps

@@ -15,7 +15,7 @@
 *   vbl        gate line of the latch tails: master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T)
 *   vbp        gate line of the triode PMOS loads, from the load replica: a copy of one load
 *              (W=3, 1/8 of the load) carrying (1+beta) I_T/8 held at vdd - dV by an OTA;
-*              dV = 20 uA x 20 kohm (poly) = 0.4 V below vdd, so dV follows no rail
+*              dV = 20 uA x 25 kohm (poly) = 0.5 V below vdd, so dV follows no rail
 *   vbb        gate of an NMOS diode W=4 L=0.5 carrying 100 uA (buffer bias unit)
 *   ibias_oa   20 uA SUNK out of vi's op-amp bias pin (cascoded NMOS copy of iref)
 *   ioff       10 uA SOURCED into vi's ioff pin (cascoded PMOS copy of iref)
@@ -38,7 +38,7 @@ XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ; 10 uA tail of the re
 XMn4c ibias_oa vbnci n4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the op-amp bias sink
 XMn4 n4 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA sunk from vi's ibias pin
 XMn5c vrf vbnci n5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the swing reference sink
-XMn5 n5 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through R_dv: dV = 0.4 V
+XMn5 n5 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through R_dv: dV = 0.5 V
 
 * ---- PMOS master (low-voltage cascode input) and its copies; LVT PMOS for headroom at 1.62 V
 XMpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; 1/4 density diode: vbpc = vdd - V_SG - V_ov for the cascodes
@@ -53,7 +53,7 @@ XMpnc vbnc vbpc cnx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
 XMpb bbx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ; 100 uA = 5 x iref into the vbb diode
 XMpbc vbb vbpc bbx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
 
-* ---- cascode gate line: NMOS diode from 20 uA, about 1.0 V; bypassed so the three dcells'
+* ---- cascode gate line: NMOS diode at 100 uA, about 1.1 V; bypassed so the three dcells'
 *      switched cascode gates (about 0.5 pF in all) dip it little at the enable edge
 XMbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=1 nf=1 ; V_GS ~1.1 V at 100 uA: leaves ~0.35 V V_DS on the tail bottoms at full current; gm ~0.6 mS
 XMcbc vss vbnc vss vss sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ; MOS bypass, about 1.7 pF: the three cells' cascode gates (~0.45 pF) dip it ~0.2 V at enable and it recovers with C/gm ~ 3.5 ns

@@ -4,7 +4,7 @@
 * Ports
 *   vdd, vss   supply
 *   inp, inn   differential input (previous stage), each node between vdd and vdd - dV
-*   outp, outn differential output, each node between vdd and vdd - dV (dV about 0.4 V)
+*   outp, outn differential output, each node between vdd and vdd - dV (dV = 0.5 V, from the swing reference in bias)
 *   vbn        gate of the tail and latch-tail bottom devices' tail mirror (bias: master diode at
 *              I_T/5 in W=16 L=0.3); the tail here is 5x that unit, so it carries I_T
 *   vbnc       cascode gate of tail and latch tail (bias: about 1.0 V, fixed from iref)

@@ -57,3 +57,19 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
    12.4 ns. Cause: the cascode-gate switch in each cell was a standard PMOS whose |Vt| (about
    1.1 V at ss_cold) left it nearly off with vbnc at 1.1 V, so the switched gates crawled up
    through the NMOS half. Fix: the PMOS half is an LVT device (W = 8, L = 0.35).
+
+10. **The first tuning step broke +90 % at ss_cold.** signoff run of the first cut (CI):
+    step_max 96.3 % at ss_cold, from 0.2 to 0.3 V control (0.229 to 0.449 GHz); 81.6 to 87.2 %
+    at the other corners. Cause: at ss_cold the tail current at 0.2 V is about 97 uA, where the
+    standard-Vt PMOS loads (|Vt| near 1 V at -20 C) sit near threshold and act more as current
+    sources than as resistors, so f rises as I_T^1.26 over that step instead of about I_T^1.
+    The floor cannot rise to shorten the step: f_lo at ff_cold (0.440 GHz) already sits near its
+    0.45 GHz limit. Attempt 1 (signoff sim tune at tt, ss_cold, ss_hot, ff_cold, not kept): LVT
+    loads, W = 24 L = 0.35, with the replica finger to match, which gives the loads more overdrive
+    at the bottom. step_max fell to 63.6 % at ss_cold and 58.5 % at tt, but the band moved up at
+    the bottom and down at the top (f_lo 0.487 GHz at ff_cold, against 0.45; f_hi 2.00 GHz at
+    tt, 1.67 at ss_cold; at ss_hot the 0.9 V point drifted 0.3 % between the halves of its
+    window and the bench failed). The ratio f(ss_hot, 1.4 V) / f(ff_cold, 0.2 V) must stay
+    above 3.33; with the swing set by a poly resistor (dV follows rho) and the delay capacitors
+    on the cap corner, the corners spread the band by about 1.4 x on top of the tail current's
+    own spread. Open: on the pending list for the corners issue, with this attempt recorded.
