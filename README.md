@@ -36,7 +36,70 @@ code in `raksrc/measure.py` and `raksrc/benches.py`, its tests in `tests/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run: `.ci/run` (that is, `make test`: pytest, then
+`signoff run signoff/raksrc.toml`) on a fresh clone of commit d468933, 2026-12-22, 1085 s wall
+time on 8 cores; verdict SIGNOFF OPEN (everything that failed is on the pending list). Netlists:
+schematic, with wire-load capacitors (no layout is drawn yet, so no row is on extracted netlists).
+Corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C), ff_cold (1.98 V, -20 C).
+
+| Row (specification) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2935 | 0.2178 | 0.2287 | 0.4364 | met (schematic) |
+| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.2557 * | 1.6333 | 1.8919 * | 3.2859 * | met (schematic) |
+| least 100 mV step (%) | >= 2 | 5.50 | 5.31 | 4.93 | 5.74 | met (schematic) |
+| largest 100 mV step (%) | <= 90 | 87.15 | 87.02 | **96.26** | 81.63 | **missed at ss_cold**: pending |
+| swing into the load, least over the band (mVpp) | >= 200 | 234.0 | 211.3 | 254.5 | 214.4 | met |
+| power, control 1.4 V (mW) | <= 50 at tt | 21.96 | | | | met |
+| t_start, worst state, both control ends (ns) | <= 20 | 15.67 | 15.91 | 15.23 | 11.64 | met |
+| stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | met |
+| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 2.55 | | | | met |
+| V-I loop phase margin, least (deg) | >= 45 | 94.2 | 94.0 | 99.1 | 93.6 | met |
+| model against transistors, 0.8 V (%) | <= 5 | | | | | not built: pending |
+| phase noise, 1 MHz from 1 GHz (stretch) | <= -85 dBc/Hz | | | | | not built: pending |
+| third harmonic at the output (stretch, model) | <= -15 dBc | | | | | not built: pending |
+
+\* printed by the tune bench; the row is judged at ss_hot only.
+
+Diagnostics from the same run (architecture's budgets, no limit of the specification):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tail_vds_min_mv, least tail drain voltage at the crossings | 247.0 | 272.3 | 196.6 | 260.9 |
+| t_bias_ns, enable to the switched cascode gates | 3.90 | 4.06 | 3.33 | 3.20 |
+| hd3_tran_max_dbc, worst third harmonic of the transistor transient over the band | -32.1 | -30.7 | -30.5 | -32.6 |
+| vi ugf_mhz (least over 0.2, 0.8, 1.4 V) | 9.31 | 6.09 | 9.32 | 13.72 |
+| vi voff_mv at 0.2 V; difference to 0.8 V (%) | 33.01; 0.57 | 38.60; 0.55 | 36.71; 0.47 | 27.73; 0.63 |
+| ivi_pct_per_v, V-I output current against supply, control 0.8 V | 5.62 | | | |
+
+Mismatch, 20 fixed-seed samples at tt, 0.8 V control, no trim (reported rows): duty-cycle error
+worst 3.97 % (0.14 to 3.97 %), frequency 1.234 to 1.547 GHz, sigma/mean 4.57 %.
+
+The planted fault (the start kick removed, a patch applied to a copy) turns the stuck row from
+met to failing: the faults check passed in the same run.
+
+Tuning table at tt from the same run (`python3 -m raksrc.table` on the run's tune folder; `make
+sim` prints the same table from its own run):
+
+| vctl (V) | f (GHz) | step (%) | swing (mVpp) | power (mW) | duty (%) | HD3 (dBc) |
+|---|---|---|---|---|---|---|
+| 0.2 | 0.2935 |  | 272 | 13.73 | 50.0 | -33.8 |
+| 0.3 | 0.5492 | +87.1 | 242 | 14.47 | 50.0 | -32.1 |
+| 0.4 | 0.7774 | +41.5 | 234 | 15.19 | 50.0 | -32.7 |
+| 0.5 | 0.9783 | +25.9 | 234 | 15.90 | 50.0 | -33.5 |
+| 0.6 | 1.1590 | +18.5 | 236 | 16.59 | 50.0 | -34.5 |
+| 0.7 | 1.3245 | +14.3 | 239 | 17.28 | 50.0 | -35.4 |
+| 0.8 | 1.4783 | +11.6 | 242 | 17.96 | 50.0 | -36.4 |
+| 0.9 | 1.6228 | +9.8 | 245 | 18.64 | 50.0 | -37.4 |
+| 1.0 | 1.7598 | +8.4 | 247 | 19.31 | 50.0 | -38.5 |
+| 1.1 | 1.8907 | +7.4 | 248 | 19.98 | 50.0 | -39.6 |
+| 1.2 | 2.0165 | +6.7 | 250 | 20.64 | 50.0 | -40.7 |
+| 1.3 | 2.1380 | +6.0 | 250 | 21.30 | 50.0 | -41.9 |
+| 1.4 | 2.2557 | +5.5 | 251 | 21.96 | 50.0 | -43.2 |
+
+What is open stands in `signoff/pending` (printed by `make test`): the largest step at ss_cold,
+the model bench and its rows, the ring layout (rows marked extracted are on the schematic), the
+bias-line filters and their settling rule, the fine sweep, the datasheet, and the architecture
+budgets that the first cut misses.
 
 ## Commands
 

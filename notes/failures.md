@@ -63,7 +63,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     at the other corners. Cause: at ss_cold the tail current at 0.2 V is about 97 uA, where the
     standard-Vt PMOS loads (|Vt| near 1 V at -20 C) sit near threshold and act more as current
     sources than as resistors, so f rises as I_T^1.26 over that step instead of about I_T^1.
-    The floor cannot rise to shorten the step: f_lo at ff_cold (0.440 GHz) already sits near its
+    The floor cannot rise to shorten the step: f_lo at ff_cold (0.436 GHz in the same run) already sits near its
     0.45 GHz limit. Attempt 1 (signoff sim tune at tt, ss_cold, ss_hot, ff_cold, not kept): LVT
     loads, W = 24 L = 0.35, with the replica finger to match, which gives the loads more overdrive
     at the bottom. step_max fell to 63.6 % at ss_cold and 58.5 % at tt, but the band moved up at
