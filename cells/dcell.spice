@@ -4,10 +4,11 @@
 * Ports
 *   vdd, vss   supply
 *   inp, inn   differential input (previous stage), each node between vdd and vdd - dV
-*   outp, outn differential output, each node between vdd and vdd - dV (dV = 0.5 V, from the swing reference in bias)
+*   outp, outn differential output, each node between vdd and vdd - dV (dV = 0.5 V, from the
+*              swing reference in bias)
 *   vbn        gate of the tail and latch-tail bottom devices' tail mirror (bias: master diode at
 *              I_T/5 in W=16 L=0.3); the tail here is 5x that unit, so it carries I_T
-*   vbnc       cascode gate of tail and latch tail (bias: about 1.0 V, fixed from iref)
+*   vbnc       cascode gate of tail and latch tail (bias: about 1.1 V, an NMOS diode at 100 uA from iref)
 *   vbl        gate of the latch-tail bottom device (bias: master at I_T/20 in W=4 L=0.3);
 *              the latch tail here is 8x that unit, so it carries beta*I_T, beta = 0.4
 *   vbp        gate of the triode PMOS loads (bias: load replica carrying (1+beta)*I_T/8 held at
@@ -27,7 +28,7 @@ XMie_n enb_l en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum dev
 
 * cascode-gate switch: gc follows vbnc while en is high, is held at vss while en is low
 XMsw_n vbnc en gc vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; NMOS half of the gate switch: strong only while gc is low (its V_GS shrinks as gc nears vbnc)
-XMsw_p vbnc enb_l gc vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ; PMOS half, LVT (L >= 0.35 for this device): V_SG = vbnc ~1.1 V against |Vt| ~0.55 V at ss_cold, ~1 kohm: charges gc (~0.15 pF) in ~0.3 ns (a standard PMOS, |Vt| ~1.1 V at ss_cold, took 20 ns)
+XMsw_p vbnc enb_l gc vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ; PMOS half, LVT (L >= 0.35 for this device): V_SG = vbnc ~1.1 V against |Vt| ~0.55 V at ss_cold, ~1 kohm: charges gc (~0.15 pF) in ~0.3 ns (a standard PMOS, |Vt| ~1.1 V at ss_cold, left t_bias at 12.4 ns)
 XMoff gc enb_l vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; holds gc at vss when disabled: tail and latch off
 
 * input pair: LVT for headroom at the crossing (gates at vdd - dV/2), L min for speed

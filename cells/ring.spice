@@ -3,7 +3,8 @@
 *
 * Ports
 *   vdd, vss                 supply
-*   o1p o1n o2p o2n o3p o3n  ring nodes, each between vdd and vdd - dV (dV = 0.5 V, from the swing reference in bias);
+*   o1p o1n o2p o2n o3p o3n  ring nodes, each between vdd and vdd - dV (dV = 0.5 V, from the
+*                            swing reference in bias);
 *                            o3p/o3n also feed cmlbuf's input pair
 *   vbn vbnc vbl vbp         bias lines from bias (see dcell.spice), gate voltages only
 *   en                       CMOS enable, high = running (to the cascode-gate switches in each dcell)

@@ -2,7 +2,7 @@
 * Ports: vdd vss vctl ioff iout ibias
 *   vctl  : control voltage, 0.2 to 1.4 V (0 V to vdd is safe); loads it with about 300 kohm
 *   ioff  : the op-amp's inverting-input node (rests at vctl/3); bias SOURCES I_off = 10 uA into it
-*   iout  : I_vi, SOURCED by the cascoded PMOS output mirror into bias's NMOS diode (pin 0.5 to PINMAX V)
+*   iout  : I_vi, SOURCED by the cascoded PMOS output mirror into bias's NMOS diode (pin = vbn, 0.55 to 0.85 V)
 *   ibias : the op-amp's bias diode; bias SINKS 20 uA out of it
 * I_vi = (vctl/3 - I_off (R_off + R_vi)) / R_vi = vctl / (3 R_vi) - 15 uA with R_vi = 2.2 kohm, R_off = 1.1 kohm
 * (15 / 106 / 197 uA at 0.2 / 0.8 / 1.4 V, tt). Always on (no enable).

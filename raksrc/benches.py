@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -55,24 +56,39 @@ def _diff(p: m.Plot) -> np.ndarray:
 # ---------------------------------------------------------------------------------------------
 
 def tune_table(d: str) -> list[dict]:
-    """One row per control point: frequency, swing, power, duty."""
+    """One row per control point: frequency, swing, power, duty, third harmonic."""
     rows = []
     for v in TUNE_CONTROLS:
         p = m.transient(_path(d, f"tune_{tag(v)}.raw"))
         t = p.vec("time").real
-        tn = m.tone(t, _diff(p), TUNE_T_FROM)
+        vd = _diff(p)
+        tn = m.tone(t, vd, TUNE_T_FROM)
         sel = t >= TUNE_T_FROM
         vdd = p.vec("v(vdd)").real[sel]
         isup = -p.vec("i(vsup)").real[sel]
         power = _average(t[sel], vdd * isup)
         row = {"vctl": v, "f_ghz": tn.f_hz / 1e9, "swing_mvpp": tn.vpp * 1e3,
                "p_mw": power * 1e3, "duty_pct": tn.duty * 100,
-               "hd3_dbc": m.harmonic_dbc(t, _diff(p), TUNE_T_FROM, 3)}
+               "hd3_dbc": m.harmonic_dbc(t, vd, TUNE_T_FROM, 3, tn)}
         tails = [n for n in p.names if re.fullmatch(r"v\(xdut\.xring\.xd\d\.tn\)", n.lower())]
         if tails:
             row["tail_v_min_mv"] = 1e3 * min(float(np.min(p.vec(n).real[sel])) for n in tails)
         rows.append(row)
     return rows
+
+
+def tune_rows_for_cli(argv: list[str], usage: str, n_args: int) -> list[dict]:
+    """The tune rows of the run folder argv[1], for the command-line readers (raksrc.table,
+    raksrc.plots), which take n_args arguments. Exits 2 on a wrong call and 1 when a point
+    cannot be measured."""
+    if len(argv) != n_args + 1:
+        print(f"usage: {usage}", file=sys.stderr)
+        raise SystemExit(2)
+    try:
+        return tune_table(argv[1])
+    except m.MeasureError as exc:
+        print(f"measure error: {exc}", file=sys.stderr)
+        raise SystemExit(1)
 
 
 def post_tune(d: str) -> None:

@@ -192,6 +192,8 @@ class Tone:
     vpp: float
     duty: float                # share of the period with v > 0
     cycles: int
+    t_a: float                 # first and last rising zero crossing of the window: the
+    t_b: float                 # whole cycles that the figures above are taken over
 
 
 def tone(t: np.ndarray, v: np.ndarray, t_from: float, t_to: float | None = None) -> Tone:
@@ -221,7 +223,7 @@ def tone(t: np.ndarray, v: np.ndarray, t_from: float, t_to: float | None = None)
         raise MeasureError(f"not settled: halves at {a1 * 1e3:.4g} and {a2 * 1e3:.4g} mVpp")
     f = cycles / (xs[-1] - xs[0])
     high = _time_above(tw, vw, xs[0], xs[-1])
-    return Tone(f, float(np.min(pp)), high / (xs[-1] - xs[0]), cycles)
+    return Tone(f, float(np.min(pp)), high / (xs[-1] - xs[0]), cycles, float(xs[0]), float(xs[-1]))
 
 
 def cycle_pp(t: np.ndarray, v: np.ndarray, xs: np.ndarray) -> np.ndarray:
@@ -262,22 +264,20 @@ def time_to_full_swing(t: np.ndarray, v: np.ndarray, t_edge: float, settled_pp: 
     return float(xs[first] - t_edge)
 
 
-def harmonic_dbc(t: np.ndarray, v: np.ndarray, t_from: float, n: int = 3) -> float:
+def harmonic_dbc(t: np.ndarray, v: np.ndarray, t_from: float, n: int = 3,
+                 tn: Tone | None = None) -> float:
     """Level of the n-th harmonic against the fundamental (dBc) of a settled oscillation.
 
-    The window runs over a whole number of cycles between rising zero crossings from t_from on
-    (at least 10), is resampled evenly, and both tones are read by projection on the measured
-    frequency (a single-bin DFT, so no leakage from a fractional cycle count)."""
-    tone(t, v, t_from)                           # raises on too few cycles or an unsettled run
-    sel = t >= t_from
-    xs = rising_crossings(t[sel], v[sel])
-    ta, tb = float(xs[0]), float(xs[-1])
-    cycles = len(xs) - 1
-    grid = np.linspace(ta, tb, 64 * 2 * n * cycles, endpoint=False)
+    The window is the whole cycles that tone() measures from t_from on (tn, where the caller has
+    it already; tone() raises on too few cycles or an unsettled run). It is resampled evenly and
+    both tones are read by projection on the measured frequency (a single-bin DFT, so no leakage
+    from a fractional cycle count)."""
+    tn = tone(t, v, t_from) if tn is None else tn
+    grid = np.linspace(tn.t_a, tn.t_b, 64 * 2 * n * tn.cycles, endpoint=False)
     y = np.interp(grid, t, v)
-    w = 2.0 * np.pi * cycles / (tb - ta)
+    w = 2.0 * np.pi * tn.cycles / (tn.t_b - tn.t_a)
     def amp(k: int) -> float:
-        return float(abs(np.mean(y * np.exp(-1j * k * w * (grid - ta)))))
+        return float(abs(np.mean(y * np.exp(-1j * k * w * (grid - tn.t_a)))))
     a1, an = amp(1), amp(n)
     if not a1 > 0.0:
         raise MeasureError("no fundamental")

@@ -12,18 +12,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from raksrc import benches  # noqa: E402
-from raksrc.measure import MeasureError  # noqa: E402
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 3:
-        print("usage: python3 -m raksrc.plots RUN_DIR OUT_PNG", file=sys.stderr)
-        return 2
-    try:
-        rows = benches.tune_table(argv[1])
-    except MeasureError as exc:
-        print(f"measure error: {exc}", file=sys.stderr)
-        return 1
+    rows = benches.tune_rows_for_cli(argv, "python3 -m raksrc.plots RUN_DIR OUT_PNG", 2)
     v = [r["vctl"] for r in rows]
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     ax.plot(v, [r["f_ghz"] for r in rows], "o-", color="C0")

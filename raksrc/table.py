@@ -3,18 +3,10 @@
 import sys
 
 from raksrc import benches
-from raksrc.measure import MeasureError
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 2:
-        print("usage: python3 -m raksrc.table RUN_DIR", file=sys.stderr)
-        return 2
-    try:
-        rows = benches.tune_table(argv[1])
-    except MeasureError as exc:
-        print(f"measure error: {exc}", file=sys.stderr)
-        return 1
+    rows = benches.tune_rows_for_cli(argv, "python3 -m raksrc.table RUN_DIR", 1)
     print(f"Tuning table, run folder {argv[1]}")
     print("| vctl (V) | f (GHz) | step (%) | swing (mVpp) | power (mW) | duty (%) | HD3 (dBc) |")
     print("|---|---|---|---|---|---|---|")
