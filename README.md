@@ -37,8 +37,9 @@ code in `raksrc/measure.py` and `raksrc/benches.py`, its tests in `tests/`.
 ## Results
 
 All figures below are from one run: `.ci/run` (that is, `make test`: pytest, then
-`signoff run signoff/raksrc.toml`) on a fresh clone of commit d468933, 2026-12-22, 1085 s wall
-time on 8 cores; verdict SIGNOFF OPEN (everything that failed is on the pending list). Netlists:
+`signoff run signoff/raksrc.toml`) with an empty HOME on a fresh clone of commit 99ac0ce,
+2026-12-22, 1025 s wall time on 8 cores; verdict SIGNOFF OPEN (everything that failed is on the
+pending list; lock and faults passed, spec open). Netlists:
 schematic, with wire-load capacitors (no layout is drawn yet, so no row is on extracted netlists).
 Corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C), ff_cold (1.98 V, -20 C).
 
