@@ -82,26 +82,30 @@ XMpl2 vbl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into 
 XMlc vbl vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
 XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4
 
-* ---- load replica: one load finger (1/8 of a load) carrying (I_T + beta I_T)/8
-XMrp rr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ; one finger of the W=24 nf=8 load
-XMrtc rr vbnci rt vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ; tail copy cascode, 1/8 of W=80
-XMrt rt vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.3 nf=2 ; tail copy, I_T/8
-XMrlc rr vbnci rl vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; latch copy cascode, 1/8 of W=32
-XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch copy, beta I_T/8
+* ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
+*      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger
+XMrp rr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ; equal to a ring load (W=24 L=0.15 nf=8)
+XRrp vdd rr vss sky130_fd_pr__res_high_po w=1.41 l=19.5 ; equal to a ring load resistor (4.5 kohm)
+XMrtc rr vbnci rt vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ; tail copy cascode, equal to the ring's
+XMrt rt vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; tail copy, I_T (equal to a ring tail)
+XMrlc rr vbnci rl vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ; latch copy cascode, equal to the ring's
+XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; latch copy, beta I_T (equal to a ring latch tail)
 
 * ---- swing reference: vrf = vdd - 20 uA x R_dv
 XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA
 
 * ---- replica OTA (symmetric, three mirrors): vbp rises when rr rises above vrf
-XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; input on the replica node
-XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; input on the reference
-XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; LVT load: pair keeps V_DS at vdd = 1.62 V
-XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; matched load
-XMlo vbp da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; sources Ia into vbp
-XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; copies Ib to the NMOS mirror
-XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ; NMOS mirror diode
-XMno vbp nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
-XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 nf=2 ; ~2.5 pF to vdd: dominant pole (loop unity gain ~25 MHz at 0.2 V control), and vbp follows vdd steps
+XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ; input on the replica node; 16 um2 for a small offset (it sets dV)
+XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ; input on the reference, matched to XMa
+XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; LVT load: pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
+XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; matched load
+XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; sources Ia into vbp
+XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; copies Ib to the NMOS mirror
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; NMOS mirror diode
+XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
+* loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
+Vrlp vbpo vbp dc 0
+XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 nf=2 ; ~2.5 pF to vdd: dominant pole of the replica loop, and vbp follows vdd steps
 
 * ---- wire loads on the bias line outputs
 Cw1 vbn vss 20f ; wire load (comes out when drawn)
