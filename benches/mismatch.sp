@@ -1,5 +1,5 @@
 * mismatch: one fixed-seed mismatch sample (signoff draws the sample) at 0.8 V control; the post
-* step (raksrc.measure mismatch) prints f_mid_ghz and duty_err_pct (|duty - 50 %| of the
+* step (python3 -m raksrc.benches mismatch) prints f_mid_ghz and duty_err_pct (|duty - 50 %| of the
 * differential output at the load), with no trim. 20 samples make the reported rows.
 .include $ROOT/cells/raksrc.spice
 

@@ -1,13 +1,16 @@
-* push: supply pushing at mid-band, control 0.8 V, supply at vdd - 0.18, vdd, vdd + 0.18 V
-* (design review DR3). Each run starts with en low, raises it at 1 ns and runs 55 ns; the post
-* step (raksrc.measure push) measures frequency and I_vi from 30 ns on and prints
-* pushing_pct_per_v (the larger slope of the two halves, over f at vdd) and ivi_pct_per_v.
+* push: supply pushing, supply at vdd - 0.18, vdd, vdd + 0.18 V, at control 0.8 V (the
+* specification's row, mid-band; design review DR3) and at 0.2 and 1.4 V (design review R6: the
+* project's own figures). Each run starts with en low, raises it at 1 ns and runs to tstop (130 ns
+* at 0.2 V control, where the slowest corner gives about 0.16 GHz; 55 ns otherwise); the post step
+* (python3 -m raksrc.benches push) measures frequency and I_vi from 30 ns on and prints
+* pushing_pct_per_v and ivi_pct_per_v at 0.8 V, pushing_0p2_pct_per_v and pushing_1p4_pct_per_v
+* (each the larger slope of the two halves, over f at vdd).
 .include $ROOT/cells/raksrc.spice
 
-.param dv=0
+.param dv=0 vc=0.8
 vsup vdd 0 {vdd+dv}
 iref vdd iref 20u
-vctl vctl 0 0.8
+vctl vctl 0 {vc}
 ven en 0 pwl(0 0 1n 0 1.05n {vdd+dv})
 xdut vdd 0 vctl iref en outp outn raksrc
 rload outp outn 100
@@ -17,20 +20,53 @@ cloadn outn 0 200f
 
 .control
 set num_threads=1
+alterparam vc=0.8
 alterparam dv=-0.18
 reset
 tran 2p 55n 0 5p
-write push_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+write push_0.8_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0
 reset
 tran 2p 55n 0 5p
-write push_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+write push_0.8_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0.18
 reset
 tran 2p 55n 0 5p
-write push_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+write push_0.8_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+destroy all
+alterparam vc=0.2
+alterparam dv=-0.18
+reset
+tran 2p 130n 0 5p
+write push_0.2_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+destroy all
+alterparam dv=0
+reset
+tran 2p 130n 0 5p
+write push_0.2_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+destroy all
+alterparam dv=0.18
+reset
+tran 2p 130n 0 5p
+write push_0.2_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+destroy all
+alterparam vc=1.4
+alterparam dv=-0.18
+reset
+tran 2p 55n 0 5p
+write push_1.4_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+destroy all
+alterparam dv=0
+reset
+tran 2p 55n 0 5p
+write push_1.4_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
+destroy all
+alterparam dv=0.18
+reset
+tran 2p 55n 0 5p
+write push_1.4_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 .endc
 .end

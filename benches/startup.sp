@@ -6,7 +6,12 @@
 *   sXYZ    after a settled enable, 1 ns current kicks (30 to 31 ns) force stage 1, 2, 3 into
 *           state X, Y, Z (1: outp above outn), all eight states; the post step checks every
 *           stage's sign at release and then full swing after it.
-* The post step (raksrc.measure startup) counts a missing, truncated or unverified run as stuck
+*           Design review R4: stage 1 must still be held apart (|o1p - o1n| >= 0.2 V) when its tail
+*           current reaches half its final value. The tail current is read by an ammeter copy:
+*           a device equal to stage 1's tail bottom (XMt, nfet_01v8 W=80 L=0.3 nf=16) driven at
+*           stage 1's own terminal voltages (gate vbn, drain xd1.tn, through two unity VCVSs), so
+*           its drain current, i(vtail), is the tail's current by the same model equation.
+* The post step (python3 -m raksrc.benches startup) counts a missing, truncated or unverified run as stuck
 * and prints stuck_runs, t_start_ns (worst of the runs that started) and t_bias_ns.
 .include $ROOT/cells/raksrc.spice
 
@@ -20,6 +25,12 @@ rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
+* Ammeter copy of stage 1's tail bottom device (bench only; it loads no node of the ring).
+etn tnr 0 xdut.xring.xd1.tn 0 1
+evb vbr 0 xdut.vbn 0 1
+vtail tnr tnd 0
+xmtail tnd vbr 0 0 sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16
+
 * Latch-state kicks: sinking kamp from o_in for 1 ns pushes stage i to outp > outn (k_i = 1),
 * sinking it from o_ip pushes it to outp < outn (k_i = 0). kon = 0 turns all kicks off.
 ik1p xdut.o1p 0 pulse(0 {kon*kamp*(1-k1)} 30n 50p 50p 0.9n 1)
@@ -29,24 +40,24 @@ ik2n xdut.o2n 0 pulse(0 {kon*kamp*k2} 30n 50p 50p 0.9n 1)
 ik3p xdut.o3p 0 pulse(0 {kon*kamp*(1-k3)} 30n 50p 50p 0.9n 1)
 ik3n xdut.o3n 0 pulse(0 {kon*kamp*k3} 30n 50p 50p 0.9n 1)
 
-.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.xd1.gc)
+.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 
 .control
 set num_threads=1
-* Low control end: the slowest oscillation (about 0.2 GHz at ss_hot): 110 ns runs, so ten full
-* cycles follow the release at 31 ns and the start-up after it.
+* Low control end: the slowest oscillation (about 0.16 GHz at ss_hot, less after extraction):
+* 130 ns runs, so ten full cycles follow the release at 31 ns and the start-up after it.
 alterparam vc=0.2
 alterparam kamp=0.5m
 alterparam kon=0
 alterparam tr_en=50p
 reset
-tran 2p 110n 0 5p
-write startup_0.2_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.xd1.gc)
+tran 2p 130n 0 5p
+write startup_0.2_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 destroy all
 alterparam tr_en=5n
 reset
-tran 2p 110n 0 5p
-write startup_0.2_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.xd1.gc)
+tran 2p 130n 0 5p
+write startup_0.2_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 destroy all
 alterparam tr_en=50p
 alterparam kon=1
@@ -57,8 +68,8 @@ foreach b1 0 1
    alterparam k2=$b2
    alterparam k3=$b3
    reset
-   tran 2p 110n 0 5p
-   write startup_0.2_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.xd1.gc)
+   tran 2p 130n 0 5p
+   write startup_0.2_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
    destroy all
   end
  end
@@ -70,12 +81,12 @@ alterparam kon=0
 alterparam tr_en=50p
 reset
 tran 2p 60n 0 5p
-write startup_1.4_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.xd1.gc)
+write startup_1.4_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 destroy all
 alterparam tr_en=5n
 reset
 tran 2p 60n 0 5p
-write startup_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.xd1.gc)
+write startup_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 destroy all
 alterparam tr_en=50p
 alterparam kon=1
@@ -87,7 +98,7 @@ foreach b1 0 1
    alterparam k3=$b3
    reset
    tran 2p 60n 0 5p
-   write startup_1.4_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.xd1.gc)
+   write startup_1.4_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
    destroy all
   end
  end

@@ -1,4 +1,4 @@
-* bias: enable inverter chain, reference mirrors, tail/latch/load bias lines of the ring, buffer bias.
+* bias: reference mirrors, tail/latch/load bias lines of the ring, buffer bias (no enable: always on).
 * Everything here stays on while en is low (the lines are live, so start-up never waits for them).
 *
 * Ports
@@ -8,27 +8,17 @@
 *              diode (pin = vbn, 0.55 to 0.85 V). A 7 uA floor (iref/20 x 7) is added on the same node,
 *              so the master carries (I_vi + 7 uA) = I_T/5 and each ring tail (5x) carries
 *              I_T = 5 I_vi + 35 uA
-*   en         CMOS enable input (high = running); the ring and cmlbuf take the same net
-*   enb        buffered complement of en (three inverters), drives the ring's start kick
 *   vbn        gate line of the ring tails: master W=16 L=0.3 at I_T/5 (tail W=80 L=0.3 at I_T)
 *   vbnc       cascode gate line of the ring, about 1.1 V from an NMOS diode at 100 uA (tracks Vtn)
 *   vbl        gate line of the latch tails: master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T)
-*   vbp        gate line of the triode PMOS loads, from the load replica: a copy of one load
-*              (W=3, 1/8 of the load) carrying (1+beta) I_T/8 held at vdd - dV by an OTA;
-*              dV = 20 uA x 25 kohm (poly) = 0.5 V below vdd, so dV follows no rail
+*   vbp        gate line of the PMOS loads, from the load replica: a copy of one whole load
+*              (PMOS W=24 and its 4.5 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
+*              OTA; dV = 20 uA x 25 kohm (poly) = 0.5 V below vdd, so dV follows no rail
 *   vbb        gate of an NMOS diode W=4 L=0.5 carrying 100 uA (buffer bias unit)
 *   ibias_oa   20 uA SUNK out of vi's op-amp bias pin (cascoded NMOS copy of iref)
 *   ioff       10 uA SOURCED into vi's ioff pin (cascoded PMOS copy of iref)
 
-.subckt bias vdd vss iref ivi en enb vbn vbnc vbl vbp vbb ibias_oa ioff
-
-* ---- enable inverters: en -> e1 -> e2 -> enb (three stages, fan-out ~3)
-XMe1p e1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; small: the en pin sees one gate pair
-XMe1n e1 en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
-XMe2p e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; fan-out ~2.5
-XMe2n e2 e1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; fan-out ~2.5
-XMe3p enb e2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ; drives the kick gate (W=4) and wiring in ~0.1 ns
-XMe3n enb e2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; drives the kick gate low at enable
+.subckt bias vdd vss iref ivi vbn vbnc vbl vbp vbb ibias_oa ioff
 
 * ---- reference: iref NMOS diode and its NMOS copies (L=2 for output resistance)
 XMr iref iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA diode, V_ov ~0.2 V so cascoded copies stay saturated; long L so copies match

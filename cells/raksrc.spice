@@ -12,10 +12,10 @@ xvi vdd vss vctl ioff ivi_src ibias_oa vi
 * Zero-volt sense point on I_vi, read by the push bench as i(v.xdut.vsense_ivi); no circuit role.
 vsense_ivi ivi_src ivi 0
 * Bias: I_T = 5 I_vi + 35 uA a stage on vbn/vbnc, latch current on vbl, load replica on vbp,
-* buffer unit current on vbb, I_off and the op-amp bias current from iref; enb from en.
-xbias vdd vss iref ivi en enb vbn vbnc vbl vbp vbb ibias_oa ioff bias
+* buffer unit current on vbb, I_off and the op-amp bias current from iref.
+xbias vdd vss iref ivi vbn vbnc vbl vbp vbb ibias_oa ioff bias
 * Ring core: three inverting delay cells wired straight (the drawn core).
-xring vdd vss o1p o1n o2p o2n o3p o3n vbn vbnc vbl vbp en enb ring
+xring vdd vss o1p o1n o2p o2n o3p o3n vbn vbnc vbl vbp en ring
 * Output buffer from the third stage.
 xbuf vdd vss o3p o3n outp outn vbb en cmlbuf
 .ends raksrc

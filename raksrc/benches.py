@@ -1,5 +1,8 @@
 """Post steps of the benches: read the raw files a deck wrote in its run folder, print figures.
 
+Command entry: ``python3 -m raksrc.benches BENCH`` in the run folder's environment (signoff's post
+step sets SIGNOFF_DIR); the measurement library raksrc.measure does not import this module.
+
 Each function names exactly the files its deck writes; a missing file, an unreadable one or a
 waveform that measure.py does not trust raises MeasureError, except in startup, where the
 specification counts a missing, truncated or unverified run as a stuck one.
@@ -24,13 +27,17 @@ STARTUP_CONTROLS = [0.2, 1.4]
 STARTUP_EDGE = 1e-9            # en starts rising here in every start-up run
 STARTUP_RELEASE = 31e-9        # end of the 1 ns latch-state kicks
 STARTUP_RUNS = ["en", "enslow"] + [f"s{b:03b}" for b in range(8)]
-BIAS_NODE = "v(xdut.xring.xd1.gc)"   # stage 1's switched cascode gate, saved by the startup deck
+BIAS_NODE = "v(xdut.xring.gc1)"     # stage 1's switched cascode gate, saved by the startup deck
+TAIL_CURRENT = "i(vtail)"            # stage 1's tail current, from the startup deck's ammeter copy
 
 PUSH_POINTS = ["lo", "mid", "hi"]
+PUSH_CONTROLS = [0.8, 0.2, 1.4]      # 0.8 V is the specification's row; 0.2 and 1.4 V: review R6
 PUSH_T_FROM = 30e-9
 PUSH_DV = 0.18
 
 VI_CONTROLS = [0.2, 0.8, 1.4]
+REPLICA_CONTROLS = [0.2, 1.4]
+MM_T_FROM = 30e-9
 MISMATCH_T_FROM = 30e-9
 
 
@@ -127,10 +134,19 @@ def startup_run(path: str, kind: str, vctl: float) -> float:
     stage = [(p.vec(f"v(xdut.o{i}p)") - p.vec(f"v(xdut.o{i}n)")).real for i in (1, 2, 3)]
     if kind.startswith("en"):
         # DR9: stage 1 held apart while disabled, so the ring does not start from noise.
-        apart = float(np.interp(STARTUP_EDGE, t, stage[0]))
-        if abs(apart) < m.KICK_APART_MIN_V:
-            raise m.MeasureError(f"{os.path.basename(path)}: |o1p - o1n| = {abs(apart):.3f} V "
-                                 f"at the enable edge, below {m.KICK_APART_MIN_V} V: unverified")
+        # R4: and still held apart when stage 1's tail current reaches half its final value.
+        itail = p.vec(TAIL_CURRENT).real
+        t_half = m.first_reach(t, itail, 0.5 * float(np.mean(itail[tail])), STARTUP_EDGE)
+        misses = []
+        for what, when in (("at the enable edge", STARTUP_EDGE),
+                           (f"at half tail current ({(t_half - STARTUP_EDGE) * 1e9:.2f} ns after the edge)",
+                            t_half)):
+            apart = float(np.interp(when, t, stage[0]))
+            if abs(apart) < m.KICK_APART_MIN_V:
+                misses.append(f"|o1p - o1n| = {abs(apart):.3f} V {what}")
+        if misses:
+            raise m.MeasureError(f"{os.path.basename(path)}: " + "; ".join(misses)
+                                 + f", below {m.KICK_APART_MIN_V} V: unverified")
         edge = STARTUP_EDGE
     else:
         # The forced state must be there at release, on every stage.
@@ -188,10 +204,12 @@ def _bias_settle(d: str) -> float | None:
 
 # ---------------------------------------------------------------------------------------------
 
-def post_push(d: str) -> None:
+def _push_slope(d: str, vctl: float) -> tuple[float, float, list[float], list[float]]:
+    """Largest |df/dvdd| / f (%/V) over the two halves of the three supply runs at one control
+    voltage, the same for I_vi, and the frequencies and supplies."""
     f, vdd, ivi = [], [], []
     for point in PUSH_POINTS:
-        p = m.transient(_path(d, f"push_{point}.raw"))
+        p = m.transient(_path(d, f"push_{tag(vctl)}_{point}.raw"))
         t = p.vec("time").real
         f.append(m.tone(t, _diff(p), PUSH_T_FROM).f_hz)
         sel = t >= PUSH_T_FROM
@@ -199,10 +217,19 @@ def post_push(d: str) -> None:
         ivi.append(_average(t[sel], p.vec("i(v.xdut.vsense_ivi)").real[sel]))
     slopes = [100.0 * (f[i + 1] - f[i]) / (vdd[i + 1] - vdd[i]) / f[1] for i in (0, 1)]
     islopes = [100.0 * (ivi[i + 1] - ivi[i]) / (vdd[i + 1] - vdd[i]) / ivi[1] for i in (0, 1)]
-    print(f"# f at {vdd[0]:.3f} / {vdd[1]:.3f} / {vdd[2]:.3f} V: "
-          + " / ".join(f"{x / 1e9:.5f}" for x in f) + " GHz", flush=True)
-    m.emit("pushing_pct_per_v", abs(m.worst_abs(slopes)))
-    m.emit("ivi_pct_per_v", abs(m.worst_abs(islopes)))
+    return abs(m.worst_abs(slopes)), abs(m.worst_abs(islopes)), f, vdd
+
+
+def post_push(d: str) -> None:
+    for v in PUSH_CONTROLS:
+        push, ipush, f, vdd = _push_slope(d, v)
+        print(f"# vctl {v:.1f} V, f at {vdd[0]:.3f} / {vdd[1]:.3f} / {vdd[2]:.3f} V: "
+              + " / ".join(f"{x / 1e9:.5f}" for x in f) + " GHz", flush=True)
+        if v == 0.8:
+            m.emit("pushing_pct_per_v", push)
+            m.emit("ivi_pct_per_v", ipush)
+        else:
+            m.emit(f"pushing_{tag(v).replace('.', 'p')}_pct_per_v", push)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -235,6 +262,24 @@ def post_vi_loop(d: str) -> None:
 
 # ---------------------------------------------------------------------------------------------
 
+def post_replica_loop(d: str) -> None:
+    margins = []
+    for v in REPLICA_CONTROLS:
+        name = f"replica_loop_{tag(v).replace('.', 'p')}.raw"
+        plots = m.read_raw(_path(d, name))
+        if len(plots) != 1:
+            raise m.MeasureError(f"{name}: {len(plots)} plots, expected one")
+        mg = m.phase_margin(plots[0].vec("frequency").real, plots[0].vec("loopgain"))
+        print(f"# vctl {v:.1f} V: replica loop phase margin {mg.pm_deg:.1f} deg at "
+              f"{mg.ugf_hz / 1e6:.2f} MHz", flush=True)
+        margins.append(mg)
+    worst = min(margins, key=lambda g: g.pm_deg)
+    m.emit("pm_deg", m.worst_min([g.pm_deg for g in margins]))
+    m.emit("ugf_mhz", worst.ugf_hz / 1e6)
+
+
+# ---------------------------------------------------------------------------------------------
+
 def post_mismatch(d: str) -> None:
     p = m.transient(_path(d, "mismatch.raw"))
     t = p.vec("time").real
@@ -243,10 +288,37 @@ def post_mismatch(d: str) -> None:
     m.emit("duty_err_pct", abs(100.0 * tn.duty - 50.0))
 
 
+def _post_one_point(d: str, name: str) -> None:
+    """The band-end mismatch benches (mm_lo, mm_hi): one control point, frequency at the load."""
+    p = m.transient(_path(d, name))
+    t = p.vec("time").real
+    m.emit("f_ghz", m.tone(t, _diff(p), MM_T_FROM).f_hz / 1e9)
+
+
 POSTS = {
     "tune": post_tune,
     "startup": post_startup,
     "push": post_push,
     "vi_loop": post_vi_loop,
+    "replica_loop": post_replica_loop,
     "mismatch": post_mismatch,
+    "mm_lo": lambda d: _post_one_point(d, "mm_lo.raw"),
+    "mm_hi": lambda d: _post_one_point(d, "mm_hi.raw"),
 }
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: python3 -m raksrc.benches {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    try:
+        POSTS[argv[1]](m.run_dir())
+    except m.MeasureError as exc:
+        print(f"measure error: {exc}", file=sys.stderr)
+        print(f"measure error: {exc}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,7 +1,7 @@
 """Measurements of raksrc from ngspice raw files.
 
-Product code: the benches call it as their post step (``python3 -m raksrc.measure BENCH``), and
-it prints figures as ``name = number``. Every function raises MeasureError where a figure cannot
+Product code: the benches' post steps (raksrc.benches, ``python3 -m raksrc.benches BENCH``) call
+it, and it prints figures as ``name = number``. Every function raises MeasureError where a figure cannot
 be trusted, so that the bench fails instead of printing a figure that passes by accident:
 
 - an empty or truncated raw file, an unknown vector;
@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import math
 import os
-import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -238,6 +237,20 @@ def _time_above(t: np.ndarray, v: np.ndarray, ta: float, tb: float) -> float:
     return float(np.mean(np.interp(grid, t, v) > 0) * (tb - ta))
 
 
+def first_reach(t: np.ndarray, v: np.ndarray, level: float, t_from: float) -> float:
+    """First time at or after t_from when v reaches level (interpolated); raises if it never does
+    or if v is not finite there."""
+    if not np.isfinite(level) or not np.all(np.isfinite(v)):
+        raise MeasureError("first_reach: level or waveform is not finite")
+    after = np.nonzero((t >= t_from) & (v >= level))[0]
+    if not len(after):
+        raise MeasureError(f"the waveform never reaches {level:.4g} after {t_from * 1e9:.2f} ns")
+    i = int(after[0])
+    if i == 0 or t[i - 1] < t_from or v[i - 1] >= level:
+        return float(max(t[i], t_from))
+    return float(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+
+
 def time_to_full_swing(t: np.ndarray, v: np.ndarray, t_edge: float, settled_pp: float) -> float:
     """Time from t_edge until v holds full swing in every cycle from then on.
 
@@ -367,21 +380,3 @@ def run_dir() -> str:
     if not d:
         raise MeasureError("SIGNOFF_DIR is not set: run as a bench's post step")
     return d
-
-
-def main(argv: list[str]) -> int:
-    from raksrc import benches
-    if len(argv) != 2 or argv[1] not in benches.POSTS:
-        print(f"usage: python3 -m raksrc.measure {{{','.join(benches.POSTS)}}}", file=sys.stderr)
-        return 2
-    try:
-        benches.POSTS[argv[1]](run_dir())
-    except MeasureError as exc:
-        print(f"measure error: {exc}", file=sys.stderr)
-        print(f"measure error: {exc}")
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -199,6 +199,45 @@ def test_startup_counts_missing_runs_as_stuck(tmp_path, capsys):
     assert "t_start_ns" not in out
 
 
+def test_first_reach_interpolates_and_fails_when_never_reached():
+    t = np.linspace(0, 10e-9, 1001)
+    ramp = np.clip((t - 2e-9) / 4e-9, 0, 1)              # 0 -> 1 from 2 to 6 ns
+    assert m.first_reach(t, ramp, 0.5, 1e-9) == pytest.approx(4e-9, rel=1e-6)
+    with pytest.raises(m.MeasureError):
+        m.first_reach(t, ramp, 1.5, 0.0)
+    bad = ramp.copy()
+    bad[10] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.first_reach(t, bad, 0.5, 0.0)
+
+
+def _startup_raw(path, apart_until):
+    """An enable run in the startup deck's vectors: the ring starts (a 0.5 GHz sine at the load
+    growing from 2 ns), stage 1 is held 0.3 V apart until apart_until, and stage 1's tail current
+    ramps to 1 mA from 1 to 5 ns (half at 3 ns)."""
+    t = np.linspace(0, 130e-9, 26001)
+    grow = np.clip((t - 2e-9) / 5e-9, 0, 1)
+    load = 0.15 * grow * np.sin(2 * np.pi * 0.5e9 * t)
+    o1 = np.where(t < apart_until, 0.3, 0.0) + 0.2 * grow * np.sin(2 * np.pi * 0.5e9 * t)
+    itail = 1e-3 * np.clip((t - 1e-9) / 4e-9, 0, 1)
+    names = ["time", "v(outp)", "v(outn)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)",
+             "v(xdut.o2n)", "v(xdut.o3p)", "v(xdut.o3n)", "v(xdut.xring.gc1)", "i(vtail)"]
+    zero = np.zeros_like(t)
+    cols = [t, load, -load, 1.8 + o1 / 2, 1.8 - o1 / 2, zero, zero, zero, zero, zero, itail]
+    write_raw(path, names, np.stack(cols, axis=1))
+
+
+def test_startup_needs_stage_one_apart_at_half_tail_current(tmp_path):
+    """Design review R4: held apart at the edge but released before the tail is half on is
+    unverified; held until after it passes."""
+    early, late = tmp_path / "early.raw", tmp_path / "late.raw"
+    _startup_raw(early, 2e-9)
+    _startup_raw(late, 4e-9)
+    with pytest.raises(m.MeasureError, match="half tail current"):
+        benches.startup_run(str(early), "en", 0.2)
+    assert benches.startup_run(str(late), "en", 0.2) > 2e-9
+
+
 # --- real ngspice raw files --------------------------------------------------------------
 
 NGSPICE = shutil.which("ngspice") or "ngspice"     # a missing ngspice fails the case

@@ -1,0 +1,22 @@
+* mm_hi: the band's end under mismatch (design review R1): one fixed-seed mismatch sample (signoff
+* draws it) at 1.4 V control, the top of the band (row f_hi_mm at ss_hot).
+* One run from en low, en raised at 1 ns, 55 ns; the post step (python3 -m raksrc.benches mm_hi) prints f_ghz from 30 ns on, with the same settling
+* checks as the tune bench (first and second halves of the window within 0.3 %).
+.include $ROOT/cells/raksrc.spice
+
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+vctl vctl 0 1.4
+ven en 0 pwl(0 0 1n 0 1.05n {vdd})
+xdut vdd 0 vctl iref en outp outn raksrc
+rload outp outn 100
+cloadp outp 0 200f
+cloadn outn 0 200f
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+tran 2p 55n 0 5p
+write mm_hi.raw v(outp) v(outn)
+.endc
+.end

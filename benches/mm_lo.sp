@@ -1,0 +1,23 @@
+* mm_lo: the band's end under mismatch (design review R1): one fixed-seed mismatch sample (signoff
+* draws it) at 0.2 V control, the bottom of the band (row f_lo_mm at ff_cold and ss_cold_rclow).
+* One run from en low, en raised at 1 ns, 130 ns (at least 12 periods of the slowest corner in
+* the window); the post step (python3 -m raksrc.benches mm_lo) prints f_ghz from 30 ns on, with the same settling
+* checks as the tune bench (first and second halves of the window within 0.3 %).
+.include $ROOT/cells/raksrc.spice
+
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+vctl vctl 0 0.2
+ven en 0 pwl(0 0 1n 0 1.05n {vdd})
+xdut vdd 0 vctl iref en outp outn raksrc
+rload outp outn 100
+cloadp outp 0 200f
+cloadn outn 0 200f
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+tran 2p 130n 0 5p
+write mm_lo.raw v(outp) v(outn)
+.endc
+.end
