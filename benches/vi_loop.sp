@@ -7,9 +7,10 @@
 * T = (Tv Ti - 1) / (Tv + Ti + 2): the loop gain with the op-amp loaded by the pass gate exactly
 * as in use. DC stays closed (neither injection has a DC part).
 * The bench sources I_off = 10 uA into ioff and sinks the op-amp's 20 uA bias, as bias does.
-* Prints voff_mv_0p2 and voff_mv_0p8 (V_off = vctl/3 - I_vi R_vi, with R_vi = V(rt) / (I_vi +
-* I_off) measured), and ivi_ua_* (pass-device current); writes loopgain into vi_loop_0p2.raw,
-* vi_loop_0p8.raw and vi_loop_1p4.raw for the post step (raksrc.measure vi_loop).
+* Prints voff_mv_0p2 and voff_mv_0p8 (V_off = vctl/3 - I_pass R_vi, with R_vi = V(rt) / (I_pass +
+* I_off) measured), ivi_ua_* (I_vi as vi sources it out of iout, through the 0 V source vsi: the
+* current bias sees, output mirror included) and ipass_ua_* (pass-device current); writes loopgain
+* into vi_loop_0p2.raw, vi_loop_0p8.raw and vi_loop_1p4.raw for the post step (python3 -m raksrc.benches vi_loop).
 .include $ROOT/cells/vi.spice
 
 Vdd  vdd 0 {vdd}
@@ -18,7 +19,8 @@ Ib   ibias 0 dc 20u
 Io   0 ioff dc 10u
 * iout load: a copy of bias's tail master diode (nfet_01v8 W=16 L=0.3 nf=4), so the cascoded
 * output leg sits at the voltage it has in use.
-XND  iout iout 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4
+Vsi  iout iod 0
+XND  iod iod 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4
 xvi  vdd 0 vctl ioff iout ibias vi
 Iinj 0 xvi.pg dc 0 ac 0
 
@@ -29,8 +31,9 @@ alter vctl dc = 0.2
 op
 let ivi = @m.xvi.xmp.msky130_fd_pr__nfet_01v8_lvt[id]
 let voff_mv_0p2 = 1000 * (0.2 / 3 - v(xvi.rt) * ivi / (ivi + 10e-6))
-let ivi_ua_0p2 = 1e6 * ivi
-print voff_mv_0p2 ivi_ua_0p2
+let ivi_ua_0p2 = 1e6 * i(vsi)
+let ipass_ua_0p2 = 1e6 * ivi
+print voff_mv_0p2 ivi_ua_0p2 ipass_ua_0p2
 alter @v.xvi.vpg[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 40 1k 10g
@@ -49,8 +52,9 @@ alter vctl dc = 0.8
 op
 let ivi = @m.xvi.xmp.msky130_fd_pr__nfet_01v8_lvt[id]
 let voff_mv_0p8 = 1000 * (0.8 / 3 - v(xvi.rt) * ivi / (ivi + 10e-6))
-let ivi_ua_0p8 = 1e6 * ivi
-print voff_mv_0p8 ivi_ua_0p8
+let ivi_ua_0p8 = 1e6 * i(vsi)
+let ipass_ua_0p8 = 1e6 * ivi
+print voff_mv_0p8 ivi_ua_0p8 ipass_ua_0p8
 alter @v.xvi.vpg[acmag] = 1
 ac dec 40 1k 10g
 let tv = -v(xvi.oa) / v(xvi.pg)
@@ -67,8 +71,9 @@ alter @iinj[acmag] = 0
 alter vctl dc = 1.4
 op
 let ivi = @m.xvi.xmp.msky130_fd_pr__nfet_01v8_lvt[id]
-let ivi_ua_1p4 = 1e6 * ivi
-print ivi_ua_1p4
+let ivi_ua_1p4 = 1e6 * i(vsi)
+let ipass_ua_1p4 = 1e6 * ivi
+print ivi_ua_1p4 ipass_ua_1p4
 alter @v.xvi.vpg[acmag] = 1
 ac dec 40 1k 10g
 let tv = -v(xvi.oa) / v(xvi.pg)

@@ -32,15 +32,15 @@ XMn5 n5 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through R_dv:
 
 * ---- PMOS master (low-voltage cascode input) and its copies; LVT PMOS for headroom at 1.62 V
 XMpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; 1/4 density diode: vbpc = vdd - V_SG - V_ov for the cascodes
-XMpm pmx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; PMOS master at 20 uA (unit 2.5 uA/um)
+XMpm pmx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ; PMOS master at 20 uA (1.25 uA/um); L=4 puts it and its copies in strong inversion (gm/I ~4 /V), so a copy's Vt mismatch (A_VT 10.9 mV um) moves its current little
 XMpmc pmg vbpc pmx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; master cascode (low-voltage cascode input)
-XMpo ioffx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; 10 uA = iref/2 sourced into ioff
+XMpo ioffx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; 10 uA = iref/2 sourced into ioff; enters I_vi x1.5, so 32 um2 (sigma_Vt ~1.9 mV, ~0.8 % of I_off)
 XMpoc ioff vbpc ioffx vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ; cascode: ioff pin moves 67 to 467 mV
-XMpf flx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ; 7 uA floor into the tail master: 5 x 7 = 35 uA per stage
+XMpf flx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=4 nf=1 ; 7 uA floor into the tail master: 5 x 7 = 35 uA per stage; 22 um2 for matching
 XMpfc ivi vbpc flx vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=0.5 nf=1 ; floor cascode
-XMpn cnx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ; 100 uA into the vbnc diode: its gm recovers the line from the enable edge in a few ns
+XMpn cnx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 ; 100 uA (5 x master) into the vbnc diode: its gm recovers the line from the enable edge in a few ns
 XMpnc vbnc vbpc cnx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
-XMpb bbx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ; 100 uA = 5 x iref into the vbb diode
+XMpb bbx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 ; 100 uA = 5 x iref into the vbb diode
 XMpbc vbb vbpc bbx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
 
 * ---- cascode gate line: NMOS diode at 100 uA, about 1.1 V; bypassed so the three dcells'
@@ -51,7 +51,7 @@ XMcbc vss vbnc vss vss sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ; MOS bypass, abou
 * ---- internal cascode line vbnci: the same voltage as vbnc from a diode of the same density, for
 *      the cascodes inside bias only, so the enable edge's dip on vbnc (the ring's switched
 *      cascode gates charge from it) never reaches the master, the copies or the swing reference
-XMpi cix pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; 20 uA into the vbnci diode
+XMpi cix pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ; 20 uA into the vbnci diode (equal to the master)
 XMpic vbnci vbpc cix vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; cascode
 XMbi vbnci vbnci vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=1 nf=1 ; 1/5 of XMbc at 1/5 of its current: vbnci = vbnc
 XMcbi vss vbnci vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ; ~0.14 pF: holds the line against coupling from the copies
