@@ -12,7 +12,7 @@
 *   vbnc       cascode gate line of the ring, about 1.1 V from an NMOS diode at 100 uA (tracks Vtn)
 *   vbl        gate line of the latch tails: master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T)
 *   vbp        gate line of the PMOS loads, from the load replica: a copy of one whole load
-*              (PMOS W=24 and its 4.5 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
+*              (PMOS W=24 and its 3.6 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
 *              OTA; dV = 20 uA x 25 kohm (poly) = 0.5 V below vdd, so dV follows no rail
 *   vbb        gate of an NMOS diode W=4 L=0.5 carrying 100 uA (buffer bias unit)
 *   ibias_oa   20 uA SUNK out of vi's op-amp bias pin (cascoded NMOS copy of iref)
@@ -75,7 +75,7 @@ XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of
 * ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
 *      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger
 XMrp rr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ; equal to a ring load (W=24 L=0.15 nf=8)
-XRrp vdd rr vss sky130_fd_pr__res_high_po w=1.41 l=19.5 ; equal to a ring load resistor (4.5 kohm)
+XRrp vdd rr vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; equal to a ring load resistor (3.6 kohm)
 XMrtc rr vbnci rt vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ; tail copy cascode, equal to the ring's
 XMrt rt vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; tail copy, I_T (equal to a ring tail)
 XMrlc rr vbnci rl vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ; latch copy cascode, equal to the ring's

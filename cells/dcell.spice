@@ -55,8 +55,8 @@ XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 p
 * PMOS load sits near threshold and acts as a current source, which leaves the node level undefined
 * (the ring's swing then depends on timing and f on the corner); this resistor gives every node a
 * definite low level there, and the replica in bias holds the total drop at dV.
-XRp1 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=19.5 ; 4.5 kohm: carries ~100 uA at dV, about the pair-plus-latch current at 0.2 V control (ss_hot), less than it at every corner so the PMOS still regulates
-XRp2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=19.5 ; matched to XRp1 (w=1.41 for matching)
+XRp1 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; 3.6 kohm: carries ~125 uA at dV, about the pair-plus-latch current at 0.2 V control (ss_hot), so at the bottom of the band the node level is mostly the resistor's and the PMOS (a near-threshold current source there) adds the rest
+XRp2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; matched to XRp1 (w=1.41 for matching)
 
 * delay capacitors: with the devices' own ~80 fF they set C_node ~180 fF, so that I_T = 112 uA
 * (tt, 0.2 V) gives about 0.3 GHz; MIM top plate on the node, bottom plate on vdd (the swing is
