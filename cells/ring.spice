@@ -27,11 +27,12 @@ XMd2n vss o2n vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ; copy of a cm
 * vdd on its biased load; this cascoded copy of a tail sinks I_T from o1n, so o1n sits about
 * 0.25 to 0.3 V below o1p when the ring is enabled. It is released not by en but by stage 1's own
 * switched cascode gate gc1: three inverters from gc1 drive the kick's switch-cascode gate kg, and
-* the first one's threshold (an NMOS of the tail cascode's kind, long and weak against a stronger
-* PMOS) sits where gc1 has turned the tail cascode on, so stage 1 is still held apart when its
-* tail current comes up.
-XMr1p kr1 gc1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; pull-up of the release detector, stronger than XMr1n: lifts its threshold above the tail cascode's V_GS
-XMr1n kr1 gc1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ; same kind as the tail cascode (XMtc), so the threshold tracks its Vt; long and narrow for a threshold near Vt + 0.2 V
+* the first one's threshold (an NMOS of the tail cascode's kind, strong against a weak PMOS) sits
+* just above the tail cascode's threshold, so the kick lets go 0.6 to 1.6 ns after the enable
+* edge, after stage 1's tail current has passed half its final value (scratch runs at the five
+* corners, both control ends), and stage 1 is still held apart then.
+XMr1p kr1 gc1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ; weak pull-up of the release detector (stays weak at ff_cold, 1.98 V, with gc1 near 1 V)
+XMr1n kr1 gc1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; same kind as the tail cascode (XMtc), so the detector's threshold tracks its Vt; strong against XMr1p: threshold near Vt + 0.1 V, well below gc1's final level (vbnc) at every corner
 XMr2p kr2 kr1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; second inverter, restores the edge
 XMr2n kr2 kr1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
 XMr3p kg kr2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ; drives the kick gate (W=80, about 0.15 pF)

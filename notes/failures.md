@@ -73,3 +73,60 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     above 3.33; with the swing set by a poly resistor (dV follows rho) and the delay capacitors
     on the cap corner, the corners spread the band by about 1.4 x on top of the tail current's
     own spread. Open: on the pending list for the corners issue, with this attempt recorded.
+
+## Corners and mismatch (issue 6)
+
+11. **The ring's swing was set by timing, not by dV, at the bottom of the band.** Scratch runs
+    of the whole VCO (signoff's header and mode) at the lock's five corners, first cut: at
+    ss_cold_rclow, 0.2 V control, f_lo 0.579 GHz and 150 mVpp at the load; the ring nodes fell only
+    0.19 V below vdd against the replica's dV of 0.42 V, and at every corner only 0.28 to 0.36 V of
+    0.5. Cause: the standard-Vt PMOS loads sit near or below threshold at the bottom of the band
+    (vbp 0.88 V at tt, |Vt| about 1 V), where they are stiff current sources: the replica holds
+    their current at dV, but in the ring each load passes half that on average, so the nodes hover
+    near vdd and the depth of each dip is set by the ring's timing, which moves with every corner.
+    Tried and not kept (same scratch runs, f_hi at ss_hot against f_lo at ss_cold_rclow, and the
+    first step at ss_cold): LVT loads W=24 L=0.35 (1.432 / 0.511 GHz: the top fails), latch
+    current 0.2 or 0.6 I_T (ratio 2.79, 2.90), dV 0.4 V (2.70), loads W=40 (3.09), a replica at
+    half current that sets the nodes' mean (the swing grew to the rails and the runs did not settle).
+    Fix: a poly resistor beside each PMOS load (and in the replica), which gives every node a
+    definite low level where the PMOS is a current source; 4.5 kohm gave ratio 3.84, 3.6 kohm 3.91,
+    with the largest first step 80 % at five corners (it was 96 % at ss_cold). This is attempt 2 on
+    the largest-step row (attempt 1 is entry 10), and it meets it on the schematic.
+
+12. **The replica loop rang after its OTA was sized for matching.** Scratch tune runs at five
+    corners: frequencies drifted 0.3 to 1 % between the window's halves (vbp ringing with a period
+    near 35 ns after enable); the new replica-loop bench gave 39.5 to 47 deg at 0.2 V control.
+    Cause: OTA mirror devices at L=2 (W=4) put the mirror poles near 80 to 110 MHz, close to the
+    loop's 30 MHz unity gain. Fix: the mirrors at L=1 (the input pair keeps W=8 L=2 for its
+    offset): 59 to 65 deg at 0.2 V, 74 deg or more at 1.4 V, and every tune point settles.
+
+13. **vi's output mirror was off by 8 % and followed the supply.** vi_loop and scratch runs: at
+    tt, 0.2 V control, I_vi out of the mirror was 8 % above the pass device's current and moved 6 to
+    9 %/V with vdd; the output cascode was at the edge of triode at ss_cold_rclow, 1.4 V. Cause: the
+    cascode gate came from a replica whose current copy (L=0.5, its V_SD following vdd) carried 1.8
+    times its intended share, so the output device's V_SD sat 75 mV from the diode's, in deep weak
+    inversion. Fix: a wide-swing cascode with both legs built alike under one cascode gate and
+    mirror devices at L=4: 0.4 %/V at 0.8 V control, output equal to the pass current within 0.8 %.
+
+14. **A large op-amp second stage cost the V-I loop its margin.** vi_loop at ss_cold_rclow: 46 deg
+    at 0.8 V with the second stage at W=80 L=4. Cause: its gate (about 2 pF) pulled the output pole
+    near 30 MHz. Fix: W=40 L=4 at twice the load's current, Cc 24 x 24 um, Rz l=6: 62.8 deg or more.
+    A short second stage (L=1) broke the n1 = n2 balance instead (1.5 to 2 mV systematic offset).
+
+15. **The buffer's tails starved at ss_hot.** A buffer-alone bench at ss_hot: the enable switches
+    dropped 0.24 V (output stage, W=16) and 0.2 V (pre-driver, W=6); the output tail sat at
+    V_DS 0.20 V against its V_DSsat of 0.30 V and the buffer drew 5.25 of its 7 mA. Cause: the LVT
+    output pair's V_GS at ss_hot (0.88 V with body effect) under the pre-driver's outputs left no
+    room for the switch drop. Fix: switches W=64 and W=24, pair W=64.
+
+16. **The buffer's vbb kick capacitor over-cancelled.** Scratch start-up runs at tt and ss_hot, 0.8 V
+    control: vbb sat 48 to 56 mV low 2 ns after enable. Cause: XK m=23 was too large for the
+    tail-drain kick it cancels. Fix: m=17, which keeps vbb within 8 mV after 1 ns.
+
+17. **The band's bottom does not hold over mismatch at ss_cold_rclow.** signoff sim mm_lo at
+    ss_cold_rclow, 20 samples (seeds 1 to 20), after entries 11 to 13 and the larger bias copies:
+    0.30 to 0.49 GHz, sigma/mean 8.6 %, one sample above 0.45 GHz (the first cut: 19.3 % at
+    ff_cold in the review's 40 samples). Cause: at 0.2 V control the tail mirrors run in weak
+    inversion (gm/I near 25 /V), so the tail master's threshold mismatch (W=16 L=0.3, 1.5 mV) and
+    the near-threshold PMOS loads and replica (3.1 mV each) move f by 1 to 2.4 % per mV (the
+    mismatch budget in the review table). Open: pending, with the budget naming the next repairs.
