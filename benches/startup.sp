@@ -9,7 +9,7 @@
 *           Design review R4: stage 1 must still be held apart (|o1p - o1n| >= 0.2 V) when its tail
 *           current reaches half its final value. The tail current is read by an ammeter copy:
 *           a device equal to stage 1's tail bottom (XMt, nfet_01v8 W=80 L=0.3 nf=16) driven at
-*           stage 1's own terminal voltages (gate vbn, drain xd1.tn, through two unity VCVSs), so
+*           stage 1's own terminal voltages (gate vbn, drain xd1_tn, through two unity VCVSs), so
 *           its drain current, i(vtail), is the tail's current by the same model equation.
 * The post step (python3 -m raksrc.benches startup) counts a missing, truncated or unverified run as stuck
 * and prints stuck_runs, t_start_ns (worst of the runs that started) and t_bias_ns.
@@ -26,7 +26,7 @@ cloadp outp 0 200f
 cloadn outn 0 200f
 
 * Ammeter copy of stage 1's tail bottom device (bench only; it loads no node of the ring).
-etn tnr 0 xdut.xring.xd1.tn 0 1
+etn tnr 0 xdut.xring.xd1_tn 0 1
 evb vbr 0 xdut.vbn 0 1
 vtail tnr tnd 0
 xmtail tnd vbr 0 0 sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16

@@ -6,7 +6,7 @@
 * halves of the window must agree within 0.3 % in frequency and 2 % in amplitude.
 * Prints f_lo_ghz, f_hi_ghz, step_min_pct, step_max_pct, swing_min_mvpp, p_top_mw and
 * tail_vds_min_mv (least drain voltage of the tail bottom devices over the band, at the
-* crossings, from the saved tail nodes xd1..xd3.tn).
+* crossings, from the saved tail nodes xd1_tn..xd3_tn: the extracted ring's flat names of xd1.tn..xd3.tn).
 .include $ROOT/cells/raksrc.spice
 
 vsup vdd 0 {vdd}
@@ -20,20 +20,20 @@ rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-.save v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1.tn) v(xdut.xring.xd2.tn) v(xdut.xring.xd3.tn)
+.save v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1_tn) v(xdut.xring.xd2_tn) v(xdut.xring.xd3_tn)
 
 .control
 set num_threads=1
 foreach v 0.2 0.3 0.4
   alter vctl dc = $v
   tran 2p 130n 0 5p
-  write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1.tn) v(xdut.xring.xd2.tn) v(xdut.xring.xd3.tn)
+  write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1_tn) v(xdut.xring.xd2_tn) v(xdut.xring.xd3_tn)
   destroy all
 end
 foreach v 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   alter vctl dc = $v
   tran 2p 55n 0 5p
-  write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1.tn) v(xdut.xring.xd2.tn) v(xdut.xring.xd3.tn)
+  write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1_tn) v(xdut.xring.xd2_tn) v(xdut.xring.xd3_tn)
   destroy all
 end
 .endc

@@ -58,10 +58,10 @@ XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 p
 XRp1 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; 3.6 kohm: carries ~125 uA at dV, about the pair-plus-latch current at 0.2 V control (ss_hot), so at the bottom of the band the node level is mostly the resistor's and the PMOS (a near-threshold current source there) adds the rest
 XRp2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; matched to XRp1 (w=1.41 for matching)
 
-* delay capacitors: with the devices' own ~80 fF they set C_node ~180 fF, so that I_T = 112 uA
-* (tt, 0.2 V) gives about 0.3 GHz; MIM top plate on the node, bottom plate on vdd (the swing is
-* referenced to vdd). These are the knob left for extraction: wiring adds to C_node.
-XCp outp vdd sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; 115 fF delay capacitor
-XCn outn vdd sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; matched delay capacitor (separate instance)
+* delay capacitors: with the devices' own ~80 fF and the extracted wiring (~85 fF) they set
+* C_node, so that the band sits between its corner limits; MIM top plate on the node, bottom
+* plate on vdd (the swing is referenced to vdd). They are the knob that re-centres the band.
+XCp outp vdd sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 ; about 40 fF delay capacitor: with the extracted wiring (about 85 fF a node) it sets the band (re-centred after extraction)
+XCn outn vdd sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 ; matched delay capacitor (separate instance)
 
 .ends dcell

@@ -47,12 +47,7 @@ XMk2n o2n vss vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd
 XMk3p o3p vss vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; off copy: equal drain load
 XMk3n o3n vss vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; off copy: equal drain load
 
-* wire loads
-C1p o1p vss 10f ; wire load (comes out when drawn)
-C1n o1n vss 10f ; wire load (comes out when drawn)
-C2p o2p vss 10f ; wire load (comes out when drawn)
-C2n o2n vss 10f ; wire load (comes out when drawn)
-C3p o3p vss 10f ; wire load (comes out when drawn)
-C3n o3n vss 10f ; wire load (comes out when drawn)
+* No wire-load capacitors: the ring is drawn (layout/ring.py), and its wiring comes from the
+* extracted layout (about 85 fF a ring node).
 
 .ends ring

@@ -77,9 +77,9 @@ def tune_table(d: str) -> list[dict]:
         row = {"vctl": v, "f_ghz": tn.f_hz / 1e9, "swing_mvpp": tn.vpp * 1e3,
                "p_mw": power * 1e3, "duty_pct": tn.duty * 100,
                "hd3_dbc": m.harmonic_dbc(t, vd, TUNE_T_FROM, 3, tn)}
-        tails = [n for n in p.names if re.fullmatch(r"v\(xdut\.xring\.xd\d\.tn\)", n.lower())]
-        if tails:
-            row["tail_v_min_mv"] = 1e3 * min(float(np.min(p.vec(n).real[sel])) for n in tails)
+        # the tail nodes xd1.tn..xd3.tn, by the extracted ring's flat names
+        row["tail_v_min_mv"] = 1e3 * min(float(np.min(p.vec(f"v(xdut.xring.xd{i}_tn)").real[sel]))
+                                         for i in (1, 2, 3))
         rows.append(row)
     return rows
 
@@ -115,8 +115,7 @@ def post_tune(d: str) -> None:
     # Diagnostic of the second review's case 2 (third harmonic at the load, from the transistor
     # runs); the specification's row is the model's hd3_dbc.
     m.emit("hd3_tran_max_dbc", m.worst_max([r["hd3_dbc"] for r in rows]))
-    if all("tail_v_min_mv" in r for r in rows):
-        m.emit("tail_vds_min_mv", m.worst_min([r["tail_v_min_mv"] for r in rows]))
+    m.emit("tail_vds_min_mv", m.worst_min([r["tail_v_min_mv"] for r in rows]))
 
 
 # ---------------------------------------------------------------------------------------------
