@@ -16,7 +16,7 @@ cloadn outn 0 200f
 
 .control
 set num_threads=1
-tran 2p 55n 0 5p
+tran 2p 55n 0 10p
 write mm_hi.raw v(outp) v(outn)
 .endc
 .end

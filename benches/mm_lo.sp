@@ -17,7 +17,7 @@ cloadn outn 0 200f
 
 .control
 set num_threads=1
-tran 2p 130n 0 5p
+tran 2p 130n 0 10p
 write mm_lo.raw v(outp) v(outn)
 .endc
 .end

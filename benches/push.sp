@@ -23,49 +23,49 @@ set num_threads=1
 alterparam vc=0.8
 alterparam dv=-0.18
 reset
-tran 2p 55n 0 5p
+tran 2p 55n 0 10p
 write push_0.8_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0
 reset
-tran 2p 55n 0 5p
+tran 2p 55n 0 10p
 write push_0.8_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0.18
 reset
-tran 2p 55n 0 5p
+tran 2p 55n 0 10p
 write push_0.8_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam vc=0.2
 alterparam dv=-0.18
 reset
-tran 2p 130n 0 5p
+tran 2p 130n 0 10p
 write push_0.2_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0
 reset
-tran 2p 130n 0 5p
+tran 2p 130n 0 10p
 write push_0.2_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0.18
 reset
-tran 2p 130n 0 5p
+tran 2p 130n 0 10p
 write push_0.2_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam vc=1.4
 alterparam dv=-0.18
 reset
-tran 2p 55n 0 5p
+tran 2p 55n 0 10p
 write push_1.4_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0
 reset
-tran 2p 55n 0 5p
+tran 2p 55n 0 10p
 write push_1.4_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0.18
 reset
-tran 2p 55n 0 5p
+tran 2p 55n 0 10p
 write push_1.4_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 .endc

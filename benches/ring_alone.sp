@@ -24,7 +24,7 @@ xl3n 0 o3n 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2
 .save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n)
 .control
 set num_threads=1
-tran 2p 60n 0 5p
+tran 2p 60n 0 10p
 meas tran t1 when v(o1p)=v(o1n) td=20n cross=1
 meas tran t2 when v(o1p)=v(o1n) td=20n cross=11
 let d1 = v(o1p) - v(o1n)

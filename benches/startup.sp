@@ -51,12 +51,12 @@ alterparam kamp=0.5m
 alterparam kon=0
 alterparam tr_en=50p
 reset
-tran 2p 130n 0 5p
+tran 2p 130n 0 10p
 write startup_0.2_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 destroy all
 alterparam tr_en=5n
 reset
-tran 2p 130n 0 5p
+tran 2p 130n 0 10p
 write startup_0.2_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 destroy all
 alterparam tr_en=50p
@@ -68,7 +68,7 @@ foreach b1 0 1
    alterparam k2=$b2
    alterparam k3=$b3
    reset
-   tran 2p 130n 0 5p
+   tran 2p 130n 0 10p
    write startup_0.2_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
    destroy all
   end
@@ -80,12 +80,12 @@ alterparam kamp=2.5m
 alterparam kon=0
 alterparam tr_en=50p
 reset
-tran 2p 60n 0 5p
+tran 2p 60n 0 10p
 write startup_1.4_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 destroy all
 alterparam tr_en=5n
 reset
-tran 2p 60n 0 5p
+tran 2p 60n 0 10p
 write startup_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
 destroy all
 alterparam tr_en=50p
@@ -97,7 +97,7 @@ foreach b1 0 1
    alterparam k2=$b2
    alterparam k3=$b3
    reset
-   tran 2p 60n 0 5p
+   tran 2p 60n 0 10p
    write startup_1.4_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
    destroy all
   end

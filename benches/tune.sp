@@ -26,13 +26,13 @@ cloadn outn 0 200f
 set num_threads=1
 foreach v 0.2 0.3 0.4
   alter vctl dc = $v
-  tran 2p 130n 0 5p
+  tran 2p 130n 0 10p
   write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1_tn) v(xdut.xring.xd2_tn) v(xdut.xring.xd3_tn)
   destroy all
 end
 foreach v 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   alter vctl dc = $v
-  tran 2p 55n 0 5p
+  tran 2p 55n 0 10p
   write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1_tn) v(xdut.xring.xd2_tn) v(xdut.xring.xd3_tn)
   destroy all
 end

@@ -130,3 +130,26 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     inversion (gm/I near 25 /V), so the tail master's threshold mismatch (W=16 L=0.3, 1.5 mV) and
     the near-threshold PMOS loads and replica (3.1 mV each) move f by 1 to 2.4 % per mV (the
     mismatch budget in the review table). Open: pending, with the budget naming the next repairs.
+
+18. **The kick's release detector let go up to 9 ns late at ff_cold.** signoff sim mm_lo at
+    ff_cold, 20 samples: sample 10 ran slow for 40 ns after enable and failed the settling check;
+    scratch start-up runs gave a release 8.5 to 9.1 ns after the edge at ff_cold (1.5 to 3 ns
+    elsewhere). Cause: the first detector inverter's threshold (a long, weak NMOS against a
+    stronger PMOS) sat close to gc1's final level (vbnc, lowest at ff_cold) and the 1.98 V supply
+    made its PMOS stronger still. Fix: a strong short NMOS against a weak long PMOS: release 0.6 to
+    1.6 ns after the edge at five corners, always after stage 1's tail current has passed half its
+    final value, with stage 1 still 0.30 V or more apart then.
+
+19. **Wiring on the drawn ring was eight times its budget.** signoff run of the ring alone
+    (ring_alone bench, tt): about 85 fF of extracted wiring a ring node against the 10 fF wire
+    loads of the schematic, and 1.49 GHz fell to 1.13 GHz at the same bias. Cause: the node
+    verticals span the stage column, the node tracks cross four device rows, and the six trunks are
+    all as long as the closing wire (equal lengths for symmetry). Fix: the delay capacitors, the
+    knob kept for this, from 7.5 x 7.5 um (115 fF) to 4.3 x 4.3 um (about 40 fF).
+
+20. **The extracted ring made the benches eight times slower.** signoff sim tune at tt with the
+    extracted ring: about 3 minutes a 130 ns control point (24 minutes a corner), too slow for CI.
+    Cause: 493 devices in the extracted ring (every finger one device) against about 60 in the
+    schematic, and a 5 ps largest time step. Fix: a 10 ps largest step in every transient bench
+    (a 55 ns point at 0.8 V control: 1.43975 GHz at 5 ps, 1.43923 at 10 ps, 0.04 % apart; 1.43720
+    at 20 ps), which halves the time.
