@@ -1,7 +1,7 @@
 * mm_lo: the band's end under mismatch (design review R1): one fixed-seed mismatch sample (signoff
 * draws it) at 0.2 V control, the bottom of the band (row f_lo_mm at ff_cold and ss_cold_rclow).
-* One run from en low, en raised at 1 ns, 130 ns (at least 12 periods of the slowest corner in
-* the window); the post step (python3 -m raksrc.benches mm_lo) prints f_ghz from 30 ns on, with the same settling
+* One run from en low, en raised at 1 ns, 150 ns; the post step (python3 -m raksrc.benches mm_lo)
+* prints f_ghz from 60 ns on (as the tune bench's low control points), with the same settling
 * checks as the tune bench (first and second halves of the window within 0.3 %).
 .include $ROOT/cells/raksrc.spice
 
@@ -17,7 +17,7 @@ cloadn outn 0 200f
 
 .control
 set num_threads=1
-tran 2p 130n 0 10p
+tran 2p 150n 0 10p
 write mm_lo.raw v(outp) v(outn)
 .endc
 .end

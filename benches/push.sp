@@ -1,8 +1,8 @@
 * push: supply pushing, supply at vdd - 0.18, vdd, vdd + 0.18 V, at control 0.8 V (the
 * specification's row, mid-band; design review DR3) and at 0.2 and 1.4 V (design review R6: the
-* project's own figures). Each run starts with en low, raises it at 1 ns and runs to tstop (130 ns
-* at 0.2 V control, where the slowest corner gives about 0.16 GHz; 55 ns otherwise); the post step
-* (python3 -m raksrc.benches push) measures frequency and I_vi from 30 ns on and prints
+* project's own figures). Each run starts with en low, raises it at 1 ns and runs to tstop (150 ns
+* at 0.2 V control, measured from 60 ns as in the tune bench; 55 ns from 30 ns otherwise); the
+* post step (python3 -m raksrc.benches push) measures frequency and I_vi and prints
 * pushing_pct_per_v and ivi_pct_per_v at 0.8 V, pushing_0p2_pct_per_v and pushing_1p4_pct_per_v
 * (each the larger slope of the two halves, over f at vdd).
 .include $ROOT/cells/raksrc.spice
@@ -39,17 +39,17 @@ destroy all
 alterparam vc=0.2
 alterparam dv=-0.18
 reset
-tran 2p 130n 0 10p
+tran 2p 150n 0 10p
 write push_0.2_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0
 reset
-tran 2p 130n 0 10p
+tran 2p 150n 0 10p
 write push_0.2_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam dv=0.18
 reset
-tran 2p 130n 0 10p
+tran 2p 150n 0 10p
 write push_0.2_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi)
 destroy all
 alterparam vc=1.4

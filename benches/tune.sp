@@ -1,8 +1,9 @@
 * tune: raksrc at 13 control points, 0.2 to 1.4 V by 0.1 V, into 100 ohm differential and
 * 200 fF per side. Each point starts with en low (a unique, kicked operating point), raises en
-* at 1 ns and runs to tstop; the post step (python3 -m raksrc.benches tune) measures from 30 ns
-* to the end: 0.2 to 0.4 V run to 130 ns (at least 12 periods of the slowest corner, about
-* 0.16 GHz at 0.2 V and ss_hot, in the 100 ns window), 0.5 to 1.4 V to 55 ns; first and second
+* at 1 ns and runs to tstop; the post step (python3 -m raksrc.benches tune) measures to the end:
+* 0.2 to 0.4 V run to 150 ns and are measured from 60 ns (the V-I loop is slowest there and the
+* frequency settles with a time constant near 15 ns; the 90 ns window holds at least 12 periods
+* of the slowest corner, about 0.16 GHz), 0.5 to 1.4 V run to 55 ns from 30 ns; first and second
 * halves of the window must agree within 0.3 % in frequency and 2 % in amplitude.
 * Prints f_lo_ghz, f_hi_ghz, step_min_pct, step_max_pct, swing_min_mvpp, p_top_mw and
 * tail_vds_min_mv (least drain voltage of the tail bottom devices over the band, at the
@@ -26,7 +27,7 @@ cloadn outn 0 200f
 set num_threads=1
 foreach v 0.2 0.3 0.4
   alter vctl dc = $v
-  tran 2p 130n 0 10p
+  tran 2p 150n 0 10p
   write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1_tn) v(xdut.xring.xd2_tn) v(xdut.xring.xd3_tn)
   destroy all
 end

@@ -21,7 +21,18 @@ from raksrc import measure as m
 # Control points of the tuning bench, 0.2 to 1.4 V by 0.1 V, as the deck names its files.
 TUNE_CONTROLS = [round(0.2 + 0.1 * i, 1) for i in range(13)]
 # Window of the tuning runs: from here to the end of each run (the deck's tstop follows control).
-TUNE_T_FROM = 30e-9
+# At the bottom of the band (0.2 to 0.4 V) the V-I loop is slowest (unity gain near 8 MHz at
+# ss_hot) and the frequency settles from the enable edge with a time constant near 15 ns, so
+# those runs go to 150 ns and are measured from 60 ns; the others from 30 ns.
+LOW_CONTROL_MAX = 0.4
+LOW_T_FROM = 60e-9
+HIGH_T_FROM = 30e-9
+
+
+def t_from(vctl: float) -> float:
+    """Start of the measuring window of a run at this control voltage."""
+    return LOW_T_FROM if vctl <= LOW_CONTROL_MAX + 1e-9 else HIGH_T_FROM
+
 
 STARTUP_CONTROLS = [0.2, 1.4]
 STARTUP_EDGE = 1e-9            # en starts rising here in every start-up run
@@ -32,12 +43,10 @@ TAIL_CURRENT = "i(vtail)"            # stage 1's tail current, from the startup 
 
 PUSH_POINTS = ["lo", "mid", "hi"]
 PUSH_CONTROLS = [0.8, 0.2, 1.4]      # 0.8 V is the specification's row; 0.2 and 1.4 V: review R6
-PUSH_T_FROM = 30e-9
 PUSH_DV = 0.18
 
 VI_CONTROLS = [0.2, 0.8, 1.4]
 REPLICA_CONTROLS = [0.2, 1.4]
-MM_T_FROM = 30e-9
 MISMATCH_T_FROM = 30e-9
 
 
@@ -69,14 +78,14 @@ def tune_table(d: str) -> list[dict]:
         p = m.transient(_path(d, f"tune_{tag(v)}.raw"))
         t = p.vec("time").real
         vd = _diff(p)
-        tn = m.tone(t, vd, TUNE_T_FROM)
-        sel = t >= TUNE_T_FROM
+        tn = m.tone(t, vd, t_from(v))
+        sel = t >= t_from(v)
         vdd = p.vec("v(vdd)").real[sel]
         isup = -p.vec("i(vsup)").real[sel]
         power = _average(t[sel], vdd * isup)
         row = {"vctl": v, "f_ghz": tn.f_hz / 1e9, "swing_mvpp": tn.vpp * 1e3,
                "p_mw": power * 1e3, "duty_pct": tn.duty * 100,
-               "hd3_dbc": m.harmonic_dbc(t, vd, TUNE_T_FROM, 3, tn)}
+               "hd3_dbc": m.harmonic_dbc(t, vd, t_from(v), 3, tn)}
         # the tail nodes xd1.tn..xd3.tn, by the extracted ring's flat names
         row["tail_v_min_mv"] = 1e3 * min(float(np.min(p.vec(f"v(xdut.xring.xd{i}_tn)").real[sel]))
                                          for i in (1, 2, 3))
@@ -210,8 +219,8 @@ def _push_slope(d: str, vctl: float) -> tuple[float, float, list[float], list[fl
     for point in PUSH_POINTS:
         p = m.transient(_path(d, f"push_{tag(vctl)}_{point}.raw"))
         t = p.vec("time").real
-        f.append(m.tone(t, _diff(p), PUSH_T_FROM).f_hz)
-        sel = t >= PUSH_T_FROM
+        f.append(m.tone(t, _diff(p), t_from(vctl)).f_hz)
+        sel = t >= t_from(vctl)
         vdd.append(_average(t[sel], p.vec("v(vdd)").real[sel]))
         ivi.append(_average(t[sel], p.vec("i(v.xdut.vsense_ivi)").real[sel]))
     slopes = [100.0 * (f[i + 1] - f[i]) / (vdd[i + 1] - vdd[i]) / f[1] for i in (0, 1)]
@@ -287,11 +296,11 @@ def post_mismatch(d: str) -> None:
     m.emit("duty_err_pct", abs(100.0 * tn.duty - 50.0))
 
 
-def _post_one_point(d: str, name: str) -> None:
+def _post_one_point(d: str, name: str, vctl: float) -> None:
     """The band-end mismatch benches (mm_lo, mm_hi): one control point, frequency at the load."""
     p = m.transient(_path(d, name))
     t = p.vec("time").real
-    m.emit("f_ghz", m.tone(t, _diff(p), MM_T_FROM).f_hz / 1e9)
+    m.emit("f_ghz", m.tone(t, _diff(p), t_from(vctl)).f_hz / 1e9)
 
 
 POSTS = {
@@ -301,8 +310,8 @@ POSTS = {
     "vi_loop": post_vi_loop,
     "replica_loop": post_replica_loop,
     "mismatch": post_mismatch,
-    "mm_lo": lambda d: _post_one_point(d, "mm_lo.raw"),
-    "mm_hi": lambda d: _post_one_point(d, "mm_hi.raw"),
+    "mm_lo": lambda d: _post_one_point(d, "mm_lo.raw", 0.2),
+    "mm_hi": lambda d: _post_one_point(d, "mm_hi.raw", 1.4),
 }
 
 
