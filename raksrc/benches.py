@@ -242,21 +242,27 @@ def post_push(d: str) -> None:
 
 # ---------------------------------------------------------------------------------------------
 
-def post_vi_loop(d: str) -> None:
+def _loop_margins(d: str, prefix: str, controls: list[float], what: str) -> None:
+    """Phase margin of a loop-gain bench: one raw file a control point (PREFIX_0p2.raw ...), each
+    with one plot holding 'loopgain'; prints the least margin (pm_deg) and the unity-gain
+    frequency where it occurs (ugf_mhz)."""
     margins = []
-    for v in VI_CONTROLS:
-        name = f"vi_loop_{tag(v).replace('.', 'p')}.raw"
+    for v in controls:
+        name = f"{prefix}_{tag(v).replace('.', 'p')}.raw"
         plots = m.read_raw(_path(d, name))
         if len(plots) != 1:
             raise m.MeasureError(f"{name}: {len(plots)} plots, expected one")
-        p = plots[0]
-        mg = m.phase_margin(p.vec("frequency").real, p.vec("loopgain"))
-        print(f"# vctl {v:.1f} V: phase margin {mg.pm_deg:.1f} deg at {mg.ugf_hz / 1e6:.2f} MHz",
-              flush=True)
+        mg = m.phase_margin(plots[0].vec("frequency").real, plots[0].vec("loopgain"))
+        print(f"# vctl {v:.1f} V: {what} phase margin {mg.pm_deg:.1f} deg at "
+              f"{mg.ugf_hz / 1e6:.2f} MHz", flush=True)
         margins.append(mg)
     worst = min(margins, key=lambda g: g.pm_deg)
     m.emit("pm_deg", m.worst_min([g.pm_deg for g in margins]))
     m.emit("ugf_mhz", worst.ugf_hz / 1e6)
+
+
+def post_vi_loop(d: str) -> None:
+    _loop_margins(d, "vi_loop", VI_CONTROLS, "V-I loop")
     log = open(_path(d, "run.log"), encoding="latin-1").read()
     voff = {}
     for key in ("0p2", "0p8"):
@@ -271,19 +277,7 @@ def post_vi_loop(d: str) -> None:
 # ---------------------------------------------------------------------------------------------
 
 def post_replica_loop(d: str) -> None:
-    margins = []
-    for v in REPLICA_CONTROLS:
-        name = f"replica_loop_{tag(v).replace('.', 'p')}.raw"
-        plots = m.read_raw(_path(d, name))
-        if len(plots) != 1:
-            raise m.MeasureError(f"{name}: {len(plots)} plots, expected one")
-        mg = m.phase_margin(plots[0].vec("frequency").real, plots[0].vec("loopgain"))
-        print(f"# vctl {v:.1f} V: replica loop phase margin {mg.pm_deg:.1f} deg at "
-              f"{mg.ugf_hz / 1e6:.2f} MHz", flush=True)
-        margins.append(mg)
-    worst = min(margins, key=lambda g: g.pm_deg)
-    m.emit("pm_deg", m.worst_min([g.pm_deg for g in margins]))
-    m.emit("ugf_mhz", worst.ugf_hz / 1e6)
+    _loop_margins(d, "replica_loop", REPLICA_CONTROLS, "replica loop")
 
 
 # ---------------------------------------------------------------------------------------------
