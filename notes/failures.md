@@ -153,3 +153,23 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     schematic, and a 5 ps largest time step. Fix: a 10 ps largest step in every transient bench
     (a 55 ns point at 0.8 V control: 1.43975 GHz at 5 ps, 1.43923 at 10 ps, 0.04 % apart; 1.43720
     at 20 ps), which halves the time.
+
+21. **The planted no-kick fault stopped reaching the simulated ring once it was drawn.** CI run of
+    6024b90 (fresh clone, empty HOME): the faults check failed: in the patched copy every startup
+    run lost its operating point ("timestep too small"). Cause: the patch changed only the ring's
+    schematic; the layout still held the kick, so LVS failed, the extracted netlist kept the
+    layout's anonymous net names, and the startup bench's probe of stage 1's tail node met a
+    floating node. Even with LVS passing, a schematic-only patch would not change the extracted
+    ring that the benches simulate. Fix: the patch removes the kick's current sink from both views
+    (the layout draws it as a shorted dummy, as in stages 2 and 3) and the fault's build redraws
+    the ring (make layout); LVS matches and the extracted ring has no kick.
+
+22. **The replica loop is open at the top of the band at ss_cold_rclow.** CI run of 6024b90:
+    replica_loop at ss_cold_rclow, 1.4 V control: no unity-gain crossing (the loop gain stays below
+    one); 64.9 to 75.8 deg at every other corner and control end. Cause: with the poly low the swing
+    reference gives dV = 0.42 V while the tail current is highest (about 1.2 mA, 1.7 mA with the
+    latch through one load); the standard-Vt PMOS loads, |Vt| near 1.1 V at -20 C, cannot carry
+    that at 0.42 V even with vbp at 0 V, so the OTA rests at its lower rail and the loop has no
+    gain. The ring then runs with a swing above dV at that point; the tune rows hold there
+    (step_min 2.66 %). Open (pending): wider loads and replica, re-centred with the delay
+    capacitors, or a swing reference that does not follow the poly (design review R2).
