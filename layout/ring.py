@@ -261,30 +261,22 @@ def gate_track(placed, net, side, x0, x1):
 
 
 def bar(kind, x0, x1, y=None, x=None, y0=None, y1=None):
-    """Guard bar: p-tap (kind 'p') or n-tap ('n'), tap+li+m1 0.29 wide with contacts every 0.5 um."""
+    """Guard bar: p-tap (kind 'p') or n-tap ('n'), tap+li+m1 0.29 wide with contacts every 0.5 um;
+    horizontal (x0..x1 at y, contacts from 0.2 um of the ends) or vertical (y0..y1 at x, from 0.5)."""
     imp = "psdm" if kind == "p" else "nsdm"
-    if y is not None:
-        for lay in ("tap", "li", "m1"):
-            box(lay, x0, y - .145, x1, y + .145)
-        box(imp, x0 - .125, y - .27, x1 + .125, y + .27)
-        n = int((x1 - x0 - .4) / .5)
-        for i in range(n + 1):
-            cx = x0 + .2 + .085 + i * .5
-            if cx + .085 > x1 - .2:
-                break
-            box("licon", cx - .085, y - .085, cx + .085, y + .085)
-            box("mcon", cx - .085, y - .085, cx + .085, y + .085)
-    else:
-        for lay in ("tap", "li", "m1"):
-            box(lay, x - .145, y0, x + .145, y1)
-        box(imp, x - .27, y0 - .125, x + .27, y1 + .125)
-        n = int((y1 - y0 - 1.0) / .5)
-        for i in range(n + 1):
-            cy = y0 + .5 + .085 + i * .5
-            if cy + .085 > y1 - .5:
-                break
-            box("licon", x - .085, cy - .085, x + .085, cy + .085)
-            box("mcon", x - .085, cy - .085, x + .085, cy + .085)
+    horiz = y is not None
+    a0, a1, c, end = (x0, x1, y, .2) if horiz else (y0, y1, x, .5)
+    put = (lambda lay, p0, p1, q0, q1: box(lay, p0, q0, p1, q1)) if horiz else \
+          (lambda lay, p0, p1, q0, q1: box(lay, q0, p0, q1, p1))      # along, across -> x, y
+    for lay in ("tap", "li", "m1"):
+        put(lay, a0, a1, c - .145, c + .145)
+    put(imp, a0 - .125, a1 + .125, c - .27, c + .27)
+    for i in range(int((a1 - a0 - 2 * end) / .5) + 1):
+        ca = a0 + end + .085 + i * .5
+        if ca + .085 > a1 - end:
+            break
+        for lay in ("licon", "mcon"):
+            put(lay, ca - .085, ca + .085, c - .085, c + .085)
 
 
 # ---- generate and read devices ---------------------------------------------------------------
