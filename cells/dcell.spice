@@ -11,15 +11,16 @@
 *   vbnc       cascode gate of tail and latch tail (bias: about 1.1 V, an NMOS diode at 100 uA from iref)
 *   vbl        gate of the latch-tail bottom device (bias: master at I_T/20 in W=4 L=0.3);
 *              the latch tail here is 8x that unit, so it carries beta*I_T, beta = 0.4
-*   vbp        gate of the triode PMOS loads (bias: load replica carrying (1+beta)*I_T/8 held at
-*              vdd - dV)
+*   vbp        gate of the PMOS loads (bias: a whole-load replica, PMOS and resistor, carrying
+*              (1+beta)*I_T, held at vdd - dV by an OTA)
 *   gc         (output, a monitor) the switched cascode gate of tail and latch: 0 V while disabled,
 *              vbnc when running; the ring releases its start kick from stage 1's gc
 *   en         CMOS enable, high = running. Low: the cascode gates are pulled to vss, so tail and
 *              latch currents stop (and with them the load currents) while the bias lines stay
 *              live; the loads, still biased, hold outp and outn at vdd
 *
-* Low side of a stage: pair current I_T plus latch current beta*I_T through one load, drop dV.
+* Each load is a PMOS (gate vbp) in parallel with a poly resistor. Low side of a stage: pair
+* current I_T plus latch current beta*I_T through one load, drop dV.
 * High side: no current, at vdd. The swing is the replica's dV, referenced to vdd.
 
 .subckt dcell vdd vss inp inn outp outn vbn vbnc vbl vbp en gc
@@ -47,8 +48,8 @@ XM6 outn outp cl vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.4
 XMlc cl gc ln vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 ; latch cascode, same density as the tail cascode
 XMl ln vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; 8 x latch master (W=4 L=0.3 at I_T/20): beta*I_T = 0.4 I_T
 
-* triode PMOS loads, gate vbp from the load replica in bias: drop dV at (1+beta)*I_T
-XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; carries 1.6 mA at V_SD = 0.4 V with vbp near 0.1 V at ss_cold (1.4 x 0.92 mA needed at the top)
+* PMOS loads, gate vbp from the load replica in bias: with the resistors below, drop dV at (1+beta)*I_T
+XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; carries (1+beta) I_T less the resistor's share: 1.6 mA at V_SD = 0.4 V with vbp near 0.1 V at ss_cold, the top of the band; too narrow at ss_cold_rclow, 1.4 V (dV 0.42 V, 1.7 mA): vbp rails there and the replica loop opens (pending, design failure note 22)
 XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; matched load (separate instance)
 
 * resistive part of each load (poly, in parallel with the PMOS load): at the bottom of the band the
