@@ -1,17 +1,27 @@
 # raksrc: make sim (the VCO at the typical corner, its tuning table), make test (pytest, the ring
 # core's layout, signoff run on the ring alone and on the whole block, then the pending list).
-# Both install the Python packages they need.
-PYTHON ?= python3
+# Both install the Python packages they need into the project's virtual environment (.venv, made
+# on first use, outside git), so the user's own Python is left alone. signoff's post steps and the
+# model bench run .venv/bin/python3 (signoff/raksrc.toml).
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
 # The layout scripts need the klayout module: the tools' Python ($PYTHON_EXE) has it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/raksrc.toml
 RING_CONFIG := signoff/ring.toml
 SIM_OUT := build/sim
 
-.PHONY: sim plots layout layout-png test deps pytest signoff
+.PHONY: sim plots layout layout-png test deps pytest signoff sweep
 
-deps:
+$(PYTHON):
+	python3 -m venv $(VENV)
+
+# The stamp is remade when requirements.txt changes.
+$(VENV)/.requirements: requirements.txt | $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+deps: $(VENV)/.requirements
 
 # The drawn ring core: Magic's generators draw the devices, layout/ring.py places and routes
 # them (build/gds/ring.gds, never committed).
@@ -32,12 +42,29 @@ sim: deps layout
 plots: sim
 	$(PYTHON) -m raksrc.plots $(SIM_OUT)/spec/tune/tt docs/tuning_tt.png
 
+# The fine tuning sweep: 121 control points (0.20 to 1.40 V by 10 mV) at the five corners, the
+# ring extracted, one signoff sim a corner running side by side (one ngspice thread each), then
+# docs/sweep.csv (a generated file, naming its runs and the time taken). About 1.5 hours.
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ss_cold_rclow
+SWEEP_OUT := build/sweep
+sweep: deps layout
+	rm -rf $(SWEEP_OUT); mkdir -p $(SWEEP_OUT)
+	start=$$(date +%s); pids=""; \
+	for c in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/sweep.toml sweep --corner $$c --out $(SWEEP_OUT)/$$c > $(SWEEP_OUT)/$$c.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for p in $$pids; do wait $$p || status=1; done; \
+	end=$$(date +%s); \
+	for c in $(SWEEP_CORNERS); do tail -n 3 $(SWEEP_OUT)/$$c.log; done; \
+	test $$status = 0 && $(PYTHON) -m raksrc.sweep csv docs/sweep.csv $(SWEEP_OUT) $$((end - start)) $(SWEEP_CORNERS)
+
 # pytest exits 5 when it collects no test: any non-zero exit fails the target.
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first fails; the target fails if either does.
-signoff:
+signoff: deps
 	status=0; \
 	signoff run $(RING_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \

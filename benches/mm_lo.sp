@@ -3,6 +3,11 @@
 * One run from en low, en raised at 1 ns, 150 ns; the post step (python3 -m raksrc.benches mm_lo)
 * prints f_ghz from 60 ns on (as the tune bench's low control points), with the same settling
 * checks as the tune bench (first and second halves of the window within 0.3 %).
+* Disabled state first: en is low from t = 0, so the operating point is the disabled block (bias
+* lines and their filters live and settled, lfilt's bypass closed, the ring held apart by its
+* start kick); the post step checks it rather than trusting the operating point: the average
+* across each line-filter resistor from 0 to the enable edge at 1 ns must be below 0.5 mV, as
+* in every measuring window (the settling rule, raksrc/measure.py).
 .include $ROOT/cells/raksrc.spice
 
 vsup vdd 0 {vdd}
@@ -13,11 +18,11 @@ xdut vdd 0 vctl iref en outp outn raksrc
 rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 
 .control
 set num_threads=1
 tran 2p 150n 0 10p
-write mm_lo.raw v(outp) v(outn)
+write mm_lo.raw v(outp) v(outn) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 .endc
 .end

@@ -13,6 +13,11 @@
 *           its drain current, i(vtail), is the tail's current by the same model equation.
 * The post step (python3 -m raksrc.benches startup) counts a missing, truncated or unverified run as stuck
 * and prints stuck_runs, t_start_ns (worst of the runs that started) and t_bias_ns.
+* Disabled state first: en is low from t = 0, so the operating point is the disabled block (bias
+* lines and their filters live and settled, lfilt's bypass closed, the ring held apart by its
+* start kick); the post step checks it rather than trusting the operating point: the average
+* across each line-filter resistor from 0 to the enable edge at 1 ns must be below 0.5 mV, as
+* in every measuring window (the settling rule, raksrc/measure.py).
 .include $ROOT/cells/raksrc.spice
 
 .param vc=0.2 tr_en=50p kon=0 kamp=0.5m k1=0 k2=0 k3=0
@@ -40,7 +45,7 @@ ik2n xdut.o2n 0 pulse(0 {kon*kamp*k2} 30n 50p 50p 0.9n 1)
 ik3p xdut.o3p 0 pulse(0 {kon*kamp*(1-k3)} 30n 50p 50p 0.9n 1)
 ik3n xdut.o3n 0 pulse(0 {kon*kamp*k3} 30n 50p 50p 0.9n 1)
 
-.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
+.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 
 .control
 set num_threads=1
@@ -52,12 +57,12 @@ alterparam kon=0
 alterparam tr_en=50p
 reset
 tran 2p 130n 0 10p
-write startup_0.2_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
+write startup_0.2_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam tr_en=5n
 reset
 tran 2p 130n 0 10p
-write startup_0.2_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
+write startup_0.2_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam tr_en=50p
 alterparam kon=1
@@ -69,7 +74,7 @@ foreach b1 0 1
    alterparam k3=$b3
    reset
    tran 2p 130n 0 10p
-   write startup_0.2_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
+   write startup_0.2_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
    destroy all
   end
  end
@@ -81,12 +86,12 @@ alterparam kon=0
 alterparam tr_en=50p
 reset
 tran 2p 60n 0 10p
-write startup_1.4_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
+write startup_1.4_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam tr_en=5n
 reset
 tran 2p 60n 0 10p
-write startup_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
+write startup_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam tr_en=50p
 alterparam kon=1
@@ -98,7 +103,7 @@ foreach b1 0 1
    alterparam k3=$b3
    reset
    tran 2p 60n 0 10p
-   write startup_1.4_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail)
+   write startup_1.4_s{$b1}{$b2}{$b3}.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
    destroy all
   end
  end

@@ -8,10 +8,13 @@
 *              diode (pin = vbn, 0.55 to 0.85 V). A 7 uA floor (iref/20 x 7) is added on the same node,
 *              so the master carries (I_vi + 7 uA) = I_T/5 and each ring tail (5x) carries
 *              I_T = 5 I_vi + 35 uA
-*   vbn        gate line of the ring tails: master W=16 L=0.3 at I_T/5 (tail W=80 L=0.3 at I_T)
+*   vbn        gate of the tail master W=16 L=0.3 at I_T/5 (tail W=80 L=0.3 at I_T); in raksrc this
+*              port is vbnm, the master's side of lfilt's low-pass, which feeds the ring's vbn
 *   vbnc       cascode gate line of the ring, about 1.1 V from an NMOS diode at 100 uA (tracks Vtn)
-*   vbl        gate line of the latch tails: master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T)
-*   vbp        gate line of the PMOS loads, from the load replica: a copy of one whole load
+*   vbl        gate of the latch master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T); vblm in raksrc,
+*              filtered by lfilt into the ring's vbl
+*   vbp        gate of the PMOS loads' replica (vbpm in raksrc, filtered by lfilt into the ring's
+*              vbp), from the load replica loop: a copy of one whole load
 *              (PMOS W=24 and its 3.6 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
 *              OTA; dV = 20 uA x 25 kohm (poly) = 0.5 V below vdd, so dV follows no rail
 *   vbb        gate of an NMOS diode W=4 L=0.5 carrying 100 uA (buffer bias unit)
@@ -62,7 +65,7 @@ XMbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; buffer unit: cmlbu
 * ---- tail master: ivi pin, low-voltage cascode input, 1/5 of a ring tail
 XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/5 of the tail cascode (W=80)
 XMv vm ivi vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5
-XRvbn ivi vbn sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbn line (place of the DR5 filter resistor)
+XRvbn ivi vbn sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbn port (the line's low-pass filter is lfilt, between this port and the ring)
 
 * ---- latch line: NMOS copy I_T/20 -> PMOS mirror -> latch master diode
 XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode of the copy

@@ -23,10 +23,12 @@ TUNE_CONTROLS = [round(0.2 + 0.1 * i, 1) for i in range(13)]
 # Window of the tuning runs: from here to the end of each run (the deck's tstop follows control).
 # At the bottom of the band (0.2 to 0.4 V) the V-I loop is slowest (unity gain near 8 MHz at
 # ss_hot) and the frequency settles from the enable edge with a time constant near 15 ns, so
-# those runs go to 150 ns and are measured from 60 ns; the others from 30 ns.
+# those runs go to 150 ns and are measured from 60 ns; the others from 35 ns, after the line
+# filters' start-up sequence (lfilt: C_f back on the line about 20 to 30 ns after the edge) and the
+# load replica loop's recovery from it (vbp within about 0.1 mV of settled by 40 ns at ss_hot).
 LOW_CONTROL_MAX = 0.4
 LOW_T_FROM = 60e-9
-HIGH_T_FROM = 30e-9
+HIGH_T_FROM = 35e-9
 
 
 def t_from(vctl: float) -> float:
@@ -35,7 +37,7 @@ def t_from(vctl: float) -> float:
 
 
 STARTUP_CONTROLS = [0.2, 1.4]
-STARTUP_EDGE = 1e-9            # en starts rising here in every start-up run
+STARTUP_EDGE = 1e-9            # en starts rising here in every start-up run (EN_EDGE below)
 STARTUP_RELEASE = 31e-9        # end of the 1 ns latch-state kicks
 STARTUP_RUNS = ["en", "enslow"] + [f"s{b:03b}" for b in range(8)]
 BIAS_NODE = "v(xdut.xring.gc1)"     # stage 1's switched cascode gate, saved by the startup deck
@@ -47,7 +49,7 @@ PUSH_DV = 0.18
 
 VI_CONTROLS = [0.2, 0.8, 1.4]
 REPLICA_CONTROLS = [0.2, 1.4]
-MISMATCH_T_FROM = 30e-9
+MISMATCH_T_FROM = 35e-9
 
 
 def tag(v: float) -> str:
@@ -69,6 +71,20 @@ def _diff(p: m.Plot) -> np.ndarray:
     return (p.vec("v(outp)") - p.vec("v(outn)")).real
 
 
+EN_EDGE = 1e-9        # every deck holds en low from t = 0 and starts raising it here
+
+
+def settled_tone(p: m.Plot, t0: float, what: str) -> tuple[m.Tone, float]:
+    """Frequency at the load over [t0, end], counted only on settled lines: the disabled state
+    the run starts from (0 to the enable edge) and the measuring window must both hold every
+    line within 0.5 mV across its filter resistor (measure.check_settled). Returns the tone and
+    the largest line offset (V) over the window."""
+    m.check_settled(p, 0.0, EN_EDGE, f"{what}, disabled state before the enable edge")
+    offsets = m.check_settled(p, t0, None, f"{what}, measuring window")
+    t = p.vec("time").real
+    return m.tone(t, _diff(p), t0), max(abs(v) for v in offsets.values())
+
+
 # ---------------------------------------------------------------------------------------------
 
 def tune_table(d: str) -> list[dict]:
@@ -78,14 +94,14 @@ def tune_table(d: str) -> list[dict]:
         p = m.transient(_path(d, f"tune_{tag(v)}.raw"))
         t = p.vec("time").real
         vd = _diff(p)
-        tn = m.tone(t, vd, t_from(v))
+        tn, line = settled_tone(p, t_from(v), f"tune_{tag(v)}.raw")
         sel = t >= t_from(v)
         vdd = p.vec("v(vdd)").real[sel]
         isup = -p.vec("i(vsup)").real[sel]
         power = _average(t[sel], vdd * isup)
         row = {"vctl": v, "f_ghz": tn.f_hz / 1e9, "swing_mvpp": tn.vpp * 1e3,
                "p_mw": power * 1e3, "duty_pct": tn.duty * 100,
-               "hd3_dbc": m.harmonic_dbc(t, vd, t_from(v), 3, tn)}
+               "hd3_dbc": m.harmonic_dbc(t, vd, t_from(v), 3, tn), "line_mv": line * 1e3}
         # the tail nodes xd1.tn..xd3.tn, by the extracted ring's flat names
         row["tail_v_min_mv"] = 1e3 * min(float(np.min(p.vec(f"v(xdut.xring.xd{i}_tn)").real[sel]))
                                          for i in (1, 2, 3))
@@ -125,6 +141,8 @@ def post_tune(d: str) -> None:
     # runs); the specification's row is the model's hd3_dbc.
     m.emit("hd3_tran_max_dbc", m.worst_max([r["hd3_dbc"] for r in rows]))
     m.emit("tail_vds_min_mv", m.worst_min([r["tail_v_min_mv"] for r in rows]))
+    # the settling rule's margin: largest average across a line-filter resistor in any window
+    m.emit("line_offset_max_mv", m.worst_max([r["line_mv"] for r in rows]))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -133,6 +151,7 @@ def startup_run(path: str, kind: str, vctl: float) -> float:
     """Start-up time (s) of one run; raises MeasureError for a stuck or unverified run."""
     p = m.transient(path)
     t = p.vec("time").real
+    m.check_settled(p, 0.0, EN_EDGE, f"{os.path.basename(path)}, disabled state before the enable edge")
     diff = _diff(p)
     tail = t >= t[-1] - 0.25 * (t[-1] - t[0])
     xs = m.rising_crossings(t[tail], diff[tail])
@@ -219,7 +238,7 @@ def _push_slope(d: str, vctl: float) -> tuple[float, float, list[float], list[fl
     for point in PUSH_POINTS:
         p = m.transient(_path(d, f"push_{tag(vctl)}_{point}.raw"))
         t = p.vec("time").real
-        f.append(m.tone(t, _diff(p), t_from(vctl)).f_hz)
+        f.append(settled_tone(p, t_from(vctl), f"push_{tag(vctl)}_{point}.raw")[0].f_hz)
         sel = t >= t_from(vctl)
         vdd.append(_average(t[sel], p.vec("v(vdd)").real[sel]))
         ivi.append(_average(t[sel], p.vec("i(v.xdut.vsense_ivi)").real[sel]))
@@ -242,18 +261,17 @@ def post_push(d: str) -> None:
 
 # ---------------------------------------------------------------------------------------------
 
-def _loop_margins(d: str, prefix: str, controls: list[float], what: str) -> None:
-    """Phase margin of a loop-gain bench: one raw file a control point (PREFIX_0p2.raw ...), each
-    with one plot holding 'loopgain'; prints the least margin (pm_deg) and the unity-gain
-    frequency where it occurs (ugf_mhz)."""
+def _loop_margins(d: str, files: list[tuple[str, str]], what: str) -> None:
+    """Phase margin of a loop-gain bench: (raw file, label) pairs, each file with one plot holding
+    'loopgain'; prints the least margin (pm_deg) and the unity-gain frequency where it occurs
+    (ugf_mhz)."""
     margins = []
-    for v in controls:
-        name = f"{prefix}_{tag(v).replace('.', 'p')}.raw"
+    for name, label in files:
         plots = m.read_raw(_path(d, name))
         if len(plots) != 1:
             raise m.MeasureError(f"{name}: {len(plots)} plots, expected one")
         mg = m.phase_margin(plots[0].vec("frequency").real, plots[0].vec("loopgain"))
-        print(f"# vctl {v:.1f} V: {what} phase margin {mg.pm_deg:.1f} deg at "
+        print(f"# {label}: {what} phase margin {mg.pm_deg:.1f} deg at "
               f"{mg.ugf_hz / 1e6:.2f} MHz", flush=True)
         margins.append(mg)
     worst = min(margins, key=lambda g: g.pm_deg)
@@ -262,7 +280,8 @@ def _loop_margins(d: str, prefix: str, controls: list[float], what: str) -> None
 
 
 def post_vi_loop(d: str) -> None:
-    _loop_margins(d, "vi_loop", VI_CONTROLS, "V-I loop")
+    _loop_margins(d, [(f"vi_loop_{tag(v).replace('.', 'p')}.raw", f"vctl {v:.1f} V")
+                      for v in VI_CONTROLS], "V-I loop")
     log = open(_path(d, "run.log"), encoding="latin-1").read()
     voff = {}
     for key in ("0p2", "0p8"):
@@ -277,15 +296,16 @@ def post_vi_loop(d: str) -> None:
 # ---------------------------------------------------------------------------------------------
 
 def post_replica_loop(d: str) -> None:
-    _loop_margins(d, "replica_loop", REPLICA_CONTROLS, "replica loop")
+    _loop_margins(d, [(f"replica_loop_{state}_{tag(v).replace('.', 'p')}.raw",
+                       f"{'running' if state else 'disabled'}, vctl {v:.1f} V")
+                      for state in (0, 1) for v in REPLICA_CONTROLS], "replica loop")
 
 
 # ---------------------------------------------------------------------------------------------
 
 def post_mismatch(d: str) -> None:
     p = m.transient(_path(d, "mismatch.raw"))
-    t = p.vec("time").real
-    tn = m.tone(t, _diff(p), MISMATCH_T_FROM)
+    tn = settled_tone(p, MISMATCH_T_FROM, "mismatch.raw")[0]
     m.emit("f_mid_ghz", tn.f_hz / 1e9)
     m.emit("duty_err_pct", abs(100.0 * tn.duty - 50.0))
 
@@ -293,8 +313,7 @@ def post_mismatch(d: str) -> None:
 def _post_one_point(d: str, name: str, vctl: float) -> None:
     """The band-end mismatch benches (mm_lo, mm_hi): one control point, frequency at the load."""
     p = m.transient(_path(d, name))
-    t = p.vec("time").real
-    m.emit("f_ghz", m.tone(t, _diff(p), t_from(vctl)).f_hz / 1e9)
+    m.emit("f_ghz", settled_tone(p, t_from(vctl), name)[0].f_hz / 1e9)
 
 
 POSTS = {

@@ -9,7 +9,11 @@ be trusted, so that the bench fails instead of printing a figure that passes by 
 - first- and second-half frequencies apart by more than 0.3 %, or amplitudes by more than 2 %
   (the run has not settled);
 - a NaN fed to any worst-case pick;
-- a loop gain with no unity-gain crossing, or with several.
+- a loop gain with no unity-gain crossing, or with several;
+- a bias line not settled: the average voltage across any line-filter resistor (lfilt's R_f on
+  vbn, vbl, vbp) over the measuring window at or above 0.5 mV, or either end of one not saved
+  (second review of the plan, case 1). The same rule checks the disabled state that a run
+  starts from, before the enable edge.
 
 Frequency comes from interpolated rising zero crossings of the differential output at the load.
 Full swing: the output holds at least 90 % of its settled peak-to-peak (and at least 200 mVpp)
@@ -30,6 +34,12 @@ HALF_AMP_TOL = 0.02        # 2 %
 FULL_SWING_SHARE = 0.90    # of the settled peak-to-peak
 FULL_SWING_MIN_V = 0.200   # and never less than 200 mVpp
 KICK_APART_MIN_V = 0.200   # stage 1 driven apart at the enable edge (design review DR9)
+SETTLE_MAX_V = 0.5e-3      # a line counts as settled below 0.5 mV across its filter resistor
+# The line filters' resistors as the benches save them: line, master end, ring end (nets of the
+# top cell raksrc, instance xdut in every bench).
+FILTER_LINES = (("vbn", "v(xdut.vbnm)", "v(xdut.vbn)"),
+                ("vbl", "v(xdut.vblm)", "v(xdut.vbl)"),
+                ("vbp", "v(xdut.vbpm)", "v(xdut.vbp)"))
 
 
 class MeasureError(Exception):
@@ -223,6 +233,40 @@ def tone(t: np.ndarray, v: np.ndarray, t_from: float, t_to: float | None = None)
     f = cycles / (xs[-1] - xs[0])
     high = _time_above(tw, vw, xs[0], xs[-1])
     return Tone(f, float(np.min(pp)), high / (xs[-1] - xs[0]), cycles, float(xs[0]), float(xs[-1]))
+
+
+def line_offsets(plot: Plot, t_from: float, t_to: float | None = None) -> dict[str, float]:
+    """Average voltage (V) across each line-filter resistor over [t_from, t_to] (to the end of
+    the run when t_to is None); raises if an end is not saved or the window is not in the run."""
+    t = plot.vec("time").real
+    t_to = t[-1] if t_to is None else t_to
+    if t_from < t[0] or t_to > t[-1] * (1 + 1e-9) or t_from >= t_to:
+        raise MeasureError(f"line window {t_from:.3e}..{t_to:.3e} s is not inside the run "
+                           f"({t[0]:.3e}..{t[-1]:.3e} s)")
+    sel = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError(f"line window {t_from:.3e}..{t_to:.3e} s holds fewer than two points")
+    tw = t[sel]
+    out = {}
+    for line, master, ring in FILTER_LINES:
+        d = (plot.vec(master).real - plot.vec(ring).real)[sel]
+        if np.any(np.isnan(d)):
+            raise MeasureError(f"NaN across the {line} filter resistor")
+        out[line] = float(np.sum(0.5 * (d[1:] + d[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+    return out
+
+
+def check_settled(plot: Plot, t_from: float, t_to: float | None = None, what: str = "") -> dict[str, float]:
+    """The settling rule: every line's average voltage across its filter resistor over the
+    window below SETTLE_MAX_V, or MeasureError naming the line. Returns the averages."""
+    offsets = line_offsets(plot, t_from, t_to)
+    for line, v in offsets.items():
+        if not abs(v) < SETTLE_MAX_V:
+            raise MeasureError(f"{what or plot.name}: line {line} not settled, {v * 1e3:+.3f} mV "
+                               f"across its filter resistor over {t_from:.3e}.."
+                               f"{t_to if t_to is not None else plot.vec('time').real[-1]:.3e} s "
+                               f"(limit {SETTLE_MAX_V * 1e3:.1f} mV)")
+    return offsets
 
 
 def cycle_pp(t: np.ndarray, v: np.ndarray, xs: np.ndarray) -> np.ndarray:

@@ -224,6 +224,9 @@ def _startup_raw(path, apart_until):
              "v(xdut.o2n)", "v(xdut.o3p)", "v(xdut.o3n)", "v(xdut.xring.gc1)", "i(vtail)"]
     zero = np.zeros_like(t)
     cols = [t, load, -load, 1.8 + o1 / 2, 1.8 - o1 / 2, zero, zero, zero, zero, zero, itail]
+    for _, master, ring in m.FILTER_LINES:           # settled lines: both ends at 0.7 V
+        names += [master, ring]
+        cols += [zero + 0.7, zero + 0.7]
     write_raw(path, names, np.stack(cols, axis=1))
 
 
@@ -287,3 +290,67 @@ def test_third_harmonic_of_too_few_cycles_fails():
     t = np.linspace(0, 20e-9, 200001)
     with pytest.raises(m.MeasureError):
         m.harmonic_dbc(t, np.sin(2 * np.pi * 0.3e9 * t), 0.0)
+
+
+# --- the settling rule of the line filters (second review of the plan, case 1) -----------------
+
+def _lines_raw(path, offset_mv, line="vbn", tau=None):
+    """A run at 1 GHz whose line `line` carries offset_mv across its filter resistor (decaying
+    with tau when given), every other line settled; en rises at 1 ns."""
+    t = np.linspace(0, 60e-9, 60001)
+    v = 0.2 * np.sin(2 * np.pi * 1e9 * t)
+    names, cols = ["time", "v(outp)", "v(outn)"], [t, v, -v]
+    for name, master, ring in m.FILTER_LINES:
+        off = np.zeros_like(t)
+        if name == line:
+            off = offset_mv * 1e-3 * (np.exp(-t / tau) if tau else np.ones_like(t)) * (t > 1e-9)
+        names += [master, ring]
+        cols += [0.7 + off, 0.7 + np.zeros_like(t)]
+    write_raw(path, names, np.stack(cols, axis=1))
+    return m.transient(str(path))
+
+
+@pytest.mark.parametrize("line", ["vbn", "vbl", "vbp"])
+def test_unsettled_line_fails_the_frequency(tmp_path, line):
+    p = _lines_raw(tmp_path / "u.raw", 0.6, line)
+    with pytest.raises(m.MeasureError, match=f"line {line} not settled"):
+        benches.settled_tone(p, 30e-9, "u.raw")
+    with pytest.raises(m.MeasureError, match="not settled"):      # a negative offset too
+        benches.settled_tone(_lines_raw(tmp_path / "n.raw", -0.6, line), 30e-9, "n.raw")
+
+
+def test_settled_lines_give_the_frequency(tmp_path):
+    p = _lines_raw(tmp_path / "s.raw", 0.3)
+    tn, worst = benches.settled_tone(p, 30e-9, "s.raw")
+    assert tn.f_hz == pytest.approx(1e9, rel=1e-4)
+    assert worst == pytest.approx(0.3e-3, rel=1e-3)
+
+
+def test_line_settling_inside_the_window_is_judged_by_its_average(tmp_path):
+    """An offset of 20 mV decaying with 10 ns averages about 0.05 mV over 30 to 60 ns: settled;
+    with 100 ns it averages about 15 mV: not."""
+    assert benches.settled_tone(_lines_raw(tmp_path / "a.raw", 20, "vbl", 10e-9), 30e-9, "a")[1] < 0.5e-3
+    with pytest.raises(m.MeasureError, match="line vbl not settled"):
+        benches.settled_tone(_lines_raw(tmp_path / "b.raw", 20, "vbl", 100e-9), 30e-9, "b")
+
+
+def test_unsettled_disabled_state_fails(tmp_path):
+    """The disabled state before the enable edge is checked too, not taken from the op."""
+    t = np.linspace(0, 60e-9, 60001)
+    v = 0.2 * np.sin(2 * np.pi * 1e9 * t)
+    names, cols = ["time", "v(outp)", "v(outn)"], [t, v, -v]
+    for name, master, ring in m.FILTER_LINES:
+        off = np.where(t < 1e-9, 1e-3, 0.0) if name == "vbp" else np.zeros_like(t)
+        names += [master, ring]
+        cols += [0.7 + off, 0.7 + np.zeros_like(t)]
+    write_raw(tmp_path / "d.raw", names, np.stack(cols, axis=1))
+    with pytest.raises(m.MeasureError, match="disabled state.*line vbp"):
+        benches.settled_tone(m.transient(str(tmp_path / "d.raw")), 30e-9, "d.raw")
+
+
+def test_missing_line_vector_fails(tmp_path):
+    t = np.linspace(0, 60e-9, 60001)
+    v = 0.2 * np.sin(2 * np.pi * 1e9 * t)
+    write_raw(tmp_path / "m.raw", ["time", "v(outp)", "v(outn)"], np.stack([t, v, -v], axis=1))
+    with pytest.raises(m.MeasureError, match="not in plot"):
+        benches.settled_tone(m.transient(str(tmp_path / "m.raw")), 30e-9, "m.raw")

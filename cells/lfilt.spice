@@ -1,0 +1,77 @@
+* lfilt: low-pass filters on the ring's bias lines vbn, vbl and vbp, after the last mirror (design
+* review DR5), with a start-up sequence so that enabling the ring does not leave the lines
+* unsettled for the filters' time constant.
+*
+* Ports
+*   vdd, vss          supply
+*   en                CMOS enable of the block (high = running)
+*   vbnm, vblm, vbpm  the masters' side: bias's tail master gate, latch master gate and the load
+*                     replica loop's node (low impedance within each loop's bandwidth)
+*   vbn, vbl, vbp     the ring's side: the gates of the ring's tails, latch tails and loads
+*
+* Each line: R_f (res_high_po, about 160 kohm) from the master to the ring, C_f (MOS, about 18 pF)
+* from the ring side to the line's reference (vss for the NMOS gates, vdd for the PMOS loads, so
+* the loads' V_SG follows supply steps): corner about 50 kHz. Noise of the masters and of the
+* V-I converter above the corner is divided by f/f_c; R_f's own noise at 1 MHz on the line is
+* sqrt(4kT R_f) f_c/f, about 2.6 nV/sqrt(Hz).
+*
+* Why a sequence: when the ring starts, the average gate charge of its tails, latches and loads
+* changes (their drains leave the disabled levels), by 10 to 50 fC a line. Into C_f alone that is
+* 0.5 to 3 mV, which R_f C_f (3 us) would take 10 us to drain below 0.5 mV, so the frequency would
+* drift long after enable. So while en is low the bypass switch shorts R_f and C_f hangs on the
+* line (C_f holds the line's settled value); at the rising edge of en, C_f is disconnected (it
+* keeps that value) and the ring's charge goes to the master through the bypass, settling with
+* the master's own time constant (a few ns, the line's gates being about 0.6 pF); T_b (about 25 ns)
+* after the edge, C_f is connected again and the bypass opens, together. Falling en connects C_f
+* at once, and the bypass closes at once too (the delay is reset), so a short drop of en restarts
+* the whole sequence.
+*   byp   high: bypass closed (en low, and for T_b after en rises)
+*   cdisb low: C_f disconnected (en high and byp high, i.e. during T_b only)
+
+.subckt lfilt vdd vss en vbnm vblm vbpm vbn vbl vbp
+
+* ---- sequence: enb, enbuf, the T_b delay (R_d C_d), byp and its complement, cdisb and its complement
+XMi1p enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; input inverter: the pin sees one small gate pair
+XMi1n enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMi2p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; drives R_d
+XMi2n enbuf enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XRd enbuf rd vss sky130_fd_pr__res_high_po w=0.35 l=72 ; R_d about 72 kohm: with C_d, T_b = 0.69 R_d C_d about 25 ns
+XCd vss rd vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ; C_d about 0.5 pF (MOS, inverted above 0.5 V)
+XMrs rd enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; resets the delay at once when en falls: the bypass closes within a fraction of a ns, so an enable dropped for less than T_b still restarts through the whole sequence
+XMi3p byp rd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; byp = not(delayed en); its slow input costs only a short crowbar current per edge
+XMi3n byp rd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMi4p bypn byp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; complement for the PMOS half of vbp's bypass
+XMi4n bypn byp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+* cdisb = nand(en, byp)
+XMn1p cdisb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; NAND pull-up on en
+XMn2p cdisb byp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; NAND pull-up on byp
+XMn1n cdisb en nx vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ; NAND stack, twice the unit width
+XMn2n nx byp vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ; NAND stack
+XMi5p cdis cdisb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; complement for the PMOS half of vbp's C_f switch
+XMi5n cdis cdisb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+
+* ---- vbn: tails' gate line (0.5 to 0.9 V)
+XRfn vbnm vbn vss sky130_fd_pr__res_high_po w=0.35 l=160 ; R_f about 160 kohm (w=0.35: high sheet resistance, least area)
+XSbn vbnm byp vbn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; bypass: about 1 kohm, so the ring's settling gate current drops little across it during T_b
+XDbn vbn bypn vbn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy on the line's side, gate in antiphase: takes back the bypass's injection as it opens
+XScn vbn cdisb cfn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; C_f switch: about 250 ohm at V_GS 1 V, so its thermal noise (in series with C_f it reaches the line undivided) stays below R_f's filtered noise
+XDcn cfn cdis cfn vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ; dummy on C_f's side, gate in antiphase: takes back the switch's injection into C_f at each edge; under half size because the line's side, held by the bypass, takes most of the switch's charge
+XCfn vss cfn vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF: LVT so the gate (0.5 to 0.9 V) stays inverted; L=10 keeps the channel's own RC at a few ns; large so that a switch's fC of injection is a small offset
+
+* ---- vbl: latch tails' gate line (0.5 to 0.9 V)
+XRfl vblm vbl vss sky130_fd_pr__res_high_po w=0.35 l=160 ; R_f about 160 kohm
+XSbl vblm byp vbl vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; bypass, as vbn's
+XDbl vbl bypn vbl vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; dummy, as vbn's
+XScl vbl cdisb cfl vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; C_f switch, as vbn's
+XDcl cfl cdis cfl vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ; dummy, as vbn's
+XCfl vss cfl vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF
+
+* ---- vbp: loads' gate line (0.1 to 1.1 V, referenced to vdd): transmission gates, C_f to vdd
+XRfp vbpm vbp vss sky130_fd_pr__res_high_po w=0.35 l=160 ; R_f about 160 kohm
+XSbpn vbpm byp vbp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; bypass, NMOS half (low vbp)
+XSbpp vbpm bypn vbp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; bypass, PMOS half (high vbp); its gate edge is in antiphase with the NMOS half's, so their feedthroughs cancel in part
+XScpn vbp cdisb cfp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; C_f switch, NMOS half
+XScpp vbp cdis cfp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; C_f switch, PMOS half: carries the line near its top (vdd - 0.6 V); equal width to the NMOS half, so their gate feedthroughs, in antiphase, cancel
+XCfp vdd cfp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF to vdd: LVT so V_SG 0.6 to 1.5 V keeps it inverted
+
+.ends lfilt

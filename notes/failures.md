@@ -173,3 +173,17 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     gain. The ring then runs with a swing above dV at that point; the tune rows hold there
     (step_min 2.66 %). Open (pending): wider loads and replica, re-centred with the delay
     capacitors, or a swing reference that does not follow the poly (design review R2).
+
+23. **Plain RC filters on the bias lines left the frequency drifting for microseconds after
+    enable.** Scratch tune runs at tt (schematic ring) with R_f 160 to 320 kohm and C_f about 5 to
+    10 pF on vbn, vbl and vbp, lines live while disabled: from the enable edge to 100 ns the average
+    across the filter resistors stayed at -2.4 mV (vbn), -3.0 mV (vbl) and -11 mV (vbp), against the
+    settling rule's 0.5 mV, and it decays with R_f C_f (microseconds). Cause: starting the ring moves
+    the average gate charge of its tails, latches and loads (their drains leave the disabled levels)
+    by 10 to 50 fC a line, and that charge lands on C_f. A bypass switch across R_f alone (closed for
+    40 ns) left 1 to 3 mV: the master then recharges C_f with C_f/g_m (up to about 90 ns at the
+    bottom of the band), and the switch's charge injection adds a step when it opens. Fix (cell
+    lfilt): at the enable edge C_f is disconnected (it keeps the settled value) while the bypass
+    carries the ring's charge to the master with the line's own small time constant; T_b (about
+    20 ns) later C_f is reconnected and the bypass opens, with antiphase dummies on the switches and
+    C_f about 18 pF, so the injection leaves about 0.2 mV (tt, both control ends).
