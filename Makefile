@@ -40,7 +40,7 @@ sim: deps layout
 
 # The datasheet's tuning curve (docs/tuning_tt.png, a generated file) from the make sim run.
 plots: sim
-	$(PYTHON) -m raksrc.plots $(SIM_OUT)/spec/tune/tt docs/tuning_tt.png
+	$(PYTHON) -m raksrc.plots tune $(SIM_OUT)/spec/tune/tt docs/tuning_tt.png
 
 # The fine tuning sweep: 121 control points (0.20 to 1.40 V by 10 mV) at the five corners, the
 # ring extracted, one signoff sim a corner running side by side (one ngspice thread each), then

@@ -9,11 +9,12 @@
 *                     replica loop's node (low impedance within each loop's bandwidth)
 *   vbn, vbl, vbp     the ring's side: the gates of the ring's tails, latch tails and loads
 *
-* Each line: R_f (res_high_po, about 160 kohm) from the master to the ring, C_f (MOS, about 18 pF)
-* from the ring side to the line's reference (vss for the NMOS gates, vdd for the PMOS loads, so
-* the loads' V_SG follows supply steps): corner about 50 kHz. Noise of the masters and of the
+* Each line: R_f (res_high_po, 160 kohm at tt) from the master to the ring, C_f (MOS, 15 to 18 pF
+* on vbn and vbl over their 0.45 to 0.85 V, 11 to 18 pF on vbp, tt) from the ring side to the line's
+* reference (vss for the NMOS gates, vdd for the PMOS loads, so the loads' V_SG follows supply
+* steps): corner about 60 kHz (55 to 95 kHz). Noise of the masters and of the
 * V-I converter above the corner is divided by f/f_c; R_f's own noise at 1 MHz on the line is
-* sqrt(4kT R_f) f_c/f, about 2.6 nV/sqrt(Hz).
+* sqrt(4kT R_f) f_c/f, about 3 nV/sqrt(Hz) (51 nV/sqrt(Hz) x 60 kHz / 1 MHz).
 *
 * Why a sequence: when the ring starts, the average gate charge of its tails, latches and loads
 * changes (their drains leave the disabled levels), by 10 to 50 fC a line. Into C_f alone that is

@@ -18,30 +18,38 @@ their SPICE netlists. The drawn core passes the kit's DRC in KLayout and Magic a
 ## Block diagram
 
 ```
-            +------------------------------- raksrc ---------------------------------+
- vctl ----->| vi: vctl/3 - offset -> R_vi -> I_vi    bias: I_T = 5 I_vi + 35 uA      |
-            |  (op-amp, NMOS pass, wide-  -------->  a stage (vbn, vbnc), latch 0.4 I_T|
- iref ----->|   swing cascoded mirror) <-- ioff,     (vbl), whole-load replica (vbp,  |
-            |                              op-amp    swing 0.5 V), buffer unit (vbb)   |
-            |                              bias        |  always on: lines live while  |
- en ------->|---+                                      |  en is low                    |
-            |   |                                      v                               |
+            +------------------------------- raksrc ----------------------------------+
+ vctl ----->| vi: vctl/3 - offset -> R_vi -> I_vi    bias: I_T = 5 I_vi + 35 uA        |
+            |  (op-amp, NMOS pass, wide-  -------->  a stage (vbnm, vbnc), latch      |
+ iref ----->|   swing cascoded mirror) <-- ioff,     0.4 I_T (vblm), whole-load       |
+            |                              op-amp    replica (vbpm, swing 0.5 V),     |
+            |                              bias      buffer unit (vbb); always on     |
+            |                                          | vbnm, vblm, vbpm             |
+            |                                          v                              |
+ en ------->|---+-----------------------------> lfilt: R_f 160 kohm, C_f 18 pF a line |
+            |   |                               (corner ~60 kHz); at enable C_f off   |
+            |   |                               and R_f bypassed for ~20 ns           |
+            |   |                                      | vbn, vbl, vbp (vbnc direct)  |
+            |   |                                      v                              |
             |   +-> ring: dcell1 -> dcell2 -> dcell3 -> (back to dcell1, wired straight)|
-            |       loads: PMOS (vbp) beside a 3.6 kohm poly resistor                  |
-            |       start kick on stage 1, released by stage 1's cascode gate (gc1)    |
-            |   |                                      v o3p, o3n                      |
-            |   +-> cmlbuf: pre-driver -> degenerated CML pair, 8 mA ------------------+--> outp, outn
-            +--------------------------------------------------------------------------+     100 ohm diff,
-                                                                                             200 fF a side
+            |       loads: PMOS (vbp) beside a 3.6 kohm poly resistor                 |
+            |       start kick on stage 1, released by stage 1's cascode gate (gc1)   |
+            |   |                                      v o3p, o3n                     |
+            |   +-> cmlbuf: pre-driver -> degenerated CML pair, 8 mA -----------------+--> outp, outn
+            +-------------------------------------------------------------------------+     100 ohm diff,
+                                                                                            200 fF a side
 ```
 
 Cells, one subcircuit a file in `cells/`: `dcell`, `ring` (the drawn leaf, holding the three
-dcells), `opamp`, `vi`, `bias`, `cmlbuf`, and the top `raksrc` (ports vdd vss vctl iref en outp
+dcells), `opamp`, `vi`, `bias`, `lfilt` (the bias lines' filters), `cmlbuf`, and the top `raksrc` (ports vdd vss vctl iref en outp
 outn). Benches in `benches/`, their post steps in `raksrc/benches.py` (`python3 -m raksrc.benches
 BENCH`), the measurement library in `raksrc/measure.py`, its tests in `tests/`. Ports that differ
 from the architecture's block table: `dcell` has a twelfth port `gc` (its switched cascode gate,
 a monitor from which the ring releases its start kick), `ring` has no `enb` and `bias` neither `en`
-nor `enb` (the kick no longer needs them), and `vi` has a sixth port `ibias` (the op-amp's bias).
+nor `enb` (the kick no longer needs them), `vi` has a sixth port `ibias` (the op-amp's bias), and
+the line filters, which the architecture places in `bias`, are a leaf of their own, `lfilt`
+(ports vdd vss en vbnm vblm vbpm vbn vbl vbp), because they need the enable for their start-up
+sequence and bias has none.
 
 ## Results
 
