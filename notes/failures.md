@@ -187,3 +187,20 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     carries the ring's charge to the master with the line's own small time constant; T_b (about
     20 ns) later C_f is reconnected and the bypass opens, with antiphase dummies on the switches and
     C_f about 18 pF, so the injection leaves about 0.2 mV (tt, both control ends).
+
+24. **The first line filters failed the settling rule at the top of the band at three corners.**
+    make sweep on 68e844f (extracted ring, 121 points a corner): the post step stopped at ss_cold
+    (18 points unsettled, worst -0.87 mV on vbn at 1.4 V), ff_cold (16, worst -0.92 mV on vbp) and
+    ss_cold_rclow (48, worst -2.7 mV on vbn at 1.4 V); tt and ss_hot held (worst 0.32 mV). Causes,
+    from scratch runs of two control points at four corners: (a) the C_f switch (W=4) has about
+    1 kohm at ss_cold, where the line sits at 0.88 V against a 1.62 V gate, so line and C_f took
+    R_on C_f = 17 ns to agree after reconnection, and the weak bypass left the line 10 mV off its
+    master at T_b; (b) the switches' dummies sat on C_f's side, where they cancel themselves over a
+    disconnect-reconnect cycle, so every cycle left +q/2 + C_ov V of the switch on the line (a
+    steady -0.2 mV at tt, -0.5 mV with a wider switch); (c) the bypass's injection into the load
+    replica's loop node, which recovers slowly where that loop rests at its rail (ss_cold_rclow,
+    top of the band, design failure note 22). Fix: bypass and C_f switches W=12 on vbn and vbl,
+    half-size dummies on the side that keeps the charge (the line; vbp's loop node for its
+    bypass), a smaller vbp bypass, a stronger NAND. Scratch runs (schematic ring, 0.9 and 1.4 V,
+    window from 35 ns): worst 0.30 mV (vbp, ss_cold), vbn and vbl within 0.25 mV at tt, ss_cold,
+    ff_cold and ss_cold_rclow.
