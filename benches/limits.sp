@@ -1,0 +1,103 @@
+* limits: raksrc outside its control range and under enable glitches, and its standby current
+* (issue 7, part 6). Every run starts with en low (the settled disabled state, checked by the post
+* step from 0 to 1 ns) and, where it runs, raises en at 1 ns in 50 ps; load 100 ohm differential
+* with 200 fF per side, 20 uA into iref, maximum step 10 ps as in the other benches.
+*   ctl0     control 0 V; the window 60 ns to 180 ns (after the filters' start-up sequence, T_b
+*            15 to 25 ns) says whether the ring rests or oscillates, and at what frequency, swing
+*            and supply current; at 180 ns the control returns to 0.8 V in 1 ns, and the run goes
+*            on 600 ns so that the masters' side (vbnm, vblm, vbpm) is back at its 0.8 V value
+*            (the V-I converter's input divider and op-amp, and the load replica's loop, leave
+*            their rails in 280 to 470 ns, ss_cold_rclow the slowest) while the ring side follows R_f C_f (3 us)
+*   ctlvdd   control at vdd: the same, window 130 to 150 ns (at this control the load replica's
+*            loop settles vbp with 15 to 35 ns after the sequence), return at 150 ns, 300 ns after
+*   ref      control 0.8 V, 60 ns: the masters' settled values there (post step from 40 ns)
+*   en_0.2   control 0.2 V: en drops at 45 ns for 5 ns (shorter than T_b), runs 100 ns to the
+*            restart's 10 full-swing cycles at the slowest corner, drops at 150 ns for 60 ns
+*            (longer than T_b), and runs 100 ns after that; the post step measures T_b from the
+*            bypass control xdut.xlf.byp and checks that the off times bracket it
+*   en_1.4   control 1.4 V: the same, drops at 45 ns (5 ns off) and at 100 ns (60 ns off), 50 ns
+*            after each restart so that the sequence ends inside its segment
+*   sb_1.4, sb_vdd  en low throughout at 1.4 V and at vdd control, 30 ns: standby current from a
+*            transient (the lines live), never from an .op
+* The post step (python3 -m raksrc.limits) prints t_restart_ns, restart_stuck, t_b_ns,
+* seq_faults, rests_ctl0 and f_ctl0_ghz (f_ctl0_unsettled_ghz where the settling rule fails),
+* swing, current and recover_ctl0_ns (and the same at vdd), line_offset_after_return_mv,
+* lines_away, line_tau_max_us, ctl_bw_khz and standby_ma. About 12 minutes a corner on one core
+* with the extracted ring.
+.include $ROOT/cells/raksrc.spice
+
+* Control: c1 + k1*vdd until ts, then c2 after a 1 ns ramp (k1 = 1 sets it at vdd).
+* Enable: 0 until 1 ns, then enon*vdd, with drops at d1 (for o1) and d2 (for o2); d1 and d2 past
+* the end of a run leave en high.
+.param c1=0 k1=0 c2=0.8 ts=1 enon=1 d1=1 o1=5n d2=2 o2=60n
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+vctl vctl 0 pwl(0 {c1+k1*vdd} {ts} {c1+k1*vdd} {ts+1n} {c2})
+ven en 0 pwl(0 0 1n 0 1.05n {enon*vdd} {d1} {enon*vdd} {d1+50p} 0 {d1+o1} 0 {d1+o1+50p} {enon*vdd} {d2} {enon*vdd} {d2+50p} 0 {d2+o2} 0 {d2+o2+50p} {enon*vdd})
+xdut vdd 0 vctl iref en outp outn raksrc
+rload outp outn 100
+cloadp outp 0 200f
+cloadn outn 0 200f
+
+.save v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+
+.control
+set num_threads=1
+* control 0 V, back to 0.8 V at 180 ns
+alterparam c1=0
+alterparam k1=0
+alterparam c2=0.8
+alterparam ts=180n
+reset
+tran 2p 780n 0 10p
+write limits_ctl0.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+destroy all
+* control at vdd, back to 0.8 V at 150 ns
+alterparam k1=1
+alterparam ts=150n
+reset
+tran 2p 450n 0 10p
+write limits_ctlvdd.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+destroy all
+* reference: control 0.8 V throughout
+alterparam k1=0
+alterparam c1=0.8
+alterparam ts=1
+reset
+tran 2p 60n 0 10p
+write limits_ref.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+destroy all
+* enable dropped and raised at 0.2 V control: 5 ns off at 45 ns, 60 ns off at 150 ns
+alterparam c1=0.2
+alterparam c2=0.2
+alterparam d1=45n
+alterparam d2=150n
+reset
+tran 2p 310n 0 10p
+write limits_en_0.2.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+destroy all
+* the same at 1.4 V control: 5 ns off at 45 ns, 60 ns off at 100 ns
+alterparam c1=1.4
+alterparam c2=1.4
+alterparam d2=100n
+reset
+tran 2p 210n 0 10p
+write limits_en_1.4.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+destroy all
+* standby: en low throughout, control 1.4 V, then vdd
+alterparam enon=0
+alterparam d1=1
+alterparam d2=2
+reset
+tran 2p 30n 0 10p
+write limits_sb_1.4.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+destroy all
+alterparam c1=0
+alterparam c2=0
+alterparam k1=1
+reset
+tran 2p 30n 0 10p
+write limits_sb_vdd.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+destroy all
+.endc
+.end
