@@ -204,3 +204,16 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     bypass), a smaller vbp bypass, a stronger NAND. Scratch runs (schematic ring, 0.9 and 1.4 V,
     window from 35 ns): worst 0.30 mV (vbp, ss_cold), vbn and vbl within 0.25 mV at tt, ss_cold,
     ff_cold and ss_cold_rclow.
+
+25. **The phase-noise estimate misses the stretch row.** Model bench runs (extracted ring, the
+    filters of failure note 23): -83.1 dBc/Hz at tt, -81.6 at ff_cold, -82.2 at ss_cold, -84.3 at
+    ss_hot, -82.3 at ss_cold_rclow, against -85 at 1 MHz from 1 GHz. Cause: the delay cells alone
+    give -82.8 to -85.8 dBc/Hz against the architecture's -88 budget; 49 to 65 % of that is flicker
+    noise of the latch tails' bottom devices (dcell XMl, W=32 L=0.3), which moves the latch current
+    and so f (-0.9 % per mV of vbl at tt), referred to the gate 13 nV/sqrt(Hz) at 1 MHz; then the
+    tail bottom's, the pair's and the loads' thermal noise. The independent-node form of Hajimiri
+    and Lee's sum gives -87.6 dBc/Hz at tt: a pair or latch device takes from one node what it
+    gives the other, so the estimate keeps each generator's correlation between a stage's nodes.
+    The bias chain adds -86.3 to -89.4 dBc/Hz, mostly the vbl and vbp filter resistors' own noise
+    (without the filters: -69.4 at tt). Not fixed (stretch row, listed): the latch tail and its
+    master need larger area and longer L, a change to the drawn ring.
