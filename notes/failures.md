@@ -217,3 +217,19 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     The bias chain adds -86.3 to -89.4 dBc/Hz, mostly the vbl and vbp filter resistors' own noise
     (without the filters: -69.4 at tt). Not fixed (stretch row, listed): the latch tail and its
     master need larger area and longer L, a change to the drawn ring.
+
+26. **The model's first delay law missed the band's ends.** Model bench at tt, extracted ring,
+    six tail currents: t_d = C dV / I_T + t_0 was off by -2.9 to +2.1 % (up to 7 % without the
+    swing term). Cause: the edge is driven by the load's current (1 + beta) I_T, with beta moving
+    from 0.41 to 0.52 over the band, and the node's capacitance depends on how far it swings.
+    Fix: t_d = (C_0 dV + C_1 dV^2) / I_S + t_0 with I_S = I_T + I_L and the swing read from the
+    ring's runs; within 0.13 to 0.63 % at the five corners.
+
+27. **The model bench's ring runs failed the settling rule, and one supply step left the range.**
+    Model bench runs with the first line filters: ff_cold 1.4 V (vbp 0.92 mV), ss_cold_rclow 1.4 V
+    (vbn 0.80 mV over 60 to 90 ns), and a supply run at ss_hot stepped to 1.44 V, below the 1.62 V
+    floor (vbn 1.67 mV). Causes: the filters' start-up residue (note 24); a supply step taken
+    from the corner's vdd without regard to the range's edge. Fix: the model's block run of the
+    ring takes its lines straight from bias (the filters pass DC; the whole-VCO run keeps them
+    and the settling rule); supply steps stay within 1.62 to 1.98 V (at a corner on the edge, one
+    of the two steps is the corner's vdd itself).
