@@ -44,7 +44,9 @@ plots: sim
 
 # The fine tuning sweep: 121 control points (0.20 to 1.40 V by 10 mV) at the five corners, the
 # ring extracted, one signoff sim a corner running side by side (one ngspice thread each), then
-# docs/sweep.csv (a generated file, naming its runs and the time taken). About 1.5 hours.
+# docs/sweep.csv (a generated file, naming its runs and the time taken, with each point's line
+# offset: a point that fails the settling rule is marked there, and the target fails). About 1.5
+# hours alone on 8 cores.
 SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ss_cold_rclow
 SWEEP_OUT := build/sweep
 sweep: deps layout
@@ -57,7 +59,7 @@ sweep: deps layout
 	status=0; for p in $$pids; do wait $$p || status=1; done; \
 	end=$$(date +%s); \
 	for c in $(SWEEP_CORNERS); do tail -n 3 $(SWEEP_OUT)/$$c.log; done; \
-	test $$status = 0 && $(PYTHON) -m raksrc.sweep csv docs/sweep.csv $(SWEEP_OUT) $$((end - start)) $(SWEEP_CORNERS)
+	$(PYTHON) -m raksrc.sweep csv docs/sweep.csv $(SWEEP_OUT) $$((end - start)) $(SWEEP_CORNERS) && test $$status = 0
 
 # pytest exits 5 when it collects no test: any non-zero exit fails the target.
 pytest: deps

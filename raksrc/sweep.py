@@ -24,12 +24,24 @@ from raksrc import measure as m
 CONTROLS = [round(0.20 + 0.01 * i, 2) for i in range(121)]
 
 
-def point(d: str, v: float) -> dict:
-    """Frequency (GHz), swing (mVpp), power (mW) and worst line offset (mV) of one point."""
+def point(d: str, v: float, strict: bool = True) -> dict:
+    """Frequency (GHz), swing (mVpp), power (mW) and worst line offset (mV) of one point. strict:
+    the settling rule raises (the post step); otherwise the offset is recorded beside the figures,
+    and a point at or above the rule's 0.5 mV does not count (the CSV says so)."""
     name = f"sweep_{v:.2f}.raw"
     p = m.transient(os.path.join(d, name))
     t0 = benches.t_from(v)
-    tn, line = benches.settled_tone(p, t0, name)
+    if strict:
+        tn, line = benches.settled_tone(p, t0, name)
+    else:
+        line = max(abs(x) for x in m.line_offsets(p, t0).values())
+        line = max(line, max(abs(x) for x in m.line_offsets(p, 0.0, benches.EN_EDGE).values()))
+        try:
+            tn = m.tone(p.vec("time").real, benches._diff(p), t0)
+        except m.MeasureError:
+            # the window itself is not settled (halves apart): no figure, the CSV leaves it blank
+            return {"vctl": v, "f_ghz": float("nan"), "swing_mvpp": float("nan"),
+                    "p_mw": float("nan"), "line_mv": line * 1e3}
     t = p.vec("time").real
     sel = t >= t0
     power = benches._average(t[sel], p.vec("v(vdd)").real[sel] * -p.vec("i(vsup)").real[sel])
@@ -37,8 +49,8 @@ def point(d: str, v: float) -> dict:
             "line_mv": line * 1e3}
 
 
-def table(d: str) -> list[dict]:
-    return [point(d, v) for v in CONTROLS]
+def table(d: str, strict: bool = True) -> list[dict]:
+    return [point(d, v, strict) for v in CONTROLS]
 
 
 def figures(rows: list[dict]) -> dict:
@@ -46,10 +58,11 @@ def figures(rows: list[dict]) -> dict:
     f = np.array([r["f_ghz"] for r in rows])
     v = np.array([r["vctl"] for r in rows])
     gain = np.diff(f) / np.diff(v)
+    gain = gain[np.isfinite(gain)]
     return {"f_lo_ghz": float(f[0]), "f_hi_ghz": float(f[-1]),
             "kvco_min_ghz_per_v": float(np.min(gain)), "kvco_max_ghz_per_v": float(np.max(gain)),
             "falling_steps": int(np.count_nonzero(gain <= 0)),
-            "swing_min_mvpp": float(min(r["swing_mvpp"] for r in rows)),
+            "swing_min_mvpp": float(np.nanmin([r["swing_mvpp"] for r in rows])),
             "line_offset_max_mv": float(max(r["line_mv"] for r in rows))}
 
 
@@ -63,7 +76,7 @@ def post(d: str) -> None:
 
 
 def write_csv(out: str, root: str, seconds: float, corners: list[str]) -> None:
-    tables = {c: table(os.path.join(root, c, "spec", "sweep", c)) for c in corners}
+    tables = {c: table(os.path.join(root, c, "spec", "sweep", c), strict=False) for c in corners}
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             check=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout"],
@@ -75,17 +88,24 @@ def write_csv(out: str, root: str, seconds: float, corners: list[str]) -> None:
                  f"{' with uncommitted changes to cells, benches or layout' if dirty else ''}; "
                  f"the sweep took {seconds:.0f} s wall time\n")
         fh.write("# columns per corner: frequency (GHz), differential swing at the load (mVpp), "
-                 "supply power (mW)\n")
-        fh.write("vctl_v," + ",".join(f"{c}_f_ghz,{c}_swing_mvpp,{c}_p_mw" for c in corners) + "\n")
+                 "supply power (mW), largest average across a line-filter resistor (mV) over the "
+                 "window or before the enable edge; a point at or above 0.5 mV fails the settling "
+                 "rule and its figures do not count; a blank figure: the window's halves disagreed "
+                 "(not settled), no figure\n")
+        fh.write("vctl_v," + ",".join(f"{c}_f_ghz,{c}_swing_mvpp,{c}_p_mw,{c}_line_mv" for c in corners) + "\n")
         for i, v in enumerate(CONTROLS):
             cells = [f"{v:.2f}"]
             for c in corners:
                 r = tables[c][i]
-                cells += [f"{r['f_ghz']:.5f}", f"{r['swing_mvpp']:.1f}", f"{r['p_mw']:.3f}"]
+                meas = [f"{r['f_ghz']:.5f}", f"{r['swing_mvpp']:.1f}", f"{r['p_mw']:.3f}"]
+                cells += ["" if x == "nan" else x for x in meas] + [f"{r['line_mv']:.3f}"]
             fh.write(",".join(cells) + "\n")
     for c in corners:
         figs = figures(tables[c])
-        print(f"{c}: " + ", ".join(f"{k} {val:.4g}" for k, val in figs.items()))
+        unsettled = sum(r["line_mv"] >= m.SETTLE_MAX_V * 1e3 or not np.isfinite(r["f_ghz"])
+                        for r in tables[c])
+        print(f"{c}: " + ", ".join(f"{k} {val:.4g}" for k, val in figs.items())
+              + f", unsettled points {unsettled}")
 
 
 def main(argv: list[str]) -> int:
