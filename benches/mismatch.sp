@@ -20,7 +20,7 @@ cloadn outn 0 200f
 
 .control
 set num_threads=1
-tran 2p 60n 0 10p
+tran 2p 85n 0 10p
 write mismatch.raw v(outp) v(outn) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 .endc
 .end

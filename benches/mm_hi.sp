@@ -1,6 +1,6 @@
 * mm_hi: the band's end under mismatch (design review R1): one fixed-seed mismatch sample (signoff
 * draws it) at 1.4 V control, the top of the band (row f_hi_mm at ss_hot).
-* One run from en low, en raised at 1 ns, 60 ns; the post step (python3 -m raksrc.benches mm_hi) prints f_ghz from 35 ns on, with the same settling
+* One run from en low, en raised at 1 ns, 85 ns; the post step (python3 -m raksrc.benches mm_hi) prints f_ghz from 60 ns on, with the same settling
 * checks as the tune bench (first and second halves of the window within 0.3 %).
 * Disabled state first: en is low from t = 0, so the operating point is the disabled block (bias
 * lines and their filters live and settled, lfilt's bypass closed, the ring held apart by its
@@ -21,7 +21,7 @@ cloadn outn 0 200f
 
 .control
 set num_threads=1
-tran 2p 60n 0 10p
+tran 2p 85n 0 10p
 write mm_hi.raw v(outp) v(outn) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 .endc
 .end

@@ -1,7 +1,7 @@
 * push: supply pushing, supply at vdd - 0.18, vdd, vdd + 0.18 V, at control 0.8 V (the
 * specification's row, mid-band; design review DR3) and at 0.2 and 1.4 V (design review R6: the
 * project's own figures). Each run starts with en low, raises it at 1 ns and runs to tstop (150 ns
-* at 0.2 V control, measured from 60 ns as in the tune bench; 60 ns from 35 ns otherwise); the
+* at 0.2 V control, measured from 60 ns as in the tune bench; 85 ns from 60 ns otherwise); the
 * post step (python3 -m raksrc.benches push) measures frequency and I_vi and prints
 * pushing_pct_per_v and ivi_pct_per_v at 0.8 V, pushing_0p2_pct_per_v and pushing_1p4_pct_per_v
 * (each the larger slope of the two halves, over f at vdd).
@@ -28,17 +28,17 @@ set num_threads=1
 alterparam vc=0.8
 alterparam dv=-0.18
 reset
-tran 2p 60n 0 10p
+tran 2p 85n 0 10p
 write push_0.8_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam dv=0
 reset
-tran 2p 60n 0 10p
+tran 2p 85n 0 10p
 write push_0.8_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam dv=0.18
 reset
-tran 2p 60n 0 10p
+tran 2p 85n 0 10p
 write push_0.8_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam vc=0.2
@@ -60,17 +60,17 @@ destroy all
 alterparam vc=1.4
 alterparam dv=-0.18
 reset
-tran 2p 60n 0 10p
+tran 2p 85n 0 10p
 write push_1.4_lo.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam dv=0
 reset
-tran 2p 60n 0 10p
+tran 2p 85n 0 10p
 write push_1.4_mid.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam dv=0.18
 reset
-tran 2p 60n 0 10p
+tran 2p 85n 0 10p
 write push_1.4_hi.raw v(outp) v(outn) v(vdd) i(v.xdut.vsense_ivi) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 .endc

@@ -3,7 +3,7 @@
 * at 1 ns and runs to tstop; the post step (python3 -m raksrc.benches tune) measures to the end:
 * 0.2 to 0.4 V run to 150 ns and are measured from 60 ns (the V-I loop is slowest there and the
 * frequency settles with a time constant near 15 ns; the 90 ns window holds at least 12 periods
-* of the slowest corner, about 0.16 GHz), 0.5 to 1.4 V run to 60 ns from 35 ns; first and second
+* of the slowest corner, about 0.16 GHz), 0.5 to 1.4 V run to 85 ns from 60 ns; first and second
 * halves of the window must agree within 0.3 % in frequency and 2 % in amplitude.
 * Prints f_lo_ghz, f_hi_ghz, step_min_pct, step_max_pct, swing_min_mvpp, p_top_mw and
 * tail_vds_min_mv (least drain voltage of the tail bottom devices over the band, at the
@@ -38,7 +38,7 @@ foreach v 0.2 0.3 0.4
 end
 foreach v 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   alter vctl dc = $v
-  tran 2p 60n 0 10p
+  tran 2p 85n 0 10p
   write tune_{$v}.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.xring.xd1_tn) v(xdut.xring.xd2_tn) v(xdut.xring.xd3_tn) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
   destroy all
 end

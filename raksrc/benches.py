@@ -23,12 +23,13 @@ TUNE_CONTROLS = [round(0.2 + 0.1 * i, 1) for i in range(13)]
 # Window of the tuning runs: from here to the end of each run (the deck's tstop follows control).
 # At the bottom of the band (0.2 to 0.4 V) the V-I loop is slowest (unity gain near 8 MHz at
 # ss_hot) and the frequency settles from the enable edge with a time constant near 15 ns, so
-# those runs go to 150 ns and are measured from 60 ns; the others from 35 ns, after the line
-# filters' start-up sequence (lfilt: C_f back on the line about 20 to 30 ns after the edge) and the
-# load replica loop's recovery from it (vbp within about 0.1 mV of settled by 40 ns at ss_hot).
+# those runs go to 150 ns and are measured from 60 ns; the others run to 85 ns, also from 60 ns:
+# after the line filters' start-up sequence (lfilt: C_f back on the line 15 to 25 ns after the
+# edge) the load replica's loop node still rings from the loads' start-up charge (vbpm 6 mV off
+# at 30 ns, ss_hot, 0.5 V control) and is settled by about 45 ns (design failure note 28).
 LOW_CONTROL_MAX = 0.4
 LOW_T_FROM = 60e-9
-HIGH_T_FROM = 35e-9
+HIGH_T_FROM = 60e-9
 
 
 def t_from(vctl: float) -> float:
@@ -49,7 +50,7 @@ PUSH_DV = 0.18
 
 VI_CONTROLS = [0.2, 0.8, 1.4]
 REPLICA_CONTROLS = [0.2, 1.4]
-MISMATCH_T_FROM = 35e-9
+MISMATCH_T_FROM = 60e-9
 
 
 def tag(v: float) -> str:

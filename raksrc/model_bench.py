@@ -71,8 +71,8 @@ LOW_CONTROL_MAX = 0.4                # step 3 points at or below this control ru
 # the low points hold >= 12 periods of the slowest corner (0.18 GHz) in their window.
 T_STOP_LO, T_FROM_LO = 120e-9, 50e-9
 T_STOP_HI, T_FROM_HI = 60e-9, 35e-9
-# Step 5, the whole VCO, as the tune bench runs 0.8 V: to 60 ns, measured from 35 ns.
-T_STOP_VCO, T_FROM_VCO = 60e-9, 35e-9
+# Step 5, the whole VCO, as the tune bench runs 0.8 V: to 85 ns, measured from 60 ns.
+T_STOP_VCO, T_FROM_VCO = 85e-9, 60e-9
 EN_EDGE = 1e-9                       # every transient holds en low from 0 and raises it here
 VCM_DROP = 0.2                       # step 2 holds the ring's nodes this far below vdd (crossing)
 ORDERS = (1, 3, 5, 7, 9)             # odd harmonics of the ring's waveform kept by the model

@@ -1,8 +1,8 @@
 * model/vco: the whole VCO at 0.8 V control for the model bench (raksrc/model_bench.py, step 5),
 * run as benches/tune.sp runs it: raksrc (cells/raksrc.spice over the listed cells, the ring
 * extracted) into 100 ohm differential and 200 fF per side, en low at t = 0 and rising at 1 ns,
-* to the stop time the script fills in (60 ns, as the tune bench above 0.4 V); the script measures
-* from 35 ns (frequency, swing and third harmonic at the load), on settled lines (both ends of each
+* to the stop time the script fills in (85 ns, as the tune bench above 0.4 V); the script measures
+* from 60 ns (frequency, swing and third harmonic at the load), on settled lines (both ends of each
 * line filter's resistor are saved: raksrc/measure.py's rule).
 * Benches share no results: this is simulated here. The script fills the lines marked @...@ and
 * reads vco.raw.

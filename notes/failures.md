@@ -233,3 +233,14 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     ring takes its lines straight from bias (the filters pass DC; the whole-VCO run keeps them
     and the settling rule); supply steps stay within 1.62 to 1.98 V (at a corner on the edge, one
     of the two steps is the corner's vdd itself).
+
+28. **The tune bench failed the settling rule at ss_hot with windows from 35 ns.** CI run of
+    df201bf (stopped once the failure showed, the other tune corners holding within 0.36 mV):
+    tune at ss_hot, 0.5 V control: +0.577 mV across vbp's filter resistor over 35 to 60 ns.
+    Cause: while the bypass is closed and C_f is off, the loads' start-up gate charge lands on
+    the load replica's loop node (2.5 pF), which it pulls 12 mV (50 mV at 0.2 V control) off;
+    the loop recovers with an overshoot (+6 mV at 30 to 35 ns) that outlasts T_b, so the line,
+    frozen at T_b, and its master disagree until about 45 ns. Fix: every frequency window starts
+    at 60 ns (runs above 0.4 V control go to 85 ns): in that run the master is within 0.1 mV of its
+    final value from 45 ns at every control point. The design settles its frequency in 60 ns
+    from enable, not 35 (datasheet).
