@@ -41,10 +41,14 @@ XMi2n enbuf enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum dev
 XRd enbuf rd vss sky130_fd_pr__res_high_po w=0.35 l=72 ; R_d about 72 kohm: with C_d, T_b = 0.69 R_d C_d about 25 ns
 XCd vss rd vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ; C_d about 0.5 pF (MOS, inverted above 0.5 V)
 XMrs rd enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; resets the delay at once when en falls: the bypass closes within a fraction of a ns, so an enable dropped for less than T_b still restarts through the whole sequence
-XMi3p byp rd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; byp = not(delayed en); its slow input costs only a short crowbar current per edge
-XMi3n byp rd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
-XMi4p bypn byp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; complement for the PMOS half of vbp's bypass
-XMi4n bypn byp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMi3p x1 rd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; first of three inverters from the slow R_d C_d node to byp = not(delayed en); its slow input costs only a short crowbar current per edge
+XMi3n x1 rd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMi6p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; second inverter: sharpens the edge
+XMi6n x2 x1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; second inverter
+XMi7p byp x2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; third inverter, drives the bypass switches (about 40 fF of gates) in about 0.1 ns: a bypass opening over 5 ns (one minimum inverter) let the lines sag 16 mV before C_f came back, and the ring lost swing for a cycle at T_b (design failure note 29)
+XMi7n byp x2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; third inverter
+XMi4p bypn byp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; complement: the PMOS half of vbp's bypass and the bypass dummies
+XMi4n bypn byp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; pull-down of the complement
 * cdisb = nand(en, byp)
 XMn1p cdisb en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; NAND pull-up on en; sized up with the stack so the C_f switches' gates move in about 0.1 ns
 XMn2p cdisb byp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; NAND pull-up on byp

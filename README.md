@@ -154,10 +154,16 @@ failed stands on the pending list, `signoff/pending`, which `make test` prints a
 
 ## Documents
 
+- *raksrc datasheet* (in `docs/`): pins, operating conditions, every row at each corner marked
+  model, schematic or extracted with its run, mismatch, the control input, enable and standby,
+  the limits of use, the phase-noise estimate, area, and what is pending.
+- *raksrc error budget* (in `docs/`): how frequency error, amplitude and supply pushing reach the
+  reflectometer's power ratios, and why each row's limit sits where it does.
 - *raksrc review table* (in `docs/`): the plan's design review DR1 to DR9, the second review's
   cases and the review of the first cut (R1 to R8) with its mismatch budget: the test or run that
   answers each, and its status.
 - *Design failures met on the way* (in `notes/`): each design failure, its cause and its fix.
-- The tuning curve at the typical corner (`docs/tuning_tt.png`), made by `raksrc/plots.py` from the
-  tune run named in the results; the ring core's layout (`docs/ring_layout.png`), made by
-  `layout/png.py` (`make layout-png`).
+- The fine tuning sweep (`docs/sweep.csv`, made by `make sweep` through `raksrc/sweep.py`) and the
+  plots drawn from it by `raksrc/plots.py` (`docs/tuning_corners.png`, `docs/tuning_gain.png`,
+  `docs/swing.png`); the tuning curve at the typical corner (`docs/tuning_tt.png`, `make plots`);
+  the ring core's layout (`docs/ring_layout.png`, made by `layout/png.py`, `make layout-png`).

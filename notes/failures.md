@@ -244,3 +244,13 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     at 60 ns (runs above 0.4 V control go to 85 ns): in that run the master is within 0.1 mV of its
     final value from 45 ns at every control point. The design settles its frequency in 60 ns
     from enable, not 35 (datasheet).
+
+29. **The second line filters broke the start-up row.** CI run of df201bf (stopped): startup
+    t_start 24.5 ns at tt, 29.7 at ss_hot, 26.6 at ss_cold, 25.1 at ss_cold_rclow against 20 ns;
+    the limits bench's restarts at tt 21.2 ns. Cause: byp came from one minimum inverter on the
+    slow R_d C_d node and, with the W=12 bypass switches of note 24 as its load, fell over about
+    5 ns; while the bypass opened slowly and C_f was still off, the ring's gate current made vbl
+    sag 16 mV and vbn 5 mV, then C_f's return jumped them back, and the ring lost swing for a
+    cycle at T_b, so full swing counted only after T_b (about 20 ns). Fix: three inverters from
+    the R_d C_d node to byp (the last W=4/2), so the bypass opens in about 0.1 ns and C_f follows
+    one gate later.
