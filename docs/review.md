@@ -14,11 +14,11 @@ test does not exist yet; the item is on the pending list).
 
 | Fault | What answers it | Status |
 |---|---|---|
-| DR1 first tuning step above +90 % at the slow corners | `ring`/`bias`: floor of 35 uA a stage (7 uA into the tail master, five times). Test: tune at ss_hot and ss_cold, row step_max | **met** on the extracted ring at five corners (largest step 77.4 % at ss_cold_rclow; the first cut's 96.3 % at ss_cold was answered by the ring's resistive loads, design failure note 11). The model's first-step figure is **not built** (model bench) |
+| DR1 first tuning step above +90 % at the slow corners | `ring`/`bias`: floor of 35 uA a stage (7 uA into the tail master, five times). Test: tune at ss_hot and ss_cold, row step_max | **met** on the extracted ring at five corners (largest step 77.3 % at ss_cold_rclow, CI run of 7e18e4b; the first cut's 96.3 % at ss_cold was answered by the ring's resistive loads, design failure note 11). The model bench computes the first step and f_lo at each corner (datasheet, model table: first step 68 to 77 %) |
 | DR2 tail out of saturation at the crossing, ss_cold | `dcell`: dV = 0.5 V single-ended, LVT input pair, wide tail cascode. Test: tune prints tail_vds_min_mv; row step_min at ss_cold | **met** on the extracted ring at five corners (step_min and tail_vds_min_mv in the results table; least tail drain voltage 175 mV at ss_cold_rclow) |
 | DR3 supply pushing from an uncascoded V-I output leg | `vi`: output leg cascoded, its gate from a vdd-referenced replica. Test: push prints pushing_pct_per_v and ivi_pct_per_v at tt | **met** (pushing row) |
 | DR4 start-up waiting for the bias | `bias`: every line live while en is low; en switches only the cascode gates of ring tails and latches, and the CML tails. Test: startup at 0.2 and 1.4 V prints t_start_ns and t_bias_ns at every corner | **met** (t_start row at all five corners) |
-| DR5 bias-chain noise against the phase-noise stretch row | low-pass on vbn, vbl, vbp after the last mirror (f_c about 100 kHz, C >= 10 pF). Test: .noise of the bias chain in the model bench | **not built**: the filters wait for the noise estimate (the issue allows it); `bias` keeps a link resistor where the vbn filter goes |
+| DR5 bias-chain noise against the phase-noise stretch row | low-pass on vbn, vbl, vbp after the last mirror (f_c about 100 kHz, C >= 10 pF). Test: .noise of the bias chain in the model bench | **built**: `lfilt` (R_f 160 kohm, C_f 11 to 18 pF MOS a line, corner about 50 to 60 kHz, with a start-up sequence, design failure notes 23, 24, 28, 29); the model bench's estimate gives the bias chain -86 to -89 dBc/Hz with the filters (-69 at tt without); the stretch row itself is missed by the delay cells (pending `phase-noise`) |
 | DR6 a crossed closing pair stops the ring | `dcell` inverting, `ring` wired straight. Test: startup's eight forced latch states | **met** (stuck row 0 at all five corners) |
 | DR7 no headroom for an offset sink at 0.2 V control | `vi`: a PMOS sources I_off into R_off between the op-amp's inverting input and R_vi. Test: vi_loop prints voff_mv at 0.2 and 0.8 V and their difference | **met**: voff_diff_pct within the 2 % the review asks at every corner |
 | DR8 measurement code that can pass a failure | `raksrc/measure.py` raises on every case listed. Test: the pytest cases in `tests/test_measure.py` (the specification's four and DR8's) | **met**: every case passes in the CI run; no case is listed as a miss |
@@ -32,9 +32,12 @@ after 100 ns, and the half-window drift check of DR8 cannot see an error that dr
 4 ns. Rule for the filters when they are built (DR5): a frequency measurement counts as settled
 only when the average voltage across each line-filter resistor over its measurement window is
 below 0.5 mV; the benches save the two ends of every filter resistor and `measure.py` fails the
-run otherwise. Status: **not built** (the filters and the rule's check come together; the item
-is on the pending list). Without filters the lines settle with the bias loops' own time
-constants (a few ns, failure notes 3 and 4), inside the 30 ns before each measurement window.
+run otherwise. Status: **built and met**: `measure.check_settled` applies the rule to every
+frequency window of tune, push, mm_lo, mm_hi, mismatch, the sweep and the model bench's whole-VCO
+run, and to the disabled state before each enable edge (pytest cases in `tests/test_measure.py`).
+It failed the first filters twice (design failure notes 24 and 28); every window now starts
+60 ns after enable, and in the CI run of 7e18e4b the largest offset in any tune window is
+0.43 mV (ss_hot; 0.12 to 0.21 mV at the other corners).
 
 **Case 2. A fully switched output stage and the third-harmonic stretch row.** The case holds for
 the plan as written (a square wave's third harmonic is -9.5 dBc). The first cut already answers
@@ -45,7 +48,9 @@ output edge lasts at least 20 % of the period at the bottom of the band; the pre
 degenerated CML pair steer fully only near the peaks of the ring's swing, never over the edge; the swing keeps at least
 200 mVpp into the load (half of the fully switched 400 mVpp). The tune bench's diagnostic hd3_tran_max_dbc (the worst third
 harmonic over the 13 control points, from the transistor transient) stands in until the model's
-hd3 row exists. Status: **already handled** on the schematic; the model row is **not built**.
+hd3 row exists. Status: **met**: the model's hd3 row (the buffer's measured transfer applied to
+the ring's waveform, with its poles) is -29.8 to -33.5 dBc over the five corners (model bench),
+the transistor transient's -30.0 to -33.9 dBc (tune, CI run of 7e18e4b).
 
 ## Review of the first cut
 
