@@ -68,7 +68,7 @@ detector bandwidth moves f by 0.23 MHz **(analysis)**, within the 1 MHz share.
 they settle can be off by gm/I x (line offset), 2 % per mV at the bottom of the band. The project's
 settling rule (a frequency counts only when the average across each filter resistor over the window
 is below 0.5 mV) bounds that error at about 1 % at 0.2 V control and 0.4 % at mid-band in every
-bench; the start-up sequence of lfilt keeps the lines there from 35 ns after enable. A control
+bench, from 60 ns after enable (the start-up sequence of lfilt and the load replica loop settle by then). A control
 step, in contrast, settles with the filters (control bandwidth, datasheet).
 
 ## 3. Amplitude flatness
