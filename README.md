@@ -55,8 +55,8 @@ sequence and bias has none.
 
 All figures below are from one run: `.ci/run` (that is, `make test`: pytest, the ring's layout,
 `signoff run signoff/ring.toml`, then `signoff run signoff/raksrc.toml`) with an empty HOME on a
-fresh clone of commit 7e18e4b, 2026-12-23, (run not finished at this writing) wall time on 8 cores; verdict of the ring alone
-SIGNOFF PASS ring: 5 passed; not applicable: lef, rebuilt, goals, faults, of the whole block NOT FINISHED at this writing (see the closing note). **extracted**: the ring core from its layout
+fresh clone of commit 7e18e4b, 2026-12-23, on 8 cores (spec check 3794 s; the faults check, the planted no-kick fault, was still running when this was written); verdict of the ring alone
+SIGNOFF PASS ring: 5 passed; not applicable: lef, rebuilt, goals, faults, of the whole block not reached when this was written: its spec check ended OPEN (15 of 17 items passed, the two others on the pending list), lock PASS, the faults check still running. **extracted**: the ring core from its layout
 (Magic, capacitance only), the other blocks as schematics; every frequency is counted only on
 settled bias lines (the settling rule: below 0.5 mV across each line-filter resistor, from 60 ns
 after enable). Corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, poly and MIM high), ss_cold
@@ -84,12 +84,12 @@ The project's own rows, same run:
 | Row (project) | Limit | Figure | Status |
 |---|---|---|---|
 | f_lo_mm: f at 0.2 V, every one of 20 mismatch samples (GHz) | <= 0.45 | ff_cold 0.304 to 0.471 (sigma/mean 8.8 %, 1 above); ss_cold_rclow 0.335 to 0.517 (8.7 %, 1 above) | **missed**: pending |
-| f_hi_mm: f at 1.4 V, every one of 20 mismatch samples (GHz) | >= 1.5 | ss_hot 1.543 to 1.693 (16 samples) | see the datasheet |
-| replica_pm: replica loop phase margin, disabled and running, 0.2 and 1.4 V (deg) | >= 45 | tt 65.1, ss_hot 75.7, ss_cold n/a, ff_cold n/a, ss_cold_rclow n/a | pending at ss_cold_rclow (1.4 V: the loop is open) |
-| t_restart / restart_stuck / restart_sequence (limits bench) | <= 20 ns / 0 / 0 | tt n/a / n/a / n/a, ss_hot n/a / n/a / n/a, ss_cold n/a / n/a / n/a, ff_cold n/a / n/a / n/a, ss_cold_rclow n/a / n/a / n/a | met |
+| f_hi_mm: f at 1.4 V, every one of 20 mismatch samples (GHz) | >= 1.5 | ss_hot 1.543 to 1.772 (20 samples) | met |
+| replica_pm: replica loop phase margin, disabled and running, 0.2 and 1.4 V (deg) | >= 45 | tt 65.1, ss_hot 75.7, ss_cold 70.8, ff_cold 62.2, ss_cold_rclow n/a | pending at ss_cold_rclow (1.4 V: the loop is open) |
+| t_restart / restart_stuck / restart_sequence (limits bench) | <= 20 ns / 0 / 0 | tt 6.69 / 0 / 0, ss_hot 6.48 / 0 / 0, ss_cold 6.03 / 0 / 0, ff_cold 15.19 / 0 / 0, ss_cold_rclow 7.42 / 0 / 0 | met |
 
 Mismatch, 20 fixed-seed samples at tt, 0.8 V control, no trim (reported rows): frequency
-1.262 to 1.572 GHz, sigma/mean 4.40 % (population sigma of the 20 samples); duty-cycle error
+1.262 to 1.572 GHz, sigma/mean 4.52 % (signoff's statistic); duty-cycle error
 0.06 to 3.38 %.
 
 Tuning table at tt from the same run (`python -m raksrc.table` on the run's tune folder; `make

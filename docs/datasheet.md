@@ -11,7 +11,7 @@ How to read the figures. Every figure names its source:
 **extracted** (transistor simulation with the ring core extracted from its drawn layout, the
 other blocks from their SPICE netlists), **schematic** (transistor simulation of a block that is
 not drawn), **model** (the Python model, `raksrc/model.py`, fitted at the same corner to block
-simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the CI run of commit 7e18e4b (`.ci/run` on a fresh clone, empty HOME, 2026-12-23; the run folders build/signoff/raksrc/spec/BENCH/CORNER of that clone) unless a line names another run.
+simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the CI run of commit 7e18e4b (`.ci/run` on a fresh clone, empty HOME, 2026-12-23; its spec check ended OPEN after 3794 s with every failure on the pending list; its faults check had not ended when this was written) unless a line names another run.
 
 ## Pins
 
@@ -75,14 +75,14 @@ largest line offset across a filter resistor in any tune window 0.12 / 0.43 / 0.
 | Row (project) | Limit | Figure | Source |
 |---|---|---|---|
 | f_lo_mm: f at 0.2 V, 20 mismatch samples (GHz) | <= 0.45 in every sample | ff_cold 0.304 to 0.471 (sigma/mean 8.8 %, 1 sample above); ss_cold_rclow 0.335 to 0.517 (8.7 %, 1 above): **missed**, pending | extracted |
-| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | ss_hot: 1.543 to 1.693 (16 of 20 samples in the run, the run stopped before the rest), sigma/mean 2.2 %: see pending | extracted |
-| replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt n/a, ss_hot n/a, ss_cold n/a, ff_cold n/a, ss_cold_rclow no figure (the loop is open at 1.4 V: pending) | schematic |
-| t_restart: enable dropped and raised while running (ns) | <= 20 | tt n/a, ss_hot n/a, ss_cold n/a, ff_cold n/a, ss_cold_rclow n/a | extracted |
-| restart_stuck, restart_sequence | 0, 0 | tt n/a, n/a, ss_hot n/a, n/a, ss_cold n/a, n/a, ff_cold n/a, n/a, ss_cold_rclow n/a, n/a | extracted |
+| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | ss_hot: 1.543 to 1.772 (20 of 20 samples in the run), sigma/mean 2.8 %: met | extracted |
+| replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 65.1, ss_hot 75.7, ss_cold 70.8, ff_cold 62.2, ss_cold_rclow no figure (the loop is open at 1.4 V: pending) | schematic |
+| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 6.69, ss_hot 6.48, ss_cold 6.03, ff_cold 15.19, ss_cold_rclow 7.42 | extracted |
+| restart_stuck, restart_sequence | 0, 0 | tt 0, 0, ss_hot 0, 0, ss_cold 0, 0, ff_cold 0, 0, ss_cold_rclow 0, 0 | extracted |
 
 ## Mismatch (20 fixed-seed samples, no trim, tt, 0.8 V control)
 
-Frequency 1.262 to 1.572 GHz, sigma/mean 4.40 % (population sigma of the 20 samples); duty-cycle error 0.06 to 3.38 % (reported rows, extracted).
+Frequency 1.262 to 1.572 GHz, sigma/mean 4.52 % (signoff's statistic); duty-cycle error 0.06 to 3.38 % (reported rows, extracted).
 
 ## Model (fitted at each corner to block simulations; `raksrc/model.py`)
 
@@ -177,16 +177,16 @@ shorted).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
-| control 0 V: rests (1) or oscillates (0) | n/a | n/a | n/a | n/a | n/a |
-| control 0 V: f (GHz) / swing (mVpp) | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a |
-| control 0 V back to 0.8 V: recovery (ns) | n/a | n/a | n/a | n/a | n/a |
-| control at vdd: rests (1) or oscillates (0) | n/a | n/a | n/a | n/a | n/a |
-| control at vdd: f (GHz) / swing (mVpp) / supply current (mA) | n/a / n/a / n/a | n/a / n/a / n/a | n/a / n/a / n/a | n/a / n/a / n/a | n/a / n/a / n/a |
-| control at vdd back to 0.8 V: recovery (ns) | n/a | n/a | n/a | n/a | n/a |
-| restart after an enable drop, worst (ns) | n/a | n/a | n/a | n/a | n/a |
-| T_b, the filters' start-up sequence (ns) | n/a | n/a | n/a | n/a | n/a |
-| standby current, en low, worst of 1.4 V and vdd control (mA) | n/a | n/a | n/a | n/a | n/a |
-| line time constant, slowest (us) / control bandwidth (kHz) | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a |
+| control 0 V: rests (1) or oscillates (0) | 0 | 0 | 0 | 0 | 0 |
+| control 0 V: f (GHz) / swing (mVpp) | 0.1488 / 187 | 0.1262 / 185 | 0.1476 / 207 | 0.1750 / 179 | 0.1911 / 105 |
+| control 0 V back to 0.8 V: recovery (ns) | 280 | 284 | 344 | 294 | 472 |
+| control at vdd: rests (1) or oscillates (0) | 0 | 0 | 0 | 0 | 0 |
+| control at vdd: f (GHz) / swing (mVpp) / supply current (mA) | 2.6247 / 271 / 17.4 | 1.8292 / 288 / 14.3 | 2.1605 / 316 / 14.8 | 3.9182 / 217 / 20.9 | 2.7075 / 260 / 17.0 |
+| control at vdd back to 0.8 V: recovery (ns) | 166 | 194 | 182 | 172 | 194 |
+| restart after an enable drop, worst (ns) | 6.69 | 6.48 | 6.03 | 15.19 | 7.42 |
+| T_b, the filters' start-up sequence (ns) | 18.6 | 24.0 | 19.6 | 14.8 | 15.4 |
+| standby current, en low, worst of 1.4 V and vdd control (mA) | 4.70 | 3.58 | 3.74 | 6.27 | 4.88 |
+| line time constant, slowest (us) / control bandwidth (kHz) | 3.00 / 53 | 3.37 / 47 | 3.36 / 47 | 2.62 / 61 | 2.73 / 58 |
 
 "Recovery": from the control's return to the ring holding its swing and the lines' masters back at
 their 0.8 V values; the ring side of the lines then follows R_f C_f (the row above). At 0 V control
