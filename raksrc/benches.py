@@ -333,13 +333,7 @@ def main(argv: list[str]) -> int:
     if len(argv) != 2 or argv[1] not in POSTS:
         print(f"usage: python3 -m raksrc.benches {{{','.join(POSTS)}}}", file=sys.stderr)
         return 2
-    try:
-        POSTS[argv[1]](m.run_dir())
-    except m.MeasureError as exc:
-        print(f"measure error: {exc}", file=sys.stderr)
-        print(f"measure error: {exc}")
-        return 1
-    return 0
+    return m.run_step(lambda: POSTS[argv[1]](m.run_dir()))
 
 
 if __name__ == "__main__":

@@ -512,13 +512,7 @@ def main(argv: list[str]) -> int:
     if len(argv) != 1:
         print("usage: python3 -m raksrc.limits", file=sys.stderr)
         return 2
-    try:
-        post_limits(m.run_dir())
-    except m.MeasureError as exc:
-        print(f"measure error: {exc}", file=sys.stderr)
-        print(f"measure error: {exc}")
-        return 1
-    return 0
+    return m.run_step(lambda: post_limits(m.run_dir()))
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ from __future__ import annotations
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -424,3 +425,15 @@ def run_dir() -> str:
     if not d:
         raise MeasureError("SIGNOFF_DIR is not set: run as a bench's post step")
     return d
+
+
+def run_step(step, *args) -> int:
+    """Runs one post step: 0 when it returns, 1 when it raises MeasureError. The error goes to
+    stderr and to stdout, so the bench's log shows it beside the figures already printed."""
+    try:
+        step(*args)
+    except MeasureError as exc:
+        print(f"measure error: {exc}", file=sys.stderr)
+        print(f"measure error: {exc}")
+        return 1
+    return 0

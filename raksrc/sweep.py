@@ -109,17 +109,10 @@ def write_csv(out: str, root: str, seconds: float, corners: list[str]) -> None:
 
 
 def main(argv: list[str]) -> int:
-    try:
-        if len(argv) == 2 and argv[1] == "post":
-            post(m.run_dir())
-            return 0
-        if len(argv) >= 6 and argv[1] == "csv":
-            write_csv(argv[2], argv[3], float(argv[4]), argv[5:])
-            return 0
-    except m.MeasureError as exc:
-        print(f"measure error: {exc}", file=sys.stderr)
-        print(f"measure error: {exc}")
-        return 1
+    if len(argv) == 2 and argv[1] == "post":
+        return m.run_step(lambda: post(m.run_dir()))
+    if len(argv) >= 6 and argv[1] == "csv":
+        return m.run_step(write_csv, argv[2], argv[3], float(argv[4]), argv[5:])
     print(__doc__, file=sys.stderr)
     return 2
 

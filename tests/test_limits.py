@@ -223,23 +223,19 @@ def test_missing_restart_file_counts_both_restarts(tmp_path, capsys):
     assert f["restart_stuck"] == 2
 
 
-def test_stage_one_not_apart_at_the_edge_is_unverified(tmp_path, capsys):
-    write_restart(tmp_path, 0.2, apart=0.1)
+@pytest.mark.parametrize("fault, message", [
+    # stage one not apart at the edge: the start kick is not shown, the restart is unverified
+    (dict(apart=0.1), "unverified"),
+    # a T_b of 4 ns is shorter than the short drop: the run does not test what it claims
+    (dict(t_bs=(4e-9, 4e-9, 4e-9)), "do not bracket"),
+])
+def test_an_unverified_restart_counts_as_stuck(tmp_path, capsys, fault, message):
+    write_restart(tmp_path, 0.2, **fault)
     write_restart(tmp_path, 1.4)
     lim.post_restarts(str(tmp_path))
     out = capsys.readouterr().out
     assert figures(out)["restart_stuck"] == 2
-    assert "unverified" in out
-
-
-def test_off_times_must_bracket_t_b(tmp_path, capsys):
-    """A T_b of 4 ns is shorter than the short drop: the run does not test what it claims."""
-    write_restart(tmp_path, 0.2, t_bs=(4e-9, 4e-9, 4e-9))
-    write_restart(tmp_path, 1.4)
-    lim.post_restarts(str(tmp_path))
-    out = capsys.readouterr().out
-    assert figures(out)["restart_stuck"] == 2
-    assert "do not bracket" in out
+    assert message in out
 
 
 def test_a_sequence_not_run_again_in_full_is_a_fault(tmp_path, capsys):
