@@ -428,7 +428,7 @@ def phase_noise(env: Env, params: md.ModelParams) -> None:
         from raksrc import noise
     except ModuleNotFoundError as exc:
         raise BenchError(f"raksrc.noise is missing ({exc}): no phase-noise estimate, so no "
-                         "pn_1mhz_dbc, FOM or jitter; the bench fails until it exists") from exc
+                         "pn_1mhz_dbc, FOM or jitter, and the bench fails") from exc
     vctl = md.vctl_for(params, F_NOISE)
     emit("vctl_1ghz_v", vctl)
     workdir = os.path.join(env.dir, "noise")

@@ -25,13 +25,13 @@ J. Solid-State Circuits 33(2), 1998):
    sensitivities df/dV_line (ring.sp, central differences of +/- 1 mV, one line at a time) weight
    them in a noiseless summer, so S_f(fm) = |sum_k (df/dV_k) v_k|^2 keeps the lines' correlations
    (vbn, vbl and vbp all come from the same V-I current). Frequency noise to phase noise:
-   L_bias(fm) = S_f / (2 fm^2). The tail-current route of the brief (S_f = (df/dI_T)^2 S_IT) is
+   L_bias(fm) = S_f / (2 fm^2). The tail-current route of the architecture's noise budget (S_f = (df/dI_T)^2 S_IT) is
    the vbn term alone: reported apart (pn_bias_vbn_dbc).
 
 3. Delay cells. The ring (extracted) and buffer run alone from ideal lines at those levels
    (ring.sp); their frequency must agree with f0_hz (the caller's figure at vctl) within 5 %.
    cell.sp holds the six ring nodes with DC sources at the voltages of the settled waveform, at
-   the crossing (the brief's representative point: every stage's inputs at vdd - dV/2) and at N
+   the crossing (the architecture's representative point: every stage's inputs at vdd - dV/2) and at N
    phases of the period (quasi-static: each device's noise follows its bias around the cycle),
    and reads, at fm and f0, every noise generator's short-circuit current into each node of a
    stage and into the difference of the two (which gives their cross-spectrum), from ngspice's
@@ -89,7 +89,7 @@ K_B = 1.380649e-23
 F_REF = 1e9                  # the row's carrier: 1 GHz
 FM_HZ = 1e6                  # the row's offset: 1 MHz
 F0_TOL = 0.05                # ring alone against the caller's f0
-N_PHASES = 32                # kick phases (>= 16, brief)
+N_PHASES = 32                # kick phases (at least 16, so the ISF's edges are sampled)
 KICK_SHARE = 0.01            # dq = 1 % of q_max
 KICK_SPACING = 4             # periods from one kick to the next
 KICK_SETTLE = 2.0            # periods after a kick before its segment's crossings count
@@ -1131,7 +1131,7 @@ def estimate(workdir: str, header: str, netlist: str, vctl: float, f0_hz: float,
     # 6. delay cells' phase noise: every generator of every stage through its effective ISF
     #    (cyclostationary and correlated between the stage's two nodes); beside it, the two
     #    simpler readings: the stationary noise of the crossing point with the generators taken
-    #    apart, and the uncorrelated node currents (the brief's formula as it stands)
+    #    apart, and the uncorrelated node currents (Hajimiri and Lee's formula taken node by node)
     def stage_arrays(i, pts):
         names = sorted(set().union(*[set(pt[i]) for pt in pts]))
         shape = (len(names), len(pts), 2)

@@ -3,7 +3,7 @@
 * there), with the ring held quasi-statically at points of its own settled waveform.
 * How the cell is held: every ring node is tied by a DC voltage source (vh_k) to the voltage it has
 * at that point of the period in the nominal ring run (ring.sp): at the crossing (all six at the
-* crossing level, both inputs of every stage at vdd - dV/2, the representative point of the brief)
+* crossing level, both inputs of every stage at vdd - dV/2, the architecture's representative point)
 * and at N phases of the period. The current noise through a holding source is the node's
 * short-circuit noise current; a unit current-controlled voltage source (hh_k, 1 ohm) turns it
 * into a voltage that .noise reads, at fm (flicker and thermal) and at f0 (thermal). Each stage's
