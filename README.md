@@ -111,7 +111,7 @@ sim` prints the same table from its own run):
 | 1.3 | 2.0806 | +6.2 | 281 | 27.24 | 50.0 | -43.4 |
 | 1.4 | 2.1966 | +5.6 | 280 | 28.07 | 50.0 | -44.8 |
 
-What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`, `sweep`.
+What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`.
 
 
 ## Commands
@@ -122,8 +122,8 @@ On a fresh clone:
                  # signoff (the ring extracted), then its tuning table
     make test    # pytest, the ring's layout, signoff run signoff/ring.toml (the drawn ring alone:
                  # drc, lvs, pex and its row), signoff run signoff/raksrc.toml, the pending list
-    make sweep   # the fine tuning sweep: 121 control points at the five corners (about 1.5 hours
-                 # on 8 cores), then docs/sweep.csv; fails if a point fails the settling rule
+    make sweep   # the fine tuning sweep: 121 control points at the five corners (6188 s on 8
+                 # cores in its last run), then docs/sweep.csv; fails if a point fails the settling rule
     make layout  # the ring core only: build/gds/ring.gds (never committed)
 
 `make sim`, `make test` and `make sweep` install the Python packages they need

@@ -154,7 +154,10 @@ shorted).
   (limits bench, below). Plan about 5 time constants (15 us) for a frequency step to settle
   within the settling rule's 0.5 mV; a reflectometer sweep that steps the control should wait that
   long before it reads its detectors.
-- Tuning gain: from the sweep (plot below), 0.85 to 3.3 GHz/V over the band and corners.
+- Tuning gain: from the sweep (plot below, make sweep run of 9c2a089), 0.57 to 3.26 GHz/V over the
+  band and corners: 0.85 to 3.26 GHz/V at four corners, and at ss_cold_rclow it falls from 1.5 to
+  0.57 GHz/V above 1.1 V control, where the load replica's loop reaches its rail and the swing
+  grows (pending row `raksrc:spec:replica_pm`).
 
 ## Enable, start-up and standby
 
@@ -202,9 +205,11 @@ blocks are not drawn; the line filters' three MOS capacitors alone are 3 x 2400 
 
 ## Curves
 
-From `docs/sweep.csv` (make sweep, extracted ring, run of 68e844f: the first line filters, so the
-points marked x fail the settling rule there; the frequencies are DC quantities of the tuning
-curve, which the later filters do not change, but those points were not re-measured):
+From `docs/sweep.csv` (make sweep on a clone of commit 9c2a089, the design of the CI run named
+above, extracted ring, 121 control points at each of the five corners, 6188 s on 8 cores): every
+one of the 605 points holds the settling rule (largest average across a line-filter resistor
+0.425 mV, at ss_hot and 0.2 V control; 0.25 mV or less at every other point), and no 10 mV step
+lowers the frequency. Its ends agree with the tune bench of the CI run to the fourth digit.
 
 ![Tuning curves](tuning_corners.png)
 ![Tuning gain](tuning_gain.png)
@@ -212,4 +217,4 @@ curve, which the later filters do not change, but those points were not re-measu
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds: `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`, `sweep`. Each row there gives its best figure, its cause and its attempts; in short: the band's bottom over mismatch (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow), the replica loop at the top of the band at ss_cold_rclow, the phase-noise stretch row, the sweep not re-run on the final design, and the architecture budgets missed (standby, swing reference, area and others).
+The list `signoff/pending`, printed by every CI run, holds: `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`. Each row there gives its best figure, its cause and its attempts; in short: the band's bottom over mismatch (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow), the replica loop at the top of the band at ss_cold_rclow, the phase-noise stretch row, and the architecture budgets missed (standby, swing reference, area and others).
