@@ -55,8 +55,12 @@ sequence and bias has none.
 
 All figures below are from one run: `.ci/run` (that is, `make test`: pytest, the ring's layout,
 `signoff run signoff/ring.toml`, then `signoff run signoff/raksrc.toml`) with an empty HOME on a
-fresh clone of commit 7e18e4b, 2026-12-23, on 8 cores (spec check 3794 s; the faults check, the planted no-kick fault, was still running when this was written); verdict of the ring alone
-SIGNOFF PASS ring: 5 passed; not applicable: lef, rebuilt, goals, faults, of the whole block not reached when this was written: its spec check ended OPEN (15 of 17 items passed, the two others on the pending list), lock PASS, the faults check still running. **extracted**: the ring core from its layout
+fresh clone of commit 4b3a456, 2026-12-23, on 8 cores, exit 0 (about 59 minutes: spec check
+2486 s, faults check 688 s). Verdicts: the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row);
+the whole block SIGNOFF OPEN, not signed off: lock PASS, faults PASS (the planted no-kick fault is
+caught), spec OPEN with 15 of 17 items passed and the two others, f_lo_mm and replica_pm, on the
+pending list. Its figures equal, value for value, those of the CI run of 7e18e4b, which has the
+same cells, benches and layout. **extracted**: the ring core from its layout
 (Magic, capacitance only), the other blocks as schematics; every frequency is counted only on
 settled bias lines (the settling rule: below 0.5 mV across each line-filter resistor, from 60 ns
 after enable). Corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, poly and MIM high), ss_cold

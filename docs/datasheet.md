@@ -11,7 +11,11 @@ How to read the figures. Every figure names its source:
 **extracted** (transistor simulation with the ring core extracted from its drawn layout, the
 other blocks from their SPICE netlists), **schematic** (transistor simulation of a block that is
 not drawn), **model** (the Python model, `raksrc/model.py`, fitted at the same corner to block
-simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the CI run of commit 7e18e4b (`.ci/run` on a fresh clone, empty HOME, 2026-12-23; its spec check ended OPEN after 3794 s with every failure on the pending list; its faults check had not ended when this was written) unless a line names another run.
+simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the CI run of commit 4b3a456 (`.ci/run` on a fresh clone,
+empty HOME, 2026-12-23, exit 0: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with
+lock and faults PASS and the spec check OPEN after 2486 s, 15 of 17 items passed and both others
+on the pending list) unless a line names another run. Its figures equal, value for value, those
+of the CI run of 4b3a456, which has the same cells, benches and layout.
 
 ## Pins
 

@@ -14,7 +14,7 @@ test does not exist yet; the item is on the pending list).
 
 | Fault | What answers it | Status |
 |---|---|---|
-| DR1 first tuning step above +90 % at the slow corners | `ring`/`bias`: floor of 35 uA a stage (7 uA into the tail master, five times). Test: tune at ss_hot and ss_cold, row step_max | **met** on the extracted ring at five corners (largest step 77.3 % at ss_cold_rclow, CI run of 7e18e4b; the first cut's 96.3 % at ss_cold was answered by the ring's resistive loads, design failure note 11). The model bench computes the first step and f_lo at each corner (datasheet, model table: first step 68 to 77 %) |
+| DR1 first tuning step above +90 % at the slow corners | `ring`/`bias`: floor of 35 uA a stage (7 uA into the tail master, five times). Test: tune at ss_hot and ss_cold, row step_max | **met** on the extracted ring at five corners (largest step 77.3 % at ss_cold_rclow, CI run of 4b3a456; the first cut's 96.3 % at ss_cold was answered by the ring's resistive loads, design failure note 11). The model bench computes the first step and f_lo at each corner (datasheet, model table: first step 68 to 77 %) |
 | DR2 tail out of saturation at the crossing, ss_cold | `dcell`: dV = 0.5 V single-ended, LVT input pair, wide tail cascode. Test: tune prints tail_vds_min_mv; row step_min at ss_cold | **met** on the extracted ring at five corners (step_min and tail_vds_min_mv in the results table; least tail drain voltage 175 mV at ss_cold_rclow) |
 | DR3 supply pushing from an uncascoded V-I output leg | `vi`: output leg cascoded, its gate from a vdd-referenced replica. Test: push prints pushing_pct_per_v and ivi_pct_per_v at tt | **met** (pushing row) |
 | DR4 start-up waiting for the bias | `bias`: every line live while en is low; en switches only the cascode gates of ring tails and latches, and the CML tails. Test: startup at 0.2 and 1.4 V prints t_start_ns and t_bias_ns at every corner | **met** (t_start row at all five corners) |
@@ -36,7 +36,7 @@ run otherwise. Status: **built and met**: `measure.check_settled` applies the ru
 frequency window of tune, push, mm_lo, mm_hi, mismatch, the sweep and the model bench's whole-VCO
 run, and to the disabled state before each enable edge (pytest cases in `tests/test_measure.py`).
 It failed the first filters twice (design failure notes 24 and 28); every window now starts
-60 ns after enable, and in the CI run of 7e18e4b the largest offset in any tune window is
+60 ns after enable, and in the CI run of 4b3a456 the largest offset in any tune window is
 0.43 mV (ss_hot; 0.12 to 0.21 mV at the other corners).
 
 **Case 2. A fully switched output stage and the third-harmonic stretch row.** The case holds for
@@ -50,7 +50,7 @@ degenerated CML pair steer fully only near the peaks of the ring's swing, never 
 harmonic over the 13 control points, from the transistor transient) stands in until the model's
 hd3 row exists. Status: **met**: the model's hd3 row (the buffer's measured transfer applied to
 the ring's waveform, with its poles) is -29.8 to -33.5 dBc over the five corners (model bench),
-the transistor transient's -30.0 to -33.9 dBc (tune, CI run of 7e18e4b).
+the transistor transient's -30.0 to -33.9 dBc (tune, CI run of 4b3a456).
 
 ## Review of the first cut
 
