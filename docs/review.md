@@ -79,6 +79,11 @@ little). Sigma per device is the kit's Pelgrom figure over sqrt(W L) (nfet_01v8 
 devices counts sqrt(n) times one. Points: ff_cold and ss_cold_rclow at 0.2 V control, ss_hot at
 1.4 V (0.370, 0.413 and 1.618 GHz in those runs).
 
+The table leaves out the latch line's copy chain (bias XMq, and the PMOS mirror XMpl/XMpl2 that
+feeds the latch master): scratch runs on the mm_lo bench's samples of the CI run of 4b3a456 show
+it carrying much of the spread at 0.2 V control (design failure notes, entry 30): a large part of why the
+table's sum falls short of the sigma the bench measures.
+
 | Group (device offset) | n | sigma a device | sensitivity, %/mV (or %/%), ff_cold / ss_cold_rclow / ss_hot | share ff_cold 0.2 V (%) | share ss_cold_rclow 0.2 V (%) | share ss_hot 1.4 V (%) |
 |---|---|---|---|---|---|---|
 | op-amp input device (opamp XM1) | 2 | 0.54 mV | -1.93 / -2.12 / -0.16 | 1.49 | 1.63 | 0.12 |

@@ -254,3 +254,31 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     cycle at T_b, so full swing counted only after T_b (about 20 ns). Fix: three inverters from
     the R_d C_d node to byp (the last W=4/2), so the bypass opens in about 0.1 ns and C_f follows
     one gate later.
+
+30. **The mismatch budget left out the latch line's copy chain, and the band's bottom rests on
+    its channel-length modulation.** Scratch runs (not kept in the design): signoff's own decks
+    and netlists of the mm_lo bench from the CI run of 4b3a456 (extracted ring, the same 20 seeds,
+    signoff's ngspice mode), with the ring's supply current and I_vi probed, 0.2 V control.
+    Taking the spread apart at ff_cold (sigma/mean of f 8.8 %): I_vi 2.5 %, ring current against
+    I_vi 5.4 %, f against ring current 11.4 % (anticorrelated with the ring current, -0.68); f
+    goes about as the ring current to the 0.29 and the stage swing to the -1.35, and the ring
+    current follows vbl (correlation 0.88): the latch current moves both. The budget's table
+    names the latch master but not the copy chain that feeds it (bias XMq W=4 L=0.3 at I_T/20,
+    the PMOS mirror XMpl/XMpl2 W=8 L=0.5 LVT in weak inversion at 5 to 60 uA), whose threshold
+    mismatch moves the latch current by several per cent a device; vbl spreads over 26 mV in the
+    20 samples. Tried in the scratch copies: (a) the chain at the tail master's density (XMq,
+    XMqc W=16 nf=4 at I_T/5, the PMOS mirror W=32 L=2, the latch master W=16 nf=4): sigma/mean
+    6.3 %, but the mean of f at ff_cold rose from 0.374 to 0.413 GHz (one sample of 20 at
+    0.495), and so did (b) the PMOS mirror alone at L=2 (7.1 %, mean 0.413): the L=0.5 mirror's
+    channel-length modulation (the diode at its own V_SG, the copy at vdd - vbl, about 1.3 V at
+    ff_cold) raises the latch current, a large part of why beta is 0.52 to 0.57 at the bottom of
+    the band (model bench fits) rather than the designed 0.4, and the bottom's frequency leans on
+    it; (c) as (a) with the latch master at W=12 nf=3, beta re-centred:
+    ff_cold 0.335 to 0.467 GHz, sigma/mean 7.0 %; ss_cold_rclow 0.337 to 0.500 GHz, 8.3 % (8.7 %
+    before): one sample above 0.45 GHz at each still. With the chain mended, the stage swing
+    carries most of what is left at ss_cold_rclow (sigma 6.7 %, correlated 0.72 with vbp: the
+    replica against the six ring loads, all near threshold), then the ring current (4.5 %, the
+    tail master in weak inversion). Not kept: no variant meets the row, and each moves the
+    tuning curve, so it needs the whole CI and the fine sweep again. Next, together: the latch
+    chain as in (c) with beta set by ratio, not by channel-length modulation; loads and replica
+    at lower gm/I; a larger tail master at equal current density.
