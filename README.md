@@ -60,7 +60,8 @@ fresh clone of commit 4b3a456, 2026-12-23, on 8 cores, exit 0 (about 59 minutes:
 the whole block SIGNOFF OPEN, not signed off: lock PASS, faults PASS (the planted no-kick fault is
 caught), spec OPEN with 15 of 17 items passed and the two others, f_lo_mm and replica_pm, on the
 pending list. Its figures equal, value for value, those of the CI run of 7e18e4b, which has the
-same cells, benches and layout. **extracted**: the ring core from its layout
+same cells, benches and layout, and those of the CI run of 6154f02 (exit 0, spec check 2712 s,
+faults 842 s), which changed only documents and the pending list's text. **extracted**: the ring core from its layout
 (Magic, capacitance only), the other blocks as schematics; every frequency is counted only on
 settled bias lines (the settling rule: below 0.5 mV across each line-filter resistor, from 60 ns
 after enable). Corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, poly and MIM high), ss_cold

@@ -15,7 +15,8 @@ simulations), or **analysis** (arithmetic in the error budget). Transistor figur
 empty HOME, 2026-12-23, exit 0: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with
 lock and faults PASS and the spec check OPEN after 2486 s, 15 of 17 items passed and both others
 on the pending list) unless a line names another run. Its figures equal, value for value, those
-of the CI run of 4b3a456, which has the same cells, benches and layout.
+of the CI run of 7e18e4b, which has the same cells, benches and layout, and those of the CI run
+of 6154f02, which changed only documents and the pending list's text.
 
 ## Pins
 

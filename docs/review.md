@@ -81,8 +81,8 @@ devices counts sqrt(n) times one. Points: ff_cold and ss_cold_rclow at 0.2 V con
 
 The table leaves out the latch line's copy chain (bias XMq, and the PMOS mirror XMpl/XMpl2 that
 feeds the latch master): scratch runs on the mm_lo bench's samples of the CI run of 4b3a456 show
-it carrying much of the spread at 0.2 V control (design failure notes, entry 30): a large part of why the
-table's sum falls short of the sigma the bench measures.
+it carrying much of the spread at 0.2 V control (design failure notes, entry 30): a large part
+of why the table's sum falls short of the sigma the bench measures.
 
 | Group (device offset) | n | sigma a device | sensitivity, %/mV (or %/%), ff_cold / ss_cold_rclow / ss_hot | share ff_cold 0.2 V (%) | share ss_cold_rclow 0.2 V (%) | share ss_hot 1.4 V (%) |
 |---|---|---|---|---|---|---|
