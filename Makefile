@@ -24,9 +24,15 @@ $(VENV)/.requirements: requirements.txt | $(PYTHON)
 deps: $(VENV)/.requirements
 
 # The drawn ring core: Magic's generators draw the devices, layout/ring.py places and routes
-# them (build/gds/ring.gds, never committed).
+# them (build/gds/ring.gds, never committed); signoff extract writes Magic's netlist of it
+# (build/extracted/ring.spice, one transistor a finger) and layout/join.py joins each device's
+# fingers again (build/joined/ring.spice: total w, nf, summed junction areas, no m), the netlist
+# that the ring cell's extracted key names and every bench simulates.
 layout:
 	$(LAYOUT_PYTHON) layout/ring.py
+	signoff extract $(RING_CONFIG) ring
+	mkdir -p build/joined
+	python3 layout/join.py build/extracted/ring.spice build/joined/ring.spice
 
 # The datasheet's layout picture (docs/ring_layout.png, a generated file).
 layout-png: layout
