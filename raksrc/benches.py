@@ -312,9 +312,32 @@ def post_mismatch(d: str) -> None:
 
 
 def _post_one_point(d: str, name: str, vctl: float) -> None:
-    """The band-end mismatch benches (mm_lo, mm_hi): one control point, frequency at the load."""
+    """The band-end mismatch benches (mm_lo, mm_hi): one control point, frequency and swing at
+    the load (design review R11: the swing over mismatch, printed; no row reads it)."""
     p = m.transient(_path(d, name))
-    m.emit("f_ghz", settled_tone(p, t_from(vctl), name)[0].f_hz / 1e9)
+    tn = settled_tone(p, t_from(vctl), name)[0]
+    m.emit("f_ghz", tn.f_hz / 1e9)
+    m.emit("swing_mvpp", tn.vpp * 1e3)
+
+
+# ---------------------------------------------------------------------------------------------
+
+# The swing_iref deck: the band's two ends at iref 0.95 x and 1.05 x 20 uA, as it names its files.
+SWING_IREF_UA = [19, 21]
+SWING_IREF_CONTROLS = [0.2, 1.4]
+
+
+def post_swing_iref(d: str) -> None:
+    """Swing at the load at the band's two ends over iref's tolerance (design review R11)."""
+    swings = []
+    for ua in SWING_IREF_UA:
+        for v in SWING_IREF_CONTROLS:
+            name = f"swing_iref_{ua}_{tag(v)}.raw"
+            tn = settled_tone(m.transient(_path(d, name)), t_from(v), name)[0]
+            swings.append(tn.vpp * 1e3)
+            print(f"# iref {ua} uA, vctl {v:.1f} V: f {tn.f_hz / 1e9:.4f} GHz, "
+                  f"swing {tn.vpp * 1e3:.1f} mVpp", flush=True)
+    m.emit("swing_min_mvpp", m.worst_min(swings))
 
 
 POSTS = {
@@ -326,6 +349,7 @@ POSTS = {
     "mismatch": post_mismatch,
     "mm_lo": lambda d: _post_one_point(d, "mm_lo.raw", 0.2),
     "mm_hi": lambda d: _post_one_point(d, "mm_hi.raw", 1.4),
+    "swing_iref": post_swing_iref,
 }
 
 

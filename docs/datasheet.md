@@ -25,7 +25,7 @@ of 6154f02, which changed only documents and the pending list's text.
 | vdd | supply | 1.62 to 1.98 V | one supply for every block |
 | vss | ground | 0 V | |
 | vctl | input | 0.2 to 1.4 V (specified); 0 V to vdd safe | loads the source with about 280 kohm to vss (the V-I converter's /3 divider, three 93 kohm poly units); see "Control input" |
-| iref | input | 20 uA into the pin | reference current, sunk by an NMOS diode (pin about 1.0 V); sets the offset, the floor, the swing reference and the buffer's unit current |
+| iref | input | 20 uA +-5 % (19 to 21 uA) into the pin | reference current, sunk by an NMOS diode (pin about 1.0 V); sets the offset, the floor, the swing reference and the buffer's unit current; the swing row is held at both ends of the tolerance (project row swing_iref) |
 | en | input | CMOS, 0 / vdd | high: running. Low: ring, latch, load and buffer currents off; the V-I converter and every bias line stay biased, the line filters' bypass closes and stage 1 is held apart (start kick) |
 | outp, outn | output | CML, common mode near vdd - 0.3 V | into 100 ohm differential with 200 fF per side (the six-port input, as the benches load it) |
 
@@ -38,6 +38,7 @@ of 6154f02, which changed only documents and the pending list's text.
 | Process | the kit's tt, ss, ff transistor corners, with its poly resistor and MIM capacitor corners (high, typical, low) varied apart from the transistors' |
 | Control | 0.2 to 1.4 V for the specified band |
 | Load | 100 ohm differential, 200 fF per side |
+| Reference current iref | 20 uA +-5 % (19 to 21 uA) |
 
 The lock's five corners sample this range: tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, poly and
 MIM high), ss_cold (ss, 1.62 V, -20 C, high), ff_cold (ff, 1.98 V, -20 C, low), ss_cold_rclow (ss,
