@@ -282,3 +282,31 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     tuning curve, so it needs the whole CI and the fine sweep again. Next, together: the latch
     chain as in (c) with beta set by ratio, not by channel-length modulation; loads and replica
     at lower gm/I; a larger tail master at equal current density.
+
+## Output swing over the operating range (design review R11; helper brief C)
+
+31C. **The first cut's buffer lost its swing at hot, slow corners with the poly low, and
+    capacitive degeneration of its output stage did not bring it back.** Scratch runs through
+    `signoff sim` on a configuration that includes the project's and adds corners of the
+    operating range (extracted ring, iref 19 uA, control 1.4 V, scratch deck: the swing_iref
+    deck's one point): at ss, 1.62 V, 85 C, poly and MIM low 168.3 mVpp at 2.41 GHz, with the
+    third stage swinging 488 mV pp differential (0.24 V single-ended: at the top of the band the
+    ring does not reach its dV). Cause: the chain gave only 0.35 of its input there: the
+    pre-driver 0.76 (its pole on the output pair's W=64 gates) and the output stage 0.46 (its
+    gain is the load's 60 ohm differential against 2/gm + R_deg, about 91 + 30 ohm hot and slow),
+    so the chain sat far below the output pair's limit and the swing followed the poly (ring dV,
+    pre-driver load, output load) and iref (dV, the pair's gm) at once. Tried: R_deg 60 ohm with
+    2.2 pF across it (zero 1.2 GHz), on a scratch bench of the buffer alone from sine inputs at
+    the same corner: 171.5 to 195.4 mVpp at 2.4 GHz (0.244 V single-ended inputs); even with
+    R_deg shorted the output stage's gain is bounded near 0.65 by its 1/gm. Fix: a gain stage
+    between pre-driver and output pair (entry 32C).
+
+32C. **A gain stage with too much peaking took the bottom of the band below its top.** The
+    gain stage (LVT W=16 pair, 2 x 1 mA, 350 ohm loads) first had R_s = 200 ohm with 0.8 pF
+    across it (zero 1.0 GHz). Scratch runs as in 31C, ss, 1.62 V, 85 C, poly and MIM low,
+    iref 19 uA: 253.8 mVpp at 1.4 V control but 232.2 mVpp at 0.2 V (0.37 GHz); at tt (tune,
+    schematic buffer, extracted ring) 397.7 to 439.6 mVpp, third harmonic -27.1 dBc worst,
+    power 31.56 mW. Cause: below the zero the stage's gain is R_5 / (1/gm + R_s/2), and with
+    200 ohm that left the chain's low-frequency gain under the first cut's. Fix: R_s 120 ohm
+    with 1.35 pF (the same 1.0 GHz zero): 260.7 mVpp at 0.2 V and 262.6 mVpp at 1.4 V control at
+    that corner (same scratch runs).
