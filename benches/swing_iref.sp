@@ -1,10 +1,12 @@
-* swing_iref: the output swing at the band's two ends (control 0.2 and 1.4 V) with the bench's
-* reference current at the ends of its tolerance, 0.95 x and 1.05 x 20 uA (19 and 21 uA), into
-* 100 ohm differential and 200 fF per side (design review R11). iref sets the ring's swing
-* reference (dV = iref x R_dv) and every buffer tail (vbb), so the swing moves with it.
-* Runs as the tune deck does (en low from t = 0, raised at 1 ns; 0.2 V to 150 ns and 1.4 V to
-* 85 ns, both measured from 60 ns); the post step (python3 -m raksrc.benches swing_iref) prints
-* each run's frequency and swing and swing_min_mvpp, the least of the four.
+* swing_iref: the output swing at the band's two ends (control 0.2 and 1.4 V) and at 0.4 V
+* control, where the tune bench finds the least swing with the poly low (tune at ss_cold_rclow
+* and at ss, 1.62 V, 85 C, poly low), with the bench's reference current at the ends of its
+* tolerance, 0.95 x and 1.05 x 20 uA (19 and 21 uA), into 100 ohm differential and 200 fF per
+* side (design review R11). iref sets the ring's swing reference (dV = iref x R_dv) and every
+* buffer tail (vbb), so the swing moves with it.
+* Runs as the tune deck does (en low from t = 0, raised at 1 ns; 0.2 and 0.4 V to 150 ns, 1.4 V
+* to 85 ns, all measured from 60 ns); the post step (python3 -m raksrc.benches swing_iref)
+* prints each run's frequency and swing and swing_min_mvpp, the least of the six.
 .include $ROOT/cells/raksrc.spice
 
 vsup vdd 0 {vdd}
@@ -27,6 +29,11 @@ tran 2p 150n 0 10p
 write swing_iref_19_0.2.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alter iref dc = 19e-6
+alter vctl dc = 0.4
+tran 2p 150n 0 10p
+write swing_iref_19_0.4.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
+destroy all
+alter iref dc = 19e-6
 alter vctl dc = 1.4
 tran 2p 85n 0 10p
 write swing_iref_19_1.4.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
@@ -35,6 +42,11 @@ alter iref dc = 21e-6
 alter vctl dc = 0.2
 tran 2p 150n 0 10p
 write swing_iref_21_0.2.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
+destroy all
+alter iref dc = 21e-6
+alter vctl dc = 0.4
+tran 2p 150n 0 10p
+write swing_iref_21_0.4.raw v(outp) v(outn) v(vdd) i(vsup) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alter iref dc = 21e-6
 alter vctl dc = 1.4

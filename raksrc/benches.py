@@ -322,13 +322,15 @@ def _post_one_point(d: str, name: str, vctl: float) -> None:
 
 # ---------------------------------------------------------------------------------------------
 
-# The swing_iref deck: the band's two ends at iref 0.95 x and 1.05 x 20 uA, as it names its files.
+# The swing_iref deck: the band's two ends and 0.4 V control (the least swing with the poly low) at
+# iref 0.95 x and 1.05 x 20 uA, as it names its files.
 SWING_IREF_UA = [19, 21]
-SWING_IREF_CONTROLS = [0.2, 1.4]
+SWING_IREF_CONTROLS = [0.2, 0.4, 1.4]
 
 
 def post_swing_iref(d: str) -> None:
-    """Swing at the load at the band's two ends over iref's tolerance (design review R11)."""
+    """Swing at the load at the band's two ends and 0.4 V control over iref's tolerance (design
+    review R11)."""
     swings = []
     for ua in SWING_IREF_UA:
         for v in SWING_IREF_CONTROLS:

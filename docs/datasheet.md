@@ -86,6 +86,43 @@ largest line offset across a filter resistor in any tune window 0.12 / 0.43 / 0.
 | t_restart: enable dropped and raised while running (ns) | <= 20 | tt 6.69, ss_hot 6.48, ss_cold 6.03, ff_cold 15.19, ss_cold_rclow 7.42 | extracted |
 | restart_stuck, restart_sequence | 0, 0 | tt 0, 0, ss_hot 0, 0, ss_cold 0, 0, ff_cold 0, 0, ss_cold_rclow 0, 0 | extracted |
 
+## Output swing and the buffer's gain stage (design review R11)
+
+The rows table above is the CI run of 4b3a456, with the first cut's two-stage buffer. The buffer
+now has a gain stage with capacitive source degeneration between pre-driver and output pair
+(`cells/cmlbuf.spice`, commit d6ca88d); its figures below are `signoff sim` runs of that commit's
+cells (tune bench, extracted ring, buffer and bias from their netlists), one run a corner, until
+the next CI run replaces them.
+
+| Figure (tune bench) | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
+|---|---|---|---|---|---|
+| least swing into the load over the band (mVpp) | 426.5 | 437.4 | 467.7 | 375.9 | 297.8 |
+| power, control 1.4 V (mW) | 31.56 | 24.92 | 25.82 | 38.55 | 29.01 |
+| third harmonic of the transistor transient, worst over the band (dBc) | -25.7 | -21.0 | -17.6 | -30.6 | -29.6 |
+| f_lo / f_hi (GHz) | 0.2513 / 2.1956 | 0.1771 / 1.6504 | 0.2109 / 1.9588 | 0.3717 / 3.0490 | 0.4122 / 2.6491 |
+
+The least swing over the operating range is where the poly is low and the devices hot: at ss,
+1.62 V, 85 C, poly and MIM low (a corner that the lock does not name) the same bench gives
+245.5 mVpp at 0.4 V control (0.86 GHz), 284.8 at 0.2 V and 282.9 at 1.4 V (scratch configuration
+that includes the project's and adds the corner); with iref at 19 uA it gives 228.2 mVpp there
+at 0.4 V control, the least found. One point at 0.4 V control and iref 19 uA at the other hot,
+poly-low corners at 1.62 V (scratch deck, one run each) gives 252.3 (tt), 252.9 (fs), 268.4 (ff)
+and 251.0 mVpp (sf), and 248.9 mVpp at ss, 1.98 V, 85 C, poly low. The third harmonic
+is worst where the poly is high and the chain limits hardest (ss_cold, -17.6 dBc in the
+transient; the stretch row is the model's); outside the lock's corners, at ff, 1.98 V, -20 C,
+poly high with iref 21 uA, one scratch run at 0.2 V control gives -16.7 dBc (537.6 mVpp).
+
+Over iref's tolerance (swing_iref bench, control 0.2, 0.4 and 1.4 V at 19 and 21 uA, one run a
+corner, least of the six): tt 406.0 mVpp, ss_cold_rclow 277.5 (both at 0.4 V and 19 uA); at ss,
+1.62 V, 85 C, poly low 228.2 mVpp (0.4 V, 19 uA), but there the bench gives no figure: its run at
+1.4 V and 19 uA fails the settling rule on vbp (0.559 mV across the filter resistor against 0.5;
+262.6 mVpp in that run), the load replica's loop, not the buffer. The same bench shows f at 0.2 V
+control 0.4398 GHz at ss_cold_rclow with iref at 19 uA (f_lo row 0.45 GHz).
+
+Start-up at tt (startup bench, same cells): 0 of 20 runs stuck, worst 8.34 ns to full swing
+(10.14 ns in the CI run). The buffer now limits, so its output reaches 90 % of its settled swing
+before the ring does: 0.40 ns after the edge in the run from the kicked state at 0.2 V control.
+
 ## Mismatch (20 fixed-seed samples, no trim, tt, 0.8 V control)
 
 Frequency 1.262 to 1.572 GHz, sigma/mean 4.52 % (signoff's statistic); duty-cycle error 0.06 to 3.38 % (reported rows, extracted).
