@@ -113,7 +113,10 @@ transient; the stretch row is the model's); outside the lock's corners, at ff, 1
 poly high with iref 21 uA, one scratch run at 0.2 V control gives -16.7 dBc (537.6 mVpp).
 
 Over iref's tolerance (swing_iref bench, control 0.2, 0.4 and 1.4 V at 19 and 21 uA, one run a
-corner, least of the six): tt 406.0 mVpp, ss_cold_rclow 277.5 (both at 0.4 V and 19 uA); at ss,
+corner, least of the six): tt 406.0 mVpp, ff_cold 354.7, ss_cold_rclow 277.5 (each at 0.4 V and
+19 uA). At ss_hot the bench gives no figure: its run at 21 uA and 0.2 V control fails the settling
+rule on vbp (1.015 mV across the filter resistor from 60 to 150 ns, still decaying; 474.2 mVpp in
+that run, 424.2 mVpp the least of the six; pending, `raksrc:spec:swing_iref`). At ss,
 1.62 V, 85 C, poly low 228.2 mVpp (0.4 V, 19 uA), but there the bench gives no figure: its run at
 1.4 V and 19 uA fails the settling rule on vbp (0.559 mV across the filter resistor against 0.5;
 262.6 mVpp in that run), the load replica's loop, not the buffer. The same bench shows f at 0.2 V
@@ -260,4 +263,4 @@ lowers the frequency. Its ends agree with the tune bench of the CI run to the fo
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds: `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`. Each row there gives its best figure, its cause and its attempts; in short: the band's bottom over mismatch (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow), the replica loop at the top of the band at ss_cold_rclow, the phase-noise stretch row, and the architecture budgets missed (standby, swing reference, area and others).
+The list `signoff/pending`, printed by every CI run, holds: `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `raksrc:spec:swing_iref`, `phase-noise`, `budgets`. Each row there gives its best figure, its cause and its attempts; in short: the band's bottom over mismatch (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow), the replica loop at the top of the band at ss_cold_rclow, vbp not settled at iref +5 % at the bottom of the band at ss_hot (the swing_iref row), the phase-noise stretch row, and the architecture budgets missed (standby, swing reference, area and others).
