@@ -113,8 +113,8 @@ transient; the stretch row is the model's); outside the lock's corners, at ff, 1
 poly high with iref 21 uA, one scratch run at 0.2 V control gives -16.7 dBc (537.6 mVpp).
 
 Over iref's tolerance (swing_iref bench, control 0.2, 0.4 and 1.4 V at 19 and 21 uA, one run a
-corner, least of the six): tt 406.0 mVpp, ff_cold 354.7, ss_cold_rclow 277.5 (each at 0.4 V and
-19 uA). At ss_hot the bench gives no figure: its run at 21 uA and 0.2 V control fails the settling
+corner, least of the six): tt 406.0 mVpp, ss_cold 446.5, ff_cold 354.7, ss_cold_rclow 277.5
+(each at 0.4 V and 19 uA). At ss_hot the bench gives no figure: its run at 21 uA and 0.2 V control fails the settling
 rule on vbp (1.015 mV across the filter resistor from 60 to 150 ns, still decaying; 474.2 mVpp in
 that run, 424.2 mVpp the least of the six; pending, `raksrc:spec:swing_iref`). At ss,
 1.62 V, 85 C, poly low 228.2 mVpp (0.4 V, 19 uA), but there the bench gives no figure: its run at
