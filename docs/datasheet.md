@@ -122,8 +122,8 @@ that run, 424.2 mVpp the least of the six; pending, `raksrc:spec:swing_iref`). A
 262.6 mVpp in that run), the load replica's loop, not the buffer. The same bench shows f at 0.2 V
 control 0.4398 GHz at ss_cold_rclow with iref at 19 uA (f_lo row 0.45 GHz).
 
-Start-up at tt (startup bench, same cells): 0 of 20 runs stuck, worst 8.34 ns to full swing
-(10.14 ns in the CI run). The buffer now limits, so its output reaches 90 % of its settled swing
+Start-up (startup bench, same cells): 0 of 20 runs stuck at tt and at ff_cold, worst 8.34 ns
+and 7.61 ns to full swing (10.14 and 17.64 ns in the CI run). The buffer now limits, so its output reaches 90 % of its settled swing
 before the ring does: 0.40 ns after the edge in the run from the kicked state at 0.2 V control.
 
 ## Mismatch (20 fixed-seed samples, no trim, tt, 0.8 V control)
