@@ -11,7 +11,7 @@
 *   vbn        gate of the tail master W=16 L=0.3 at I_T/5 (tail W=80 L=0.3 at I_T); in raksrc this
 *              port is vbnm, the master's side of lfilt's low-pass, which feeds the ring's vbn
 *   vbnc       cascode gate line of the ring, about 1.1 V from an NMOS diode at 100 uA (tracks Vtn)
-*   vbl        gate of the latch master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T); vblm in raksrc,
+*   vbl        gate of the latch master W=16 L=0.3 at I_T/5 (latch W=32 at 0.4 I_T); vblm in raksrc,
 *              filtered by lfilt into the ring's vbl
 *   vbp        gate of the PMOS loads' replica (vbpm in raksrc, filtered by lfilt into the ring's
 *              vbp), from the load replica loop: a copy of one whole load
@@ -67,13 +67,13 @@ XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/5 of
 XMv vm ivi vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5
 XRvbn ivi vbn sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbn port (the line's low-pass filter is lfilt, between this port and the ring)
 
-* ---- latch line: NMOS copy I_T/20 -> PMOS mirror -> latch master diode
-XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode of the copy
-XMq q1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; 1/20 of a tail: I_T/20
-XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; PMOS diode at I_T/20 (5 to 60 uA)
-XMpl2 vbl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into the latch master
-XMlc vbl vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
-XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4
+* ---- latch line: NMOS copy I_T/5 -> PMOS mirror -> latch master diode
+XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode of the copy
+XMq q1 vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; 1/5 of a tail: I_T/5, so the latch master below charges its line's C_f four times faster than at I_T/20 (design review R9)
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=4 ; PMOS diode at I_T/5 (four times the I_T/20 design's W=8 at its density: equal V_SG)
+XMpl2 vbl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=4 ; 1:1 copy into the latch master
+XMlc vbl vbnci lm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/2 of the latch cascode (W=32)
+XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; latch master, 1/2 of the latch tail (W=32 L=0.3) at I_T/5: beta = 2/5 = 0.4; its gm, four times the I_T/20 design's, sets how fast C_f on vbl settles while en is low
 
 * ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
 *      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger
@@ -96,6 +96,30 @@ XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; sources Ia into 
 XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; copies Ib to the NMOS mirror
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; NMOS mirror diode
 XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
+* slew boost (design review R9): the OTA alone moves the loop node at 10 uA, 0.5 V/us into the
+* vbp line's C_f (18 pF), which hangs on it while en is low, so after power-up or a control step
+* the line took 1.7 to 2.8 us to settle. Two current comparators, on quarter-size copies of Ia and
+* Ib (the OTA's own lengths, so the copies keep its ratios; a quarter of its gate area on the
+* mirror nodes), add 16 x (|Ia - Ib| - 4 uA) to the output only when the pair is unbalanced by
+* more than 4 of its 10 uA (about 40 mV at its input); near balance both are off, so the
+* small-signal loop is the OTA's alone. Copies at L=0.35 were tried: their short-channel error
+* turned the comparators on at balance and the loop oscillated.
+XMac nac da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ; Ia/4 (a quarter of XMlo) into an NMOS diode
+XMna nac nac vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ; NMOS diode of Ia/4 (a quarter of XMnb)
+* pull-down: w1 takes (Ib - Ia)/4 - 1 uA when positive
+XMbd1 w1 db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ; sources Ib/4 into w1 (a quarter of XMlm)
+XMbd2 w1 nac vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ; sinks Ia/4 from w1
+XMbd3 w1 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band: 1 uA (iref's diode W=10 at 20 uA), far above the copies' mismatch
+XMbd4 w1 w1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ; takes the excess; off (w1 near vss) near balance
+XMbd5 vbpo w1 vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ; 64 x the excess out of the loop node: up to about 100 uA
+* pull-up: w2 takes (Ia - Ib)/4 - 1 uA when positive
+XMbu1 w2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ; sources Ia/4 into w2
+XMbu2 w2 nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ; sinks Ib/4 from w2 (a quarter of XMno)
+XMbu3 w2 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band: 1 uA
+XMbu4 w2 w2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ; takes the excess
+XMbu5 pu w2 vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ; 64 x the excess out of the PMOS diode
+XMbu6 pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ; PMOS diode of the boost
+XMbu7 vbpo pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ; 1:1 into the loop node: up to about 100 uA
 * loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
 Vrlp vbpo vbp dc 0
 XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 nf=2 ; ~2.5 pF to vdd: dominant pole of the replica loop, and vbp follows vdd steps

@@ -282,3 +282,36 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     tuning curve, so it needs the whole CI and the fine sweep again. Next, together: the latch
     chain as in (c) with beta set by ratio, not by channel-length modulation; loads and replica
     at lower gm/I; a larger tail master at equal current density.
+
+## Lines ready at enable (design review R9, helper brief A)
+
+31A. **The lines were stale at enable after power-up and after a control step made while
+    disabled.** Wake bench (benches/wake.sp, commit f04ed6f) at tt on the circuits of b7d9e25:
+    all six runs failed the settling rule from 60 ns after enable (up to 774 mV across a filter
+    resistor, the vbp master still moving 373 mV over the window), four were counted stuck, and
+    stage 1 was 0.1 mV apart at the edge of the runs enabled 100 ns after power-up. Scratch runs
+    at tt with en low throughout (masters within 0.5 mV of their final values): vbpm 1.66 to
+    2.76 us after the event, vblm 0.35 to 1.95 us, vbnm 0.23 to 0.63 us. Cause: while en is low
+    C_f (18 pF) hangs on each master through the bypass, C_f is frozen at en's rising edge and
+    returns to the line at T_b, and each master moves it with little current or gm: the replica
+    OTA's 10 uA tail (0.5 V/us), with vbp's W=1 bypass switch (several kohm near vbp = 1 V) making
+    C_f trail the loop node by about 0.3 us; the latch master at I_T/20 (2 to 15 uA at the bottom
+    of the band); the tail master at I_T/5, C_f/gm about 50 ns at 0.2 V control; and power-up
+    runs in order, vbn first, then vbl (copied from vbn), then vbp (whose replica copies both).
+    Fix, partial: a dead-band slew boost on the replica OTA, vbp's bypass at W=4 with W=2
+    dummies, the latch line's chain at I_T/5 (same beta). Wake bench at tt on this branch's
+    design commit: least en-low time 1.45 us after power-up (from 2.76) and 0.71 us after a step
+    (from 1.95), still above the review's 100 to 300 ns; what is left: the tail master's C_f/gm,
+    the replica loop's bandwidth with C_f on it (1.4 to 1.6 MHz at tt, replica_loop bench) and the
+    power-up order (pending row `wake`).
+
+32A. **The OTA's slew boost first cost the loop its margin, then made it oscillate.** replica_loop
+    bench at tt (scratch runs on this branch): with comparator copies at the OTA's own size
+    (W=4 L=1 PMOS, W=2 L=1 NMOS) the running loop at 0.2 V control fell from 65.1 to 56.8 deg
+    (the copies doubled the gate load on the OTA's mirror nodes); with short copies (L=0.35
+    PMOS, L=0.25 NMOS, same W/L) the comparators were on at balance and the loop had -96 deg at
+    162 MHz. Cause: the mirror poles sit near the loop's unity gain; short-channel copies do not
+    keep the long mirrors' ratios, so the dead band (3 uA) was used up at balance. Fix:
+    quarter-size copies at the OTA's own lengths (W=1 L=1 PMOS, W=0.5 L=1 NMOS) and a 1 uA dead
+    band on their scale: 63.7 deg at tt, least 60.5 deg over the four corners where the loop
+    closes (ff_cold; 62.2 before), ss_cold_rclow still open at 1.4 V control as before.
