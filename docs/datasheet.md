@@ -156,9 +156,12 @@ shorted).
   160 kohm and C_f 11 to 18 pF a line: time constant 2.6 to 3.4 us, a bandwidth of 47 to 61 kHz
   (limits bench, table below). The V-I loop in front of them has its unity gain at 20.1 to 35.2 MHz (least, vi_loop
   bench) and the masters' side of the lines follows a full-range control step in 106 to 470 ns
-  (limits bench, below). Plan about 5 time constants (15 us) for a frequency step to settle
-  within the settling rule's 0.5 mV; a reflectometer sweep that steps the control should wait that
-  long before it reads its detectors.
+  (limits bench, below). Plan 7 to 8 line time constants (21 to 27 us) for a frequency step to
+  settle within the settling rule's 0.5 mV: a full-range step moves a line by up to 0.6 V (vbp,
+  0.42 to 1.00 V at tt in the wake bench's en-low runs), and a line's offset falls below 0.5 mV
+  after ln(0.6 V / 0.5 mV) = 7.1 time constants (5 leave 2 to 5 mV); a reflectometer sweep that
+  steps the control should wait that long before it reads its detectors. A step made while en is
+  low settles faster, on the masters alone (see "Enable, start-up and standby").
 - Tuning gain: from the sweep (plot below, make sweep run of 9c2a089), 0.57 to 3.26 GHz/V over the
   band and corners: 0.85 to 3.26 GHz/V at four corners, and at ss_cold_rclow it falls from 1.5 to
   0.57 GHz/V above 1.1 V control, where the load replica's loop reaches its rail and the swing
@@ -173,6 +176,19 @@ shorted).
   R_f bypassed for T_b, 15 to 27 ns by corner, then C_f back); the frequency is settled by the
   project's rule (lines within 0.5 mV of their masters) from 60 ns after the edge: every frequency
   in this datasheet is measured from 60 ns.
+- Least en-low time (design review R9; wake bench, en held low, runs on dd50e1a): after power-up
+  1.45 us at tt and 1.06 us at ff_cold, after a full-range control step 0.71 us at tt and
+  0.84 us at ff_cold (the other corners not run on this design yet). While en is low each
+  line's C_f hangs on its master, and at en's rising edge C_f is frozen and returns to the line
+  T_b later, so the masters must have carried it to its new value before en rises. After the
+  supply and iref are up, and after a control step made while en is low, keep en low for at
+  least that time; the figure is the time until every master is within 0.25 mV of its final
+  value (half the settling rule, the other half left to the start-up sequence). Raised earlier,
+  the ring starts (not always: runs enabled 100 ns after power-up did not, and stage 1 was not
+  held apart), and a line left off by a millivolt or more then creeps back with R_f C_f
+  (microseconds), which the settling rule from 60 ns after enable does not allow; the wake
+  bench's rows at 100 and 300 ns after power-up and 200 ns after a step are missed (pending,
+  `raksrc:spec:wake_settle_fault`, `wake_stuck`, `wake_apart`).
 - en dropped and raised while running (limits bench): the block restarts through the whole
   sequence, within the start-up limit (rows t_restart, restart_stuck, restart_sequence).
 - Standby current (en low, from a transient with the lines live): see the limits table. It scales
@@ -222,4 +238,4 @@ lowers the frequency. Its ends agree with the tune bench of the CI run to the fo
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds: `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`. Each row there gives its best figure, its cause and its attempts; in short: the band's bottom over mismatch (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow), the replica loop at the top of the band at ss_cold_rclow, the phase-noise stretch row, and the architecture budgets missed (standby, swing reference, area and others).
+The list `signoff/pending`, printed by every CI run, holds: `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`, and the wake bench's rows `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not ready 100 to 300 ns after power-up nor 200 ns after a control step made while disabled; see the least en-low time above). Each row there gives its best figure, its cause and its attempts; in short: the band's bottom over mismatch (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow), the replica loop at the top of the band at ss_cold_rclow, the phase-noise stretch row, and the architecture budgets missed (standby, swing reference, area and others).
