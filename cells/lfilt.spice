@@ -75,10 +75,10 @@ XCfl vss cfl vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18
 
 * ---- vbp: loads' gate line (0.1 to 1.1 V, referenced to vdd): transmission gates, C_f to vdd
 XRfp vbpm vbp vss sky130_fd_pr__res_high_po w=0.35 l=160 ; R_f about 160 kohm
-XSbpn vbpm byp vbp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; bypass, NMOS half (low vbp): while en is low C_f hangs on the loop node through the bypass, and at W=1 (several kohm near vbp = 1 V) C_f trailed the node by R_on C_f ~ 0.3 us after power-up or a control step (design review R9); W=4 keeps that under 0.1 us; the dummies below take its injection
-XSbpp vbpm bypn vbp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; bypass, PMOS half (high vbp), as wide as the NMOS half; its gate edge is in antiphase with the NMOS half's, so their feedthroughs cancel in part
-XDbpn vbpm bypn vbpm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy on the loop node's side: where the replica loop sits at its rail (ss_cold_rclow, top of the band) the loop node recovers slowly from the bypass's injection
-XDbpp vbpm byp vbpm vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; the PMOS half's dummy, as XDbpn
+XSbpn vbpm byp vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ; bypass, NMOS half (low vbp): small, because the loads' gates draw little start-up current and the loop node vbpm (2.5 pF) feels its injection
+XSbpp vbpm bypn vbp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ; bypass, PMOS half (high vbp); its gate edge is in antiphase with the NMOS half's, so their feedthroughs cancel in part
+XDbpn vbpm bypn vbpm vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ; half-size dummy on the loop node's side: where the replica loop sits at its rail (ss_cold_rclow, top of the band) the loop node recovers slowly from the bypass's injection
+XDbpp vbpm byp vbpm vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ; the PMOS half's dummy, as XDbpn
 XScpn vbp cdisb cfp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; C_f switch, NMOS half
 XScpp vbp cdis cfp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; C_f switch, PMOS half: carries the line near its top (vdd - 0.6 V); equal width to the NMOS half, so their gate feedthroughs, in antiphase, cancel
 XDcpn vbp cdis vbp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy on the line's side, as vbn's

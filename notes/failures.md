@@ -298,12 +298,12 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     C_f trail the loop node by about 0.3 us; the latch master at I_T/20 (2 to 15 uA at the bottom
     of the band); the tail master at I_T/5, C_f/gm about 50 ns at 0.2 V control; and power-up
     runs in order, vbn first, then vbl (copied from vbn), then vbp (whose replica copies both).
-    Fix, partial: a dead-band slew boost on the replica OTA, vbp's bypass at W=4 with W=2
-    dummies, the latch line's chain at I_T/5 (same beta). Wake bench at tt on this branch's
-    design commit: least en-low time 1.45 us after power-up (from 2.76) and 0.71 us after a step
-    (from 1.95), still above the review's 100 to 300 ns; what is left: the tail master's C_f/gm,
-    the replica loop's bandwidth with C_f on it (1.4 to 1.6 MHz at tt, replica_loop bench) and the
-    power-up order (pending row `wake`).
+    Fix, partial: a dead-band slew boost on the replica OTA and the latch line's chain at I_T/5
+    (same beta); vbp's bypass at W=4 was tried and taken out again (note 33A). Least en-low
+    times from the wake bench: see the datasheet and the pending rows `raksrc:spec:wake_*`; they
+    stay above the review's 100 to 300 ns. What is left: the tail master's C_f/gm, the replica
+    loop's bandwidth with C_f on it (0.8 to 2.3 MHz, replica_loop bench, disabled) and the
+    power-up order.
 
 32A. **The OTA's slew boost first cost the loop its margin, then made it oscillate.** replica_loop
     bench at tt (scratch runs on this branch): with comparator copies at the OTA's own size
@@ -315,3 +315,12 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     quarter-size copies at the OTA's own lengths (W=1 L=1 PMOS, W=0.5 L=1 NMOS) and a 1 uA dead
     band on their scale: 63.7 deg at tt, least 60.5 deg over the four corners where the loop
     closes (ff_cold; 62.2 before), ss_cold_rclow still open at 1.4 V control as before.
+
+33A. **vbp's wider bypass broke the settling rule at 0 V control.** Limits bench at tt on dd50e1a
+    (vbp's bypass halves at W=4, dummies W=2): -0.517 mV across vbp's filter resistor over 60 to
+    180 ns at 0 V control, against +0.060 mV in a scratch run of the same case with the W=1
+    bypass of b7d9e25 (vbn and vbl equal in both). It had cut the time for C_f to follow the loop
+    node while en is low by 15 to 25 % (scratch runs at tt). Cause: the bypass's channel charge on
+    the line's side at T_b grows with its width, and vbp's bypass has no dummy on that side (its
+    two halves cancel only in part). Fix: back to W=1 (dummies W=0.5); a wider bypass needs a
+    line-side dummy first.
