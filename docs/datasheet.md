@@ -176,9 +176,10 @@ shorted).
   R_f bypassed for T_b, 15 to 27 ns by corner, then C_f back); the frequency is settled by the
   project's rule (lines within 0.5 mV of their masters) from 60 ns after the edge: every frequency
   in this datasheet is measured from 60 ns.
-- Least en-low time (design review R9; wake bench, en held low, runs on dd50e1a): after power-up
-  1.45 us at tt and 1.06 us at ff_cold, after a full-range control step 0.71 us at tt and
-  0.84 us at ff_cold (the other corners not run on this design yet). While en is low each
+- Least en-low time (design review R9; wake bench, en held low, runs on 7058c74): after power-up
+  1.92 us at tt, 1.28 us at ff_cold and 2.90 us at ss_hot; after a full-range control step
+  1.07, 1.00 and 2.03 us (ss_cold and ss_cold_rclow not run on this design; the slowest is the
+  load replica's loop node vbpm, 0.2 V control). While en is low each
   line's C_f hangs on its master, and at en's rising edge C_f is frozen and returns to the line
   T_b later, so the masters must have carried it to its new value before en rises. After the
   supply and iref are up, and after a control step made while en is low, keep en low for at

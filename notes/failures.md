@@ -313,8 +313,9 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     162 MHz. Cause: the mirror poles sit near the loop's unity gain; short-channel copies do not
     keep the long mirrors' ratios, so the dead band (3 uA) was used up at balance. Fix:
     quarter-size copies at the OTA's own lengths (W=1 L=1 PMOS, W=0.5 L=1 NMOS) and a 1 uA dead
-    band on their scale: 63.7 deg at tt, least 60.5 deg over the four corners where the loop
-    closes (ff_cold; 62.2 before), ss_cold_rclow still open at 1.4 V control as before.
+    band on their scale: replica_loop bench on 7058c74, 63.4 deg at tt, least 60.2 deg over the
+    four corners where the loop closes (ff_cold; 62.2 in the CI run of 4b3a456), ss_cold_rclow
+    still open at 1.4 V control as before.
 
 33A. **vbp's wider bypass broke the settling rule at 0 V control.** Limits bench at tt on dd50e1a
     (vbp's bypass halves at W=4, dummies W=2): -0.517 mV across vbp's filter resistor over 60 to
