@@ -310,3 +310,45 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     200 ohm that left the chain's low-frequency gain under the first cut's. Fix: R_s 120 ohm
     with 1.35 pF (the same 1.0 GHz zero): 260.7 mVpp at 0.2 V and 262.6 mVpp at 1.4 V control at
     that corner (same scratch runs).
+## Lines ready at enable (design review R9, helper brief A)
+
+31A. **The lines were stale at enable after power-up and after a control step made while
+    disabled.** Wake bench (benches/wake.sp, commit f04ed6f) at tt on the circuits of b7d9e25:
+    all six runs failed the settling rule from 60 ns after enable (up to 774 mV across a filter
+    resistor, the vbp master still moving 373 mV over the window), four were counted stuck, and
+    stage 1 was 0.1 mV apart at the edge of the runs enabled 100 ns after power-up. Scratch runs
+    at tt with en low throughout (masters within 0.5 mV of their final values): vbpm 1.66 to
+    2.76 us after the event, vblm 0.35 to 1.95 us, vbnm 0.23 to 0.63 us. Cause: while en is low
+    C_f (18 pF) hangs on each master through the bypass, C_f is frozen at en's rising edge and
+    returns to the line at T_b, and each master moves it with little current or gm: the replica
+    OTA's 10 uA tail (0.5 V/us), with vbp's W=1 bypass switch (several kohm near vbp = 1 V) making
+    C_f trail the loop node by about 0.3 us; the latch master at I_T/20 (2 to 15 uA at the bottom
+    of the band); the tail master at I_T/5, C_f/gm about 50 ns at 0.2 V control; and power-up
+    runs in order, vbn first, then vbl (copied from vbn), then vbp (whose replica copies both).
+    Fix, partial: a dead-band slew boost on the replica OTA and the latch line's chain at I_T/5
+    (same beta); vbp's bypass at W=4 was tried and taken out again (note 33A). Least en-low
+    times from the wake bench: see the datasheet and the pending rows `raksrc:spec:wake_*`; they
+    stay above the review's 100 to 300 ns. What is left: the tail master's C_f/gm, the replica
+    loop's bandwidth with C_f on it (0.8 to 2.3 MHz, replica_loop bench, disabled) and the
+    power-up order.
+
+32A. **The OTA's slew boost first cost the loop its margin, then made it oscillate.** replica_loop
+    bench at tt (scratch runs on this branch): with comparator copies at the OTA's own size
+    (W=4 L=1 PMOS, W=2 L=1 NMOS) the running loop at 0.2 V control fell from 65.1 to 56.8 deg
+    (the copies doubled the gate load on the OTA's mirror nodes); with short copies (L=0.35
+    PMOS, L=0.25 NMOS, same W/L) the comparators were on at balance and the loop had -96 deg at
+    162 MHz. Cause: the mirror poles sit near the loop's unity gain; short-channel copies do not
+    keep the long mirrors' ratios, so the dead band (3 uA) was used up at balance. Fix:
+    quarter-size copies at the OTA's own lengths (W=1 L=1 PMOS, W=0.5 L=1 NMOS) and a 1 uA dead
+    band on their scale: replica_loop bench on 7058c74, 63.4 deg at tt, least 60.2 deg over the
+    four corners where the loop closes (ff_cold; 62.2 in the CI run of 4b3a456), ss_cold_rclow
+    still open at 1.4 V control as before.
+
+33A. **vbp's wider bypass broke the settling rule at 0 V control.** Limits bench at tt on dd50e1a
+    (vbp's bypass halves at W=4, dummies W=2): -0.517 mV across vbp's filter resistor over 60 to
+    180 ns at 0 V control, against +0.060 mV in a scratch run of the same case with the W=1
+    bypass of b7d9e25 (vbn and vbl equal in both). It had cut the time for C_f to follow the loop
+    node while en is low by 15 to 25 % (scratch runs at tt). Cause: the bypass's channel charge on
+    the line's side at T_b grows with its width, and vbp's bypass has no dummy on that side (its
+    two halves cancel only in part). Fix: back to W=1 (dummies W=0.5); a wider bypass needs a
+    line-side dummy first.
