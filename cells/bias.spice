@@ -67,13 +67,12 @@ XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/5 of
 XMv vm ivi vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5
 XRvbn ivi vbn sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbn port (the line's low-pass filter is lfilt, between this port and the ring)
 
-* ---- latch line: NMOS copy I_T/20 -> PMOS mirror -> latch master diode
-XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode of the copy
-XMq q1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; 1/20 of a tail: I_T/20
-XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; PMOS diode at I_T/20 (5 to 60 uA)
-XMpl2 vbl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into the latch master
-XMlc vbl vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
-XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4
+* ---- latch line: the latch bottoms mirror the tail master itself. vbl is the tail master's gate
+*      (a link to the vbl port, filtered by lfilt into the ring's vbl like vbn), so each ring latch
+*      bottom (W=32 L=0.3, 2 x the master W=16 L=0.3) carries 2 x I_T/5 = 0.4 I_T: beta = 0.4 is a
+*      ratio of drawn widths at one L and one current density, with no copy chain of its own to
+*      mismatch and no channel-length modulation to follow vdd (design failure note 30)
+XRvbl ivi vbl sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbl port (lfilt filters it)
 
 * ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
 *      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger

@@ -282,3 +282,18 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     tuning curve, so it needs the whole CI and the fine sweep again. Next, together: the latch
     chain as in (c) with beta set by ratio, not by channel-length modulation; loads and replica
     at lower gm/I; a larger tail master at equal current density.
+
+31B. **The latch line tied to the tail master narrowed the spread but raised the bottom of the
+    band.** signoff sim mm_lo, 20 samples, extracted ring of b7d9e25, with bias's latch copy chain
+    (XMq, XMqc, the PMOS mirror XMpl/XMpl2, the latch master XMl/XMlc) removed and vbl taken from
+    the tail master's gate (the ring's latch bottoms W=32 L=0.3 then mirror the master W=16 L=0.3
+    directly: beta = 0.4 by drawn ratio): ff_cold 0.383 to 0.470 GHz, mean 0.4125, sigma/mean
+    5.3 % (8.8 % in the CI run of 4b3a456); ss_cold_rclow 0.380 to 0.492 GHz, mean 0.4200, 6.8 %
+    (8.7 %); row f_lo_mm still missed (one sample above 0.45 GHz at ff_cold, three at
+    ss_cold_rclow, the highest seed 17 at both). Cause: the mean rose by about 10 % because beta
+    fell from the 0.52 to 0.57 that the old mirror's channel-length modulation gave at the bottom
+    of the band to the drawn 0.4 (note 30), and the spread that is left follows vbn (the fastest
+    samples have vbn 5 to 7 mV above the slowest at ss_cold_rclow, and the least vbp): the tail
+    master W=16 L=0.3 in weak inversion, and the loads near threshold. Next (kept as one step):
+    the tail master and the ring's tail and latch bottoms at four times the area, the loads wider
+    for the top (note 22), and the bottom re-centred with the load resistors.
