@@ -8,14 +8,14 @@
 *              diode (pin = vbn, 0.55 to 0.85 V). A 7 uA floor (iref/20 x 7) is added on the same node,
 *              so the master carries (I_vi + 7 uA) = I_T/5 and each ring tail (5x) carries
 *              I_T = 5 I_vi + 35 uA
-*   vbn        gate of the tail master W=16 L=0.3 at I_T/5 (tail W=80 L=0.3 at I_T); in raksrc this
+*   vbn        gate of the tail master W=22.4 L=0.42 at I_T/5 (tail W=112 L=0.42 at I_T); in raksrc this
 *              port is vbnm, the master's side of lfilt's low-pass, which feeds the ring's vbn
 *   vbnc       cascode gate line of the ring, about 1.1 V from an NMOS diode at 100 uA (tracks Vtn)
-*   vbl        gate of the latch master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T); vblm in raksrc,
-*              filtered by lfilt into the ring's vbl
+*   vbl        the tail master's gate again (latch bottoms W=44.8 L=0.42, 2 x the master, at 0.4 I_T);
+*              vblm in raksrc, filtered by lfilt into the ring's vbl
 *   vbp        gate of the PMOS loads' replica (vbpm in raksrc, filtered by lfilt into the ring's
 *              vbp), from the load replica loop: a copy of one whole load
-*              (PMOS W=24 and its 3.6 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
+*              (PMOS W=48 L=0.15 and its 4.6 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
 *              OTA; dV = 20 uA x 25 kohm (poly) = 0.5 V below vdd, so dV follows no rail
 *   vbb        gate of an NMOS diode W=4 L=0.5 carrying 100 uA (buffer bias unit)
 *   ibias_oa   20 uA SUNK out of vi's op-amp bias pin (cascoded NMOS copy of iref)
@@ -64,24 +64,24 @@ XMbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; buffer unit: cmlbu
 
 * ---- tail master: ivi pin, low-voltage cascode input, 1/5 of a ring tail
 XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/5 of the tail cascode (W=80)
-XMv vm ivi vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5
+XMv vm ivi vss vss sky130_fd_pr__nfet_01v8 W=22.4 L=0.42 nf=4 ; master, 1/5 of the tail bottom (W=112 L=0.42) at its density: carries I_vi + 7 uA = I_T/5; 9.4 um2 (1.10 mV against 1.53 at W=16 L=0.3): it sets I_T and beta I_T of every stage
 XRvbn ivi vbn sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbn port (the line's low-pass filter is lfilt, between this port and the ring)
 
 * ---- latch line: the latch bottoms mirror the tail master itself. vbl is the tail master's gate
 *      (a link to the vbl port, filtered by lfilt into the ring's vbl like vbn), so each ring latch
-*      bottom (W=32 L=0.3, 2 x the master W=16 L=0.3) carries 2 x I_T/5 = 0.4 I_T: beta = 0.4 is a
+*      bottom (W=44.8 L=0.42, 2 x the master W=22.4 L=0.42) carries 2 x I_T/5 = 0.4 I_T: beta = 0.4 is a
 *      ratio of drawn widths at one L and one current density, with no copy chain of its own to
 *      mismatch and no channel-length modulation to follow vdd (design failure note 30)
 XRvbl ivi vbl sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbl port (lfilt filters it)
 
 * ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
 *      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger
-XMrp rr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ; equal to a ring load (W=24 L=0.15 nf=8)
-XRrp vdd rr vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; equal to a ring load resistor (3.6 kohm)
+XMrp rr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ; equal to a ring load (W=48 L=0.15 nf=8)
+XRrp vdd rr vss sky130_fd_pr__res_high_po w=1.41 l=20.1 ; equal to a ring load resistor (4.6 kohm)
 XMrtc rr vbnci rt vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ; tail copy cascode, equal to the ring's
-XMrt rt vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; tail copy, I_T (equal to a ring tail)
+XMrt rt vbn vss vss sky130_fd_pr__nfet_01v8 W=112 L=0.42 nf=16 ; tail copy, I_T (equal to a ring tail)
 XMrlc rr vbnci rl vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ; latch copy cascode, equal to the ring's
-XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; latch copy, beta I_T (equal to a ring latch tail)
+XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=44.8 L=0.42 nf=8 ; latch copy, beta I_T (equal to a ring latch tail)
 
 * ---- swing reference: vrf = vdd - 20 uA x R_dv
 XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA

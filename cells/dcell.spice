@@ -6,11 +6,11 @@
 *   inp, inn   differential input (previous stage), each node between vdd and vdd - dV
 *   outp, outn differential output, each node between vdd and vdd - dV (dV = 0.5 V, from the
 *              swing reference in bias)
-*   vbn        gate of the tail and latch-tail bottom devices' tail mirror (bias: master diode at
-*              I_T/5 in W=16 L=0.3); the tail here is 5x that unit, so it carries I_T
+*   vbn        gate of the tail bottom device's mirror (bias: master diode at
+*              I_T/5 in W=22.4 L=0.42); the tail here is 5x that unit, so it carries I_T
 *   vbnc       cascode gate of tail and latch tail (bias: about 1.1 V, an NMOS diode at 100 uA from iref)
-*   vbl        gate of the latch-tail bottom device (bias: master at I_T/20 in W=4 L=0.3);
-*              the latch tail here is 8x that unit, so it carries beta*I_T, beta = 0.4
+*   vbl        gate of the latch-tail bottom device (bias: the tail master's gate, W=22.4 L=0.42 at I_T/5);
+*              the latch tail here is 2x that unit, so it carries beta*I_T, beta = 0.4
 *   vbp        gate of the PMOS loads (bias: a whole-load replica, PMOS and resistor, carrying
 *              (1+beta)*I_T, held at vdd - dV by an OTA)
 *   gc         (output, a monitor) the switched cascode gate of tail and latch: 0 V while disabled,
@@ -38,26 +38,26 @@ XMoff gc enb_l vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; holds gc at 
 XM1 outp inp cs vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; V_GS about 0.65 V at I_T/2 = 0.46 mA at ss_cold: leaves cs at ~0.75 V for the tail stack
 XM2 outn inn cs vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; matched half of the pair (separate instance)
 
-* tail: cascode over a long-L bottom device, 5x the bias master unit (W=16 L=0.3)
+* tail: cascode over a long-L bottom device, 5x the bias master unit (W=22.4 L=0.42)
 XMtc cs gc tn vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; wide so its V_GS stays low at 1.2 mA: keeps cs headroom at ss_cold
-XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; 5 x master (W=16 L=0.3): I_T = 5 I_vi + 35 uA; V_DSsat ~0.2 V at 1.2 mA
+XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 W=112 L=0.42 nf=16 ; 5 x master (W=22.4 L=0.42), its density: I_T = 5 I_vi + 35 uA; W/L 267 as at W=80 L=0.3 (V_DSsat ~0.2 V at 1.2 mA) with twice its area, for the matching of the tail master at the bottom of the band (four times left more start-up gate charge on vbn than the settling rule holds: failure note 32B); cascoded, so the area loads no ring node
 
 * cross-coupled NMOS latch with its own cascoded tail (beta*I_T, beta = 0.4 < 0.5: the pair always wins)
 XM5 outp outn cl vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 ; wide (low V_ov): its negative conductance cancels most of the load's, so the stage gain at the crossing exceeds 2
 XM6 outn outp cl vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 ; matched half of the latch (separate instance)
 XMlc cl gc ln vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 ; latch cascode, same density as the tail cascode
-XMl ln vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; 8 x latch master (W=4 L=0.3 at I_T/20): beta*I_T = 0.4 I_T
+XMl ln vbl vss vss sky130_fd_pr__nfet_01v8 W=44.8 L=0.42 nf=8 ; 2 x the tail master (W=22.4 L=0.42 at I_T/5; vbl is its gate): beta*I_T = 0.4 I_T by drawn ratio at one L and one density (no copy chain: failure note 31B)
 
 * PMOS loads, gate vbp from the load replica in bias: with the resistors below, drop dV at (1+beta)*I_T
-XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; carries (1+beta) I_T less the resistor's share: 1.6 mA at V_SD = 0.4 V with vbp near 0.1 V at ss_cold, the top of the band; too narrow at ss_cold_rclow, 1.4 V (dV 0.42 V, 1.7 mA): vbp rails there and the replica loop opens (pending, design failure note 22)
-XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; matched load (separate instance)
+XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 ; carries (1+beta) I_T less the resistor's share: twice the W=24 that railed vbp at ss_cold_rclow, 1.4 V (failure note 22; W=40 L=0.2 left vbp at 0.09 V there, the OTA at its edge), so the replica loop regulates at 1.7 mA and 0.40 V there; L minimum for the least drain capacitance for its drive; 7.2 um2 (2.2 mV against 3.1) for its near-threshold share at the bottom of the band
+XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 ; matched load (separate instance)
 
 * resistive part of each load (poly, in parallel with the PMOS load): at the bottom of the band the
 * PMOS load sits near threshold and acts as a current source, which leaves the node level undefined
 * (the ring's swing then depends on timing and f on the corner); this resistor gives every node a
 * definite low level there, and the replica in bias holds the total drop at dV.
-XRp1 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; 3.6 kohm: carries ~125 uA at dV, about the pair-plus-latch current at 0.2 V control (ss_hot), so at the bottom of the band the node level is mostly the resistor's and the PMOS (a near-threshold current source there) adds the rest
-XRp2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; matched to XRp1 (w=1.41 for matching)
+XRp1 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=20.1 ; 4.6 kohm: carries dV/R = 20 uA x R_dv / R ~ 109 uA at dV at every poly corner, less than the pair-plus-latch current (1.4 I_T, about 125 uA at ss_hot, the least) at 0.2 V control, so the PMOS keeps a share and the replica loop does not rest at its rail there; at the bottom of the band the node level is mostly the resistor's and the PMOS (a near-threshold current source there) adds the rest, so its R C sets the bottom of the band (3.6 kohm with beta = 0.4 left it 10 % higher: failure notes 31B, 33B)
+XRp2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=20.1 ; matched to XRp1 (w=1.41 for matching)
 
 * delay capacitors: with the devices' own ~80 fF and the extracted wiring (~85 fF) they set
 * C_node, so that the band sits between its corner limits; MIM top plate on the node, bottom

@@ -20,11 +20,11 @@ import klayout.db as db
 # ---- device sizes: one constant per device group (kind, total W, L, fingers) ----------------
 PAIR = ("nfet_01v8_lvt", 24, 0.15, 8)    # XM1, XM2 (each drawn as two halves)
 LATCH = ("nfet_01v8_lvt", 16, 0.15, 4)   # XM5, XM6 (two halves each)
-LOAD = ("pfet_01v8", 24, 0.15, 8)        # XMp1, XMp2 (two halves each)
+LOAD = ("pfet_01v8", 48, 0.15, 8)        # XMp1, XMp2 (two halves each)
 TAILC = ("nfet_01v8", 80, 0.15, 16)      # XMtc tail cascode
-TAIL = ("nfet_01v8", 80, 0.30, 16)       # XMt tail
+TAIL = ("nfet_01v8", 112, 0.42, 16)      # XMt tail
 LATCHC = ("nfet_01v8", 32, 0.15, 8)      # XMlc latch cascode (two halves, either side of XMtc)
-LATCHT = ("nfet_01v8", 32, 0.30, 8)      # XMl latch tail (two halves, either side of XMt)
+LATCHT = ("nfet_01v8", 44.8, 0.42, 8)    # XMl latch tail (two halves, either side of XMt)
 INVP = ("pfet_01v8", 0.84, 0.15, 1)      # XMie_p
 INVN = ("nfet_01v8", 0.42, 0.15, 1)      # XMie_n
 SWN = ("nfet_01v8", 1.0, 0.15, 1)        # XMsw_n
@@ -34,10 +34,10 @@ KICKC = ("nfet_01v8", 80, 0.15, 16)      # XMk1c and its off copies XMk1p, XMk2p
 KICKT = ("nfet_01v8", 80, 0.30, 16)      # XMk1 (stage 1); shorted dummy in stages 2 and 3
 DLOAD = ("nfet_01v8_lvt", 4, 0.15, 2)    # XMd1p/n, XMd2p/n (gate loads); shorted dummy in stage 3
 MIM = (4.6, 4.6)                         # XCp, XCn: cap_mim_m3_1 W, L (um)
-RES = (1.41, 15.6, 4)                    # XRp1, XRp2: res_high_po w, total l, legs of the snake
-RES_LEG = 4.27                           # leg of the 4-leg snake that Magic extracts as l = 15.6 (4.26 to
-                                         # 4.28 match; 5.155 gave 19.5): after a change of l, set it from the
-                                         # l that `signoff extract` reports
+RES = (1.41, 20.1, 4)                    # XRp1, XRp2: res_high_po w, total l, legs of the snake
+RES_LEG = 5.42                           # leg of the 4-leg snake that Magic extracts as l = 20.09 (5.4 gave
+                                         # 20.01, 5.43 gave 20.13, 5.3 gave 19.61; 4.27 gave 15.6): after a
+                                         # change of l, set it from the l that `signoff extract` reports
 R1P = ("pfet_01v8", 0.42, 1.0, 1)        # kick release chain (stage 1, left of it): XMr1p
 R1N = ("nfet_01v8", 1.0, 0.15, 1)        # XMr1n
 R2P = ("pfet_01v8", 0.84, 0.15, 1)       # XMr2p

@@ -297,3 +297,33 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     master W=16 L=0.3 in weak inversion, and the loads near threshold. Next (kept as one step):
     the tail master and the ring's tail and latch bottoms at four times the area, the loads wider
     for the top (note 22), and the bottom re-centred with the load resistors.
+
+32B. **Tail and latch bottoms at four times the area broke the settling rule.** Scratch signoff
+    sim mm_lo at ss_cold_rclow, 20 samples, ring redrawn and extracted, on 31B's bias: ring tail
+    bottoms W=160 L=0.6, latch bottoms W=64 L=0.6, tail master W=32 L=0.6 (the same W/L, four
+    times the area), loads and replica PMOS W=40 L=0.2, load resistors 4.0 kohm, MIM 4.0 x 4.0 um.
+    Every sample stopped on the settling rule: vbn -0.83 to -0.95 mV across its filter resistor
+    over 60 to 150 ns (limit 0.5 mV; -0.04 to -0.11 mV in 31B's run), vbp +0.62 to +0.89 mV.
+    Cause: the ring's start-up gate charge grows with the gate area on a line (four times on vbn
+    and vbl, 2.2 times on vbp), and lfilt's bypass leaves it to the master within T_b: the residue
+    grew about nine times for four times the area. The frequencies read from the same runs
+    (not a pass) fell about 7 % against 31B (0.380 to 0.414 GHz in the first five samples against
+    0.409 to 0.450). The replica loop bench at ss_cold_rclow with those loads: 62.4 deg, but vbp
+    at 0.094 V at 1.4 V control with the replica node 21 mV below the reference: the OTA at its
+    edge. Fix: bottoms at two times the area at most (next entry), loads and replica W=48 L=0.15
+    (vbp 0.28 V at 1.4 V, the replica node within 7 mV, 57.2 deg; ss_hot 57.7 deg).
+
+33B. **Loads W=48 L=0.15 and 4.0 kohm resistors left the bottom of the band too high; the top
+    rose instead.** Scratch signoff sim runs (ring redrawn and extracted), stopped early once the
+    mean showed: on 31B's bias, loads and replica PMOS W=48 L=0.15, load resistors 4.0 kohm
+    (l=17.5), MIM 3.8 x 3.8 um (to pay for the loads' drain capacitance), mm_lo at ss_cold_rclow:
+    (a) tail and latch bottoms and master as before (W=80/32/16, L=0.3): samples 1 to 4 at 0.400,
+    0.428, 0.434, 0.420 GHz (31B: 0.409, 0.438, 0.450, 0.437); (b) bottoms and master at twice the
+    area, same W/L (W=112/44.8/22.4, L=0.42): samples 1 to 7 at 0.387, 0.412, 0.429, 0.417,
+    0.413, 0.375, 0.424 GHz (31B: 0.409 to 0.460; the sample with the highest vbn, 7, fell most,
+    8 %), every sample within the settling rule; mm_hi at ss_hot with (b): samples 1 to 4 at
+    1.745 to 1.791 GHz (1.550 GHz least of 20 in the CI run of 4b3a456). Cause: the wider loads
+    and the smaller MIM moved the whole band up, and the 11 % more resistance lowered the bottom
+    only about 4 %; the bottom is set by the loads' R C with the near-threshold PMOS beside it.
+    Fix (next run): (b) with 4.6 kohm (l=20.1) and the MIM back at 4.6 x 4.6 um, spending the top's
+    new margin on the bottom.
