@@ -59,13 +59,13 @@ cut"). Figures: the CI run named in the README unless the line names another run
 
 | Finding | What answers it | Status |
 |---|---|---|
-| R1 the band's ends do not survive mismatch | `vi`/`opamp`: op-amp pair W=200 L=2 and loads at moderate inversion, a wide-swing cascoded output mirror at L=4; `bias`: the PMOS master and its copies (I_off, floor) at L=4 with 4x area, a whole-load replica; `dcell`: a resistor beside each PMOS load. Test: rows f_lo_mm (ff_cold, ss_cold_rclow) and f_hi_mm (ss_hot), 20 fixed-seed samples each; the mismatch budget below | **open**: f_hi_mm met (1.550 to 1.762 GHz at ss_hot, 20 samples); f_lo_mm missed: one of 20 samples above 0.45 GHz at ff_cold (0.303 to 0.459) and at ss_cold_rclow (0.337 to 0.506), the same seed (17) at both (pending, with the next repairs the budget names). sigma/mean at 0.2 V fell from 19.3 % (review's 40 samples, ff_cold) to about 8 % |
+| R1 the band's ends do not survive mismatch | `vi`/`opamp`: op-amp pair W=200 L=2 and loads at moderate inversion, a wide-swing cascoded output mirror at L=4; `bias`: the PMOS master and its copies (I_off, floor) at L=4 with 4x area, a whole-load replica; `dcell`: a resistor beside each PMOS load. Test: rows f_lo_mm (ff_cold, ss_cold_rclow) and f_hi_mm (ss_hot), 20 fixed-seed samples each; the mismatch budget below; later (design failure notes 31B to 33B): the latch line taken from the tail master's gate (beta = 0.4 by the ring's drawn ratio, no copy chain), tail and latch bottoms and the tail master at twice the area (W=112/44.8/22.4, L=0.42), loads and replica W=48 L=0.15, load resistors 4.6 kohm | **met in scratch runs, to be confirmed by CI**: signoff sim of this branch's commit 023d380 (extracted ring, 20 samples each): f_lo_mm ff_cold 0.354 to 0.406 GHz (sigma/mean 4.0 %), ss_cold_rclow 0.353 to 0.423 GHz (5.5 %); f_hi_mm ss_hot 1.610 to 1.718 GHz (1.8 %). Before (CI run of 4b3a456): one of 20 above 0.45 GHz at ff_cold (0.303 to 0.459) and at ss_cold_rclow (0.337 to 0.506). The architecture's 4 % at ss_cold_rclow is still missed (pending row budgets) |
 | R2 the band spreads as 1/rho squared | the ring's resistive loads make the swing the replica's at every corner, so f follows I_T / dV again; the swing reference itself still follows the poly (no voltage reference in the block) | **partly fixed**: ratio f_hi(ss_hot) / max f_lo over five corners 4.05 (1.651 / 0.408 GHz) (first cut 2.82); the swing reference is on the pending row `budgets` |
 | R3 poly corners independent of the transistors break f_lo and the swing | the ring's resistive loads (f_lo at ss_cold_rclow 0.579 GHz in the first cut); `cmlbuf`: 8 mA tail into 77 ohm loads, headroom for its tails at ss_hot. Test: the lock's fifth corner | **fixed** for the rows: f_lo 0.408 GHz and swing 205.8 mVpp at ss_cold_rclow; the 220 mVpp target and a swing free of the poly are on the pending row `budgets` |
 | R4 the start kick is released before the tails turn on | `ring`: the kick is released by stage 1's own switched cascode gate (gc1, a new monitor port of `dcell`) through a threshold detector, 0.6 to 1.6 ns after the edge; `benches/startup.sp` reads stage 1's tail current by an ammeter copy and checks \|o1p - o1n\| >= 0.2 V at half tail current as well as at the edge; pytest case `test_startup_needs_stage_one_apart_at_half_tail_current` | **fixed**: stuck 0 at five corners; the planted no-kick fault fails the stuck row through both checks (faults check of the CI run: four enable runs counted stuck at each corner, each failing at the edge and at half tail current) |
 | R5 the replica is one small finger and the loads leave triode | `bias`: the replica is one whole load (PMOS W=24 and its resistor) with full-size tail and latch copies; OTA inputs W=8 L=2. The PMOS loads are by design near threshold at the bottom of the band: the resistor beside each sets the level there (design failure note 11) | **fixed** (the replica's share of sigma(f) is in the budget below) |
 | R6 pushing measured at 0.8 V only | `benches/push.sp` at 0.2, 0.8 and 1.4 V control | **fixed**: at tt 0.54 %/V at 0.8 V (the row), 11.40 %/V at 0.2 V and 2.15 %/V at 1.4 V; the 0.2 V figure is on the pending row `budgets` |
-| R7 the replica loop has no stability bench | `benches/replica_loop.sp` (Middlebrook injection at a 0 V probe source in `bias`, ring disabled), project row replica_pm >= 45 deg at every corner | **open at one corner**: 64.9 deg or more at tt, ss_hot, ss_cold and ff_cold; at ss_cold_rclow, 1.4 V control, the loop is open (no unity-gain crossing: the loads cannot carry the current at dV there, the OTA rests at its rail); pending, design failure note 22 |
+| R7 the replica loop has no stability bench | `benches/replica_loop.sp` (Middlebrook injection at a 0 V probe source in `bias`, ring disabled), project row replica_pm >= 45 deg at every corner | **met in scratch runs, to be confirmed by CI**: signoff sim replica_loop of this branch's commit 023d380: tt 52.0, ss_hot 57.6, ss_cold 51.1, ff_cold 50.9, ss_cold_rclow 53.0 deg; at ss_cold_rclow, 1.4 V, vbp 0.27 V and the replica node 7.6 mV from the reference (loads and replica W=48 L=0.15: design failure notes 32B, 33B). The closed loop there costs the output swing (note 34B) |
 | R8 code and comments | the post-step entry is `python3 -m raksrc.benches BENCH` (measure.py imports nothing of the benches); cmlbuf's comments give the kit's sheet resistances | **fixed** |
 
 ### Mismatch budget (design review R1)
@@ -78,6 +78,14 @@ little). Sigma per device is the kit's Pelgrom figure over sqrt(W L) (nfet_01v8 
 5.46, pfet_01v8 5.86, pfet_01v8_lvt 10.89 mV um; res_high_po 2.06 % um); a group of n alike
 devices counts sqrt(n) times one. Points: ff_cold and ss_cold_rclow at 0.2 V control, ss_hot at
 1.4 V (0.370, 0.413 and 1.618 GHz in those runs).
+
+This table is of the design before the latch line was tied to the tail master and the tail and
+latch bottoms, master, loads and load resistors were resized (design failure notes, entries 31B
+to 33B): it is still to be redone on the present ring, with the tail master, the ring's tail and
+latch bottoms, the loads and replica and the op-amp as its main rows. Measured on the present
+design (signoff sim mm_lo and mm_hi, 20 samples each, extracted ring, scratch runs of the
+branch's commit 023d380): sigma/mean 4.0 % at ff_cold and 5.5 % at ss_cold_rclow at 0.2 V
+control.
 
 The table leaves out the latch line's copy chain (bias XMq, and the PMOS mirror XMpl/XMpl2 that
 feeds the latch master): scratch runs on the mm_lo bench's samples of the CI run of 4b3a456 show

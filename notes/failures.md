@@ -327,3 +327,49 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     only about 4 %; the bottom is set by the loads' R C with the near-threshold PMOS beside it.
     Fix (next run): (b) with 4.6 kohm (l=20.1) and the MIM back at 4.6 x 4.6 um, spending the top's
     new margin on the bottom.
+
+34B. **Closing the replica loop at ss_cold_rclow cost the output swing there.** signoff sim tune
+    at ss_cold_rclow on 023d380 (extracted ring): swing into the load 271.9 mVpp at 0.2 V control,
+    193.0 at 0.5 V and 158.5 at 1.4 V (row swing, 200 mVpp, missed); f 0.3830 to 2.8300 GHz,
+    steps 4.8 to 74.7 %, 25.9 mW. make sweep on 9c2a089 gave 206.6 mVpp least there (0.5 V) and
+    227.1 at 1.4 V, with f 2.647 GHz. Cause: the old loop rested at its rail at the top of the
+    band at that corner, so the ring swung more than dV and ran slower; with loads that carry
+    (1+beta) I_T at dV, the swing is the replica's dV = 20 uA x R_dv, 0.40 V with the poly low
+    (design review R11: the swing follows the poly), and the buffer's output falls with
+    frequency. Open: a swing that holds over the poly corner (R11), or dV raised with the load
+    resistors and the delay capacitors rescaled together (the band's ratio stays).
+
+35B. **Wider loads left vbp unsettled at the bottom of the band at ss_hot.** signoff sim tune at
+    ss_hot on 023d380: the 0.2 V point stopped on the settling rule, vbp +0.810 mV across its
+    filter resistor over 60 to 150 ns (+0.796 over 100 to 150 ns: a frozen offset, not a slow
+    tail), 0.229 mV at 0.3 V, 0.087 at 0.4 V; mm_lo at ss_cold_rclow held it with +0.38 to
+    +0.42 mV. Cause: the loads' gate area doubled (W=48 L=0.15 against W=24), so their start-up
+    charge on vbp doubled, and at the bottom of the band at ss_hot the load PMOS carries only
+    1.4 I_T - dV/R, about 16 uA with 4.6 kohm, so the replica loop has little gain to bring its
+    node back before lfilt reconnects C_f (T_b). Tried next: entry 36B.
+
+36B. **More load resistance gave the replica loop gain at the bottom but took its margin.**
+    Scratch signoff sim runs on 023d380 with only the load resistors (ring and replica) and the
+    loads changed, ring redrawn and extracted: (a) 5.5 kohm (l=24), loads W=48: tune at ss_hot,
+    vbp +0.519 mV over 60 to 150 ns at 0.2 V control (limit 0.5; +0.810 with 4.6 kohm), 0.201 at
+    0.3 V; (b) 6.5 kohm (l=28.4), loads and replica W=40 L=0.15: replica loop 43.4 deg at ss_hot
+    (row replica_pm, 45, missed; 57.6 with 4.6 kohm and W=48) and 46.6 deg at ss_cold_rclow
+    (vbp 0.205 V at 1.4 V). Cause: the PMOS's share at the bottom of the band, 1.4 I_T - dV/R,
+    sets both the loop's gain there (its recovery from the loads' start-up charge before T_b)
+    and its unity-gain frequency against the replica node's pole, which the OTA's low tail
+    current (bias XMn3) was sized to stay below (failure note 12); the loads' gate area sets the
+    charge. The two ask for opposite shares with the loop's dominant pole (XMcp) and OTA as
+    they are.
+
+37B. **A larger replica-loop capacitor bought phase margin but not the settling, and narrower
+    loads raised the bottom again.** Scratch signoff sim runs on 023d380 with loads and replica
+    W=40 L=0.15, load resistors 5.5 kohm (l=24), ring redrawn and extracted: (a) with XMcp as it
+    is (2.5 pF): tune at ss_hot, vbp +0.432 mV at 0.2 V (met), but replica loop 43.5 deg at
+    ss_cold and 46.0 at tt (row replica_pm missed at ss_cold); (b) with XMcp W=48 L=10 nf=3
+    (about 4 pF): replica loop 57.3 (ss_cold) to 64.9 deg (ss_hot) at the five corners, but tune
+    at ss_hot vbp +0.562 mV at 0.2 V (settling rule missed), and mm_lo at ss_cold_rclow 0.366 to
+    0.456 GHz over 20 samples (seed 17 above 0.45; 023d380 gave 0.353 to 0.423). Cause: the
+    narrower loads took out drain capacitance (the band rose about 5 %), and the larger loop
+    capacitor slows the recovery as much as it shrinks the dip. Not kept. Open: the loop node's
+    recovery at the bottom of the band wants a replica OTA with more gain or current there
+    (bias XMn3, another brief's part) or lfilt holding C_f off until the loop node has settled.
