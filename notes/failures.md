@@ -283,7 +283,14 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     chain as in (c) with beta set by ratio, not by channel-length modulation; loads and replica
     at lower gm/I; a larger tail master at equal current density.
 
-## Output swing over the operating range (design review R11; helper brief C)
+## The whole range (issue 12)
+
+Entries 31 to 37 carry a letter for the part of the issue they belong to: A the lines' readiness
+(design review R9), B the bottom of the band over mismatch and the replica loop (R10, R12), C the
+output swing (R11). The branches' commits named here are in the project's history (merged into
+main); what main kept of each is said at the end of this section.
+
+### Output swing over the operating range (design review R11)
 
 31C. **The first cut's buffer lost its swing at hot, slow corners with the poly low, and
     capacitive degeneration of its output stage did not bring it back.** Scratch runs through
@@ -310,7 +317,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     200 ohm that left the chain's low-frequency gain under the first cut's. Fix: R_s 120 ohm
     with 1.35 pF (the same 1.0 GHz zero): 260.7 mVpp at 0.2 V and 262.6 mVpp at 1.4 V control at
     that corner (same scratch runs).
-## Lines ready at enable (design review R9, helper brief A)
+### Lines ready at enable (design review R9)
 
 31A. **The lines were stale at enable after power-up and after a control step made while
     disabled.** Wake bench (benches/wake.sp, commit f04ed6f) at tt on the circuits of b7d9e25:
@@ -352,3 +359,111 @@ Each entry: what failed, its cause, its fix. Figures name the run that showed th
     the line's side at T_b grows with its width, and vbp's bypass has no dummy on that side (its
     two halves cancel only in part). Fix: back to W=1 (dummies W=0.5); a wider bypass needs a
     line-side dummy first.
+### The bottom of the band over mismatch and the replica loop (design review R10, R12)
+
+31B. **The latch line tied to the tail master narrowed the spread but raised the bottom of the
+    band.** signoff sim mm_lo, 20 samples, extracted ring of b7d9e25, with bias's latch copy chain
+    (XMq, XMqc, the PMOS mirror XMpl/XMpl2, the latch master XMl/XMlc) removed and vbl taken from
+    the tail master's gate (the ring's latch bottoms W=32 L=0.3 then mirror the master W=16 L=0.3
+    directly: beta = 0.4 by drawn ratio): ff_cold 0.383 to 0.470 GHz, mean 0.4125, sigma/mean
+    5.3 % (8.8 % in the CI run of 4b3a456); ss_cold_rclow 0.380 to 0.492 GHz, mean 0.4200, 6.8 %
+    (8.7 %); row f_lo_mm still missed (one sample above 0.45 GHz at ff_cold, three at
+    ss_cold_rclow, the highest seed 17 at both). Cause: the mean rose by about 10 % because beta
+    fell from the 0.52 to 0.57 that the old mirror's channel-length modulation gave at the bottom
+    of the band to the drawn 0.4 (note 30), and the spread that is left follows vbn (the fastest
+    samples have vbn 5 to 7 mV above the slowest at ss_cold_rclow, and the least vbp): the tail
+    master W=16 L=0.3 in weak inversion, and the loads near threshold. Next (kept as one step):
+    the tail master and the ring's tail and latch bottoms at four times the area, the loads wider
+    for the top (note 22), and the bottom re-centred with the load resistors.
+
+32B. **Tail and latch bottoms at four times the area broke the settling rule.** Scratch signoff
+    sim mm_lo at ss_cold_rclow, 20 samples, ring redrawn and extracted, on 31B's bias: ring tail
+    bottoms W=160 L=0.6, latch bottoms W=64 L=0.6, tail master W=32 L=0.6 (the same W/L, four
+    times the area), loads and replica PMOS W=40 L=0.2, load resistors 4.0 kohm, MIM 4.0 x 4.0 um.
+    Every sample stopped on the settling rule: vbn -0.83 to -0.95 mV across its filter resistor
+    over 60 to 150 ns (limit 0.5 mV; -0.04 to -0.11 mV in 31B's run), vbp +0.62 to +0.89 mV.
+    Cause: the ring's start-up gate charge grows with the gate area on a line (four times on vbn
+    and vbl, 2.2 times on vbp), and lfilt's bypass leaves it to the master within T_b: the residue
+    grew about nine times for four times the area. The frequencies read from the same runs
+    (not a pass) fell about 7 % against 31B (0.380 to 0.414 GHz in the first five samples against
+    0.409 to 0.450). The replica loop bench at ss_cold_rclow with those loads: 62.4 deg, but vbp
+    at 0.094 V at 1.4 V control with the replica node 21 mV below the reference: the OTA at its
+    edge. Fix: bottoms at two times the area at most (next entry), loads and replica W=48 L=0.15
+    (vbp 0.28 V at 1.4 V, the replica node within 7 mV, 57.2 deg; ss_hot 57.7 deg).
+
+33B. **Loads W=48 L=0.15 and 4.0 kohm resistors left the bottom of the band too high; the top
+    rose instead.** Scratch signoff sim runs (ring redrawn and extracted), stopped early once the
+    mean showed: on 31B's bias, loads and replica PMOS W=48 L=0.15, load resistors 4.0 kohm
+    (l=17.5), MIM 3.8 x 3.8 um (to pay for the loads' drain capacitance), mm_lo at ss_cold_rclow:
+    (a) tail and latch bottoms and master as before (W=80/32/16, L=0.3): samples 1 to 4 at 0.400,
+    0.428, 0.434, 0.420 GHz (31B: 0.409, 0.438, 0.450, 0.437); (b) bottoms and master at twice the
+    area, same W/L (W=112/44.8/22.4, L=0.42): samples 1 to 7 at 0.387, 0.412, 0.429, 0.417,
+    0.413, 0.375, 0.424 GHz (31B: 0.409 to 0.460; the sample with the highest vbn, 7, fell most,
+    8 %), every sample within the settling rule; mm_hi at ss_hot with (b): samples 1 to 4 at
+    1.745 to 1.791 GHz (1.550 GHz least of 20 in the CI run of 4b3a456). Cause: the wider loads
+    and the smaller MIM moved the whole band up, and the 11 % more resistance lowered the bottom
+    only about 4 %; the bottom is set by the loads' R C with the near-threshold PMOS beside it.
+    Fix (next run): (b) with 4.6 kohm (l=20.1) and the MIM back at 4.6 x 4.6 um, spending the top's
+    new margin on the bottom.
+
+34B. **Closing the replica loop at ss_cold_rclow cost the output swing there.** signoff sim tune
+    at ss_cold_rclow on 023d380 (extracted ring): swing into the load 271.9 mVpp at 0.2 V control,
+    193.0 at 0.5 V and 158.5 at 1.4 V (row swing, 200 mVpp, missed); f 0.3830 to 2.8300 GHz,
+    steps 4.8 to 74.7 %, 25.9 mW. make sweep on 9c2a089 gave 206.6 mVpp least there (0.5 V) and
+    227.1 at 1.4 V, with f 2.647 GHz. Cause: the old loop rested at its rail at the top of the
+    band at that corner, so the ring swung more than dV and ran slower; with loads that carry
+    (1+beta) I_T at dV, the swing is the replica's dV = 20 uA x R_dv, 0.40 V with the poly low
+    (design review R11: the swing follows the poly), and the buffer's output falls with
+    frequency. Open: a swing that holds over the poly corner (R11), or dV raised with the load
+    resistors and the delay capacitors rescaled together (the band's ratio stays).
+
+35B. **Wider loads left vbp unsettled at the bottom of the band at ss_hot.** signoff sim tune at
+    ss_hot on 023d380: the 0.2 V point stopped on the settling rule, vbp +0.810 mV across its
+    filter resistor over 60 to 150 ns (+0.796 over 100 to 150 ns: a frozen offset, not a slow
+    tail), 0.229 mV at 0.3 V, 0.087 at 0.4 V; mm_lo at ss_cold_rclow held it with +0.38 to
+    +0.42 mV. Cause: the loads' gate area doubled (W=48 L=0.15 against W=24), so their start-up
+    charge on vbp doubled, and at the bottom of the band at ss_hot the load PMOS carries only
+    1.4 I_T - dV/R, about 16 uA with 4.6 kohm, so the replica loop has little gain to bring its
+    node back before lfilt reconnects C_f (T_b). Tried next: entry 36B.
+
+36B. **More load resistance gave the replica loop gain at the bottom but took its margin.**
+    Scratch signoff sim runs on 023d380 with only the load resistors (ring and replica) and the
+    loads changed, ring redrawn and extracted: (a) 5.5 kohm (l=24), loads W=48: tune at ss_hot,
+    vbp +0.519 mV over 60 to 150 ns at 0.2 V control (limit 0.5; +0.810 with 4.6 kohm), 0.201 at
+    0.3 V; (b) 6.5 kohm (l=28.4), loads and replica W=40 L=0.15: replica loop 43.4 deg at ss_hot
+    (row replica_pm, 45, missed; 57.6 with 4.6 kohm and W=48) and 46.6 deg at ss_cold_rclow
+    (vbp 0.205 V at 1.4 V). Cause: the PMOS's share at the bottom of the band, 1.4 I_T - dV/R,
+    sets both the loop's gain there (its recovery from the loads' start-up charge before T_b)
+    and its unity-gain frequency against the replica node's pole, which the OTA's low tail
+    current (bias XMn3) was sized to stay below (failure note 12); the loads' gate area sets the
+    charge. The two ask for opposite shares with the loop's dominant pole (XMcp) and OTA as
+    they are.
+
+37B. **A larger replica-loop capacitor bought phase margin but not the settling, and narrower
+    loads raised the bottom again.** Scratch signoff sim runs on 023d380 with loads and replica
+    W=40 L=0.15, load resistors 5.5 kohm (l=24), ring redrawn and extracted: (a) with XMcp as it
+    is (2.5 pF): tune at ss_hot, vbp +0.432 mV at 0.2 V (met), but replica loop 43.5 deg at
+    ss_cold and 46.0 at tt (row replica_pm missed at ss_cold); (b) with XMcp W=48 L=10 nf=3
+    (about 4 pF): replica loop 57.3 (ss_cold) to 64.9 deg (ss_hot) at the five corners, but tune
+    at ss_hot vbp +0.562 mV at 0.2 V (settling rule missed), and mm_lo at ss_cold_rclow 0.366 to
+    0.456 GHz over 20 samples (seed 17 above 0.45; 023d380 gave 0.353 to 0.423). Cause: the
+    narrower loads took out drain capacitance (the band rose about 5 %), and the larger loop
+    capacitor slows the recovery as much as it shrinks the dip. Not kept. Open: the loop node's
+    recovery at the bottom of the band wants a replica OTA with more gain or current there
+    (bias XMn3, another brief's part) or lfilt holding C_f off until the loop node has settled.
+
+### What main kept (merge of the three branches)
+
+- C (output swing): kept whole: cmlbuf with its gain stage, the swing_iref bench and row.
+- A (lines' readiness): the wake bench, its rows and cases kept; its circuit changes (the replica
+  OTA's slew boost and the latch chain at I_T/5, commit dd50e1a) not kept: the wake rows are
+  missed with or without them, and they had not run with the other branches' changes. The rows
+  stay pending.
+- B (mismatch and replica loop): not kept. Its last commit (023d380) meets f_lo_mm, f_hi_mm and
+  replica_pm in its own runs but leaves the tune bench at ss_hot without a figure (vbp unsettled
+  at 0.2 V control, entry 35B) and the swing at ss_cold_rclow below 200 mVpp with the former
+  buffer (entry 34B), and none of its variants (36B, 37B) met both the settling rule and the loop
+  margin. Main keeps the ring, dcell and bias of before the branch; f_lo_mm and replica_pm stay
+  pending with these entries as their attempts. Its next step, together with C's buffer (which
+  answers 34B): lfilt holding C_f off until the replica loop's node has settled, or more replica
+  OTA current with its pole re-placed (entries 35B to 37B).
