@@ -27,7 +27,8 @@ import sys
 from raksrc import benches
 from raksrc import measure as m
 
-PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+# the corners most likely to bind first (the slow and fast ends), so that a stopped run has them
+PROCESSES = ["ss", "ff", "sf", "fs", "tt"]
 VDDS = [1.62, 1.98]
 TEMPS = [-20, 85]
 RCS = ["low", "high"]
