@@ -9,7 +9,8 @@ a 1.62 to 1.98 V supply and -20 to 85 C, and drives the six-port input (100 ohm 
 
 Every block is in transistors. The ring core (three delay cells, the start kick and its release)
 is drawn by a short klayout.db script (`layout/ring.py`, Magic's device generators) and every bench
-simulates its extracted netlist; the V-I converter, the bias and the buffer are simulated from
+simulates its extracted netlist, with each device's fingers joined again (`layout/join.py`: total
+w, nf, summed junction areas, never `m=`, which would share one mismatch draw); the V-I converter, the bias and the buffer are simulated from
 their SPICE netlists. The drawn core passes the kit's DRC in KLayout and Magic and netgen's LVS
 (`signoff/ring.toml`).
 
@@ -35,7 +36,7 @@ their SPICE netlists. The drawn core passes the kit's DRC in KLayout and Magic a
             |       loads: PMOS (vbp) beside a 3.6 kohm poly resistor                 |
             |       start kick on stage 1, released by stage 1's cascode gate (gc1)   |
             |   |                                      v o3p, o3n                     |
-            |   +-> cmlbuf: pre-driver -> degenerated CML pair, 8 mA -----------------+--> outp, outn
+            |   +-> cmlbuf: pre-driver -> gain stage -> degenerated CML pair, 8 mA ----+--> outp, outn
             +-------------------------------------------------------------------------+     100 ohm diff,
                                                                                             200 fF a side
 ```
@@ -53,71 +54,89 @@ sequence and bias has none.
 
 ## Results
 
-All figures below are from one run: `.ci/run` (that is, `make test`: pytest, the ring's layout,
-`signoff run signoff/ring.toml`, then `signoff run signoff/raksrc.toml`) with an empty HOME on a
-fresh clone of commit 4b3a456, 2026-12-23, on 8 cores, exit 0 (about 59 minutes: spec check
-2486 s, faults check 688 s). Verdicts: the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row);
-the whole block SIGNOFF OPEN, not signed off: lock PASS, faults PASS (the planted no-kick fault is
-caught), spec OPEN with 15 of 17 items passed and the two others, f_lo_mm and replica_pm, on the
-pending list. Its figures equal, value for value, those of the CI run of 7e18e4b, which has the
-same cells, benches and layout, and those of the CI run of 6154f02 (exit 0, spec check 2712 s,
-faults 842 s), which changed only documents and the pending list's text. **extracted**: the ring core from its layout
-(Magic, capacitance only), the other blocks as schematics; every frequency is counted only on
-settled bias lines (the settling rule: below 0.5 mV across each line-filter resistor, from 60 ns
-after enable). Corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, poly and MIM high), ss_cold
-(1.62 V, -20 C, high), ff_cold (1.98 V, -20 C, low), ss_cold_rclow (1.62 V, -20 C, poly and MIM
-low). The datasheet (`docs/datasheet.md`) gives every figure of the run with its source.
+All figures below are from one run: `.ci/run` (that is, `make test`: pytest, the ring's layout
+and its joined netlist, `signoff run signoff/ring.toml`, then `signoff run signoff/raksrc.toml`)
+with an empty HOME and CI=true on a fresh clone of commit 62af179 beside a read-only copy of the
+shared documents, 2026-12-23, on 8 cores: exit 0 in **3223 s (53.7 minutes)**: pytest 110
+passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row); the whole block SIGNOFF OPEN,
+not signed off: lock PASS, faults PASS (the planted no-kick fault is caught, 496 s), spec OPEN
+after 2564 s with 15 of 21 items passed and the six others on the pending list. The run's time
+misses the 20-minute target (pending row `ci-time`: the benches take about 19,000 core-seconds,
+led by startup, tune, limits, wake and mm_lo); CI's limit is 120 minutes, and on a 2-core machine
+the same run would take about three times as long. The commits after 62af179 change documents,
+the pending list's text and the grid's order (`raksrc/corners.py`), not cells, benches or layout;
+CI was not run again on them.
+
+**extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
+joined), the other blocks as schematics; every frequency is counted only on settled bias lines
+(the settling rule: below 0.5 mV across each line-filter resistor, from 60 ns after enable).
+Corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, poly and MIM high), ss_cold (1.62 V, -20 C,
+high), ff_cold (1.98 V, -20 C, low), ss_cold_rclow (1.62 V, -20 C, poly and MIM low). The
+datasheet (`docs/datasheet.md`) gives every figure of the run with its source.
 
 | Row (specification) | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow | Status |
 |---|---|---|---|---|---|---|---|
-| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2513 | 0.1763 | 0.2095 | 0.3758 | 0.4087 | met |
-| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1966 | 1.6502 | 1.9591 | 3.0507 | 2.6471 | met |
-| least 100 mV step (%) | >= 2 | 5.58 | 5.57 | 5.40 | 5.75 | 2.68 | met |
-| largest 100 mV step (%) | <= 90 | 71.30 | 68.99 | 66.36 | 70.18 | 77.33 | met |
-| swing into the load, least over the band (mVpp) | >= 200 | 279.6 | 288.5 | 316.7 | 241.3 | 206.6 | met |
-| power, control 1.4 V (mW) | <= 50 at tt | 28.07 |  |  |  |  | met |
-| t_start, worst state, both control ends (ns) | <= 20 | 10.14 | 10.66 | 10.43 | 17.64 | 11.32 | met |
+| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2513 | 0.1771 | 0.2109 | 0.3717 | 0.4122 | met |
+| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1956 | 1.6504 | 1.9588 | 3.0490 | 2.6491 | met |
+| least 100 mV step (%) | >= 2 | 5.58 | 5.57 | 5.40 | 5.75 | 2.67 | met |
+| largest 100 mV step (%) | <= 90 | 71.27 | 69.18 | 66.70 | 70.86 | 76.58 | met |
+| swing into the load, least over the band (mVpp) | >= 200 | 426.5 | 437.4 | 467.7 | 375.9 | 297.8 | met |
+| power, control 1.4 V (mW) | <= 50 at tt | 31.56 |  |  |  |  | met |
+| t_start, worst state, both control ends (ns) | <= 20 | 8.34 | 8.26 | 7.91 | 7.61 | 10.94 | met |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.45 |  |  |  |  | met |
 | V-I loop phase margin, least (deg) | >= 45 | 69.1 | 73.1 | 73.2 | 64.2 | 62.8 | met (schematic: vi is not drawn) |
-| model against transistors, 0.8 V (%) | <= 5 | 0.53 | 0.67 | 0.97 | 0.32 | 0.18 | met |
-| phase noise, 1 MHz from 1 GHz (stretch, estimate, dBc/Hz) | <= -85 | -83.3 | -84.8 | -83.0 | -81.6 | -82.9 | missed (stretch): pending |
-| third harmonic at the output (stretch, model, dBc) | <= -15 | -33.5 | -30.7 | -29.8 | -33.4 | -31.7 | met |
+| model against transistors, 0.8 V (%) | <= 5 | 0.53 | 0.68 | 0.98 | 0.35 | 0.13 | met |
+| phase noise, 1 MHz from 1 GHz (stretch, estimate, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.9 | missed (stretch): pending |
+| third harmonic at the output (stretch, model, dBc) | <= -15 | -26.1 | -21.4 | -18.0 | -34.9 | -32.2 | met |
+
+The buffer now limits (its gain stage), so t_start measures the output reaching 90 % of its
+settled swing, which it does before the ring itself has settled (datasheet, start-up).
 
 The project's own rows, same run:
 
 | Row (project) | Limit | Figure | Status |
 |---|---|---|---|
-| f_lo_mm: f at 0.2 V, every one of 20 mismatch samples (GHz) | <= 0.45 | ff_cold 0.304 to 0.471 (sigma/mean 8.8 %, 1 above); ss_cold_rclow 0.335 to 0.517 (8.7 %, 1 above) | **missed**: pending |
-| f_hi_mm: f at 1.4 V, every one of 20 mismatch samples (GHz) | >= 1.5 | ss_hot 1.543 to 1.772 (20 samples) | met |
-| replica_pm: replica loop phase margin, disabled and running, 0.2 and 1.4 V (deg) | >= 45 | tt 65.1, ss_hot 75.7, ss_cold 70.8, ff_cold 62.2, ss_cold_rclow n/a | pending at ss_cold_rclow (1.4 V: the loop is open) |
-| t_restart / restart_stuck / restart_sequence (limits bench) | <= 20 ns / 0 / 0 | tt 6.69 / 0 / 0, ss_hot 6.48 / 0 / 0, ss_cold 6.03 / 0 / 0, ff_cold 15.19 / 0 / 0, ss_cold_rclow 7.42 / 0 / 0 | met |
+| f_lo_mm: f at 0.2 V, every one of 20 mismatch samples (GHz) | <= 0.45 | ff_cold 0.301 to 0.459 (sigma/mean 8.3 %, 1 above); ss_cold_rclow 0.339 to 0.518 (8.3 %, 1 above) | **missed**: pending |
+| f_hi_mm: f at 1.4 V, every one of 20 mismatch samples (GHz) | >= 1.5 | ss_hot 1.547 to 1.768 (sigma/mean 2.6 %) | met |
+| replica_pm: replica loop phase margin, disabled and running, 0.2 and 1.4 V (deg) | >= 45 | tt 65.1, ss_hot 75.7, ss_cold 70.8, ff_cold 62.2, ss_cold_rclow no figure | **missed** at ss_cold_rclow (1.4 V: the loop is open): pending |
+| swing_iref: least swing at control 0.2, 0.4, 1.4 V with iref 19 and 21 uA (mVpp) | >= 200 | tt 406.0, ss_cold 446.5, ff_cold 354.7, ss_cold_rclow 277.5; ss_hot no figure (vbp unsettled at 21 uA, 0.2 V) | pending at ss_hot |
+| wake_settle_fault / wake_stuck / wake_apart (wake bench: en 100 and 300 ns after power-up, 200 ns after a control step) | 0 / 0 / >= 200 mV | tt 6 / 6 / 0.09 mV; ff_cold 6 / 5 / 0.04; ss_cold_rclow 6 / 6 / 0.07; ss_hot and ss_cold no figure (the en-low reference run not settled within 4 us) | **missed**: pending |
+| t_restart / restart_stuck / restart_sequence (limits bench) | <= 20 ns / 0 / 0 | tt 4.44 / 0 / 0, ss_hot 4.08, ss_cold 3.99, ff_cold 3.84, ss_cold_rclow 6.64 (0 / 0 at each) | met |
 
-Mismatch, 20 fixed-seed samples at tt, 0.8 V control, no trim (reported rows): frequency
-1.262 to 1.572 GHz, sigma/mean 4.52 % (signoff's statistic); duty-cycle error
-0.06 to 3.38 %.
+Least en-low time after power-up (wake bench, until every master is within 0.25 mV of its final
+value): 2.91 us at tt, 2.97 at ff_cold, 3.16 at ss_cold_rclow; after a full-range control step
+2.03, 2.09 and 2.17 us. Standby current with en low (limits bench): 3.6 to 6.2 mA at control vdd,
+0.71 to 0.93 mA at 0.2 V (target 1 mA; pending row `budgets`). Mismatch, 20 fixed-seed samples at
+tt, 0.8 V control, no trim (reported rows): frequency 1.268 to 1.567 GHz, sigma/mean 4.23 %
+(signoff's statistic); duty-cycle error 0.01 to 4.08 %.
+
+The operating range as a grid (`make corners`, 40 points): see `docs/corners.csv` and the line
+below the tuning table.
 
 Tuning table at tt from the same run (`python -m raksrc.table` on the run's tune folder; `make
 sim` prints the same table from its own run):
 
 | vctl (V) | f (GHz) | step (%) | swing (mVpp) | power (mW) | duty (%) | HD3 (dBc) |
 |---|---|---|---|---|---|---|
-| 0.2 | 0.2513 |  | 388 | 17.78 | 50.0 | -34.1 |
-| 0.3 | 0.4304 | +71.3 | 366 | 18.69 | 50.0 | -35.8 |
-| 0.4 | 0.6429 | +49.4 | 334 | 19.57 | 50.0 | -34.0 |
-| 0.5 | 0.8601 | +33.8 | 311 | 20.45 | 50.0 | -33.9 |
-| 0.6 | 1.0607 | +23.3 | 297 | 21.31 | 50.0 | -34.7 |
-| 0.7 | 1.2419 | +17.1 | 291 | 22.17 | 50.0 | -35.9 |
-| 0.8 | 1.4067 | +13.3 | 287 | 23.03 | 50.0 | -37.1 |
-| 0.9 | 1.5586 | +10.8 | 285 | 23.88 | 50.0 | -38.3 |
-| 1.0 | 1.7002 | +9.1 | 284 | 24.73 | 50.0 | -39.5 |
-| 1.1 | 1.8335 | +7.8 | 283 | 25.57 | 50.0 | -40.7 |
-| 1.2 | 1.9599 | +6.9 | 282 | 26.41 | 50.0 | -42.0 |
-| 1.3 | 2.0806 | +6.2 | 281 | 27.24 | 50.0 | -43.4 |
-| 1.4 | 2.1966 | +5.6 | 280 | 28.07 | 50.0 | -44.8 |
+| 0.2 | 0.2513 |  | 457 | 21.28 | 50.0 | -25.7 |
+| 0.3 | 0.4304 | +71.3 | 449 | 22.18 | 50.0 | -26.2 |
+| 0.4 | 0.6428 | +49.4 | 436 | 23.06 | 50.0 | -26.6 |
+| 0.5 | 0.8598 | +33.8 | 428 | 23.94 | 50.0 | -26.7 |
+| 0.6 | 1.0603 | +23.3 | 427 | 24.80 | 50.0 | -27.0 |
+| 0.7 | 1.2413 | +17.1 | 429 | 25.66 | 50.0 | -27.1 |
+| 0.8 | 1.4061 | +13.3 | 432 | 26.52 | 50.0 | -27.2 |
+| 0.9 | 1.5579 | +10.8 | 435 | 27.37 | 50.0 | -27.1 |
+| 1.0 | 1.6994 | +9.1 | 439 | 28.22 | 50.0 | -26.9 |
+| 1.1 | 1.8326 | +7.8 | 442 | 29.06 | 50.0 | -26.8 |
+| 1.2 | 1.9589 | +6.9 | 445 | 29.90 | 50.0 | -26.7 |
+| 1.3 | 2.0796 | +6.2 | 447 | 30.73 | 50.0 | -26.6 |
+| 1.4 | 2.1956 | +5.6 | 449 | 31.56 | 50.0 | -26.5 |
 
-What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`.
-
+What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:f_lo_mm`,
+`raksrc:spec:replica_pm`, `raksrc:spec:swing_iref`, `raksrc:spec:wake_settle_fault`,
+`raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart`, `phase-noise`, `budgets`, `ci-time`, `sweep`,
+`corners`.
 
 ## Commands
 
@@ -129,7 +148,11 @@ On a fresh clone:
                  # drc, lvs, pex and its row), signoff run signoff/raksrc.toml, the pending list
     make sweep   # the fine tuning sweep: 121 control points at the five corners (6188 s on 8
                  # cores in its last run), then docs/sweep.csv; fails if a point fails the settling rule
-    make layout  # the ring core only: build/gds/ring.gds (never committed)
+    make corners # the operating range as a grid: tune and startup at 40 points (process tt ss ff
+                 # sf fs, 1.62 and 1.98 V, -20 and 85 C, poly and MIM low and high), then
+                 # docs/corners.csv; fails if a point misses a binding row
+    make layout  # the ring core: build/gds/ring.gds, Magic's netlist of it and the joined
+                 # netlist build/joined/ring.spice (none committed)
 
 `make sim`, `make test` and `make sweep` install the Python packages they need
 (`requirements.txt`) into the project's own virtual environment, `.venv` (made on first use,
@@ -156,6 +179,8 @@ failed stands on the pending list, `signoff/pending`, which `make test` prints a
   cases and the review of the first cut (R1 to R8) with its mismatch budget: the test or run that
   answers each, and its status.
 - *Design failures met on the way* (in `notes/`): each design failure, its cause and its fix.
+- The operating-range grid (`docs/corners.csv`, made by `make corners` through
+  `raksrc/corners.py`, with `signoff/corners.toml`, generated by the same module).
 - The fine tuning sweep (`docs/sweep.csv`, made by `make sweep` through `raksrc/sweep.py`) and the
   plots drawn from it by `raksrc/plots.py` (`docs/tuning_corners.png`, `docs/tuning_gain.png`,
   `docs/swing.png`); the tuning curve at the typical corner (`docs/tuning_tt.png`, `make plots`);

@@ -11,12 +11,17 @@ How to read the figures. Every figure names its source:
 **extracted** (transistor simulation with the ring core extracted from its drawn layout, the
 other blocks from their SPICE netlists), **schematic** (transistor simulation of a block that is
 not drawn), **model** (the Python model, `raksrc/model.py`, fitted at the same corner to block
-simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the CI run of commit 4b3a456 (`.ci/run` on a fresh clone,
-empty HOME, 2026-12-23, exit 0: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with
-lock and faults PASS and the spec check OPEN after 2486 s, 15 of 17 items passed and both others
-on the pending list) unless a line names another run. Its figures equal, value for value, those
-of the CI run of 7e18e4b, which has the same cells, benches and layout, and those of the CI run
-of 6154f02, which changed only documents and the pending list's text.
+simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the CI run of commit 62af179 (`.ci/run` on a fresh clone,
+empty HOME, CI=true, 2026-12-23, exit 0 in 3223 s on 8 cores: the ring alone SIGNOFF PASS; the
+whole block SIGNOFF OPEN, with lock and faults PASS and the spec check OPEN after 2564 s, 15 of 21
+items passed and the six others on the pending list) unless a line names another run. The
+sections "Model", "Phase-noise estimate", "Control input", "Limits of use" and "Curves" still
+quote the CI run of 4b3a456 (issue 7's design: the same ring, bias, lines and V-I converter; the
+buffer has gained a stage since, and the ring's netlist was then simulated finger by finger) where
+this run was not read into them; each names its run. In the run of 62af179 the ring's netlist has
+each device's fingers joined (`layout/join.py`): at tt it gives the finger-by-finger figures to
+four digits, at the other corners within 1.1 % (the kit's size-dependent model terms see the
+whole device's width, as in the schematic).
 
 ## Pins
 
@@ -52,55 +57,59 @@ vi is not drawn) or **model**.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow | Source |
 |---|---|---|---|---|---|---|---|
-| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2513 | 0.1763 | 0.2095 | 0.3758 | 0.4087 | extracted |
-| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1966 | 1.6502 | 1.9591 | 3.0507 | 2.6471 | extracted |
-| least 100 mV step (%) | >= 2 | 5.58 | 5.57 | 5.40 | 5.75 | 2.68 | extracted |
-| largest 100 mV step (%) | <= 90 | 71.30 | 68.99 | 66.36 | 70.18 | 77.33 | extracted |
-| least swing into the load over the band (mVpp) | >= 200 | 279.6 | 288.5 | 316.7 | 241.3 | 206.6 | extracted |
-| power, control 1.4 V (mW) | <= 50 at tt | 28.07 | 21.79 | 22.57 | 34.90 | 25.78 | extracted |
-| start-up to full swing, worst state (ns) | <= 20 | 10.14 | 10.66 | 10.43 | 17.64 | 11.32 | extracted |
+| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2513 | 0.1771 | 0.2109 | 0.3717 | 0.4122 | extracted |
+| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1956 | 1.6504 | 1.9588 | 3.0490 | 2.6491 | extracted |
+| least 100 mV step (%) | >= 2 | 5.58 | 5.57 | 5.40 | 5.75 | 2.67 | extracted |
+| largest 100 mV step (%) | <= 90 | 71.27 | 69.18 | 66.70 | 70.86 | 76.58 | extracted |
+| least swing into the load over the band (mVpp) | >= 200 | 426.5 | 437.4 | 467.7 | 375.9 | 297.8 | extracted |
+| power, control 1.4 V (mW) | <= 50 at tt | 31.56 | | | | | extracted |
+| start-up to full swing, worst state (ns) | <= 20 | 8.34 | 8.26 | 7.91 | 7.61 | 10.94 | extracted |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.45 | | | | | extracted |
 | V-I loop phase margin, least (deg) | >= 45 | 69.1 | 73.1 | 73.2 | 64.2 | 62.8 | schematic |
-| model against transistors, 0.8 V (%) | <= 5 | 0.53 | 0.67 | 0.97 | 0.32 | 0.18 | model against extracted |
-| phase noise, 1 MHz from 1 GHz (stretch, dBc/Hz) | <= -85 | -83.3 | -84.8 | -83.0 | -81.6 | -82.9 | estimate (below) |
-| third harmonic at the output, worst over the band (stretch, dBc) | <= -15 | -33.5 | -30.7 | -29.8 | -33.4 | -31.7 | model |
+| model against transistors, 0.8 V (%) | <= 5 | 0.53 | 0.68 | 0.98 | 0.35 | 0.13 | model against extracted |
+| phase noise, 1 MHz from 1 GHz (stretch, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.9 | estimate (below) |
+| third harmonic at the output, worst over the band (stretch, dBc) | <= -15 | -26.1 | -21.4 | -18.0 | -34.9 | -32.2 | model |
 
-The pushing row is the specification's at tt; the same bench gives, at tt, 11.39 %/V at 0.2 V
-and 2.21 %/V at 1.4 V control (extracted). Power at the corners other than tt is the
-same bench's figure, for information.
+The pushing row is the specification's at tt; the same bench gives, at tt, 11.38 %/V at 0.2 V
+and 2.19 %/V at 1.4 V control (extracted).
+
+Start-up: the buffer now limits (its gain stage), so its output reaches 90 % of its settled swing
+before the ring itself has settled; the start-up figure is that of the output the specification
+names, and the ring's own settling is the lines' (t_bias 4.5 to 5.6 ns, the tail's cascode gate).
 
 Diagnostics of the same runs (no limit): least tail drain voltage at the crossings
-245 / 267 / 192 / 261 / 176 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
-largest line offset across a filter resistor in any tune window 0.12 / 0.43 / 0.17 / 0.12 / 0.21 mV
-(the settling rule's limit is 0.5); third harmonic of the transistor transient, worst over the band,
--33.9 / -30.9 / -30.0 / -33.6 / -32.0 dBc (extracted).
+246 / 268 / 193 / 260 / 177 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
+largest line offset across a filter resistor in any tune window 0.12 / 0.44 / 0.21 / 0.12 / 0.21 mV
+(the settling rule's limit is 0.5).
 
 ## Project rows
 
 | Row (project) | Limit | Figure | Source |
 |---|---|---|---|
-| f_lo_mm: f at 0.2 V, 20 mismatch samples (GHz) | <= 0.45 in every sample | ff_cold 0.304 to 0.471 (sigma/mean 8.8 %, 1 sample above); ss_cold_rclow 0.335 to 0.517 (8.7 %, 1 above): **missed**, pending | extracted |
-| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | ss_hot: 1.543 to 1.772 (20 of 20 samples in the run), sigma/mean 2.8 %: met | extracted |
+| f_lo_mm: f at 0.2 V, 20 mismatch samples (GHz) | <= 0.45 in every sample | ff_cold 0.301 to 0.459 (sigma/mean 8.3 %, 1 sample above); ss_cold_rclow 0.339 to 0.518 (8.3 %, 1 above): **missed**, pending | extracted |
+| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | 1.547 to 1.768, sigma/mean 2.6 %: met | extracted |
+| swing at the band's ends over mismatch (mm_lo, mm_hi; printed, no row) (mVpp) | | least 286.8 (mm_lo, 40 samples), 443.5 (mm_hi) | extracted |
 | replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 65.1, ss_hot 75.7, ss_cold 70.8, ff_cold 62.2, ss_cold_rclow no figure (the loop is open at 1.4 V: pending) | schematic |
-| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 6.69, ss_hot 6.48, ss_cold 6.03, ff_cold 15.19, ss_cold_rclow 7.42 | extracted |
-| restart_stuck, restart_sequence | 0, 0 | tt 0, 0, ss_hot 0, 0, ss_cold 0, 0, ff_cold 0, 0, ss_cold_rclow 0, 0 | extracted |
+| swing_iref: least swing at 0.2, 0.4 and 1.4 V control, iref 19 and 21 uA (mVpp) | >= 200 | tt 406.0, ss_cold 446.5, ff_cold 354.7, ss_cold_rclow 277.5; ss_hot no figure (vbp unsettled at 21 uA, 0.2 V: pending) | extracted |
+| wake_settle_fault, wake_stuck, wake_apart (wake bench) | 0, 0, >= 200 mV | tt 6, 6, 0.09 mV; ff_cold 6, 5, 0.04; ss_cold_rclow 6, 6, 0.07; ss_hot and ss_cold no figure: **missed**, pending | extracted |
+| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 4.44, ss_hot 4.08, ss_cold 3.99, ff_cold 3.84, ss_cold_rclow 6.64 | extracted |
+| restart_stuck, restart_sequence | 0, 0 | 0, 0 at each of the five corners | extracted |
 
 ## Output swing and the buffer's gain stage (design review R11)
 
-The rows table above is the CI run of 4b3a456, with the first cut's two-stage buffer. The buffer
-now has a gain stage with capacitive source degeneration between pre-driver and output pair
-(`cells/cmlbuf.spice`, commit d6ca88d); its figures below are `signoff sim` runs of that commit's
-cells (tune bench, extracted ring, buffer and bias from their netlists), one run a corner, until
-the next CI run replaces them.
+The buffer has a gain stage with capacitive source degeneration between pre-driver and output
+pair (`cells/cmlbuf.spice`), so the output swing no longer follows the ring's dV and the poly
+through a linear chain. CI run of 62af179, tune bench:
 
 | Figure (tune bench) | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
 | least swing into the load over the band (mVpp) | 426.5 | 437.4 | 467.7 | 375.9 | 297.8 |
-| power, control 1.4 V (mW) | 31.56 | 24.92 | 25.82 | 38.55 | 29.01 |
-| third harmonic of the transistor transient, worst over the band (dBc) | -25.7 | -21.0 | -17.6 | -30.6 | -29.6 |
-| f_lo / f_hi (GHz) | 0.2513 / 2.1956 | 0.1771 / 1.6504 | 0.2109 / 1.9588 | 0.3717 / 3.0490 | 0.4122 / 2.6491 |
+| power, control 1.4 V (mW) | 31.56 | | | | |
+| third harmonic (model, stretch row, dBc) | -26.1 | -21.4 | -18.0 | -34.9 | -32.2 |
 
+Beyond the lock's corners (scratch `signoff sim` runs of the buffer's commit d6ca88d, whose devices
+equal 62af179's; the grid of `make corners` runs such corners):
 The least swing over the operating range is where the poly is low and the devices hot: at ss,
 1.62 V, 85 C, poly and MIM low (a corner that the lock does not name) the same bench gives
 245.5 mVpp at 0.4 V control (0.86 GHz), 284.8 at 0.2 V and 282.9 at 1.4 V (scratch configuration
@@ -112,23 +121,17 @@ is worst where the poly is high and the chain limits hardest (ss_cold, -17.6 dBc
 transient; the stretch row is the model's); outside the lock's corners, at ff, 1.98 V, -20 C,
 poly high with iref 21 uA, one scratch run at 0.2 V control gives -16.7 dBc (537.6 mVpp).
 
-Over iref's tolerance (swing_iref bench, control 0.2, 0.4 and 1.4 V at 19 and 21 uA, one run a
-corner, least of the six): tt 406.0 mVpp, ss_cold 446.5, ff_cold 354.7, ss_cold_rclow 277.5
-(each at 0.4 V and 19 uA). At ss_hot the bench gives no figure: its run at 21 uA and 0.2 V control fails the settling
-rule on vbp (1.015 mV across the filter resistor from 60 to 150 ns, still decaying; 474.2 mVpp in
-that run, 424.2 mVpp the least of the six; pending, `raksrc:spec:swing_iref`). At ss,
-1.62 V, 85 C, poly low 228.2 mVpp (0.4 V, 19 uA), but there the bench gives no figure: its run at
-1.4 V and 19 uA fails the settling rule on vbp (0.559 mV across the filter resistor against 0.5;
-262.6 mVpp in that run), the load replica's loop, not the buffer. The same bench shows f at 0.2 V
-control 0.4398 GHz at ss_cold_rclow with iref at 19 uA (f_lo row 0.45 GHz).
-
-Start-up (startup bench, same cells): 0 of 20 runs stuck at tt and at ff_cold, worst 8.34 ns
-and 7.61 ns to full swing (10.14 and 17.64 ns in the CI run). The buffer now limits, so its output reaches 90 % of its settled swing
-before the ring does: 0.40 ns after the edge in the run from the kicked state at 0.2 V control.
+Over iref's tolerance (swing_iref bench, control 0.2, 0.4 and 1.4 V at 19 and 21 uA, CI run of
+62af179, least of the six): tt 406.0 mVpp, ss_cold 446.5, ff_cold 354.7, ss_cold_rclow 277.5. At
+ss_hot the bench gives no figure: its run at 21 uA and 0.2 V control fails the settling rule on
+vbp (+1.015 mV across the filter resistor from 60 to 150 ns), the load replica's line, not the
+buffer (pending, `raksrc:spec:swing_iref`). Scratch runs of d6ca88d at ss, 1.62 V, 85 C, poly low
+gave 228.2 mVpp (0.4 V, 19 uA), and f at 0.2 V control 0.4398 GHz at ss_cold_rclow with iref at
+19 uA (f_lo row 0.45 GHz).
 
 ## Mismatch (20 fixed-seed samples, no trim, tt, 0.8 V control)
 
-Frequency 1.262 to 1.572 GHz, sigma/mean 4.52 % (signoff's statistic); duty-cycle error 0.06 to 3.38 % (reported rows, extracted).
+Frequency 1.268 to 1.567 GHz, sigma/mean 4.23 % (signoff's statistic); duty-cycle error 0.01 to 4.08 % (reported rows, extracted; CI run of 62af179).
 
 ## Model (fitted at each corner to block simulations; `raksrc/model.py`)
 
@@ -217,10 +220,11 @@ shorted).
   R_f bypassed for T_b, 15 to 27 ns by corner, then C_f back); the frequency is settled by the
   project's rule (lines within 0.5 mV of their masters) from 60 ns after the edge: every frequency
   in this datasheet is measured from 60 ns.
-- Least en-low time (design review R9; wake bench, en held low, runs on 7058c74): after power-up
-  1.92 us at tt, 1.28 us at ff_cold and 2.90 us at ss_hot; after a full-range control step
-  1.07, 1.00 and 2.03 us (ss_cold and ss_cold_rclow not run on this design; the slowest is the
-  load replica's loop node vbpm, 0.2 V control). While en is low each
+- Least en-low time (design review R9; wake bench, en held low, CI run of 62af179): after
+  power-up 2.91 us at tt, 2.97 us at ff_cold and 3.16 us at ss_cold_rclow; after a full-range
+  control step 2.03, 2.09 and 2.17 us; at ss_hot and ss_cold the bench's 4 us en-low runs are too
+  short to give the figure (the load replica's loop node vbpm still moving 0.8 to 1.2 mV in their
+  last 500 ns), so there it is longer than 4 us. While en is low each
   line's C_f hangs on its master, and at en's rising edge C_f is frozen and returns to the line
   T_b later, so the masters must have carried it to its new value before en rises. After the
   supply and iref are up, and after a control step made while en is low, keep en low for at
@@ -235,8 +239,8 @@ shorted).
   sequence, within the start-up limit (rows t_restart, restart_stuck, restart_sequence).
 - Standby current (en low, from a transient with the lines live): see the limits table. It scales
   with the control voltage: the load replica carries (1 + beta) I_T and the start kick sinks about
-  I_T from stage 1 while disabled, so at 1.4 V and at vdd control standby is 3.6 to 6.3 mA (0.7 to
-  0.9 mA at 0.2 V control, a scratch schematic run at tt); the architecture's 1 mA budget is
+  I_T from stage 1 while disabled, so at 1.4 V and at vdd control standby is 3.2 to 6.2 mA (0.71 to
+  0.93 mA at 0.2 V control; limits bench, CI run of 62af179); the architecture's 1 mA budget is
   missed (pending, `budgets`).
 
 ## Limits of use (limits bench, extracted)
@@ -280,5 +284,13 @@ lowers the frequency. Its ends agree with the tune bench of the CI run to the fo
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds: `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `raksrc:spec:swing_iref`, `phase-noise`, `budgets`. Each row there gives its best figure, its cause and its attempts; in short: the band's bottom over mismatch (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow), the replica loop at the top of the band at ss_cold_rclow, vbp not settled at iref +5 % at the bottom of the band at ss_hot (the swing_iref row), the phase-noise stretch row, and the architecture budgets missed (standby, swing reference, area and others).
-The list `signoff/pending`, printed by every CI run, holds: `raksrc:spec:f_lo_mm`, `raksrc:spec:replica_pm`, `phase-noise`, `budgets`, and the wake bench's rows `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not ready 100 to 300 ns after power-up nor 200 ns after a control step made while disabled; see the least en-low time above). Each row there gives its best figure, its cause and its attempts; in short: the band's bottom over mismatch (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow), the replica loop at the top of the band at ss_cold_rclow, the phase-noise stretch row, and the architecture budgets missed (standby, swing reference, area and others).
+The list `signoff/pending`, printed by every CI run, holds (CI run of 62af179):
+`raksrc:spec:f_lo_mm` (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow),
+`raksrc:spec:replica_pm` (the replica loop open at ss_cold_rclow, 1.4 V control),
+`raksrc:spec:swing_iref` (no figure at ss_hot: vbp unsettled at iref 21 uA, 0.2 V control),
+`raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not
+ready 100 to 300 ns after power-up nor 200 ns after a control step made while en is low: see the
+least en-low time), `phase-noise` (stretch row, -81.6 to -84.7 dBc/Hz against -85), `budgets`
+(architecture targets missed, standby current among them), `ci-time` (.ci/run 53.7 minutes on
+8 cores against 20), `sweep` (the fine sweep recorded on issue 7's design), `corners` (the
+operating-range grid). Each row gives its best figure, its cause and its attempts.
