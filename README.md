@@ -111,8 +111,14 @@ value): 2.91 us at tt, 2.97 at ff_cold, 3.16 at ss_cold_rclow; after a full-rang
 tt, 0.8 V control, no trim (reported rows): frequency 1.268 to 1.567 GHz, sigma/mean 4.23 %
 (signoff's statistic); duty-cycle error 0.01 to 4.08 %.
 
-The operating range as a grid (`make corners`, 40 points): see `docs/corners.csv` and the line
-below the tuning table.
+The operating range as a grid (`make corners` on the cells of 62af179, `docs/corners.csv`): the
+run was stopped after 43 minutes with 23 of the 40 points finished (every ss, ff and sf point but
+sf at 1.98 V, 85 C, poly high; no fs or tt point). Worst over the finished points: f_lo 0.4122 GHz
+(ss, 1.62 V, -20 C, poly low), f_hi 1.6504 GHz (ss, 1.62 V, 85 C, high), steps 2.67 to 79.30 %,
+swing 245.5 mVpp (ss, 1.62 V, 85 C, low), no stuck start-up, and three points that miss a
+binding row: start-up 21.05 ns at ff, 1.98 V, 85 C, poly low, and no tune figure (vbp unsettled)
+at ss, 1.98 V, 85 C, low and at sf, 1.62 V, 85 C, high (pending row `corners`; failure notes 38
+and 39). The whole grid takes about 1.5 hours on 8 cores.
 
 Tuning table at tt from the same run (`python -m raksrc.table` on the run's tune folder; `make
 sim` prints the same table from its own run):

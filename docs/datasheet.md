@@ -47,7 +47,10 @@ whole device's width, as in the schematic).
 
 The lock's five corners sample this range: tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, poly and
 MIM high), ss_cold (ss, 1.62 V, -20 C, high), ff_cold (ff, 1.98 V, -20 C, low), ss_cold_rclow (ss,
-1.62 V, -20 C, poly and MIM low). Other corners of the range were not simulated.
+1.62 V, -20 C, poly and MIM low). The grid of `make corners` (`docs/corners.csv`; README,
+results) ran 23 of its 40 points of the range before it was stopped: three of them miss a binding
+row (start-up 21.05 ns at ff, 1.98 V, 85 C, poly low; no tune figure, vbp unsettled, at ss, 1.98 V,
+85 C, low and at sf, 1.62 V, 85 C, high); pending row `corners`.
 
 ## Rows of the specification
 

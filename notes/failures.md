@@ -467,3 +467,26 @@ main); what main kept of each is said at the end of this section.
   pending with these entries as their attempts. Its next step, together with C's buffer (which
   answers 34B): lfilt holding C_f off until the replica loop's node has settled, or more replica
   OTA current with its pole re-placed (entries 35B to 37B).
+
+### The operating-range grid (make corners, issue 12 part 7)
+
+38. **Start-up took 21 ns at ff, 1.98 V, 85 C, poly and MIM low.** make corners on the cells of
+    62af179 (extracted ring, joined fingers): startup at that point gives 21.05 ns for the 5 ns
+    enable edge at 1.4 V control and 18.55 ns for the fast edge (row: 20 ns); every forced-state
+    run and every 0.2 V run is under 4 ns. The lock's ff_cold (-20 C) gives 7.61 ns in the CI
+    run. Cause (not isolated; from the run's figures): the slow runs at the top of the band are
+    the ones that wait for the line filters' start-up sequence (C_f back on the lines at T_b,
+    15 to 27 ns by corner), as ff_cold's 17.6 ns did before the buffer's gain stage (design
+    review, lesser points: t_start set by the bypass opening); hot and poly low move T_b and the
+    lines' step at T_b. Fix not made in this stop: the ring's swing must not depend on the
+    sequence's end (the lines' readiness at enable, design review R9, is the same cause's
+    other face). Pending row `corners`.
+39. **The tune bench has no figure at ss, 1.98 V, 85 C, poly and MIM low, nor at sf, 1.62 V, 85 C,
+    high.** make corners, same run: at the first, at 1.4 V control, vbp sits -0.706 mV across its
+    filter resistor over 60 to 85 ns (rule 0.5 mV); at the second, at 0.2 V control, +0.880 mV over
+    60 to 150 ns; so the post step stops and f_lo, the steps, the swing and power are not measured
+    there. Cause: the load replica's line is the slowest to settle (as at ss_hot, 0.2 V: 0.44 mV
+    in the CI run, and in the swing_iref row at 21 uA); with the supply high and the poly low the
+    loads' start-up charge on vbp is larger. Fix not made in this stop: the same as the pending
+    rows f_lo_mm and swing_iref (lfilt holding C_f off until the replica loop's node has
+    settled). Pending row `corners`.
