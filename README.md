@@ -63,9 +63,10 @@ not signed off: lock PASS, faults PASS (the planted no-kick fault is caught, 496
 after 2564 s with 15 of 21 items passed and the six others on the pending list. The run's time
 misses the 20-minute target (pending row `ci-time`: the benches take about 19,000 core-seconds,
 led by startup, tune, limits, wake and mm_lo); CI's limit is 120 minutes, and on a 2-core machine
-the same run would take about three times as long. The commits after 62af179 change documents,
-the pending list's text and the grid's order (`raksrc/corners.py`), not cells, benches or layout;
-CI was not run again on them.
+the same run would take up to four times as long (not measured). The commits after 62af179 change
+documents, the pending list, the failure notes, `docs/corners.csv` and `raksrc/corners.py` (the
+grid's order and a header note, with its pytest cases passing), not cells, benches or layout; CI
+was not run again on them.
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined), the other blocks as schematics; every frequency is counted only on settled bias lines
