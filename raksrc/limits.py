@@ -509,10 +509,7 @@ def post_limits(d: str) -> None:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1:
-        print("usage: python3 -m raksrc.limits", file=sys.stderr)
-        return 2
-    return m.run_step(lambda: post_limits(m.run_dir()))
+    return m.post_main(argv, "raksrc.limits", post_limits)
 
 
 if __name__ == "__main__":

@@ -427,6 +427,15 @@ def run_dir() -> str:
     return d
 
 
+def post_main(argv: list[str], module: str, step) -> int:
+    """Command entry of a bench module whose post step takes no argument: runs step on the run
+    folder (SIGNOFF_DIR) through run_step; 2 on a wrong call."""
+    if len(argv) != 1:
+        print(f"usage: python3 -m {module}", file=sys.stderr)
+        return 2
+    return run_step(lambda: step(run_dir()))
+
+
 def run_step(step, *args) -> int:
     """Runs one post step: 0 when it returns, 1 when it raises MeasureError. The error goes to
     stderr and to stdout, so the bench's log shows it beside the figures already printed."""

@@ -217,10 +217,7 @@ def post_wake(d: str) -> None:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1:
-        print("usage: python3 -m raksrc.wake", file=sys.stderr)
-        return 2
-    return m.run_step(lambda: post_wake(m.run_dir()))
+    return m.post_main(argv, "raksrc.wake", post_wake)
 
 
 if __name__ == "__main__":
