@@ -27,7 +27,7 @@
 XMr iref iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA diode, V_ov ~0.2 V so cascoded copies stay saturated; long L so copies match
 XMn1 pmg iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA into the PMOS master (uncascoded: no start-up loop through vbnc)
 XMn2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through the PMOS cascode-gate diode
-XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ; 10 uA tail of the replica OTA: low gm, so its loop's unity gain stays below the replica-node pole at 0.2 V control
+XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA tail of the replica OTA (equal to XMr): at 10 uA the loop, with the load PMOS in triode at the top of the band at 1.98 V and 85 C, took vbpm back from the enable edge with about 40 ns and left 0.5 to 0.7 mV across vbp's filter resistor (failure notes 39, 40); its unity gain stays below the replica-node pole at 0.2 V control (least margin 50.6 deg at ff_cold, replica_loop)
 XMn4c ibias_oa vbnci n4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the op-amp bias sink
 XMn4 n4 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA sunk from vi's ibias pin
 XMn5c vrf vbnci n5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the swing reference sink
@@ -90,12 +90,12 @@ XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V wit
 * ---- replica OTA (symmetric, three mirrors): vbp rises when rr rises above vrf
 XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ; input on the replica node; 16 um2 for a small offset (it sets dV)
 XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ; input on the reference, matched to XMa
-XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; LVT load: pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
-XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; matched load
-XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; sources Ia into vbp
-XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; copies Ib to the NMOS mirror
-XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; NMOS mirror diode
-XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
+XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; LVT load, W doubled with the tail current (same density): the pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
+XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; matched load
+XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; sources Ia into vbp
+XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; copies Ib to the NMOS mirror
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; NMOS mirror diode
+XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
 * loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
 Vrlp vbpo vbp dc 0
 XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 nf=2 ; ~2.5 pF to vdd: dominant pole of the replica loop, and vbp follows vdd steps

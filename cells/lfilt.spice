@@ -22,14 +22,31 @@
 * drift long after enable. So while en is low the bypass switch shorts R_f and C_f hangs on the
 * line (C_f holds the line's settled value); at the rising edge of en, C_f is disconnected (it
 * keeps that value) and the ring's charge goes to the master through the bypass, settling with
-* the master's own time constant (a few ns, the line's gates being about 0.6 pF); T_b (15 to 25 ns
-* over the corners) after the edge the bypass opens and, one gate later, C_f is connected again.
-* Every switch carries a half-size dummy, in antiphase, on the side that keeps the charge
-* (design failure note 24): the lines sit within 0.3 mV of their masters from 35 ns on. Falling en connects C_f
-* at once, and the bypass closes at once too (the delay is reset), so a short drop of en restarts
-* the whole sequence.
-*   byp   high: bypass closed (en low, and for T_b after en rises)
-*   cdisb low: C_f disconnected (en high and byp high, i.e. during T_b only)
+* the master's own time constant. Then, in this order:
+*   T_b (15 to 25 ns)   C_f of vbn and vbl connected again, the bypass still closed: the line and
+*                       C_f agree within the bypass's R_on C_f (about 5 ns);
+*   T_b + T_o (+6 ns)   the bypass of vbn and vbl opens onto the line with C_f on it, so its
+*                       injection lands on 18 pF, not on the ring's 0.6 pF of gates (failure note
+*                       40: opening it first dipped the lines 10 to 25 mV for a cycle, the ring lost
+*                       its swing at the top of the band and start-up took 21 ns at ff, 1.98 V,
+*                       85 C, poly low); a dummy on each side of the switch takes back the share
+*                       of its channel charge that goes there (about 0.54 to the line, 0.46 to the
+*                       master, from the runs of failure note 40);
+*   T_p (30 to 50 ns)   C_f of vbp connected again, the bypass still closed, then its bypass opens
+*                       T_o' (about 2 ns) later. vbp waits longer because the load replica's node
+*                       follows the masters: each master's steps at enable and at T_b + T_o move
+*                       the replica's tail and latch copies, and at the bottom of the band the
+*                       replica's near-threshold load PMOS turns 1 mV there into 25 mV on vbpm,
+*                       which has to be back before vbp's C_f takes the line over (failure note 40:
+*                       with one T_b for all three lines vbp kept 0.4 to 0.9 mV across its R_f at
+*                       ss_hot, 0.2 V and at two points of make corners' grid).
+* Every event lies before the 60 ns from which the benches measure. Falling en connects every C_f
+* at once and closes every bypass at once (each delay node is reset), so a short drop of en
+* restarts the whole sequence.
+*   cdisb  low: C_f of vbn and vbl disconnected (en high, before T_b)
+*   byp    high: bypass of vbn and vbl closed (en low, and until T_b + T_o after en rises)
+*   cdisbp low: C_f of vbp disconnected (en high, before T_p)
+*   bypp   high: bypass of vbp closed (en low, and until T_p + T_o' after en rises)
 
 .subckt lfilt vdd vss en vbnm vblm vbpm vbn vbl vbp
 
@@ -45,44 +62,79 @@ XMi3p x1 rd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; first of three 
 XMi3n x1 rd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
 XMi6p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; second inverter: sharpens the edge
 XMi6n x2 x1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; second inverter
-XMi7p byp x2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; third inverter, drives the bypass switches (about 40 fF of gates) in about 0.1 ns: a bypass opening over 5 ns (one minimum inverter) let the lines sag 16 mV before C_f came back, and the ring lost swing for a cycle at T_b (design failure note 29)
-XMi7n byp x2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; third inverter
-XMi4p bypn byp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; complement: the PMOS half of vbp's bypass and the bypass dummies
+XRd2 x2 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=24 ; R_o about 24 kohm: with C_o, T_o about 6 ns from C_f's reconnection to the bypass opening, several R_on C_f of the bypass (about 1 ns) so the line and C_f agree first
+XCd2 vss rd2 vss vss sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ; C_o about 0.3 pF (MOS)
+XMrs2 rd2 enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; resets the T_o delay at once when en falls, as XMrs
+XMi8p x3 rd2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; inverter on the slow R_o C_o node, as XMi3
+XMi8n x3 rd2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMi9p x4 x3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; sharpens the edge, as XMi6
+XMi9n x4 x3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; sharpens the edge
+XMi7p byp x4 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; drives the bypass switches and dummies (about 0.1 pF of gates) in about 0.1 ns: a bypass opening over 5 ns (one minimum inverter) let the lines sag 16 mV before C_f came back, and the ring lost swing for a cycle at T_b (design failure note 29)
+XMi7n byp x4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; drives the bypass switches
+XMi4p bypn byp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; complement: the gates of vbn's and vbl's bypass dummies
 XMi4n bypn byp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; pull-down of the complement
-* cdisb = nand(en, byp)
+* cdisb = nand(en, x1): C_f of vbn and vbl back at T_b, T_o before the bypass opens
 XMn1p cdisb en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; NAND pull-up on en; sized up with the stack so the C_f switches' gates move in about 0.1 ns
-XMn2p cdisb byp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; NAND pull-up on byp
+XMn2p cdisb x1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; NAND pull-up on x1 (the delayed enable, inverted)
 XMn1n cdisb en nx vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; NAND stack
-XMn2n nx byp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; NAND stack
-XMi5p cdis cdisb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; complement: vbp's C_f switch (PMOS half) and the dummies' gates
+XMn2n nx x1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; NAND stack
+XMi5p cdis cdisb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; complement: the gates of vbn's and vbl's C_f switch dummies
 XMi5n cdis cdisb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; pull-down of the complement
+
+* ---- vbp's own sequence: T_p after en rises (from x2, the sharpened T_b edge), C_f of vbp back;
+*      T_o' later its bypass opens. Reset at once by enb like the rest.
+XRdp x2 rdp vss sky130_fd_pr__res_high_po w=0.35 l=62 ; R_p about 62 kohm: with C_p, T_p - T_b about 14 to 23 ns, so T_p is 30 to 50 ns after en rises and vbp's bypass opens by 52 ns (ss_hot, slow inverters and poly high, the latest; 100 kohm put it at 64 ns, inside the measuring windows), before the 60 ns windows
+XCdp vss rdp vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ; C_p about 0.5 pF (MOS), as C_d
+XMrsp rdp enb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; resets the T_p delay at once when en falls
+XMp1p x1p rdp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; inverter on the slow R_p C_p node
+XMp1n x1p rdp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMq1p cdisbp en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; cdisbp = nand(en, x1p): vbp's C_f switch control (about 10 fF of gates)
+XMq2p cdisbp x1p vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; NAND pull-up on x1p
+XMq1n cdisbp en nxp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; NAND stack
+XMq2n nxp x1p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; NAND stack
+XMq5p cdisp cdisbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; complement: the PMOS half of vbp's C_f switch and its dummies
+XMq5n cdisp cdisbp vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; pull-down of the complement
+XMp2p x2p x1p vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; sharpens the edge before T_o'
+XMp2n x2p x1p vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; sharpens the edge
+XRgp x2p x3i vss sky130_fd_pr__res_high_po w=0.35 l=24 ; with C_o', T_o' about 2 ns: vbp's bypass opens after C_f is back on the line
+XCgp vss x3i vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ; C_o' about 0.1 pF (MOS)
+XMp5p x3q x3i vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; inverter on the slow node
+XMp5n x3q x3i vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMp6p x3p x3q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; second inverter
+XMp6n x3p x3q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
+XMp3p bypp x3p vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; bypp: vbp's bypass (NMOS half) and dummy gates, about 5 fF
+XMp3n bypp x3p vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; drives bypp
+XMp4p bypnp bypp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; complement: vbp's bypass (PMOS half) and its dummy
+XMp4n bypnp bypp vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; pull-down of the complement
 
 * ---- vbn: tails' gate line (0.5 to 0.9 V)
 XRfn vbnm vbn vss sky130_fd_pr__res_high_po w=0.35 l=160 ; R_f about 160 kohm (w=0.35: high sheet resistance, least area)
-XSbn vbnm byp vbn vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ; bypass: about 300 ohm at ss_cold (V_GS 0.74 V), so the ring's start-up gate current (up to ~10 uA at the top of the band) leaves under 3 mV across it at T_b, which C_f then dilutes 20-fold
-XDbn vbn bypn vbn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ; half-size dummy on the line's side, gate in antiphase: as the bypass opens, half its channel charge and its feedthrough go to the line; the dummy, turning on, takes them back
+XSbn vbnm byp vbn vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ; bypass: about 150 ohm at ss_cold (V_GS 0.74 V), so the ring's start-up gate current leaves little across it when C_f comes back at T_b (W=12 left the line 0.4 mV off at ss_cold_rclow, 1.4 V in failure note 40's runs)
+XDbn vbn bypn vbn vss sky130_fd_pr__nfet_01v8_lvt W=13 L=0.15 nf=2 ; dummy on the line's side, gate in antiphase: as the bypass opens onto the line with C_f on it, about 0.54 of its channel charge goes there and the dummy, turning on, takes it back (W=12 left +0.1 to +0.2 mV on the line, W=16 -0.2 to -0.3: failure note 40)
+XDbnm vbnm bypn vbnm vss sky130_fd_pr__nfet_01v8_lvt W=11 L=0.15 nf=2 ; dummy on the master's side: takes back the other 0.46, which kicked the master 10 to 60 mV and, through the load replica's copies, vbpm by tens of mV (failure note 40)
 XScn vbn cdisb cfn vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ; C_f switch: about 300 ohm at ss_cold, so the line and C_f agree within ns of reconnection (R_on C_f ~5 ns; W=4 gave 17 ns, failing the settling rule at the top of the band); its noise in series with C_f reaches the line undivided, 2.2 nV/sqrt(Hz), below R_f's filtered noise
 XDcn vbn cdis vbn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ; half-size dummy on the line's side, gate in antiphase: over one disconnect-reconnect cycle the switch leaves +q/2 + C_ov V on C_f and the line (the other half went to the bypassed line at disconnect); the dummy's turn-off at reconnection takes that back (a dummy on C_f's side would cancel itself over the cycle)
 XCfn vss cfn vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF: LVT so the gate (0.5 to 0.9 V) stays inverted; L=10 keeps the channel's own RC at a few ns; large so that a switch's fC of injection is a small offset
 
 * ---- vbl: latch tails' gate line (0.5 to 0.9 V)
 XRfl vblm vbl vss sky130_fd_pr__res_high_po w=0.35 l=160 ; R_f about 160 kohm
-XSbl vblm byp vbl vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ; bypass, as vbn's
-XDbl vbl bypn vbl vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ; dummy, as vbn's
+XSbl vblm byp vbl vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ; bypass, as vbn's
+XDbl vbl bypn vbl vss sky130_fd_pr__nfet_01v8_lvt W=13 L=0.15 nf=2 ; dummy, as vbn's
+XDblm vblm bypn vblm vss sky130_fd_pr__nfet_01v8_lvt W=11 L=0.15 nf=2 ; dummy on the master's side, as vbn's
 XScl vbl cdisb cfl vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ; C_f switch, as vbn's
 XDcl vbl cdis vbl vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ; dummy, as vbn's
 XCfl vss cfl vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF
 
 * ---- vbp: loads' gate line (0.1 to 1.1 V, referenced to vdd): transmission gates, C_f to vdd
 XRfp vbpm vbp vss sky130_fd_pr__res_high_po w=0.35 l=160 ; R_f about 160 kohm
-XSbpn vbpm byp vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ; bypass, NMOS half (low vbp): small, because the loads' gates draw little start-up current and the loop node vbpm (2.5 pF) feels its injection
-XSbpp vbpm bypn vbp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ; bypass, PMOS half (high vbp); its gate edge is in antiphase with the NMOS half's, so their feedthroughs cancel in part
-XDbpn vbpm bypn vbpm vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ; half-size dummy on the loop node's side: where the replica loop sits at its rail (ss_cold_rclow, top of the band) the loop node recovers slowly from the bypass's injection
-XDbpp vbpm byp vbpm vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ; the PMOS half's dummy, as XDbpn
-XScpn vbp cdisb cfp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; C_f switch, NMOS half
-XScpp vbp cdis cfp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; C_f switch, PMOS half: carries the line near its top (vdd - 0.6 V); equal width to the NMOS half, so their gate feedthroughs, in antiphase, cancel
-XDcpn vbp cdis vbp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy on the line's side, as vbn's
-XDcpp vbp cdisb vbp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; half-size dummy on the line's side, PMOS half
+XSbpn vbpm bypp vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ; bypass, NMOS half (low vbp): small, because the loads' gates draw little start-up current and the loop node vbpm (2.5 pF) feels its injection
+XSbpp vbpm bypnp vbp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ; bypass, PMOS half (high vbp); its gate edge is in antiphase with the NMOS half's, so their feedthroughs cancel in part
+XDbpn vbpm bypnp vbpm vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ; half-size dummy on the loop node's side: where the replica loop sits at its rail (ss_cold_rclow, top of the band) the loop node recovers slowly from the bypass's injection
+XDbpp vbpm bypp vbpm vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ; the PMOS half's dummy, as XDbpn
+XScpn vbp cdisbp cfp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; C_f switch, NMOS half
+XScpp vbp cdisp cfp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; C_f switch, PMOS half: carries the line near its top (vdd - 0.6 V); equal width to the NMOS half, so their gate feedthroughs, in antiphase, cancel
+XDcpn vbp cdisp vbp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy on the line's side, as vbn's
+XDcpp vbp cdisbp vbp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; half-size dummy on the line's side, PMOS half
 XCfp vdd cfp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF to vdd: LVT so V_SG 0.6 to 1.5 V keeps it inverted
 
 .ends lfilt

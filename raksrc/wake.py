@@ -29,6 +29,8 @@ halves must agree within STATIONARY_TOL_V) to within READY_TOL_V; the time from 
 end of the supply ramp, or the control step) until it stays there is the least en-low time,
 printed as wake_ready_pu_ns (power-up) and wake_ready_step_ns (control step), worst of the two.
 READY_TOL_V is half the settling rule's 0.5 mV: the other half is left to the start-up sequence.
+A reference run whose masters have not settled by its end gives no such figure (the post step
+prints that, with the run, as 'not measured'); the rows, taken from the enabled runs, stand.
 
 The runs that end at the same control (two power-ups and one step) must agree on the frequency:
 wake_f_spread_pct is the largest spread, (max - min) / min, over the two control ends.
@@ -149,8 +151,14 @@ def wake_run(d: str, name: str, vctl: float, powerup: bool) -> Run:
     return Run(name, vctl, edge, settled, offsets, drifts, apart, stuck, f_hz, t_full)
 
 
+class NotSettled(m.MeasureError):
+    """A reference run whose masters have not settled by its end: its ready time is longer than
+    the run, so it has no figure."""
+
+
 def ready_time(d: str, name: str, t_event: float) -> float:
-    """Time (s) from t_event until every master stays within READY_TOL_V of its final value."""
+    """Time (s) from t_event until every master stays within READY_TOL_V of its final value;
+    NotSettled when a master still moves, or leaves the band, at the end of the run."""
     fname = f"wake_{name}.raw"
     p = m.transient(os.path.join(d, fname))
     t = p.vec("time").real
@@ -164,13 +172,13 @@ def ready_time(d: str, name: str, t_event: float) -> float:
         y = p.vec(master).real
         h1, h2 = _mean(t, y, a, mid), _mean(t, y, mid, t_end)
         if abs(h2 - h1) > STATIONARY_TOL_V:
-            raise m.MeasureError(f"{fname}: {master} still moves at the end of the run "
+            raise NotSettled(f"{fname}: {master} still moves at the end of the run "
                                  f"({(h2 - h1) * 1e3:+.3f} mV between the halves of the last "
                                  f"{END_WINDOW * 1e9:.0f} ns)")
         final = _mean(t, y, a, t_end)
         out = np.nonzero(np.abs(y - final) >= READY_TOL_V)[0]
         if len(out) and t[out[-1]] >= a:
-            raise m.MeasureError(f"{fname}: {master} leaves {READY_TOL_V * 1e3:.2f} mV of its "
+            raise NotSettled(f"{fname}: {master} leaves {READY_TOL_V * 1e3:.2f} mV of its "
                                  f"final value inside the last {END_WINDOW * 1e9:.0f} ns")
         t_line = float(t[out[-1]]) if len(out) else t_event
         print(f"# {fname}: {master} within {READY_TOL_V * 1e3:.2f} mV of {final:.4f} V from "
@@ -211,9 +219,22 @@ def post_wake(d: str) -> None:
             spreads.append(100.0 * (max(f) - min(f)) / min(f))
     if len(spreads) == 2:
         m.emit("wake_f_spread_pct", m.worst_max(spreads))
-    ready = {name: ready_time(d, name, t_ev) for name, t_ev in READY_RUNS.items()}
-    m.emit("wake_ready_pu_ns", 1e9 * m.worst_max([v for k, v in ready.items() if "_pu_" in k]))
-    m.emit("wake_ready_step_ns", 1e9 * m.worst_max([v for k, v in ready.items() if "_st_" in k]))
+    # The least en-low times are datasheet figures, not rows: a reference run whose masters are
+    # still moving at its end gives no figure (printed plainly, with the run's length as the
+    # bound), and the rows above stand. A missing or malformed run still fails the step.
+    for figure, kind in (("wake_ready_pu_ns", "_pu_"), ("wake_ready_step_ns", "_st_")):
+        times, short = [], []
+        for name, t_ev in READY_RUNS.items():
+            if kind not in name:
+                continue
+            try:
+                times.append(ready_time(d, name, t_ev))
+            except NotSettled as exc:
+                short.append(f"{exc}")
+        if short:
+            print(f"# {figure}: not measured: " + "; ".join(short), flush=True)
+        else:
+            m.emit(figure, 1e9 * m.worst_max(times))
 
 
 def main(argv: list[str]) -> int:

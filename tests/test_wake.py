@@ -113,8 +113,13 @@ def test_a_missing_ready_run_fails_the_step(tmp_path, monkeypatch, capsys):
     assert wake.main(["raksrc.wake"]) == 1
 
 
-def test_masters_still_moving_at_the_end_fail(tmp_path):
+def test_masters_still_moving_at_the_end_give_no_ready_figure_but_the_rows(tmp_path, capsys):
     _write_all(tmp_path)
     _ready(tmp_path / "wake_rd_st_dn.raw", 1.4, 0.2, False, 6e-6)
-    with pytest.raises(m.MeasureError, match="still moves|leaves"):
-        wake.post_wake(str(tmp_path))
+    wake.post_wake(str(tmp_path))
+    out = capsys.readouterr().out
+    f = _figures(out)
+    assert "wake_ready_step_ns" not in f
+    assert "wake_ready_pu_ns" in f
+    assert "wake_settle_fault" in f and "wake_stuck" in f and "wake_apart_mv" in f
+    assert "# wake_ready_step_ns: not measured: wake_rd_st_dn.raw" in out

@@ -490,3 +490,59 @@ main); what main kept of each is said at the end of this section.
     loads' start-up charge on vbp is larger. Fix not made in this stop: the same as the pending
     rows f_lo_mm and swing_iref (lfilt holding C_f off until the replica loop's node has
     settled). Pending row `corners`.
+
+### The bias lines' start-up sequence (issue 12, second stop)
+
+40. **vbp stayed 0.4 to 0.9 mV across its filter resistor at the band's ends, and start-up took
+    21 ns at ff, 1.98 V, 85 C, poly low (notes 38, 39, 35B).** Scratch ngspice runs of the whole
+    block on the cells of fe8fe24 (extracted ring, joined fingers; the tune bench's deck at one
+    control point, at ss_hot, ss_cold_rclow, ff_cold, tt and three points of make corners' grid)
+    reproduced the tune figures (ss_hot, 0.2 V: +0.441 mV; sf, 1.62 V, 85 C, high, 0.2 V: +0.880;
+    ss, 1.98 V, 85 C, low, 1.4 V: -0.706). Cause, from the saved lines: the load replica's node
+    vbpm follows the tail and latch masters, and each master is kicked twice, by the ring's
+    bottoms' gate charge at enable (5 to 30 mV) and by its bypass opening at T_b (10 to 100 mV,
+    the switch's charge on the master's light node); at the bottom of the band the replica's
+    near-threshold load PMOS turns 1 mV on a master into up to 25 mV on vbpm (50 to 80 mV dips
+    and overshoots), and at the top at 1.98 V and 85 C the load PMOS is in triode and the loop
+    (10 uA OTA) came back with about 40 ns. vbp's C_f was reconnected at T_b while vbpm and the
+    line were still 20 to 35 mV off, and the line's gates carried that into C_f. At the top of
+    the band the bypass opening before C_f's reconnection dipped vbn and vbl 10 to 25 mV for a
+    cycle: a half cycle below 90 % of the swing after T_b set t_start (note 38).
+    Tried, in scratch runs: (a) the replica's tail and latch copies on C_f's plates instead of
+    the masters: vbpm still at enable, but C_f's own 0.1 to 0.2 mV errors on vbn and vbl came back
+    as 0.3 to 0.6 mV on vbp (the same gain at the bottom); (b) the OTA and its capacitor at four
+    times the current and size (the loop's dynamics unchanged): worse; (c) a slow bypass edge
+    (10 uA OTA doubled too): every line within 0.16 mV, but ff_cold's start-up at 1.4 V took
+    20.8 ns (C_f came back while the bypass was half on); (d) bypass and C_f reordered and vbp
+    given its own later step: kept, with (e) the OTA at 20 uA.
+    Fix (lfilt, bias): at T_b C_f of vbn and vbl is connected first, the bypass opens T_o (about
+    6 ns) later onto the line with C_f on it, with dummies on both sides sized to the charge's
+    split (0.54 to the line, W=13; 0.46 to the master, W=11; W=12 and W=16 on the line side
+    bracketed it at +0.1 to +0.2 and -0.2 to -0.3 mV), bypasses of vbn and vbl at W=24 (W=12 left
+    0.4 mV at ss_cold_rclow, 1.4 V); vbp's C_f comes back at T_p (30 to 50 ns after en rises, ss_hot
+    and poly high the latest) and its bypass opens about 2 ns after; the replica OTA's tail at
+    20 uA with its mirrors doubled. R_p first at 100 kohm put T_p at 61 ns and vbp's bypass
+    opening at 64 ns at ss_hot, inside the measuring windows (across a closed bypass the rule
+    reads nothing), so it is 62 kohm: T_p 30.6 (ff_cold) to 49.6 ns (ss_hot). Scratch runs of that
+    design at the nine points: every line within 0.28 mV over 60 ns to the end (vbp within 0.28
+    at sf, 1.62 V, 85 C, high, was 0.88; 0.056 at ss_hot, 0.2 V, was 0.44); start-up at 1.4 V 4.2 to
+    11.3 ns over ff_cold, ss_hot, ss_cold_rclow and ff 1.98 V 85 C low (6.7 and 9.9 ns there,
+    was 18.6 and 21.1); replica loop 50.6 deg least (ff_cold, replica_loop bench with the OTA at
+    20 uA). Their signoff runs are in the datasheet.
+
+41. **The tail and latch bottoms at twice the area with wider loads (023d380's sizing) slow the
+    start-up.** Scratch runs of 023d380's ring and bias (bottoms and tail master W=112/44.8/22.4
+    L=0.42, latch line on the tail master, loads and replica W=48, 4.6 kohm; ring redrawn and
+    extracted) with note 40's lfilt: vbp within 0.08 mV and vbn within 0.23 at the nine points,
+    replica loop met at the five corners (50.9 to 57.6 deg, signoff sim replica_loop), the bottom
+    of the band at 0.375 (ff_cold) and 0.382 GHz (ss_cold_rclow); but start-up at 1.4 V took
+    21.9 ns at tt (signoff sim startup), 15 to 27 ns at ss_hot, ss_cold_rclow and ff 1.98 V 85 C
+    low in scratch runs, and stage 1 was 0.195 V apart at ff_cold's enable edge (0.2 V needed; the
+    W=48 loads carry the start kick with less drop). With the loads back at W=24 and the larger
+    bottoms, ff_cold still took 15.5 ns. Cause: the bottoms' 1.7 pF of gates hang on the one
+    master during T_b; its step at enable is larger and slower, the replica follows it and vbp
+    sags up to 10 mV at the top of the band, so the ring reaches full swing only when the
+    sequence ends. Not kept; the rows f_lo_mm and replica_pm stay pending with this as an attempt.
+    Next: the bottoms' area without their gate charge on the master during the sequence (a
+    buffered master for the lines, or a larger share of the master's current), and the kick
+    sized for wider loads.
