@@ -2,8 +2,8 @@
 * (issue 7, part 6). Every run starts with en low (the settled disabled state, checked by the post
 * step from 0 to 1 ns) and, where it runs, raises en at 1 ns in 50 ps; load 100 ohm differential
 * with 200 fF per side, 20 uA into iref, maximum step 10 ps as in the other benches.
-*   ctl0     control 0 V; the window 60 ns to 180 ns (after the filters' start-up sequence, T_b
-*            15 to 25 ns) says whether the ring rests or oscillates, and at what frequency, swing
+*   ctl0     control 0 V; the window 60 ns to 180 ns (after the filters' start-up sequence, over
+*            by 52 ns) says whether the ring rests or oscillates, and at what frequency, swing
 *            and supply current; at 180 ns the control returns to 0.8 V in 1 ns, and the run goes
 *            on 600 ns so that the masters' side (vbnm, vblm, vbpm) is back at its 0.8 V value
 *            (the V-I converter's input divider and op-amp, and the load replica's loop, leave
@@ -11,7 +11,8 @@
 *   ctlvdd   control at vdd: the same, window 130 to 150 ns (at this control the load replica's
 *            loop settles vbp with 15 to 35 ns after the sequence), return at 150 ns, 300 ns after
 *   ref      control 0.8 V, 60 ns: the masters' settled values there (post step from 40 ns)
-*   en_0.2   control 0.2 V: en drops at 45 ns for 5 ns (shorter than T_b), runs 100 ns to the
+*   en_0.2   control 0.2 V: en drops at 45 ns for 5 ns (shorter than T_b, here the time until
+*            lfilt's bypass of vbn and vbl opens, T_b + T_o: 20 to 33 ns), runs 100 ns to the
 *            restart's 10 full-swing cycles at the slowest corner, drops at 150 ns for 60 ns
 *            (longer than T_b), and runs 100 ns after that; the post step measures T_b from the
 *            bypass control xdut.xlf.byp and checks that the off times bracket it

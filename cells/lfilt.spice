@@ -71,8 +71,8 @@ XMi9p x4 x3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; sharpens the edge,
 XMi9n x4 x3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; sharpens the edge
 XMi7p byp x4 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; drives the bypass switches and dummies (about 0.1 pF of gates) in about 0.1 ns: a bypass opening over 5 ns (one minimum inverter) let the lines sag 16 mV before C_f came back, and the ring lost swing for a cycle at T_b (design failure note 29)
 XMi7n byp x4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; drives the bypass switches
-XMi4p bypn byp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; complement: the gates of vbn's and vbl's bypass dummies
-XMi4n bypn byp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; pull-down of the complement
+XMi4p bypn byp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ; complement: the gates of vbn's and vbl's bypass dummies (48 um of gate), as fast as byp itself: at W=2 the dummies turned on a fraction of a ns after the switches turned off, and that glitch on the lines cost a half cycle of swing at ss_cold_rclow, 1.4 V (start-up 23.5 ns; failure note 42)
+XMi4n bypn byp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; pull-down of the complement
 * cdisb = nand(en, x1): C_f of vbn and vbl back at T_b, T_o before the bypass opens
 XMn1p cdisb en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; NAND pull-up on en; sized up with the stack so the C_f switches' gates move in about 0.1 ns
 XMn2p cdisb x1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ; NAND pull-up on x1 (the delayed enable, inverted)

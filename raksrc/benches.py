@@ -24,9 +24,9 @@ TUNE_CONTROLS = [round(0.2 + 0.1 * i, 1) for i in range(13)]
 # At the bottom of the band (0.2 to 0.4 V) the V-I loop is slowest (unity gain near 8 MHz at
 # ss_hot) and the frequency settles from the enable edge with a time constant near 15 ns, so
 # those runs go to 150 ns and are measured from 60 ns; the others run to 85 ns, also from 60 ns:
-# after the line filters' start-up sequence (lfilt: C_f back on the line 15 to 25 ns after the
-# edge) the load replica's loop node still rings from the loads' start-up charge (vbpm 6 mV off
-# at 30 ns, ss_hot, 0.5 V control) and is settled by about 45 ns (design failure note 28).
+# after the line filters' start-up sequence (lfilt: C_f back on vbn and vbl 15 to 27 ns after the
+# edge, their bypass open 6 ns later, vbp's C_f back and its bypass open by 52 ns, ss_hot the
+# latest; design failure notes 28 and 40).
 LOW_CONTROL_MAX = 0.4
 LOW_T_FROM = 60e-9
 HIGH_T_FROM = 60e-9

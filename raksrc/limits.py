@@ -64,7 +64,8 @@ RING_SIDE = {line: ring for line, _, ring in m.FILTER_LINES}
 RETURN_RUNS = ["ctl0", "ctlvdd"]
 RETURN_CONTROL = 0.8           # V, where both runs return to; limits_ref.raw runs there
 # Start of the window measured before the return (the deck returns at 180 and 150 ns): after the
-# sequence (T_b 15 to 25 ns after the 1 ns edge). At vdd control the load replica's loop settles
+# sequence (lfilt: vbn's and vbl's bypass open 20 to 33 ns after the 1 ns edge, vbp's by 52 ns).
+# At vdd control the load replica's loop settles
 # vbp with 15 to 35 ns after the sequence (ff_cold the slowest), so that window starts later.
 WINDOW_FROM = {"ctl0": 60e-9, "ctlvdd": 130e-9}
 REF_FILE = "limits_ref.raw"
@@ -79,7 +80,8 @@ MASTER_HOLD = END_WINDOW       # throughout which the masters must be within tol
 
 # Enable dropped and raised.
 RESTART_CONTROLS = [0.2, 1.4]
-BYPASS = "v(xdut.xlf.byp)"     # lfilt's bypass control: high from en low to T_b after en rises
+BYPASS = "v(xdut.xlf.byp)"     # lfilt's bypass control of vbn and vbl: high from en low to T_b + T_o
+                               # after en rises (vbp's own step, bypp, is not saved by the deck)
 SEQ_TOL = 0.10                 # T_b after a restart within 10 % of T_b after the first start
 PRE_FROM = 10e-9              # swing before the first drop: from 10 ns after the first edge
 OFF_FROM = 20e-9               # standby after running: from 20 ns after en falls to the edge

@@ -28,8 +28,9 @@ their SPICE netlists. The drawn core passes the kit's DRC in KLayout and Magic a
             |                                          | vbnm, vblm, vbpm             |
             |                                          v                              |
  en ------->|---+-----------------------------> lfilt: R_f 160 kohm, C_f 18 pF a line |
-            |   |                               (corner ~60 kHz); at enable C_f off   |
-            |   |                               and R_f bypassed for ~20 ns           |
+            |   |                               (corner ~60 kHz); at enable C_f off,  |
+            |   |                               R_f bypassed: vbn, vbl ~20-33 ns, vbp |
+            |   |                               ~30-52 ns (C_f back before the bypass)|
             |   |                                      | vbn, vbl, vbp (vbnc direct)  |
             |   |                                      v                              |
             |   +-> ring: dcell1 -> dcell2 -> dcell3 -> (back to dcell1, wired straight)|

@@ -546,3 +546,19 @@ main); what main kept of each is said at the end of this section.
     Next: the bottoms' area without their gate charge on the master during the sequence (a
     buffered master for the lines, or a larger share of the master's current), and the kick
     sized for wider loads.
+
+42. **Start-up took 23.5 ns at ss_cold_rclow with the fast enable edge.** CI run of 0a8132f (note
+    40's design; fresh clone, empty HOME): startup at ss_cold_rclow, 1.4 V control, 50 ps enable
+    edge: 23.46 ns (row 20 ns; 10.94 before note 40), so the spec check failed on a binding row.
+    Note 40's scratch start-up runs there had used only the 5 ns edge (11.3 ns). Cause, from the
+    run's saved lines: at T_b + T_o the bypass of vbn and vbl (W=24 since note 40, twice the
+    charge) turns off in about 0.1 ns, while the gate of its dummies (bypn, from a W=2/1 inverter
+    loaded by 48 um of gate) rises a fraction of a ns later; in that gap the switches' charge
+    sits on the lines (vbl 21 mV and vbn 7 mV low for under a nanosecond, before C_f takes it
+    through its switch), and one half cycle of the ring at 2.6 GHz fell to 329 mVpp against 90 %
+    of 368. Tried: a slow bypass edge (its driver's NMOS W=0.42 L=2): 7.6 ns there, but the
+    charge's split moved toward the line (vbl +0.37 mV at ff_cold, 0.2 V; vbp +0.89 at sf,
+    1.62 V, 85 C, high), and with the dummies resized for it (15 and 9) vbp was still +0.50 there.
+    Fix: the complement's inverter at W=8/4, so the dummies turn on with the switches: scratch
+    runs give start-up 7.58 ns at ss_cold_rclow, 1.4 V, fast edge, the other start-up runs
+    unchanged (4.2 to 11.3 ns), and every line within 0.26 mV at the ten points.
