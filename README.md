@@ -57,17 +57,17 @@ sequence and bias has none.
 
 All figures below are from one run: `.ci/run` (that is, `make test`: pytest, the ring's layout
 and its joined netlist, `signoff run signoff/ring.toml`, then `signoff run signoff/raksrc.toml`)
-with an empty HOME and CI=true on a fresh clone of commit 62af179 beside a read-only copy of the
-shared documents, 2026-12-23, on 8 cores: exit 0 in **3223 s (53.7 minutes)**: pytest 110
-passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row); the whole block SIGNOFF OPEN,
-not signed off: lock PASS, faults PASS (the planted no-kick fault is caught, 496 s), spec OPEN
-after 2564 s with 15 of 21 items passed and the six others on the pending list. The run's time
-misses the 20-minute target (pending row `ci-time`: the benches take about 19,000 core-seconds,
-led by startup, tune, limits, wake and mm_lo); CI's limit is 120 minutes, and on a 2-core machine
-the same run would take up to four times as long (not measured). The commits after 62af179 change
-documents, the pending list, the failure notes, `docs/corners.csv` and `raksrc/corners.py` (the
-grid's order and a header note, with its pytest cases passing), not cells, benches or layout; CI
-was not run again on them.
+with an empty HOME and CI=true on a fresh clone of commit 8e2abc3 beside a read-only copy of the
+shared documents, 2026-12-23, on 8 cores with nothing else running: exit 0 in **1541 s (25.7
+minutes)**: pytest 110 passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row); the
+whole block SIGNOFF OPEN, not signed off: lock PASS, spec OPEN after 1197 s with 16 of 21 items
+passed and the five others on the pending list, faults PASS (the planted no-kick fault is caught,
+283 s). The run's time misses the 20-minute target (pending row `ci-time`); CI's limit is 120
+minutes, and on a 2-core machine the same run would take up to four times as long (not
+measured). An earlier CI run in this stop, of 0a8132f, failed: start-up took 23.46 ns at
+ss_cold_rclow (failure note 42, fixed in 8e2abc3). The commits after 8e2abc3 change documents,
+the pending list, failure notes and the generated `docs/corners.csv` (and `docs/sweep.csv` with
+its plots where the README says so), not cells, benches or layout; CI was not run again on them.
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined), the other blocks as schematics; every frequency is counted only on settled bias lines
@@ -78,73 +78,79 @@ datasheet (`docs/datasheet.md`) gives every figure of the run with its source.
 
 | Row (specification) | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow | Status |
 |---|---|---|---|---|---|---|---|
-| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2513 | 0.1771 | 0.2109 | 0.3717 | 0.4122 | met |
-| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1956 | 1.6504 | 1.9588 | 3.0490 | 2.6491 | met |
-| least 100 mV step (%) | >= 2 | 5.58 | 5.57 | 5.40 | 5.75 | 2.67 | met |
-| largest 100 mV step (%) | <= 90 | 71.27 | 69.18 | 66.70 | 70.86 | 76.58 | met |
-| swing into the load, least over the band (mVpp) | >= 200 | 426.5 | 437.4 | 467.7 | 375.9 | 297.8 | met |
-| power, control 1.4 V (mW) | <= 50 at tt | 31.56 |  |  |  |  | met |
-| t_start, worst state, both control ends (ns) | <= 20 | 8.34 | 8.26 | 7.91 | 7.61 | 10.94 | met |
+| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2516 | 0.1772 | 0.2108 | 0.3726 | 0.4114 | met |
+| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1932 | 1.6485 | 1.9550 | 3.0464 | 2.6302 | met |
+| least 100 mV step (%) | >= 2 | 5.57 | 5.56 | 5.39 | 5.73 | 2.59 | met |
+| largest 100 mV step (%) | <= 90 | 71.25 | 69.12 | 66.46 | 70.92 | 76.44 | met |
+| swing into the load, least over the band (mVpp) | >= 200 | 426.7 | 437.7 | 467.9 | 375.5 | 298.8 | met |
+| power, control 1.4 V (mW) | <= 50 at tt | 31.61 |  |  |  |  | met |
+| t_start, worst state, both control ends (ns) | <= 20 | 8.34 | 8.24 | 8.39 | 7.61 | 11.30 | met |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.45 |  |  |  |  | met |
+| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.53 |  |  |  |  | met |
 | V-I loop phase margin, least (deg) | >= 45 | 69.1 | 73.1 | 73.2 | 64.2 | 62.8 | met (schematic: vi is not drawn) |
-| model against transistors, 0.8 V (%) | <= 5 | 0.53 | 0.68 | 0.98 | 0.35 | 0.13 | met |
-| phase noise, 1 MHz from 1 GHz (stretch, estimate, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.9 | missed (stretch): pending |
-| third harmonic at the output (stretch, model, dBc) | <= -15 | -26.1 | -21.4 | -18.0 | -34.9 | -32.2 | met |
+| model against transistors, 0.8 V (%) | <= 5 | 0.52 | 0.66 | 0.95 | 0.43 | 0.18 | met |
+| phase noise, 1 MHz from 1 GHz (stretch, estimate, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.8 | missed (stretch): pending |
+| third harmonic at the output (stretch, model, dBc) | <= -15 | -26.1 | -21.5 | -18.0 | -35.0 | -32.2 | met |
 
-The buffer now limits (its gain stage), so t_start measures the output reaching 90 % of its
-settled swing, which it does before the ring itself has settled (datasheet, start-up).
+The buffer limits (its gain stage), so t_start measures the output reaching 90 % of its settled
+swing, which it does before the ring itself has settled (datasheet, start-up). Largest average
+across a line-filter resistor in any tune window: 0.07 / 0.07 / 0.07 / 0.19 / 0.10 mV (the
+settling rule's limit is 0.5; 0.44 mV at ss_hot before this stop's line sequence, failure note 40).
 
 The project's own rows, same run:
 
 | Row (project) | Limit | Figure | Status |
 |---|---|---|---|
-| f_lo_mm: f at 0.2 V, every one of 20 mismatch samples (GHz) | <= 0.45 | ff_cold 0.301 to 0.459 (sigma/mean 8.3 %, 1 above); ss_cold_rclow 0.339 to 0.518 (8.3 %, 1 above) | **missed**: pending |
-| f_hi_mm: f at 1.4 V, every one of 20 mismatch samples (GHz) | >= 1.5 | ss_hot 1.547 to 1.768 (sigma/mean 2.6 %) | met |
-| replica_pm: replica loop phase margin, disabled and running, 0.2 and 1.4 V (deg) | >= 45 | tt 65.1, ss_hot 75.7, ss_cold 70.8, ff_cold 62.2, ss_cold_rclow no figure | **missed** at ss_cold_rclow (1.4 V: the loop is open): pending |
-| swing_iref: least swing at control 0.2, 0.4, 1.4 V with iref 19 and 21 uA (mVpp) | >= 200 | tt 406.0, ss_cold 446.5, ff_cold 354.7, ss_cold_rclow 277.5; ss_hot no figure (vbp unsettled at 21 uA, 0.2 V) | pending at ss_hot |
-| wake_settle_fault / wake_stuck / wake_apart (wake bench: en 100 and 300 ns after power-up, 200 ns after a control step) | 0 / 0 / >= 200 mV | tt 6 / 6 / 0.09 mV; ff_cold 6 / 5 / 0.04; ss_cold_rclow 6 / 6 / 0.07; ss_hot and ss_cold no figure (the en-low reference run not settled within 4 us) | **missed**: pending |
-| t_restart / restart_stuck / restart_sequence (limits bench) | <= 20 ns / 0 / 0 | tt 4.44 / 0 / 0, ss_hot 4.08, ss_cold 3.99, ff_cold 3.84, ss_cold_rclow 6.64 (0 / 0 at each) | met |
+| f_lo_mm: f at 0.2 V, every one of 20 mismatch samples (GHz) | <= 0.45 | ff_cold 0.299 to 0.460 (sigma/mean 8.9 %, 1 above); ss_cold_rclow 0.335 to 0.515 (8.6 %, 1 above) | **missed**: pending |
+| f_hi_mm: f at 1.4 V, every one of 20 mismatch samples (GHz) | >= 1.5 | ss_hot 1.538 to 1.766 (sigma/mean 2.8 %) | met |
+| replica_pm: replica loop phase margin, disabled and running, 0.2 and 1.4 V (deg) | >= 45 | tt 53.4, ss_hot 68.1, ss_cold 60.8, ff_cold 50.6, ss_cold_rclow no figure | **missed** at ss_cold_rclow (1.4 V: the loop is open): pending |
+| swing_iref: least swing at control 0.2, 0.4, 1.4 V with iref 19 and 21 uA (mVpp) | >= 200 | tt 406.0, ss_hot 424.4, ss_cold 446.6, ff_cold 353.9, ss_cold_rclow 278.4 | met (no figure at ss_hot before this stop's line sequence) |
+| wake_settle_fault / wake_stuck / wake_apart (wake bench: en 100 and 300 ns after power-up, 200 ns after a control step) | 0 / 0 / >= 200 mV | 6 / 5 to 6 / 0.04 to 0.16 mV at the five corners | **missed**: pending |
+| t_restart / restart_stuck / restart_sequence (limits bench) | <= 20 ns / 0 / 0 | tt 4.88, ss_hot 4.66, ss_cold 3.97, ff_cold 4.16, ss_cold_rclow 7.01 (0 / 0 at each) | met (the sequence's check reads vbn's and vbl's bypass only: pending row `restart-vbp`) |
 
-Least en-low time after power-up (wake bench, until every master is within 0.25 mV of its final
-value): 2.91 us at tt, 2.97 at ff_cold, 3.16 at ss_cold_rclow; after a full-range control step
-2.03, 2.09 and 2.17 us. Standby current with en low (limits bench): 3.6 to 6.2 mA at control vdd,
-0.71 to 0.93 mA at 0.2 V (target 1 mA; pending row `budgets`). Mismatch, 20 fixed-seed samples at
-tt, 0.8 V control, no trim (reported rows): frequency 1.268 to 1.567 GHz, sigma/mean 4.23 %
-(signoff's statistic); duty-cycle error 0.01 to 4.08 %.
+Least en-low time (wake bench, until every master is within 0.25 mV of its final value): after
+power-up 2.52 us at tt, 1.74 at ff_cold, 2.15 at ss_cold_rclow, and longer than the bench's 4 us
+en-low runs at ss_hot and ss_cold (those runs do not settle, so the bench gives no figure there);
+after a full-range control step 1.36, 2.42, 1.47, 1.22 and 1.16 us (tt, ss_hot, ss_cold, ff_cold,
+ss_cold_rclow). Standby current with en low (limits bench, worse of 1.4 V and vdd control): 4.72 /
+3.61 / 3.78 / 6.27 / 4.93 mA (target 1 mA; pending row `budgets`). Mismatch, 20 fixed-seed samples
+at tt, 0.8 V control, no trim (reported rows): frequency 1.257 to 1.566 GHz, sigma/mean 4.54 %
+(signoff's statistic); duty-cycle error 0.30 to 4.18 %.
 
-The operating range as a grid (`make corners` on the cells of 62af179, `docs/corners.csv`): the
-run was stopped after 43 minutes with 23 of the 40 points finished (every ss, ff and sf point but
-sf at 1.98 V, 85 C, poly high; no fs or tt point). Worst over the finished points: f_lo 0.4122 GHz
-(ss, 1.62 V, -20 C, poly low), f_hi 1.6504 GHz (ss, 1.62 V, 85 C, high), steps 2.67 to 79.30 %,
-swing 245.5 mVpp (ss, 1.62 V, 85 C, low), no stuck start-up, and three points that miss a
-binding row: start-up 21.05 ns at ff, 1.98 V, 85 C, poly low, and no tune figure (vbp unsettled)
-at ss, 1.98 V, 85 C, low and at sf, 1.62 V, 85 C, high (pending row `corners`; failure notes 38
-and 39). The whole grid takes about 1.5 hours on 8 cores.
+The operating range as a grid (`make corners`, `docs/corners.csv`): the whole 40-point grid on the cells of 8e2abc3, 2560 s
+on 8 cores (2549 s for the runs, as the CSV's header says), met every binding row at every point
+(make corners: "40 points, 0 missing a binding row"). Worst of each row over the grid: f_lo
+0.4114 GHz (ss, 1.62 V, -20 C, poly low), f_hi 1.6485 GHz (ss, 1.62 V, 85 C, high, where the
+specification places it), steps 2.59 to 79.18 %, swing 246.0 mVpp (ss, 1.62 V, 85 C, low), power
+at the tt points 38.2 mW at most (tt, 1.98 V, -20 C, low), start-up 19.12 ns (ss, 1.62 V, 85 C,
+low, 0.2 V control with the 5 ns edge: 4.4 % margin, the load replica's node following the latch
+master's step at enable, as in failure note 41), no stuck start-up, largest line offset in a tune
+window 0.34 mV (sf, 1.98 V, 85 C, high). The three points that missed in the first stop's
+partial grid now meet: ff, 1.98 V, 85 C, low starts in 13.6 ns (21.05 before), and the tune bench
+has its figures at ss, 1.98 V, 85 C, low (line offset 0.13 mV) and sf, 1.62 V, 85 C, high (0.26 mV).
 
 Tuning table at tt from the same run (`python -m raksrc.table` on the run's tune folder; `make
 sim` prints the same table from its own run):
 
 | vctl (V) | f (GHz) | step (%) | swing (mVpp) | power (mW) | duty (%) | HD3 (dBc) |
 |---|---|---|---|---|---|---|
-| 0.2 | 0.2513 |  | 457 | 21.28 | 50.0 | -25.7 |
-| 0.3 | 0.4304 | +71.3 | 449 | 22.18 | 50.0 | -26.2 |
-| 0.4 | 0.6428 | +49.4 | 436 | 23.06 | 50.0 | -26.6 |
-| 0.5 | 0.8598 | +33.8 | 428 | 23.94 | 50.0 | -26.7 |
-| 0.6 | 1.0603 | +23.3 | 427 | 24.80 | 50.0 | -27.0 |
-| 0.7 | 1.2413 | +17.1 | 429 | 25.66 | 50.0 | -27.1 |
-| 0.8 | 1.4061 | +13.3 | 432 | 26.52 | 50.0 | -27.2 |
-| 0.9 | 1.5579 | +10.8 | 435 | 27.37 | 50.0 | -27.1 |
-| 1.0 | 1.6994 | +9.1 | 439 | 28.22 | 50.0 | -26.9 |
-| 1.1 | 1.8326 | +7.8 | 442 | 29.06 | 50.0 | -26.8 |
-| 1.2 | 1.9589 | +6.9 | 445 | 29.90 | 50.0 | -26.7 |
-| 1.3 | 2.0796 | +6.2 | 447 | 30.73 | 50.0 | -26.6 |
-| 1.4 | 2.1956 | +5.6 | 449 | 31.56 | 50.0 | -26.5 |
+| 0.2 | 0.2516 |  | 457 | 21.32 | 50.0 | -25.7 |
+| 0.3 | 0.4309 | +71.3 | 448 | 22.22 | 50.0 | -26.2 |
+| 0.4 | 0.6433 | +49.3 | 436 | 23.10 | 50.0 | -26.6 |
+| 0.5 | 0.8600 | +33.7 | 428 | 23.98 | 50.0 | -26.7 |
+| 0.6 | 1.0601 | +23.3 | 427 | 24.85 | 50.0 | -27.0 |
+| 0.7 | 1.2409 | +17.1 | 429 | 25.71 | 50.0 | -27.1 |
+| 0.8 | 1.4054 | +13.3 | 432 | 26.57 | 50.0 | -27.1 |
+| 0.9 | 1.5570 | +10.8 | 436 | 27.42 | 50.0 | -27.0 |
+| 1.0 | 1.6983 | +9.1 | 439 | 28.27 | 50.0 | -26.9 |
+| 1.1 | 1.8312 | +7.8 | 443 | 29.11 | 50.0 | -26.8 |
+| 1.2 | 1.9572 | +6.9 | 445 | 29.95 | 50.0 | -26.6 |
+| 1.3 | 2.0776 | +6.2 | 447 | 30.78 | 50.0 | -26.5 |
+| 1.4 | 2.1932 | +5.6 | 449 | 31.61 | 50.0 | -26.4 |
 
 What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:f_lo_mm`,
-`raksrc:spec:replica_pm`, `raksrc:spec:swing_iref`, `raksrc:spec:wake_settle_fault`,
-`raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart`, `phase-noise`, `budgets`, `ci-time`, `sweep`,
-`corners`.
+`raksrc:spec:replica_pm`, `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`,
+`raksrc:spec:wake_apart`, `phase-noise`, `budgets`, `restart-vbp`, `ci-time`, `sweep`.
 
 ## Commands
 
@@ -158,7 +164,8 @@ On a fresh clone:
                  # cores in its last run), then docs/sweep.csv; fails if a point fails the settling rule
     make corners # the operating range as a grid: tune and startup at 40 points (process tt ss ff
                  # sf fs, 1.62 and 1.98 V, -20 and 85 C, poly and MIM low and high), then
-                 # docs/corners.csv; fails if a point misses a binding row
+                 # docs/corners.csv; fails if a point misses a binding row (2560 s on 8 cores
+                 # in its last run, of 8e2abc3)
     make layout  # the ring core: build/gds/ring.gds, Magic's netlist of it and the joined
                  # netlist build/joined/ring.spice (none committed)
 

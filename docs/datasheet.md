@@ -11,17 +11,17 @@ How to read the figures. Every figure names its source:
 **extracted** (transistor simulation with the ring core extracted from its drawn layout, the
 other blocks from their SPICE netlists), **schematic** (transistor simulation of a block that is
 not drawn), **model** (the Python model, `raksrc/model.py`, fitted at the same corner to block
-simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the CI run of commit 62af179 (`.ci/run` on a fresh clone,
-empty HOME, CI=true, 2026-12-23, exit 0 in 3223 s on 8 cores: the ring alone SIGNOFF PASS; the
-whole block SIGNOFF OPEN, with lock and faults PASS and the spec check OPEN after 2564 s, 15 of 21
-items passed and the six others on the pending list) unless a line names another run. The
-sections "Model", "Phase-noise estimate", "Control input", "Limits of use" and "Curves" still
-quote the CI run of 4b3a456 (issue 7's design: the same ring, bias, lines and V-I converter; the
-buffer has gained a stage since, and the ring's netlist was then simulated finger by finger) where
-this run was not read into them; each names its run. In the run of 62af179 the ring's netlist has
-each device's fingers joined (`layout/join.py`): at tt it gives the finger-by-finger figures to
-four digits, at the other corners within 1.1 % (the kit's size-dependent model terms see the
-whole device's width, as in the schematic).
+simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the
+CI run of commit 8e2abc3 (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-23, exit 0 in
+1541 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
+PASS and the spec check OPEN after 1197 s, 16 of 21 items passed and the five others on the
+pending list) unless a line names another run. The sections "Model" and "Phase-noise estimate"
+and parts of "Control input" and "Curves" still quote the CI run of 4b3a456 (issue 7's design:
+the same ring and V-I converter; the buffer has gained a stage and the line filters a new
+start-up sequence since, and the ring's netlist was then simulated finger by finger); each names
+its run. The ring's netlist has each device's fingers joined (`layout/join.py`): at tt it gives
+the finger-by-finger figures to four digits, at the other corners within 1.1 % (the kit's
+size-dependent model terms see the whole device's width, as in the schematic).
 
 ## Pins
 
@@ -48,9 +48,9 @@ whole device's width, as in the schematic).
 The lock's five corners sample this range: tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, poly and
 MIM high), ss_cold (ss, 1.62 V, -20 C, high), ff_cold (ff, 1.98 V, -20 C, low), ss_cold_rclow (ss,
 1.62 V, -20 C, poly and MIM low). The grid of `make corners` (`docs/corners.csv`; README,
-results) ran 23 of its 40 points of the range before it was stopped: three of them miss a binding
-row (start-up 21.05 ns at ff, 1.98 V, 85 C, poly low; no tune figure, vbp unsettled, at ss, 1.98 V,
-85 C, low and at sf, 1.62 V, 85 C, high); pending row `corners`.
+results) runs the tune and startup benches at 40 points of the range: on the cells of 8e2abc3 every point meets every binding row (worst start-up
+19.12 ns at ss, 1.62 V, 85 C, poly low; least swing 246.0 mVpp there; largest line offset 0.34 mV
+at sf, 1.98 V, 85 C, high).
 
 ## Rows of the specification
 
@@ -60,56 +60,58 @@ vi is not drawn) or **model**.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow | Source |
 |---|---|---|---|---|---|---|---|
-| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2513 | 0.1771 | 0.2109 | 0.3717 | 0.4122 | extracted |
-| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1956 | 1.6504 | 1.9588 | 3.0490 | 2.6491 | extracted |
-| least 100 mV step (%) | >= 2 | 5.58 | 5.57 | 5.40 | 5.75 | 2.67 | extracted |
-| largest 100 mV step (%) | <= 90 | 71.27 | 69.18 | 66.70 | 70.86 | 76.58 | extracted |
-| least swing into the load over the band (mVpp) | >= 200 | 426.5 | 437.4 | 467.7 | 375.9 | 297.8 | extracted |
-| power, control 1.4 V (mW) | <= 50 at tt | 31.56 | | | | | extracted |
-| start-up to full swing, worst state (ns) | <= 20 | 8.34 | 8.26 | 7.91 | 7.61 | 10.94 | extracted |
+| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2516 | 0.1772 | 0.2108 | 0.3726 | 0.4114 | extracted |
+| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1932 | 1.6485 | 1.9550 | 3.0464 | 2.6302 | extracted |
+| least 100 mV step (%) | >= 2 | 5.57 | 5.56 | 5.39 | 5.73 | 2.59 | extracted |
+| largest 100 mV step (%) | <= 90 | 71.25 | 69.12 | 66.46 | 70.92 | 76.44 | extracted |
+| least swing into the load over the band (mVpp) | >= 200 | 426.7 | 437.7 | 467.9 | 375.5 | 298.8 | extracted |
+| power, control 1.4 V (mW) | <= 50 at tt | 31.61 | | | | | extracted |
+| start-up to full swing, worst state (ns) | <= 20 | 8.34 | 8.24 | 8.39 | 7.61 | 11.30 | extracted |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.45 | | | | | extracted |
+| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.53 | | | | | extracted |
 | V-I loop phase margin, least (deg) | >= 45 | 69.1 | 73.1 | 73.2 | 64.2 | 62.8 | schematic |
-| model against transistors, 0.8 V (%) | <= 5 | 0.53 | 0.68 | 0.98 | 0.35 | 0.13 | model against extracted |
-| phase noise, 1 MHz from 1 GHz (stretch, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.9 | estimate (below) |
-| third harmonic at the output, worst over the band (stretch, dBc) | <= -15 | -26.1 | -21.4 | -18.0 | -34.9 | -32.2 | model |
+| model against transistors, 0.8 V (%) | <= 5 | 0.52 | 0.66 | 0.95 | 0.43 | 0.18 | model against extracted |
+| phase noise, 1 MHz from 1 GHz (stretch, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.8 | estimate (below) |
+| third harmonic at the output, worst over the band (stretch, dBc) | <= -15 | -26.1 | -21.5 | -18.0 | -35.0 | -32.2 | model |
 
-The pushing row is the specification's at tt; the same bench gives, at tt, 11.38 %/V at 0.2 V
-and 2.19 %/V at 1.4 V control (extracted).
+The pushing row is the specification's at tt; the same bench gives, at tt, 10.76 %/V at 0.2 V
+and 2.63 %/V at 1.4 V control (extracted).
 
-Start-up: the buffer now limits (its gain stage), so its output reaches 90 % of its settled swing
+Start-up: the buffer limits (its gain stage), so its output reaches 90 % of its settled swing
 before the ring itself has settled; the start-up figure is that of the output the specification
-names, and the ring's own settling is the lines' (t_bias 4.5 to 5.6 ns, the tail's cascode gate).
+names, and the ring's own settling is the lines' (t_bias 4.4 to 5.6 ns, the tail's cascode gate).
+The worst run at every corner is at 1.4 V control; at ss_cold_rclow the 5 ns enable edge gives
+11.30 ns and the 50 ps edge 7.58 ns (23.46 ns in the CI run of 0a8132f, failure note 42).
 
 Diagnostics of the same runs (no limit): least tail drain voltage at the crossings
-246 / 268 / 193 / 260 / 177 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
-largest line offset across a filter resistor in any tune window 0.12 / 0.44 / 0.21 / 0.12 / 0.21 mV
-(the settling rule's limit is 0.5).
+245 / 268 / 192 / 260 / 177 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
+largest line offset across a filter resistor in any tune window 0.07 / 0.07 / 0.07 / 0.19 / 0.10 mV
+(the settling rule's limit is 0.5; 0.44 mV at ss_hot before this stop's line sequence).
 
 ## Project rows
 
 | Row (project) | Limit | Figure | Source |
 |---|---|---|---|
-| f_lo_mm: f at 0.2 V, 20 mismatch samples (GHz) | <= 0.45 in every sample | ff_cold 0.301 to 0.459 (sigma/mean 8.3 %, 1 sample above); ss_cold_rclow 0.339 to 0.518 (8.3 %, 1 above): **missed**, pending | extracted |
-| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | 1.547 to 1.768, sigma/mean 2.6 %: met | extracted |
-| swing at the band's ends over mismatch (mm_lo, mm_hi; printed, no row) (mVpp) | | least 286.8 (mm_lo, 40 samples), 443.5 (mm_hi) | extracted |
-| replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 65.1, ss_hot 75.7, ss_cold 70.8, ff_cold 62.2, ss_cold_rclow no figure (the loop is open at 1.4 V: pending) | schematic |
-| swing_iref: least swing at 0.2, 0.4 and 1.4 V control, iref 19 and 21 uA (mVpp) | >= 200 | tt 406.0, ss_cold 446.5, ff_cold 354.7, ss_cold_rclow 277.5; ss_hot no figure (vbp unsettled at 21 uA, 0.2 V: pending) | extracted |
-| wake_settle_fault, wake_stuck, wake_apart (wake bench) | 0, 0, >= 200 mV | tt 6, 6, 0.09 mV; ff_cold 6, 5, 0.04; ss_cold_rclow 6, 6, 0.07; ss_hot and ss_cold no figure: **missed**, pending | extracted |
-| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 4.44, ss_hot 4.08, ss_cold 3.99, ff_cold 3.84, ss_cold_rclow 6.64 | extracted |
-| restart_stuck, restart_sequence | 0, 0 | 0, 0 at each of the five corners | extracted |
+| f_lo_mm: f at 0.2 V, 20 mismatch samples (GHz) | <= 0.45 in every sample | ff_cold 0.299 to 0.460 (sigma/mean 8.9 %, 1 sample above); ss_cold_rclow 0.335 to 0.515 (8.6 %, 1 above): **missed**, pending | extracted |
+| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | 1.538 to 1.766, sigma/mean 2.8 %: met | extracted |
+| swing at the band's ends over mismatch (mm_lo, mm_hi; printed, no row) (mVpp) | | least 286.5 (mm_lo, 40 samples), 441.7 (mm_hi) | extracted |
+| replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 53.4, ss_hot 68.1, ss_cold 60.8, ff_cold 50.6, ss_cold_rclow no figure (the loop is open at 1.4 V: pending) | schematic |
+| swing_iref: least swing at 0.2, 0.4 and 1.4 V control, iref 19 and 21 uA (mVpp) | >= 200 | tt 406.0, ss_hot 424.4, ss_cold 446.6, ff_cold 353.9, ss_cold_rclow 278.4: met | extracted |
+| wake_settle_fault, wake_stuck, wake_apart (wake bench) | 0, 0, >= 200 mV | tt 6, 5, 0.10 mV; ss_hot 6, 6, 0.16; ss_cold 6, 6, 0.11; ff_cold 6, 6, 0.04; ss_cold_rclow 6, 6, 0.08: **missed**, pending | extracted |
+| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 4.88, ss_hot 4.66, ss_cold 3.97, ff_cold 4.16, ss_cold_rclow 7.01 | extracted |
+| restart_stuck, restart_sequence | 0, 0 | 0, 0 at each of the five corners (the sequence read from vbn's and vbl's bypass; vbp's step is not read: pending, `restart-vbp`) | extracted |
 
 ## Output swing and the buffer's gain stage (design review R11)
 
 The buffer has a gain stage with capacitive source degeneration between pre-driver and output
 pair (`cells/cmlbuf.spice`), so the output swing no longer follows the ring's dV and the poly
-through a linear chain. CI run of 62af179, tune bench:
+through a linear chain. CI run of 8e2abc3, tune bench:
 
 | Figure (tune bench) | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
-| least swing into the load over the band (mVpp) | 426.5 | 437.4 | 467.7 | 375.9 | 297.8 |
-| power, control 1.4 V (mW) | 31.56 | | | | |
-| third harmonic (model, stretch row, dBc) | -26.1 | -21.4 | -18.0 | -34.9 | -32.2 |
+| least swing into the load over the band (mVpp) | 426.7 | 437.7 | 467.9 | 375.5 | 298.8 |
+| power, control 1.4 V (mW) | 31.61 | | | | |
+| third harmonic (model, stretch row, dBc) | -26.1 | -21.5 | -18.0 | -35.0 | -32.2 |
 
 Beyond the lock's corners (scratch `signoff sim` runs of the buffer's commit d6ca88d, whose devices
 equal 62af179's; the grid of `make corners` runs such corners):
@@ -125,18 +127,17 @@ transient; the stretch row is the model's); outside the lock's corners, at ff, 1
 poly high with iref 21 uA, one scratch run at 0.2 V control gives -16.7 dBc (537.6 mVpp).
 
 Over iref's tolerance (swing_iref bench, control 0.2, 0.4 and 1.4 V at 19 and 21 uA, CI run of
-62af179, least of the six): tt 406.0 mVpp, ss_cold 446.5, ff_cold 354.7, ss_cold_rclow 277.5. At
-ss_hot the bench gives no figure: its run at 21 uA and 0.2 V control fails the settling rule on
-vbp (+1.015 mV across the filter resistor from 60 to 150 ns), the load replica's line, not the
-buffer (pending, `raksrc:spec:swing_iref`). Scratch runs of d6ca88d at ss, 1.62 V, 85 C, poly low
-gave 228.2 mVpp (0.4 V, 19 uA), and f at 0.2 V control 0.4398 GHz at ss_cold_rclow with iref at
-19 uA (f_lo row 0.45 GHz).
+8e2abc3, least of the six): tt 406.0 mVpp, ss_hot 424.4, ss_cold 446.6, ff_cold 353.9,
+ss_cold_rclow 278.4. (In the CI run of 62af179 ss_hot had no figure: its run at 21 uA and 0.2 V
+failed the settling rule on vbp, +1.015 mV; the line sequence of failure note 40 answers it.)
+Scratch runs of d6ca88d at ss, 1.62 V, 85 C, poly low gave 228.2 mVpp (0.4 V, 19 uA), and f at
+0.2 V control 0.4398 GHz at ss_cold_rclow with iref at 19 uA (f_lo row 0.45 GHz).
 
 ## Mismatch (20 fixed-seed samples, no trim, tt, 0.8 V control)
 
-Frequency 1.268 to 1.567 GHz, sigma/mean 4.23 % (signoff's statistic); duty-cycle error 0.01 to 4.08 % (reported rows, extracted; CI run of 62af179).
+Frequency 1.257 to 1.566 GHz, sigma/mean 4.54 % (signoff's statistic); duty-cycle error 0.30 to 4.18 % (reported rows, extracted; CI run of 8e2abc3).
 
-## Model (fitted at each corner to block simulations; `raksrc/model.py`)
+## Model (fitted at each corner to block simulations; `raksrc/model.py`; CI run of 4b3a456)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
@@ -156,7 +157,7 @@ the bottom of the band (0.52 at tt, 0.57 at ff_cold in the model's fits): the pa
 (no stuck state at 0.2 V in any start-up run), but the architecture's 0.3 to 0.5 does not hold
 there (pending, `budgets`).
 
-## Phase-noise estimate (stretch row, model bench)
+## Phase-noise estimate (stretch row, model bench; table from the CI run of 4b3a456, totals of 8e2abc3 in the rows table)
 
 This figure is an estimate, not a simulation of phase noise, made in `raksrc/noise.py` after
 Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE Journal of
@@ -202,8 +203,8 @@ shorted).
 - Control bandwidth: the ring's lines follow a control change through the line filters, R_f about
   160 kohm and C_f 11 to 18 pF a line: time constant 2.6 to 3.4 us, a bandwidth of 47 to 61 kHz
   (limits bench, table below). The V-I loop in front of them has its unity gain at 20.1 to 35.2 MHz (least, vi_loop
-  bench) and the masters' side of the lines follows a full-range control step in 106 to 470 ns
-  (limits bench, below). Plan 7 to 8 line time constants (21 to 27 us) for a frequency step to
+  bench) and the masters' side of the lines follows a return from 0 V or vdd control to 0.8 V in
+  128 to 212 ns (limits bench, below; CI run of 8e2abc3). Plan 7 to 8 line time constants (21 to 27 us) for a frequency step to
   settle within the settling rule's 0.5 mV: a full-range step moves a line by up to 0.6 V (vbp,
   0.42 to 1.00 V at tt in the wake bench's en-low runs), and a line's offset falls below 0.5 mV
   after ln(0.6 V / 0.5 mV) = 7.1 time constants (5 leave 2 to 5 mV); a reflectometer sweep that
@@ -219,22 +220,28 @@ shorted).
 - en low: ring, latch, load and buffer currents off; the V-I converter, the bias and its lines stay
   biased, the line filters' bypass closes, stage 1 is held apart by the start kick.
 - en rising: the ring reaches full swing within the start-up figure below (worst starting state,
-  both control ends, every corner). The line filters run their start-up sequence (C_f off and
-  R_f bypassed for T_b, 15 to 27 ns by corner, then C_f back); the frequency is settled by the
-  project's rule (lines within 0.5 mV of their masters) from 60 ns after the edge: every frequency
-  in this datasheet is measured from 60 ns.
-- Least en-low time (design review R9; wake bench, en held low, CI run of 62af179): after
-  power-up 2.91 us at tt, 2.97 us at ff_cold and 3.16 us at ss_cold_rclow; after a full-range
-  control step 2.03, 2.09 and 2.17 us; at ss_hot and ss_cold the bench's 4 us en-low runs are too
-  short to give the figure (the load replica's loop node vbpm still moving 0.8 to 1.2 mV in their
-  last 500 ns), so there it is longer than 4 us. While en is low each
-  line's C_f hangs on its master, and at en's rising edge C_f is frozen and returns to the line
-  T_b later, so the masters must have carried it to its new value before en rises. After the
-  supply and iref are up, and after a control step made while en is low, keep en low for at
-  least that time; the figure is the time until every master is within 0.25 mV of its final
-  value (half the settling rule, the other half left to the start-up sequence). Raised earlier,
-  the ring starts (not always: runs enabled 100 ns after power-up did not, and stage 1 was not
-  held apart), and a line left off by a millivolt or more then creeps back with R_f C_f
+  both control ends, every corner). The line filters run their start-up sequence (`cells/lfilt.spice`;
+  design failure notes 40 and 42): at the edge every C_f is disconnected and every R_f bypassed,
+  so the ring's start-up gate charge goes to the masters; at T_b (15 to 27 ns by corner) C_f of
+  vbn and vbl comes back with the bypass still closed, and about 6 ns later their bypass opens
+  (20 to 33 ns after the edge; limits bench, "bypass opening" below); vbp's C_f comes back at T_p
+  and its bypass about 2 ns later, 32 to 52 ns after the edge (ss_hot the latest, scratch runs of
+  the same cells), after the load replica's node has come back from the masters' steps. The
+  frequency is settled by the project's rule (lines within 0.5 mV of their masters) from 60 ns
+  after the edge: every frequency in this datasheet is measured from 60 ns.
+- Least en-low time (design review R9; wake bench, en held low, CI run of 8e2abc3): after
+  power-up 2.52 us at tt, 1.74 us at ff_cold and 2.15 us at ss_cold_rclow; at ss_hot and ss_cold
+  the bench's 4 us en-low runs do not settle, so there it is longer than 4 us (the bench prints
+  'not measured'); after a full-range control step 1.36, 2.42, 1.47, 1.22 and 1.16 us (tt,
+  ss_hot, ss_cold, ff_cold, ss_cold_rclow; 2.03 to 2.17 us at three corners in the CI run of
+  62af179, before the replica OTA's tail went to 20 uA). While en is low each line's C_f hangs on
+  its master, and at en's rising edge C_f is disconnected and returns to the line later in the
+  sequence with the value it held, so the masters must have carried it to its new value before
+  en rises. After the supply and iref are up, and after a control step made while en is low, keep
+  en low for at least that time; the figure is the time until every master is within 0.25 mV of
+  its final value (half the settling rule, the other half left to the start-up sequence). Raised
+  earlier, the ring starts (not always: runs enabled 100 ns after power-up did not, and stage 1
+  was not held apart), and a line left off by a millivolt or more then creeps back with R_f C_f
   (microseconds), which the settling rule from 60 ns after enable does not allow; the wake
   bench's rows at 100 and 300 ns after power-up and 200 ns after a step are missed (pending,
   `raksrc:spec:wake_settle_fault`, `wake_stuck`, `wake_apart`).
@@ -242,26 +249,28 @@ shorted).
   sequence, within the start-up limit (rows t_restart, restart_stuck, restart_sequence).
 - Standby current (en low, from a transient with the lines live): see the limits table. It scales
   with the control voltage: the load replica carries (1 + beta) I_T and the start kick sinks about
-  I_T from stage 1 while disabled, so at 1.4 V and at vdd control standby is 3.2 to 6.2 mA (0.71 to
-  0.93 mA at 0.2 V control; limits bench, CI run of 62af179); the architecture's 1 mA budget is
-  missed (pending, `budgets`).
+  I_T from stage 1 while disabled, so at the worse of 1.4 V and vdd control standby is 3.6 to
+  6.3 mA (limits bench, CI run of 8e2abc3; 0.71 to 0.93 mA at 0.2 V control in the CI run of
+  62af179); the architecture's 1 mA budget is missed (pending, `budgets`, with the analysis of
+  why neither the kick nor the replica can simply be cut).
 
 ## Limits of use (limits bench, extracted)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
 | control 0 V: rests (1) or oscillates (0) | 0 | 0 | 0 | 0 | 0 |
-| control 0 V: f (GHz) / swing (mVpp) | 0.1488 / 187 | 0.1262 / 185 | 0.1476 / 207 | 0.1750 / 179 | 0.1911 / 105 |
-| control 0 V back to 0.8 V: recovery (ns) | 280 | 284 | 344 | 294 | 472 |
+| control 0 V: f (GHz) / swing (mVpp) | 0.1487 / 257 | 0.1269 / 276 | 0.1487 / 323 | 0.1740 (unsettled) / 222 | 0.1927 / 145 |
+| control 0 V back to 0.8 V: recovery (ns) | 180 | 200 | 212 | 166 | 208 |
 | control at vdd: rests (1) or oscillates (0) | 0 | 0 | 0 | 0 | 0 |
-| control at vdd: f (GHz) / swing (mVpp) / supply current (mA) | 2.6247 / 271 / 17.4 | 1.8292 / 288 / 14.3 | 2.1605 / 316 / 14.8 | 3.9182 / 217 / 20.9 | 2.7075 / 260 / 17.0 |
-| control at vdd back to 0.8 V: recovery (ns) | 166 | 194 | 182 | 172 | 194 |
-| restart after an enable drop, worst (ns) | 6.69 | 6.48 | 6.03 | 15.19 | 7.42 |
-| T_b, the filters' start-up sequence (ns) | 18.6 | 24.0 | 19.6 | 14.8 | 15.4 |
-| standby current, en low, worst of 1.4 V and vdd control (mA) | 4.70 | 3.58 | 3.74 | 6.27 | 4.88 |
-| line time constant, slowest (us) / control bandwidth (kHz) | 3.00 / 53 | 3.37 / 47 | 3.36 / 47 | 2.62 / 61 | 2.73 / 58 |
+| control at vdd: f (GHz) / swing (mVpp) / supply current (mA) | 2.6193 / 452 / 19.4 | 1.8268 / 460 / 16.2 | 2.1548 / 488 / 16.8 | 3.9062 / 379 / 22.8 | 2.6982 / 396 / 19.0 |
+| control at vdd back to 0.8 V: recovery (ns) | 152 | 182 | 172 | 128 | 156 |
+| restart after an enable drop, worst (ns) | 4.88 | 4.66 | 3.97 | 4.16 | 7.01 |
+| bypass opening of vbn and vbl, T_b + T_o (ns) | 24.2 | 32.0 | 28.4 | 19.2 | 23.0 |
+| standby current, en low, worst of 1.4 V and vdd control (mA) | 4.72 | 3.61 | 3.78 | 6.27 | 4.93 |
+| line time constant, slowest (us) / control bandwidth (kHz) | 2.99 / 53 | 3.37 / 47 | 3.36 / 47 | 2.62 / 61 | 2.71 / 59 |
 
-"Recovery": from the control's return to the ring holding its swing and the lines' masters back at
+Figures of the CI run of 8e2abc3. At ff_cold and 0 V control the frequency is read from a window
+that fails the settling rule (the bench prints it apart, as unsettled). "Recovery": from the control's return to the ring holding its swing and the lines' masters back at
 their 0.8 V values; the ring side of the lines then follows R_f C_f (the row above). At 0 V control
 only the floor current flows and the swing is below the 200 mVpp of the specified range.
 
@@ -287,13 +296,12 @@ lowers the frequency. Its ends agree with the tune bench of the CI run to the fo
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds (CI run of 62af179):
+The list `signoff/pending`, printed by every CI run, holds (CI run of 8e2abc3):
 `raksrc:spec:f_lo_mm` (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow),
 `raksrc:spec:replica_pm` (the replica loop open at ss_cold_rclow, 1.4 V control),
-`raksrc:spec:swing_iref` (no figure at ss_hot: vbp unsettled at iref 21 uA, 0.2 V control),
 `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not
 ready 100 to 300 ns after power-up nor 200 ns after a control step made while en is low: see the
 least en-low time), `phase-noise` (stretch row, -81.6 to -84.7 dBc/Hz against -85), `budgets`
-(architecture targets missed, standby current among them), `ci-time` (.ci/run 53.7 minutes on
-8 cores against 20), `sweep` (the fine sweep recorded on issue 7's design), `corners` (the
-operating-range grid). Each row gives its best figure, its cause and its attempts.
+(architecture targets missed, standby current among them), `restart-vbp` (the restart check reads
+vbn's and vbl's bypass, not vbp's later step), `ci-time` (.ci/run 25.7 minutes on 8 cores
+against 20), `sweep` (see "Curves"). Each row gives its best figure, its cause and its attempts.

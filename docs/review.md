@@ -4,11 +4,11 @@ The faults of the plan's design review (DR1 to DR9, in the design review of the 
 cases of the second review of the plan (issue 4), and the findings of the review of the first cut
 (R1 to R8), and the review of the landed design (R9 to R14), each with the test or run that
 answers it and its status. Figures of the sections before "Review of the landed design" are from
-the CI run of 4b3a456 (issue 7's design: the ring, bias, lines and V-I converter as now; the
-buffer has changed since), unless the line names another run; in the CI run of 62af179, which the
-README names, the rows of those sections that do not depend on the buffer give the same figures
-within 1.1 % (the ring's fingers now joined). The last section's figures are from the CI run of
-62af179. Ring core extracted from its layout, other blocks as schematics.
+the CI run of 4b3a456 (issue 7's design: the ring and the V-I converter as now; the buffer, the
+line filters' start-up sequence and the replica OTA have changed since) unless the line names
+another run; they were not read again from a later run. The last section's figures are from the
+CI run of 8e2abc3, which the README names. Ring core extracted from its layout, other blocks as
+schematics.
 
 Status words: **met** (the test ran and the figure holds at every corner it names), **open**
 (the test ran and a figure fails; the item is on the pending list), **not built** (the part or
@@ -121,20 +121,22 @@ threshold PMOS loads and their replica (lower gm/I), the op-amp.
 
 Findings R9 to R14 and the lesser points of the review held on the design of issues 6 and 7
 (design review, section "Review of the landed design"). Figures: the CI run named in the README
-unless the line names another run (CI run of 62af179).
+(CI run of 8e2abc3) unless the line names another run.
 
 | Finding | What answers it | Status |
 |---|---|---|
-| R9 lines left stale at enable after power-up or a control change | `benches/wake.sp` with `raksrc/wake.py`: supply and iref ramped up, en raised 100 and 300 ns later; the control stepped 0.2 to 1.4 V and back while en is low, en raised 200 ns later; both control ends, five corners; rows wake_settle_fault, wake_stuck, wake_apart; en-low runs that give the least en-low time after power-up and after a step (datasheet). The circuit change tried (a slew boost on the replica OTA, the latch chain at I_T/5: design failure notes 31A to 33A) shortened the least en-low time but met no row, and was not kept | **open**: every wake row missed at every corner where it has a figure (the lines off by up to 820 mV; least en-low time 2.91 to 3.16 us after power-up and 2.03 to 2.17 us after a step at tt, ff_cold and ss_cold_rclow; no figure at ss_hot and ss_cold, whose en-low reference runs do not settle within 4 us); pending rows wake_settle_fault, wake_stuck, wake_apart. The datasheet states the least en-low time and that a control step settles in 7 to 8 line time constants |
-| R10 the bottom of the band over mismatch | attempts in design failure notes 31B to 37B: the latch line tied to the tail master's gate (beta by drawn ratio), tail and latch bottoms and the master at twice the area, wider loads and replica, larger load resistors. The last (branch commit 023d380) met f_lo_mm (ff_cold 0.354 to 0.406 GHz, 4.0 %; ss_cold_rclow 0.353 to 0.423 GHz, 5.5 %) and f_hi_mm in its own runs, but left the tune bench at ss_hot without a figure (vbp unsettled at 0.2 V control, note 35B), so it was not kept | **open**: f_lo_mm 0.301 to 0.459 GHz at ff_cold and 0.339 to 0.518 GHz at ss_cold_rclow (sigma/mean 8.3 % at both), one sample above 0.45 at each; f_hi_mm met (1.547 to 1.768 GHz, 2.6 %); pending. The mismatch budget above is still issue 6's (not redone on the extracted ring) |
-| R11 the output swing follows the poly and iref | `cmlbuf`: a gain stage with capacitive source degeneration between pre-driver and output pair, every tail one device of nf unit fingers (no `m=`); `benches/swing_iref.sp` (control 0.2, 0.4 and 1.4 V at iref 19 and 21 uA), project row swing_iref; mm_lo and mm_hi print the swing; the datasheet states iref's tolerance (+-5 %) | **fixed for the swing, one row open**: least swing over the five corners 297.8 mVpp (ss_cold_rclow; 206.6 before), and 277.5 mVpp over iref +-5 % at four corners (swing_iref); at ss_hot swing_iref has no figure (vbp's settling at 21 uA and 0.2 V control, not the buffer; pending). Over the operating range the branch's scratch runs found 245.5 mVpp least at ss, 1.62 V, 85 C, poly low (228.2 with iref 19 uA), above the 220 target; the grid (make corners) runs the tune bench at 40 points. The third harmonic's margin shrank (model -18.0 dBc at ss_cold against -15) |
-| R12 the replica loop open at the top of the band at ss_cold_rclow | wider loads and replica (note 33B) close the loop there (branch commit 023d380: 50.9 to 57.6 deg at the five corners) but cost the settling at ss_hot (notes 35B to 37B); not kept | **open**: replica_pm has no figure at ss_cold_rclow (the loop is open at 1.4 V); 62.2 deg or more elsewhere; pending |
-| R13 standby current 3.6 to 6.3 mA | not attempted in this issue's stop | **open** (pending row `budgets`): 3.6 to 6.2 mA at vdd control, 0.71 to 0.93 mA at 0.2 V (limits bench) |
-| R14 sign-off takes 60 minutes | `layout/join.py` joins the fingers of signoff extract's ring netlist (total w, nf, summed junction areas, no `m=`; pytest cases in `tests/test_join.py`), run by `make layout`; the ring cell's `extracted` key names it. Tune at tt on the joined netlist equals the finger-by-finger run of CI (4b3a456) to four digits; at the other corners it differs by up to 1 % (f_lo 0.4123 against 0.4087 GHz at ss_cold_rclow): the kit's size-dependent model terms see the whole device's width, as in the schematic, where Magic's netlist gave each finger its own | **partly fixed**: .ci/run 3223 s on 8 cores (target 20 minutes; pending row ci-time, with the benches' core-seconds) |
+| R9 lines left stale at enable after power-up or a control change | `benches/wake.sp` with `raksrc/wake.py`: supply and iref ramped up, en raised 100 and 300 ns later; the control stepped 0.2 to 1.4 V and back while en is low, en raised 200 ns later; both control ends, five corners; rows wake_settle_fault, wake_stuck, wake_apart; en-low runs that give the least en-low time after power-up and after a step (datasheet; a run that does not settle by its end gives no figure and no longer voids the rows). The circuit change tried (a slew boost on the replica OTA, the latch chain at I_T/5: design failure notes 31A to 33A) shortened the least en-low time but met no row, and was not kept; this stop's line sequence and replica OTA at 20 uA (notes 40, 42) shortened it again but were made for the settling rule at enable, not for this row | **open**: every wake row missed at every corner (the lines off by up to 983 mV; least en-low time 1.74 to 2.52 us after power-up at tt, ff_cold and ss_cold_rclow, longer than 4 us at ss_hot and ss_cold; 1.16 to 2.42 us after a step at the five corners); pending rows wake_settle_fault, wake_stuck, wake_apart. The datasheet states the least en-low time and that a control step settles in 7 to 8 line time constants |
+| R10 the bottom of the band over mismatch | attempts in design failure notes 31B to 37B and 41: the latch line tied to the tail master's gate (beta by drawn ratio), tail and latch bottoms and the master at twice the area, wider loads and replica, larger load resistors. Branch commit 023d380 met f_lo_mm (ff_cold 0.354 to 0.406 GHz, 4.0 %; ss_cold_rclow 0.353 to 0.423 GHz, 5.5 %) in its own runs but left vbp unsettled at ss_hot (note 35B); with this stop's line sequence vbp settles, but start-up takes 15 to 27 ns at the top of the band (21.9 ns at tt) and stage 1 is 0.195 V apart at ff_cold (note 41), so it was not kept | **open**: f_lo_mm 0.299 to 0.460 GHz at ff_cold and 0.335 to 0.515 GHz at ss_cold_rclow (sigma/mean 8.9 and 8.6 %), one sample above 0.45 at each; f_hi_mm met (1.538 to 1.766 GHz, 2.8 %); pending. The mismatch budget above is still issue 6's (not redone on the extracted ring) |
+| R11 the output swing follows the poly and iref | `cmlbuf`: a gain stage with capacitive source degeneration between pre-driver and output pair, every tail one device of nf unit fingers (no `m=`); `benches/swing_iref.sp` (control 0.2, 0.4 and 1.4 V at iref 19 and 21 uA), project row swing_iref; mm_lo and mm_hi print the swing; the datasheet states iref's tolerance (+-5 %); the line sequence of note 40 settles vbp at ss_hot, 21 uA, 0.2 V | **fixed**: least swing over the five corners 298.8 mVpp (ss_cold_rclow; 206.6 before the gain stage), 278.4 mVpp over iref +-5 % at the five corners (swing_iref met, ss_hot 424.4); over the operating range see the grid (README, results). The third harmonic's margin shrank (model -18.0 dBc at ss_cold against -15) |
+| R12 the replica loop open at the top of the band at ss_cold_rclow | wider loads and replica (note 33B) close the loop there (50.9 to 57.6 deg at the five corners, in 023d380 and again with this stop's line sequence, note 41) but cost the settling at ss_hot (35B) or the start-up (41); not kept. The OTA's tail went to 20 uA for vbp's settling (note 40), which lowered the margins (ff_cold 50.6 deg) | **open**: replica_pm has no figure at ss_cold_rclow (the loop is open at 1.4 V); 50.6 deg or more elsewhere; pending |
+| R13 standby current 3.6 to 6.3 mA | not attempted in issue 12: analysis in the pending row `budgets` (the kick must sink about I_T at the top of the band to hold stage 1 0.2 V apart with the loads at vbp, and the replica must run while en is low for R9) | **open** (pending row `budgets`): 3.6 to 6.3 mA at the worse of 1.4 V and vdd control (limits bench) |
+| R14 sign-off takes 60 minutes | `layout/join.py` joins the fingers of signoff extract's ring netlist (total w, nf, summed junction areas, no `m=`; pytest cases in `tests/test_join.py`), run by `make layout`; the ring cell's `extracted` key names it. Tune at tt on the joined netlist equals the finger-by-finger run of CI (4b3a456) to four digits; at the other corners it differs by up to 1 % (f_lo 0.4123 against 0.4087 GHz at ss_cold_rclow): the kit's size-dependent model terms see the whole device's width, as in the schematic, where Magic's netlist gave each finger its own | **partly fixed**: .ci/run 1541 s (25.7 minutes) on 8 cores with nothing else on the machine (target 20 minutes; pending row ci-time) |
 
-Lesser points: t_start at ff_cold is set by the bypass opening (unchanged; t_start is now 7.6 to 10.9 ns, the buffer's limited output reaching 90 % of its swing before the ring has settled); pushing at
-0.2 V control from bias's uncascoded latch mirror (unchanged: the chain that would remove it, note
-31B, was not kept; pending row `budgets`); the datasheet's control-step settling now says 7 to 8
-line time constants (21 to 27 us), not 5; the review table's figures now come from the run the
-README names; the whole block's area against the architecture's budget is still not estimated
-(pending row `budgets`).
+Lesser points: t_start at ff_cold was set by the bypass opening: the sequence now reconnects C_f
+before the bypass opens and the dummies switch with the switches (notes 40, 42), t_start 7.6 to
+11.3 ns at the five corners, and the operating-range point that missed (ff, 1.98 V, 85 C, poly
+low, note 38) is in the grid again (README); pushing at 0.2 V control from bias's uncascoded latch
+mirror (unchanged, 10.76 %/V: the chain that would remove it, note 31B, was not kept; pending row
+`budgets`); the datasheet's control-step settling says 7 to 8 line time constants (21 to 27 us),
+not 5; the review table's figures come from the run the README names; the whole block's area
+against the architecture's budget is still not estimated (pending row `budgets`).
