@@ -51,8 +51,8 @@ plots: sim
 # The fine tuning sweep: 121 control points (0.20 to 1.40 V by 10 mV) at the five corners, the
 # ring extracted, one signoff sim a corner running side by side (one ngspice thread each), then
 # docs/sweep.csv (a generated file, naming its runs and the time taken, with each point's line
-# offset: a point that fails the settling rule is marked there, and the target fails). About 1.7
-# hours alone on 8 cores (6188 s in the run of 9c2a089).
+# offset: a point that fails the settling rule is marked there, and the target fails). About half
+# an hour alone on 8 cores with the ring's fingers joined (1881 s in the run of c46a45a).
 SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ss_cold_rclow
 SWEEP_OUT := build/sweep
 sweep: deps layout

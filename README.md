@@ -66,8 +66,9 @@ passed and the five others on the pending list, faults PASS (the planted no-kick
 minutes, and on a 2-core machine the same run would take up to four times as long (not
 measured). An earlier CI run in this stop, of 0a8132f, failed: start-up took 23.46 ns at
 ss_cold_rclow (failure note 42, fixed in 8e2abc3). The commits after 8e2abc3 change documents,
-the pending list, failure notes and the generated `docs/corners.csv` (and `docs/sweep.csv` with
-its plots where the README says so), not cells, benches or layout; CI was not run again on them.
+the pending list, failure notes and generated data (`docs/corners.csv`, `docs/sweep.csv` and its
+plots, `docs/tuning_tt.png`) and a comment in the Makefile (the sweep's time), not cells,
+benches, code or layout; CI was not run again on them.
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined), the other blocks as schematics; every frequency is counted only on settled bias lines
@@ -150,7 +151,7 @@ sim` prints the same table from its own run):
 
 What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:f_lo_mm`,
 `raksrc:spec:replica_pm`, `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`,
-`raksrc:spec:wake_apart`, `phase-noise`, `budgets`, `restart-vbp`, `ci-time`, `sweep`.
+`raksrc:spec:wake_apart`, `phase-noise`, `budgets`, `restart-vbp`, `ci-time`.
 
 ## Commands
 
@@ -160,8 +161,8 @@ On a fresh clone:
                  # signoff (the ring extracted), then its tuning table
     make test    # pytest, the ring's layout, signoff run signoff/ring.toml (the drawn ring alone:
                  # drc, lvs, pex and its row), signoff run signoff/raksrc.toml, the pending list
-    make sweep   # the fine tuning sweep: 121 control points at the five corners (6188 s on 8
-                 # cores in its last run), then docs/sweep.csv; fails if a point fails the settling rule
+    make sweep   # the fine tuning sweep: 121 control points at the five corners (1881 s on 8
+                 # cores in its last run, of c46a45a), then docs/sweep.csv; fails if a point fails the settling rule
     make corners # the operating range as a grid: tune and startup at 40 points (process tt ss ff
                  # sf fs, 1.62 and 1.98 V, -20 and 85 C, poly and MIM low and high), then
                  # docs/corners.csv; fails if a point misses a binding row (2560 s on 8 cores

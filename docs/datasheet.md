@@ -210,10 +210,10 @@ shorted).
   after ln(0.6 V / 0.5 mV) = 7.1 time constants (5 leave 2 to 5 mV); a reflectometer sweep that
   steps the control should wait that long before it reads its detectors. A step made while en is
   low settles faster, on the masters alone (see "Enable, start-up and standby").
-- Tuning gain: from the sweep (plot below, make sweep run of 9c2a089), 0.57 to 3.26 GHz/V over the
-  band and corners: 0.85 to 3.26 GHz/V at four corners, and at ss_cold_rclow it falls from 1.5 to
-  0.57 GHz/V above 1.1 V control, where the load replica's loop reaches its rail and the swing
-  grows (pending row `raksrc:spec:replica_pm`).
+- Tuning gain: from the sweep (plot below, make sweep on the cells of 8e2abc3), 0.56 to 3.25 GHz/V
+  over the band and corners: 0.85 to 3.02 GHz/V at four corners, and at ss_cold_rclow 0.56 to
+  3.25 GHz/V, falling at the top of the band where the load replica's loop reaches its rail and the
+  swing grows (pending row `raksrc:spec:replica_pm`).
 
 ## Enable, start-up and standby
 
@@ -284,11 +284,12 @@ blocks are not drawn; the line filters' three MOS capacitors alone are 3 x 2400 
 
 ## Curves
 
-From `docs/sweep.csv` (make sweep on a clone of commit 9c2a089, the design of the CI run named
-above, extracted ring, 121 control points at each of the five corners, 6188 s on 8 cores): every
+From `docs/sweep.csv` (make sweep on commit c46a45a, whose cells are those of the CI run named
+above, extracted ring, 121 control points at each of the five corners, 1881 s on 8 cores): every
 one of the 605 points holds the settling rule (largest average across a line-filter resistor
-0.425 mV, at ss_hot and 0.2 V control; 0.25 mV or less at every other point), and no 10 mV step
-lowers the frequency. Its ends agree with the tune bench of the CI run to the fourth digit.
+0.194 mV, at ff_cold; 0.425 mV at ss_hot in the sweep of 9c2a089 before this stop's line
+sequence), and no 10 mV step lowers the frequency. Its ends agree with the tune bench of the CI
+run to the fourth digit; the swing plot now includes the buffer's gain stage.
 
 ![Tuning curves](tuning_corners.png)
 ![Tuning gain](tuning_gain.png)
@@ -304,4 +305,4 @@ ready 100 to 300 ns after power-up nor 200 ns after a control step made while en
 least en-low time), `phase-noise` (stretch row, -81.6 to -84.7 dBc/Hz against -85), `budgets`
 (architecture targets missed, standby current among them), `restart-vbp` (the restart check reads
 vbn's and vbl's bypass, not vbp's later step), `ci-time` (.ci/run 25.7 minutes on 8 cores
-against 20), `sweep` (see "Curves"). Each row gives its best figure, its cause and its attempts.
+against 20). Each row gives its best figure, its cause and its attempts.
