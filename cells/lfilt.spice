@@ -109,7 +109,7 @@ XMp4n bypnp bypp vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; pull-down o
 
 * ---- vbn: tails' gate line (0.5 to 0.9 V)
 XRfn vbnm vbn vss sky130_fd_pr__res_high_po w=0.35 l=160 ; R_f about 160 kohm (w=0.35: high sheet resistance, least area)
-XSbn vbnm byp vbn vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ; bypass: about 150 ohm at ss_cold (V_GS 0.74 V), so the ring's start-up gate current leaves little across it when C_f comes back at T_b (W=12 left the line 0.4 mV off at ss_cold_rclow, 1.4 V in failure note 40's runs)
+XSbn vbnm byp vbn vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ; bypass: about 150 ohm at ss_cold (V_GS 0.74 V), so the ring's start-up gate current leaves little across it when C_f comes back at T_b (W=12 left the line 0.2 mV off at ss_cold_rclow, 1.4 V, and 0.4 mV with the larger bottoms of failure note 41)
 XDbn vbn bypn vbn vss sky130_fd_pr__nfet_01v8_lvt W=13 L=0.15 nf=2 ; dummy on the line's side, gate in antiphase: as the bypass opens onto the line with C_f on it, about 0.54 of its channel charge goes there and the dummy, turning on, takes it back (W=12 left +0.1 to +0.2 mV on the line, W=16 -0.2 to -0.3: failure note 40)
 XDbnm vbnm bypn vbnm vss sky130_fd_pr__nfet_01v8_lvt W=11 L=0.15 nf=2 ; dummy on the master's side: takes back the other 0.46, which kicked the master 10 to 60 mV and, through the load replica's copies, vbpm by tens of mV (failure note 40)
 XScn vbn cdisb cfn vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ; C_f switch: about 300 ohm at ss_cold, so the line and C_f agree within ns of reconnection (R_on C_f ~5 ns; W=4 gave 17 ns, failing the settling rule at the top of the band); its noise in series with C_f reaches the line undivided, 2.2 nV/sqrt(Hz), below R_f's filtered noise

@@ -519,7 +519,7 @@ main); what main kept of each is said at the end of this section.
     6 ns) later onto the line with C_f on it, with dummies on both sides sized to the charge's
     split (0.54 to the line, W=13; 0.46 to the master, W=11; W=12 and W=16 on the line side
     bracketed it at +0.1 to +0.2 and -0.2 to -0.3 mV), bypasses of vbn and vbl at W=24 (W=12 left
-    0.4 mV at ss_cold_rclow, 1.4 V); vbp's C_f comes back at T_p (30 to 50 ns after en rises, ss_hot
+    0.2 mV at ss_cold_rclow, 1.4 V, and 0.4 mV with note 41's larger bottoms); vbp's C_f comes back at T_p (30 to 50 ns after en rises, ss_hot
     and poly high the latest) and its bypass opens about 2 ns after; the replica OTA's tail at
     20 uA with its mirrors doubled. R_p first at 100 kohm put T_p at 61 ns and vbp's bypass
     opening at 64 ns at ss_hot, inside the measuring windows (across a closed bypass the rule
