@@ -23,7 +23,7 @@
 * line (C_f holds the line's settled value); at the rising edge of en, C_f is disconnected (it
 * keeps that value) and the ring's charge goes to the master through the bypass, settling with
 * the master's own time constant. Then, in this order:
-*   T_b (15 to 25 ns)   C_f of vbn and vbl connected again, the bypass still closed: the line and
+*   T_b (15 to 27 ns)   C_f of vbn and vbl connected again, the bypass still closed: the line and
 *                       C_f agree within the bypass's R_on C_f (about 5 ns);
 *   T_b + T_o (+6 ns)   the bypass of vbn and vbl opens onto the line with C_f on it, so its
 *                       injection lands on 18 pF, not on the ring's 0.6 pF of gates (failure note
@@ -69,7 +69,7 @@ XMi8p x3 rd2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; inverter on th
 XMi8n x3 rd2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
 XMi9p x4 x3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; sharpens the edge, as XMi6
 XMi9n x4 x3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ; sharpens the edge
-XMi7p byp x4 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; drives the bypass switches and dummies (about 0.1 pF of gates) in about 0.1 ns: a bypass opening over 5 ns (one minimum inverter) let the lines sag 16 mV before C_f came back, and the ring lost swing for a cycle at T_b (design failure note 29)
+XMi7p byp x4 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ; drives the two bypass switches (48 um of gate, about 0.1 pF) and the complement's inverter in about 0.1 ns: a bypass opening over 5 ns (one minimum inverter) let the lines sag 16 mV before C_f came back, and the ring lost swing for a cycle at T_b (design failure note 29)
 XMi7n byp x4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; drives the bypass switches
 XMi4p bypn byp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ; complement: the gates of vbn's and vbl's bypass dummies (48 um of gate), as fast as byp itself: at W=2 the dummies turned on a fraction of a ns after the switches turned off, and that glitch on the lines cost a half cycle of swing at ss_cold_rclow, 1.4 V (start-up 23.5 ns; failure note 42)
 XMi4n bypn byp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; pull-down of the complement
