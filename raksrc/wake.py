@@ -220,8 +220,8 @@ def post_wake(d: str) -> None:
     if len(spreads) == 2:
         m.emit("wake_f_spread_pct", m.worst_max(spreads))
     # The least en-low times are datasheet figures, not rows: a reference run whose masters are
-    # still moving at its end gives no figure (printed plainly, with the run's length as the
-    # bound), and the rows above stand. A missing or malformed run still fails the step.
+    # still moving at its end gives no figure (printed plainly, naming the run and the master),
+    # and the rows above stand. A missing or malformed run still fails the step.
     for figure, kind in (("wake_ready_pu_ns", "_pu_"), ("wake_ready_step_ns", "_st_")):
         times, short = [], []
         for name, t_ev in READY_RUNS.items():

@@ -73,7 +73,8 @@ device comments in `cells/lfilt.spice` (figures and a load they quoted), no devi
 the pending list as now, cells as 8e2abc3): exit 0 in 1417 s (23.6 minutes), pytest 110 passed,
 the ring SIGNOFF PASS, the whole block SIGNOFF OPEN (spec 16 of 21 after 1068 s, faults PASS in
 294 s), every row's value equal to the run above; the commits after it change only comments in
-`cells/lfilt.spice` (no device), a failure note's figure and documents, and were not run.
+`cells/lfilt.spice` and `raksrc/wake.py` (no device or code), a failure note's figure and
+documents, and were not run.
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined), the other blocks as schematics; every frequency is counted only on settled bias lines
