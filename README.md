@@ -68,7 +68,8 @@ measured). An earlier CI run in this stop, of 0a8132f, failed: start-up took 23.
 ss_cold_rclow (failure note 42, fixed in 8e2abc3). The commits after 8e2abc3 change documents,
 the pending list, failure notes and generated data (`docs/corners.csv`, `docs/sweep.csv` and its
 plots, `docs/tuning_tt.png`), a comment in the Makefile (the sweep's time) and three
-device comments in `cells/lfilt.spice` (figures and a load they quoted), no device, bench, code or layout;
+device comments in `cells/lfilt.spice` (figures and a load they quoted) and a comment in
+`raksrc/wake.py`, no device, bench, code or layout;
 `.ci/run` ran again, the same way, on a fresh clone of 5a92025 (documents, the grid, the sweep and
 the pending list as now, cells as 8e2abc3): exit 0 in 1417 s (23.6 minutes), pytest 110 passed,
 the ring SIGNOFF PASS, the whole block SIGNOFF OPEN (spec 16 of 21 after 1068 s, faults PASS in
