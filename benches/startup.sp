@@ -19,6 +19,8 @@
 * across each line-filter resistor from 0 to the enable edge at 1 ns must be below 0.5 mV, as
 * in every measuring window (the settling rule, raksrc/measure.py).
 .include $ROOT/cells/raksrc.spice
+* KLU as the linear solver: the same timepoints and figures as Sparse 1.3, in less time.
+.option klu
 
 .param vc=0.2 tr_en=50p kon=0 kamp=0.5m k1=0 k2=0 k3=0
 vsup vdd 0 {vdd}
