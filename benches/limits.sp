@@ -11,13 +11,18 @@
 *   ctlvdd   control at vdd: the same, window 130 to 150 ns (at this control the load replica's
 *            loop settles vbp with 15 to 35 ns after the sequence), return at 150 ns, 300 ns after
 *   ref      control 0.8 V, 60 ns: the masters' settled values there (post step from 40 ns)
-*   en_0.2   control 0.2 V: en drops at 45 ns for 5 ns (shorter than T_b, here the time until
+*   en_0.2   control 0.2 V: en drops at 61 ns for 5 ns (shorter than T_b, here the time until
 *            lfilt's bypass of vbn and vbl opens, T_b + T_o: 20 to 33 ns), runs 100 ns to the
-*            restart's 10 full-swing cycles at the slowest corner, drops at 150 ns for 60 ns
+*            restart's 10 full-swing cycles at the slowest corner, drops at 166 ns for 60 ns
 *            (longer than T_b), and runs 100 ns after that; the post step measures T_b from the
-*            bypass control xdut.xlf.byp and checks that the off times bracket it
-*   en_1.4   control 1.4 V: the same, drops at 45 ns (5 ns off) and at 100 ns (60 ns off), 50 ns
-*            after each restart so that the sequence ends inside its segment
+*            bypass control xdut.xlf.byp and checks that the off times bracket it, and vbp's own
+*            later step from xdut.xlf.bypp (vbp's bypass opens T_p + T_o' = 32 to 52 ns after each
+*            rising edge, ss_hot the latest): the first drop comes 60 ns after the first edge, so
+*            the whole sequence has run before it at every corner
+*   en_1.4   control 1.4 V: the same, drops at 61 ns (5 ns off) and at 146 ns (60 ns off), and
+*            runs 80 ns after each restart (81 ns after the last, as the edge is read at its
+*            midpoint), so that vbp's step ends inside its segment and the segment's last quarter
+*            (the restart's settled swing) starts 60 ns after the edge
 *   sb_1.4, sb_vdd  en low throughout at 1.4 V and at vdd control, 30 ns: standby current from a
 *            transient (the lines live), never from an .op
 * The post step (python3 -m raksrc.limits) prints t_restart_ns, restart_stuck, t_b_ns,
@@ -26,6 +31,8 @@
 * lines_away, line_tau_max_us, ctl_bw_khz and standby_ma. About 12 minutes a corner on one core
 * with the extracted ring.
 .include $ROOT/cells/raksrc.spice
+* KLU as the linear solver: the same timepoints and figures as Sparse 1.3, in less time.
+.option klu
 
 * Control: c1 + k1*vdd until ts, then c2 after a 1 ns ramp (k1 = 1 sets it at vdd).
 * Enable: 0 until 1 ns, then enon*vdd, with drops at d1 (for o1) and d2 (for o2); d1 and d2 past
@@ -40,7 +47,7 @@ rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-.save v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+.save v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 
 .control
 set num_threads=1
@@ -51,14 +58,14 @@ alterparam c2=0.8
 alterparam ts=180n
 reset
 tran 2p 780n 0 10p
-write limits_ctl0.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+write limits_ctl0.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
 * control at vdd, back to 0.8 V at 150 ns
 alterparam k1=1
 alterparam ts=150n
 reset
 tran 2p 450n 0 10p
-write limits_ctlvdd.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+write limits_ctlvdd.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
 * reference: control 0.8 V throughout
 alterparam k1=0
@@ -66,24 +73,24 @@ alterparam c1=0.8
 alterparam ts=1
 reset
 tran 2p 60n 0 10p
-write limits_ref.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+write limits_ref.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
-* enable dropped and raised at 0.2 V control: 5 ns off at 45 ns, 60 ns off at 150 ns
+* enable dropped and raised at 0.2 V control: 5 ns off at 61 ns, 60 ns off at 166 ns
 alterparam c1=0.2
 alterparam c2=0.2
-alterparam d1=45n
-alterparam d2=150n
+alterparam d1=61n
+alterparam d2=166n
 reset
-tran 2p 310n 0 10p
-write limits_en_0.2.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+tran 2p 326n 0 10p
+write limits_en_0.2.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
-* the same at 1.4 V control: 5 ns off at 45 ns, 60 ns off at 100 ns
+* the same at 1.4 V control: 5 ns off at 61 ns, 60 ns off at 146 ns
 alterparam c1=1.4
 alterparam c2=1.4
-alterparam d2=100n
+alterparam d2=146n
 reset
-tran 2p 210n 0 10p
-write limits_en_1.4.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+tran 2p 287n 0 10p
+write limits_en_1.4.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
 * standby: en low throughout, control 1.4 V, then vdd
 alterparam enon=0
@@ -91,14 +98,14 @@ alterparam d1=1
 alterparam d2=2
 reset
 tran 2p 30n 0 10p
-write limits_sb_1.4.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+write limits_sb_1.4.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
 alterparam c1=0
 alterparam c2=0
 alterparam k1=1
 reset
 tran 2p 30n 0 10p
-write limits_sb_vdd.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp)
+write limits_sb_vdd.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
 .endc
 .end

@@ -37,8 +37,14 @@ What the deck runs and what is printed here:
   (measure.time_to_full_swing, from the enable edge, against the settled swing at the end of its
   segment, which must also be at least 90 % of the swing before the first drop) with stage 1 held
   apart at the edge; t_restart_ns is the worst, restart_stuck counts those that do not.
-  seq_faults counts restarts whose sequence does not run again in full (T_b after the restart
-  more than SEQ_TOL away from T_b after the first start).
+  seq_faults counts restarts whose sequence does not run again in full: T_b after the restart
+  more than SEQ_TOL away from T_b after the first start, or vbp's own later step not run again
+  (its bypass control, xdut.xlf.bypp, must rise while en is low and stay high to the edge, then
+  fall once before READY_AFTER, 60 ns, and stay low to the segment's end, its time within
+  SEQ_TOL of the first start's). The first start must show the same step (bypp high from t = 0
+  to the edge, low from before READY_AFTER to the first drop), or the run is unverified; t_p_ns
+  is its latest time. Each restart's settled swing is taken over the last quarter of its
+  segment, which must start READY_AFTER after the edge at least.
 - Standby: the supply current with en low, from transients (never an .op), with the bias lines
   live: limits_sb_1.4.raw and limits_sb_vdd.raw hold en low throughout (control 1.4 V and vdd),
   and the long off time of each enable-drop run gives it after running. standby_ma is the worst;
@@ -81,8 +87,12 @@ MASTER_HOLD = END_WINDOW       # throughout which the masters must be within tol
 # Enable dropped and raised.
 RESTART_CONTROLS = [0.2, 1.4]
 BYPASS = "v(xdut.xlf.byp)"     # lfilt's bypass control of vbn and vbl: high from en low to T_b + T_o
-                               # after en rises (vbp's own step, bypp, is not saved by the deck)
-SEQ_TOL = 0.10                 # T_b after a restart within 10 % of T_b after the first start
+                               # after en rises
+BYPASS_P = "v(xdut.xlf.bypp)"  # vbp's own later step: high from en low to T_p + T_o' after en rises
+SEQ_TOL = 0.10                 # T_b and T_p after a restart within 10 % of theirs after the first start
+READY_AFTER = 60e-9            # the datasheet's time after enable: vbp's step must be over by then,
+                               # and each restart's settled-swing window starts no earlier
+EDGE_TOL = 10e-12              # slack on the window's start (edges read at half the supply)
 PRE_FROM = 10e-9              # swing before the first drop: from 10 ns after the first edge
 OFF_FROM = 20e-9               # standby after running: from 20 ns after en falls to the edge
 
@@ -383,11 +393,46 @@ def bypass_time(p: m.Plot, rise: float, t_to: float) -> float:
     return float(after[0] - rise)
 
 
+def vbp_step(p: m.Plot, rise: float, t_to: float) -> float:
+    """T_p + T_o' after the enable edge at rise, from vbp's bypass control bypp: high at the edge
+    (reset while en was low), falling once after it, before READY_AFTER from the edge and before
+    t_to, and low from then to t_to. Raises otherwise."""
+    t = p.vec("time").real
+    half = 0.5 * float(np.mean(p.vec("v(vdd)").real))
+    bypp = p.vec(BYPASS_P).real
+    if float(np.interp(rise, t, bypp)) < half:
+        raise m.MeasureError(f"{p.name}: vbp's bypass control is low at the enable edge "
+                             f"({rise * 1e9:.1f} ns): its step was not reset while en was low")
+    up, down = _crossings(t, bypp, half)
+    down = down[(down > rise) & (down < t_to)]
+    if not len(down):
+        raise m.MeasureError(f"{p.name}: vbp's bypass does not open between {rise * 1e9:.1f} and "
+                             f"{t_to * 1e9:.1f} ns")
+    if len(down) > 1 or np.any((up > down[0]) & (up < t_to)):
+        raise m.MeasureError(f"{p.name}: vbp's bypass control moves again after it falls at "
+                             f"{down[0] * 1e9:.1f} ns, before {t_to * 1e9:.1f} ns")
+    t_p = float(down[0] - rise)
+    if t_p >= READY_AFTER:
+        raise m.MeasureError(f"{p.name}: vbp's bypass opens {t_p * 1e9:.1f} ns after the edge, not "
+                             f"before {READY_AFTER * 1e9:.0f} ns")
+    return t_p
+
+
+def high_while_low(p: m.Plot, t_from: float, t_to: float, what: str) -> None:
+    """vbp's bypass control must not fall while en is low (t_from to t_to, en's edges)."""
+    t = p.vec("time").real
+    half = 0.5 * float(np.mean(p.vec("v(vdd)").real))
+    _, down = _crossings(t, p.vec(BYPASS_P).real, half)
+    if np.any((down > t_from) & (down < t_to)):
+        raise m.MeasureError(f"{p.name}: vbp's bypass control falls while en is low ({what})")
+
+
 @dataclass
 class Restarts:
     times: list[float] = field(default_factory=list)
     stuck: int = 0
     t_b: list[float] = field(default_factory=list)
+    t_p: list[float] = field(default_factory=list)
     seq_faults: int = 0
     standby_ma: list[tuple[str, float]] = field(default_factory=list)
 
@@ -409,7 +454,12 @@ def restart_file(path: str, vctl: float, out: Restarts) -> None:
     if not offs[0] < t_b0 < offs[1]:
         raise m.MeasureError(f"{name}: off times {offs[0] * 1e9:.1f} and {offs[1] * 1e9:.1f} ns do "
                              f"not bracket T_b = {t_b0 * 1e9:.1f} ns: unverified")
+    # vbp's step after the first start: bypp high from t = 0 (the disabled state) to the edge,
+    # then over before READY_AFTER and before the first drop.
+    high_while_low(p, 0.0, float(rise[0]), "before the first edge")
+    t_p0 = vbp_step(p, float(rise[0]), float(fall[0]))
     out.t_b.append(t_b0)
+    out.t_p.append(t_p0)
     diff = _diff(p)
     stage1 = (p.vec("v(xdut.o1p)") - p.vec("v(xdut.o1n)")).real
     pre_pp = _settled_pp(t, diff, rise[0] + PRE_FROM, fall[0])
@@ -424,7 +474,12 @@ def restart_file(path: str, vctl: float, out: Restarts) -> None:
                                      f"{m.KICK_APART_MIN_V} V: unverified")
             runs_to_end(t, diff, edge, seg_end)
             seg = t <= seg_end
-            settled_pp = _settled_pp(t, diff, seg_end - 0.25 * (seg_end - edge), seg_end)
+            w_from = seg_end - 0.25 * (seg_end - edge)
+            if w_from < edge + READY_AFTER - EDGE_TOL:
+                raise m.MeasureError(f"the segment's settled-swing window starts "
+                                     f"{(w_from - edge) * 1e9:.1f} ns after the edge, before "
+                                     f"{READY_AFTER * 1e9:.0f} ns: unverified")
+            settled_pp = _settled_pp(t, diff, w_from, seg_end)
             if settled_pp < m.FULL_SWING_SHARE * pre_pp:
                 raise m.MeasureError(f"settles at {settled_pp * 1e3:.1f} mVpp against "
                                      f"{pre_pp * 1e3:.1f} mVpp before the drop")
@@ -439,11 +494,19 @@ def restart_file(path: str, vctl: float, out: Restarts) -> None:
             if abs(t_b - t_b0) > SEQ_TOL * t_b0:
                 raise m.MeasureError(f"T_b {t_b * 1e9:.1f} ns against {t_b0 * 1e9:.1f} ns after "
                                      f"the first start")
+            # vbp's step runs again: bypp rises while en is low and stays high to the edge,
+            # then falls once, before READY_AFTER, as after the first start.
+            high_while_low(p, float(fall[k]), edge, f"the {label} drop")
+            t_p = vbp_step(p, edge, seg_end)
+            if abs(t_p - t_p0) > SEQ_TOL * t_p0:
+                raise m.MeasureError(f"vbp's T_p + T_o' {t_p * 1e9:.1f} ns against "
+                                     f"{t_p0 * 1e9:.1f} ns after the first start")
         except m.MeasureError as exc:
             out.seq_faults += 1
             print(f"# {what}: sequence fault: {exc}", flush=True)
-            t_b = float("nan")
-        print(f"# {what}: full swing after {ts * 1e9:.2f} ns, T_b {t_b * 1e9:.1f} ns", flush=True)
+            t_b = t_p = float("nan")
+        print(f"# {what}: full swing after {ts * 1e9:.2f} ns, T_b {t_b * 1e9:.1f} ns, vbp's "
+              f"T_p + T_o' {t_p * 1e9:.1f} ns", flush=True)
     # Standby after running: the long off time, from OFF_FROM after en falls.
     a, b = float(fall[1]) + OFF_FROM, float(rise[2])
     out.standby_ma.append((f"after running, control {vctl:.1f} V", _stationary_ma(p, a, b, name)))
@@ -475,6 +538,8 @@ def post_restarts(d: str) -> Restarts:
         m.emit("t_restart_ns", 1e9 * m.worst_max(out.times))
     if out.t_b:
         m.emit("t_b_ns", 1e9 * m.worst_min(out.t_b))
+    if out.t_p:
+        m.emit("t_p_ns", 1e9 * m.worst_max(out.t_p))
     m.emit("seq_faults", out.seq_faults)
     return out
 

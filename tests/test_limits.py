@@ -22,7 +22,7 @@ I_RUN, I_STANDBY = 9.4e-3, 0.8e-3
 NAMES = ["time", "v(outp)", "v(outn)", "v(vdd)", "i(vsup)", "v(en)", "v(vctl)",
          "v(xdut.vbnm)", "v(xdut.vbn)", "v(xdut.vblm)", "v(xdut.vbl)", "v(xdut.vbpm)",
          "v(xdut.vbp)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
-         "v(xdut.o3p)", "v(xdut.o3n)", "v(xdut.xlf.byp)"]
+         "v(xdut.o3p)", "v(xdut.o3n)", "v(xdut.xlf.byp)", "v(xdut.xlf.bypp)"]
 
 
 def _ramp(t, t0, v0, v1, tr=50e-12):
@@ -61,11 +61,22 @@ def _bypass(t, rises, falls, t_bs):
     return byp
 
 
-def _write(path, t, en, vctl, diff, masters, ring_side, isup, o1, byp):
+def _bypass_p(t, rises, falls, t_ps, t_reset=2e-9):
+    """vbp's bypass control: low until t_reset after each fall of en (its delay nodes reset),
+    high from then on and for T_p + T_o' after each rise; t_ps None: it does not fall again."""
+    bypp = np.full_like(t, VDD)
+    ends = list(falls) + [np.inf]
+    for r, f, tp in zip(rises, ends, t_ps):
+        if tp is not None:
+            bypp[(t >= r + tp) & (t < f + t_reset)] = 0.0
+    return bypp
+
+
+def _write(path, t, en, vctl, diff, masters, ring_side, isup, o1, byp, bypp=None):
     cols = {"time": t, "v(outp)": 1.5 + diff / 2, "v(outn)": 1.5 - diff / 2,
             "v(vdd)": np.full_like(t, VDD), "i(vsup)": -isup, "v(en)": en, "v(vctl)": vctl,
             "v(xdut.o1p)": VDD - 0.1 + o1 / 2, "v(xdut.o1n)": VDD - 0.1 - o1 / 2,
-            "v(xdut.xlf.byp)": byp}
+            "v(xdut.xlf.byp)": byp, "v(xdut.xlf.bypp)": byp if bypp is None else bypp}
     for i in (2, 3):
         cols[f"v(xdut.o{i}p)"] = VDD - 0.1 + diff / 2
         cols[f"v(xdut.o{i}n)"] = VDD - 0.1 - diff / 2
@@ -118,15 +129,17 @@ def write_ref(d):
            _bypass(t, [1e-9], [], [25e-9]))
 
 
-RESTART_TIMES = {0.2: ([1e-9, 50e-9, 210e-9], [45e-9, 150e-9], 310e-9),
-                 1.4: ([1e-9, 50e-9, 160e-9], [45e-9, 100e-9], 210e-9)}
+RESTART_TIMES = {0.2: ([1e-9, 66e-9, 226e-9], [61e-9, 166e-9], 326e-9),
+                 1.4: ([1e-9, 66e-9, 206e-9], [61e-9, 146e-9], 287e-9)}
 
 
-def write_restart(d, vctl, stuck_long=False, t_bs=(25e-9, 25e-9, 25e-9), apart=0.3):
+def write_restart(d, vctl, stuck_long=False, t_bs=(25e-9, 25e-9, 25e-9),
+                  t_ps=(45e-9, 45e-9, 45e-9), apart=0.3, times=None, t_reset=2e-9):
     """An enable-drop run: en up at 1 ns, down 5 ns, later down 60 ns. stuck_long: the ring does
-    not start after the long drop. t_bs: T_b after each rise. apart: stage 1 held apart by this
-    while en is low."""
-    rises, falls, t_end = RESTART_TIMES[vctl]
+    not start after the long drop. t_bs: T_b after each rise; t_ps: vbp's T_p + T_o' after each
+    rise (None: bypp does not fall); t_reset: bypp's rise after each fall of en. apart: stage 1
+    held apart by this while en is low. times: (rises, falls, end) in place of the deck's."""
+    rises, falls, t_end = times or RESTART_TIMES[vctl]
     t = np.arange(0.0, t_end + DT / 2, DT)
     en = _enable(t, rises, falls)
     diff = _ring(t, rises, falls, 0.15, stop_after=(falls[1] if stuck_long else None))
@@ -134,7 +147,7 @@ def write_restart(d, vctl, stuck_long=False, t_bs=(25e-9, 25e-9, 25e-9), apart=0
     lines = {k: np.full_like(t, v) for k, v in REF.items()}
     _write(d / f"limits_en_{vctl:.1f}.raw", t, en, np.full_like(t, vctl), diff, lines, lines,
            np.where(low, I_STANDBY, I_RUN), np.where(low, apart, 0.0) + diff,
-           _bypass(t, rises, falls, t_bs))
+           _bypass(t, rises, falls, t_bs), _bypass_p(t, rises, falls, t_ps, t_reset))
 
 
 def write_standby(d, what, drift=0.0):
@@ -244,6 +257,62 @@ def test_a_sequence_not_run_again_in_full_is_a_fault(tmp_path, capsys):
     lim.post_restarts(str(tmp_path))
     f = figures(capsys.readouterr().out)
     assert f["seq_faults"] == 1 and f["restart_stuck"] == 0
+
+
+@pytest.mark.parametrize("t_ps, why", [
+    # vbp's bypass stays closed after the short drop's restart (its step never ends)
+    ((45e-9, None, 45e-9), "does not open"),
+    # vbp's step ends after READY_AFTER
+    ((45e-9, 45e-9, 65e-9), "not before 60 ns"),
+    # vbp's step not run again in full: its bypass opens far sooner than after the first start
+    ((45e-9, 10e-9, 45e-9), "against 45.0 ns"),
+])
+def test_vbp_step_not_run_again_is_a_sequence_fault(tmp_path, capsys, t_ps, why):
+    write_restart(tmp_path, 0.2, t_ps=t_ps)
+    write_restart(tmp_path, 1.4)
+    out = lim.post_restarts(str(tmp_path))
+    text = capsys.readouterr().out
+    f = figures(text)
+    assert f["seq_faults"] == 1 and f["restart_stuck"] == 0 and out.seq_faults == 1
+    assert why in text
+
+
+def test_a_restart_where_bypp_stays_low_is_a_sequence_fault(tmp_path, capsys):
+    # en's drops do not reset vbp's step: bypp stays low through both off times
+    write_restart(tmp_path, 1.4, t_reset=100e-9)
+    write_restart(tmp_path, 0.2)
+    lim.post_restarts(str(tmp_path))
+    text = capsys.readouterr().out
+    f = figures(text)
+    assert f["seq_faults"] == 2 and f["restart_stuck"] == 0
+    assert "low at the enable edge" in text
+
+
+def test_a_good_restart_prints_vbp_step(tmp_path, capsys):
+    write_restart(tmp_path, 0.2, t_ps=(40e-9, 41e-9, 42e-9))
+    write_restart(tmp_path, 1.4, t_ps=(44e-9, 44e-9, 44e-9))
+    lim.post_restarts(str(tmp_path))
+    f = figures(capsys.readouterr().out)
+    assert f["seq_faults"] == 0 and f["t_p_ns"] == pytest.approx(44.0, abs=0.1)
+
+
+def test_vbp_step_not_over_before_the_first_drop_voids_the_run(tmp_path, capsys):
+    # the first start's vbp step ends after 60 ns: the run is unverified, both restarts stuck
+    write_restart(tmp_path, 0.2, t_ps=(62e-9, 45e-9, 45e-9))
+    write_restart(tmp_path, 1.4)
+    lim.post_restarts(str(tmp_path))
+    text = capsys.readouterr().out
+    assert figures(text)["restart_stuck"] == 2 and "limits_en_0.2.raw" in text
+
+
+def test_a_segment_too_short_for_the_window_is_unverified(tmp_path, capsys):
+    # the 1.4 V run's old timing: 50 ns segments, the settled swing's window from 37.5 ns
+    write_restart(tmp_path, 1.4, t_ps=(40e-9, 40e-9, 40e-9),
+                  times=([1e-9, 50e-9, 160e-9], [45e-9, 100e-9], 210e-9))
+    write_restart(tmp_path, 0.2)
+    lim.post_restarts(str(tmp_path))
+    text = capsys.readouterr().out
+    assert figures(text)["restart_stuck"] == 2 and "before 60 ns: unverified" in text
 
 
 def test_a_ring_resting_at_0v_is_flagged_and_must_restart(tmp_path, capsys):
