@@ -25,11 +25,11 @@
 *            (the restart's settled swing) starts 60 ns after the edge
 *   sb_1.4, sb_vdd  en low throughout at 1.4 V and at vdd control, 30 ns: standby current from a
 *            transient (the lines live), never from an .op
-* The post step (python3 -m raksrc.limits) prints t_restart_ns, restart_stuck, t_b_ns,
+* The post step (python3 -m raksrc.limits) prints t_restart_ns, restart_stuck, t_b_ns, t_p_ns,
 * seq_faults, rests_ctl0 and f_ctl0_ghz (f_ctl0_unsettled_ghz where the settling rule fails),
 * swing, current and recover_ctl0_ns (and the same at vdd), line_offset_after_return_mv,
-* lines_away, line_tau_max_us, ctl_bw_khz and standby_ma. About 12 minutes a corner on one core
-* with the extracted ring.
+* lines_away, line_tau_max_us, ctl_bw_khz and standby_ma. 231 to 238 s a corner with the
+* extracted ring (signoff sim at the five corners, three runs side by side).
 .include $ROOT/cells/raksrc.spice
 * KLU as the linear solver: the same timepoints and figures as Sparse 1.3, in less time.
 .option klu
