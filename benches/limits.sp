@@ -5,9 +5,14 @@
 *   ctl0     control 0 V; the window 60 ns to 180 ns (after the filters' start-up sequence, over
 *            by 52 ns) says whether the ring rests or oscillates, and at what frequency, swing
 *            and supply current; at 180 ns the control returns to 0.8 V in 1 ns, and the run goes
-*            on 600 ns so that the masters' side (vbnm, vblm, vbpm) is back at its 0.8 V value
-*            (the V-I converter's input divider and op-amp, and the load replica's loop, leave
-*            their rails in 280 to 470 ns, ss_cold_rclow the slowest) while the ring side follows R_f C_f (3 us)
+*            on 360 ns so that the masters' side (vbnm, vblm, vbpm) is back at its 0.8 V value
+*            and holds there over the post step's last 40 ns (the V-I converter's input divider
+*            and op-amp, and the load replica's loop, leave their rails: the masters were back
+*            166 to 212 ns after the return at the five corners, ss_cold the slowest, so the
+*            hold ends 108 ns before the run does) while the ring side follows R_f C_f (3 us);
+*            the offsets across R_f and the lines' time constants are read over that last 40 ns
+*            (line_offset_after_return_mv is what is left at the run's end: 600 ns after the
+*            return it was 689 to 779 mV, 360 ns after it 876 to 1030 mV)
 *   ctlvdd   control at vdd: the same, window 130 to 150 ns (at this control the load replica's
 *            loop settles vbp with 15 to 35 ns after the sequence), return at 150 ns, 300 ns after
 *   ref      control 0.8 V, 60 ns: the masters' settled values there (post step from 40 ns)
@@ -57,7 +62,7 @@ alterparam k1=0
 alterparam c2=0.8
 alterparam ts=180n
 reset
-tran 2p 780n 0 10p
+tran 2p 540n 0 10p
 write limits_ctl0.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
 * control at vdd, back to 0.8 V at 150 ns

@@ -15,7 +15,7 @@ REF = {"vbn": 0.7728, "vbl": 0.7826, "vbp": 0.6315}
 PRE = {"ctl0": {"vbn": 0.6167, "vbl": 0.6401, "vbp": 1.7986},
        "ctlvdd": {"vbn": 0.8553, "vbl": 0.8604, "vbp": 0.2818}}
 T_RET = {"ctl0": 180e-9, "ctlvdd": 150e-9}
-T_END = {"ctl0": 780e-9, "ctlvdd": 450e-9}
+T_END = {"ctl0": 540e-9, "ctlvdd": 450e-9}
 TAU_MASTER = 30e-9
 TAU_LINE = 3e-6
 I_RUN, I_STANDBY = 9.4e-3, 0.8e-3
@@ -193,9 +193,9 @@ def test_a_good_run_prints_every_figure(tmp_path, capsys):
     # masters within 5 % of their excursion: 3 tau (90 ns), to the next 2 ns bin
     assert 89.0 < f["recover_ctl0_ns"] < 93.0
     assert 89.0 < f["recover_ctlvdd_ns"] < 93.0
-    # at the end of the 0 V run, vbp still has (0.6315 - 1.7986) exp(-600 ns / 3 us) to go
+    # at the end of the 0 V run, vbp still has (0.6315 - 1.7986) exp(-360 ns / 3 us) to go
     # (the average over the last 40 ns)
-    assert f["line_offset_after_return_mv"] == pytest.approx(1167.1 * np.exp(-0.58 / 3.0), rel=0.01)
+    assert f["line_offset_after_return_mv"] == pytest.approx(1167.1 * np.exp(-0.34 / 3.0), rel=0.01)
     assert f["lines_away"] == 0
     assert f["line_tau_max_us"] == pytest.approx(3.0, rel=0.01)
     assert f["ctl_bw_khz"] == pytest.approx(1e3 / (2 * np.pi * 3.0), rel=0.01)
