@@ -33,7 +33,7 @@
 * The post step (python3 -m raksrc.limits) prints t_restart_ns, restart_stuck, t_b_ns, t_p_ns,
 * seq_faults, rests_ctl0 and f_ctl0_ghz (f_ctl0_unsettled_ghz where the settling rule fails),
 * swing, current and recover_ctl0_ns (and the same at vdd), line_offset_after_return_mv,
-* lines_away, line_tau_max_us, ctl_bw_khz and standby_ma. 231 to 238 s a corner with the
+* lines_away, line_tau_max_us, ctl_bw_khz and standby_ma. 202 to 217 s a corner with the
 * extracted ring (signoff sim at the five corners, three runs side by side).
 .include $ROOT/cells/raksrc.spice
 * KLU as the linear solver: the same timepoints and figures as Sparse 1.3, in less time.
