@@ -9,6 +9,8 @@
 * across each line-filter resistor from 0 to the enable edge at 1 ns must be below 0.5 mV, as
 * in every measuring window (the settling rule, raksrc/measure.py).
 .include $ROOT/cells/raksrc.spice
+* KLU as the linear solver: the same timepoints and figures as Sparse 1.3, in less time.
+.option klu
 
 vsup vdd 0 {vdd}
 iref vdd iref 20u
