@@ -36,7 +36,8 @@
 * lines_away, line_tau_max_us, ctl_bw_khz and standby_ma. 202 to 217 s a corner with the
 * extracted ring (signoff sim at the five corners, three runs side by side).
 .include $ROOT/cells/raksrc.spice
-* KLU as the linear solver: the same timepoints and figures as Sparse 1.3, in less time.
+* KLU as the linear solver in place of Sparse 1.3: in signoff sim runs of this bench every
+* figure came out equal to its printed digits, in about a tenth less time.
 .option klu
 
 * Control: c1 + k1*vdd until ts, then c2 after a 1 ns ramp (k1 = 1 sets it at vdd).

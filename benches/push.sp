@@ -11,7 +11,8 @@
 * across each line-filter resistor from 0 to the enable edge at 1 ns must be below 0.5 mV, as
 * in every measuring window (the settling rule, raksrc/measure.py).
 .include $ROOT/cells/raksrc.spice
-* KLU as the linear solver: the same timepoints and figures as Sparse 1.3, in less time.
+* KLU as the linear solver in place of Sparse 1.3: in signoff sim runs of this bench every
+* figure came out equal to its printed digits, in about a tenth less time.
 .option klu
 
 .param dv=0 vc=0.8
