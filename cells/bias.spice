@@ -25,9 +25,9 @@
 
 * ---- reference: iref NMOS diode and its NMOS copies (L=2 for output resistance)
 XMr iref iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA diode, V_ov ~0.2 V so cascoded copies stay saturated; long L so copies match
-XMn1 pmg iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA into the PMOS master (uncascoded: no start-up loop through vbnc)
+XMn1 pmi iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA into the PMOS master (uncascoded: no start-up loop through vbnc)
 XMn2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through the PMOS cascode-gate diode
-XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA tail of the replica OTA (equal to XMr): at 10 uA the loop, with the load PMOS in triode at the top of the band at 1.98 V and 85 C, took vbpm back from the enable edge with about 40 ns and left 0.5 to 0.7 mV across vbp's filter resistor (failure notes 39, 40); its unity gain stays below the replica-node pole at 0.2 V control (least margin 50.6 deg at ff_cold, replica_loop)
+XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ; 20 uA tail of the replica OTA (equal to XMr): at 10 uA the loop, with the load PMOS in triode at the top of the band at 1.98 V and 85 C, took vbpm back from the enable edge with about 40 ns and left 0.5 to 0.7 mV across vbp's filter resistor (failure notes 39, 40); its unity gain stays below the replica-node pole at 0.2 V control (least margin 50.6 deg at ff_cold, replica_loop)
 XMn4c ibias_oa vbnci n4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the op-amp bias sink
 XMn4 n4 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA sunk from vi's ibias pin
 XMn5c vrf vbnci n5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the swing reference sink
@@ -36,7 +36,12 @@ XMn5 n5 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through R_dv:
 * ---- PMOS master (low-voltage cascode input) and its copies; LVT PMOS for headroom at 1.62 V
 XMpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; 1/4 density diode: vbpc = vdd - V_SG - V_ov for the cascodes
 XMpm pmx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ; PMOS master at 20 uA (1.25 uA/um); L=4 puts it and its copies in strong inversion (gm/I ~4 /V), so a copy's Vt mismatch (A_VT 10.9 mV um) moves its current little
-XMpmc pmg vbpc pmx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; master cascode (low-voltage cascode input)
+XMpmc pmi vbpc pmx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; master cascode (low-voltage cascode input)
+Vlpg pmi pmgi dc 0 ; loop probe
+XMgf vdd pmgi pmg vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode
+XMgs pmg iref vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 nf=12 ; sink
+XRgz pmi gz vss sky130_fd_pr__res_high_po w=0.35 l=3 ; zero
+XCgz vss gz vss vss sky130_fd_pr__nfet_01v8 W=7 L=7 nf=1 ; compensation
 XMpo ioffx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; 10 uA = iref/2 sourced into ioff; enters I_vi x1.5, so 32 um2 (sigma_Vt ~1.9 mV, ~0.8 % of I_off)
 XMpoc ioff vbpc ioffx vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ; cascode: ioff pin moves 67 to 467 mV
 XMpf flx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=4 nf=1 ; 7 uA floor into the tail master: 5 x 7 = 35 uA per stage; 22 um2 for matching
@@ -64,16 +69,25 @@ XMbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; buffer unit: cmlbu
 
 * ---- tail master: ivi pin, low-voltage cascode input, 1/5 of a ring tail
 XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/5 of the tail cascode (W=80)
-XMv vm ivi vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5
-XRvbn ivi vbn sky130_fd_pr__res_generic_po w=1 l=1 ; link of the master gate to the vbn port (the line's low-pass filter is lfilt, between this port and the ring)
+XMv vm vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5; gate on the buffered line
+Vlpv ivi ivg dc 0 ; loop probe
+XMvf vdd ivg vbn vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode: native follower from the master's drain node to its gate line
+XMvs vbn iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; follower's sink
+XRvz ivi vz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; zero of the loop
+XCvz vss vz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; compensation
 
 * ---- latch line: NMOS copy I_T/20 -> PMOS mirror -> latch master diode
 XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode of the copy
 XMq q1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; 1/20 of a tail: I_T/20
 XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; PMOS diode at I_T/20 (5 to 60 uA)
-XMpl2 vbl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into the latch master
-XMlc vbl vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
+XMpl2 lin pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into the latch master
+XMlc lin vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
 XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4
+Vlpl lin ling dc 0 ; loop probe
+XMlf vdd ling vbl vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode
+XMls vbl iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; sink
+XRlz lin lz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; zero
+XClz vss lz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; compensation
 
 * ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
 *      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger
@@ -88,17 +102,31 @@ XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; latch copy, beta I
 XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA
 
 * ---- replica OTA (symmetric, three mirrors): vbp rises when rr rises above vrf
-XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ; input on the replica node; 16 um2 for a small offset (it sets dV)
-XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ; input on the reference, matched to XMa
-XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; LVT load, W doubled with the tail current (same density): the pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
-XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; matched load
-XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; sources Ia into vbp
-XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; copies Ib to the NMOS mirror
-XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; NMOS mirror diode
-XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
+XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ; input on the replica node; 16 um2 for a small offset (it sets dV)
+XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ; input on the reference, matched to XMa
+XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; LVT load, W doubled with the tail current (same density): the pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
+XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; matched load
+XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; sources Ia into vbp
+XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; copies Ib to the NMOS mirror
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ; NMOS mirror diode
+XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
+XMac nac da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; slew boost: Ia/4
+XMna nac nac vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; diode of Ia/4
+XMbd1 w1 db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; Ib/4 into w1
+XMbd2 w1 nac vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; Ia/4 out of w1
+XMbd3 w1 iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ; dead band
+XMbd4 w1 w1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; takes the excess
+XMbd5 vbpo w1 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=32 ; pull-down boost
+XMbu1 w2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; Ia/4 into w2
+XMbu2 w2 nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; Ib/4 out of w2
+XMbu3 w2 iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ; dead band
+XMbu4 w2 w2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; takes the excess
+XMbu5 pu w2 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=32 ; pull-up boost, via the PMOS mirror
+XMbu6 pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; diode
+XMbu7 vbpo pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; 1:1 into the loop node
 * loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
 Vrlp vbpo vbp dc 0
-XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=10 nf=2 ; ~2.5 pF to vdd: dominant pole of the replica loop, and vbp follows vdd steps
+XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=10 nf=8 ; ~2.5 pF to vdd: dominant pole of the replica loop, and vbp follows vdd steps
 
 * ---- wire loads on the bias line outputs
 Cw1 vbn vss 20f ; wire load (comes out when drawn)

@@ -16,9 +16,9 @@
 * top, which lets the mirror work in moderate inversion at the bottom of the band.
 .subckt vi vdd vss vctl ioff iout ibias
 * --- divider vctl/3: three equal high-resistance poly units (the ratio comes from matching) ---
-XRD1 vctl dv1 vss sky130_fd_pr__res_high_po w=1 l=286  $ divider unit, 93 kohm: draws <= 5 uA from vctl; w=1 (286 um2) puts the ratio's sigma near 0.1 %
-XRD2 dv1  vp  vss sky130_fd_pr__res_high_po w=1 l=286  $ divider unit, equal to XRD1
-XRD3 vp   vss vss sky130_fd_pr__res_high_po w=1 l=286  $ divider unit, equal to XRD1: vp = vctl/3
+XRD1 vctl dv1 vss sky130_fd_pr__res_high_po w=2 l=143  $ divider unit, 93 kohm: draws <= 5 uA from vctl; w=1 (286 um2) puts the ratio's sigma near 0.1 %
+XRD2 dv1  vp  vss sky130_fd_pr__res_high_po w=2 l=143  $ divider unit, equal to XRD1
+XRD3 vp   vss vss sky130_fd_pr__res_high_po w=2 l=143  $ divider unit, equal to XRD1: vp = vctl/3
 * --- op-amp: vp on its non-inverting input, the offset node ioff on its inverting input ---
 XOA  vdd vss vp ioff oa ibias opamp
 * loop probe: 0 V source from the op-amp output to the pass gate, where benches/vi_loop.sp injects
@@ -37,6 +37,10 @@ XMOC iout vcg om vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=16 ad=24 as=27.6 p
 * --- cascode gate: vcg = vdd - V_SG(XMRB) at I_vi / 8, so XMD/XMO's V_SD = V_SG(XMRB) - V_SG(XMDC) ---
 XMRC rc vd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=4 nf=2 ad=4.5 as=5.2 pd=34 ps=39  $ 1/8 copy of I_vi for the replica sink
 XNRD rc rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ NMOS diode of the replica current
-XNRS vcg rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ sinks I_vi / 8 through XMRB; its V_DS (vcg) stays >= 0.35 V
-XMRB vcg vcg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1  $ dense diode (W/L=2 at I_vi/8 against the cascodes' 160 at I_vi): XMD/XMO's V_SD is 0.17 V at the bottom to 0.45 V at the top, between their V_SDsat and V_SG(XMD) - V_SDsat(XMDC)
+XNRS vcgi rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ sinks I_vi / 8 through XMRB; its V_DS (vcg) stays >= 0.35 V
+XMRB vcgi vcgi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1  $ dense diode (W/L=2 at I_vi/8 against the cascodes' 160 at I_vi): XMD/XMO's V_SD is 0.17 V at the bottom to 0.45 V at the top, between their V_SDsat and V_SG(XMD) - V_SDsat(XMDC)
+XMBs bs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; copy of the op-amp bias (20 uA)
+XNBs bs bs vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; diode
+XMCf vdd vcgi vcg vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; cascode gate buffer
+XNCs vcg bs vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ; its sink
 .ends vi
