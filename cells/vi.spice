@@ -41,6 +41,6 @@ XNRS vcgi rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ sinks I_vi / 8 thro
 XMRB vcgi vcgi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1  $ dense diode (W/L=2 at I_vi/8 against the cascodes' 160 at I_vi): XMD/XMO's V_SD is 0.17 V at the bottom to 0.45 V at the top, between their V_SDsat and V_SG(XMD) - V_SDsat(XMDC)
 XMBs bs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; copy of the op-amp bias (20 uA)
 XNBs bs bs vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; diode
-XMCf vdd vcgi vcg vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; cascode gate buffer
+XMCf vdd vcgi vcg vss sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ; cascode gate buffer
 XNCs vcg bs vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ; its sink
 .ends vi
