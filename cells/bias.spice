@@ -110,23 +110,23 @@ XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; sources Ia into
 XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; copies Ib to the NMOS mirror
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ; NMOS mirror diode
 XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
-XMac nac da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; slew boost: Ia/4
-XMna nac nac vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; diode of Ia/4
-XMbd1 w1 db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; Ib/4 into w1
-XMbd2 w1 nac vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; Ia/4 out of w1
-XMbd3 w1 iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ; dead band
-XMbd4 w1 w1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; takes the excess
-XMbd5 vbpo w1 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=32 ; pull-down boost
-XMbu1 w2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; Ia/4 into w2
-XMbu2 w2 nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; Ib/4 out of w2
-XMbu3 w2 iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ; dead band
-XMbu4 w2 w2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ; takes the excess
-XMbu5 pu w2 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=32 ; pull-up boost, via the PMOS mirror
+XMac nac da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; slew boost: Ia/4
+XMna nac nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; diode of Ia/4
+XMbd1 w1 db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; Ib/4 into w1
+XMbd2 w1 nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; Ia/4 out of w1
+XMbd3 w1 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band
+XMbd4 w1 w1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes the excess
+XMbd5 vbpo w1 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ; pull-down boost
+XMbu1 w2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; Ia/4 into w2
+XMbu2 w2 nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; Ib/4 out of w2
+XMbu3 w2 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band
+XMbu4 w2 w2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes the excess
+XMbu5 pu w2 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ; pull-up boost, via the PMOS mirror
 XMbu6 pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; diode
 XMbu7 vbpo pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; 1:1 into the loop node
 * loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
 Vrlp vbpo vbp dc 0
-XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=10 nf=8 ; ~2.5 pF to vdd: dominant pole of the replica loop, and vbp follows vdd steps
+XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=10 nf=12 ; ~2.5 pF to vdd: dominant pole of the replica loop, and vbp follows vdd steps
 
 * ---- wire loads on the bias line outputs
 Cw1 vbn vss 20f ; wire load (comes out when drawn)
