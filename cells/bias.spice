@@ -5,7 +5,7 @@
 *   vdd, vss   supply
 *   iref       20 uA flowing INTO the pin from the bench, sunk by an NMOS diode (pin about 1.0 V)
 *   ivi        I_vi flowing INTO the pin from vi's cascoded PMOS output; sunk by the tail master
-*              diode (pin = vbn, 0.55 to 0.85 V). A 7 uA floor (iref/20 x 7) is added on the same node,
+*              through its cascode (pin = vbn plus a native follower's V_GS, -0.11 to 0 V: 0.45 to 0.85 V). A 7 uA floor (iref/20 x 7) is added on the same node,
 *              so the master carries (I_vi + 7 uA) = I_T/5 and each ring tail (5x) carries
 *              I_T = 5 I_vi + 35 uA
 *   vbn        gate of the tail master W=16 L=0.3 at I_T/5 (tail W=80 L=0.3 at I_T); in raksrc this
@@ -25,9 +25,9 @@
 
 * ---- reference: iref NMOS diode and its NMOS copies (L=2 for output resistance)
 XMr iref iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA diode, V_ov ~0.2 V so cascoded copies stay saturated; long L so copies match
-XMn1 pmi iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA into the PMOS master (uncascoded: no start-up loop through vbnc)
+XMn1 pmi iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA into the PMOS master's drain node pmi (uncascoded: no start-up loop through vbnc)
 XMn2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through the PMOS cascode-gate diode
-XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ; 20 uA tail of the replica OTA (equal to XMr): at 10 uA the loop, with the load PMOS in triode at the top of the band at 1.98 V and 85 C, took vbpm back from the enable edge with about 40 ns and left 0.5 to 0.7 mV across vbp's filter resistor (failure notes 39, 40); its unity gain stays below the replica-node pole at 0.2 V control (least margin 50.6 deg at ff_cold, replica_loop)
+XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ; replica OTA's tail at 80 uA (4 x iref): four times the design of failure note 40, with every OTA device four times as wide (same densities) and its capacitor six times, so the running loop keeps its dynamics while the disabled loop, with vbp's C_f on it, moves 3 to 4 times faster (design review R9)
 XMn4c ibias_oa vbnci n4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the op-amp bias sink
 XMn4 n4 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA sunk from vi's ibias pin
 XMn5c vrf vbnci n5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the swing reference sink
@@ -36,12 +36,12 @@ XMn5 n5 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through R_dv:
 * ---- PMOS master (low-voltage cascode input) and its copies; LVT PMOS for headroom at 1.62 V
 XMpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; 1/4 density diode: vbpc = vdd - V_SG - V_ov for the cascodes
 XMpm pmx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ; PMOS master at 20 uA (1.25 uA/um); L=4 puts it and its copies in strong inversion (gm/I ~4 /V), so a copy's Vt mismatch (A_VT 10.9 mV um) moves its current little
-XMpmc pmi vbpc pmx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; master cascode (low-voltage cascode input)
-Vlpg pmi pmgi dc 0 ; loop probe
-XMgf vdd pmgi pmg vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode
-XMgs pmg iref vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 nf=12 ; sink
-XRgz pmi gz vss sky130_fd_pr__res_high_po w=0.35 l=3 ; zero
-XCgz vss gz vss vss sky130_fd_pr__nfet_01v8 W=7 L=7 nf=1 ; compensation
+XMpmc pmi vbpc pmx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; master cascode (low-voltage cascode input); its drain pmi is the buffered diode's summing node
+Vlpg pmi pmgi dc 0 ; loop probe of the PMOS master's buffered diode (0 V; an AC bench injects here)
+XMgf vdd pmgi pmg vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode (design review R9): native follower from pmi to the gate line pmg of the master and its ten copies (about 7 pF, L=4 devices); the loop sets pmg where the master carries 20 uA whatever the follower's V_GS (-0.1 to +0.1 V: it moves only pmi); 1.1 mS at 60 uA against the diode's 0.1 mS, so the line no longer settles with its own C/gm (about 60 ns at power-up)
+XMgs pmg iref vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 nf=12 ; follower's sink, 3 x iref (60 uA): pulls pmg down at 8 mV/ns, needed once at power-up
+XRgz pmi gz vss sky130_fd_pr__res_high_po w=0.35 l=3 ; about 3 kohm in series with C_z: a zero that keeps the loop's margin with the follower's pole on the 7 pF line (62 to 69 deg at the five corners, scratch AC runs)
+XCgz vss gz vss vss sky130_fd_pr__nfet_01v8 W=7 L=7 nf=1 ; C_z about 0.4 pF (MOS): the loop's dominant pole, unity gain 25 to 35 MHz
 XMpo ioffx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; 10 uA = iref/2 sourced into ioff; enters I_vi x1.5, so 32 um2 (sigma_Vt ~1.9 mV, ~0.8 % of I_off)
 XMpoc ioff vbpc ioffx vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ; cascode: ioff pin moves 67 to 467 mV
 XMpf flx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=4 nf=1 ; 7 uA floor into the tail master: 5 x 7 = 35 uA per stage; 22 um2 for matching
@@ -68,26 +68,30 @@ XMcbi vss vbnci vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ; ~0.14 pF: holds t
 XMbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; buffer unit: cmlbuf copies this device
 
 * ---- tail master: ivi pin, low-voltage cascode input, 1/5 of a ring tail
+*      Buffered diode (design review R9): the input current meets the master's cascoded drain at ivi,
+*      a native follower drives the gate line from ivi, and C_z (with R_z) on ivi is the loop's
+*      dominant pole. The master carries its input current whatever the follower's V_GS, and the
+*      line, with C_f on it while en is low, is driven by the follower, not by the master's gm.
 XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/5 of the tail cascode (W=80)
-XMv vm vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5; gate on the buffered line
-Vlpv ivi ivg dc 0 ; loop probe
-XMvf vdd ivg vbn vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode: native follower from the master's drain node to its gate line
-XMvs vbn iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; follower's sink
-XRvz ivi vz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; zero of the loop
-XCvz vss vz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; compensation
+XMv vm vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5; gate on the buffered line vbn
+Vlpv ivi ivg dc 0 ; loop probe of the tail master's buffered diode
+XMvf vdd ivg vbn vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode (design review R9): native follower from the master's drain node ivi to its gate line; while en is low the line carries C_f (18 pF) through lfilt's bypass, and the follower (1.1 mS at 60 uA) carries it instead of the master (0.2 mS at the bottom of the band); the loop sets vbn where the master carries its input current, whatever the follower's V_GS (-0.11 V at tt: it moves only ivi, the cascode's drain); output impedance of the line about 1 kohm at the enable edge
+XMvs vbn iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; follower's sink, 3 x iref (60 uA): the line falls at 3 mV/ns with C_f on it
+XRvz ivi vz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; about 6 kohm in series with C_z: a zero near the follower's pole, so the loop keeps 54 to 59 deg running and 67 deg or more with C_f at the five corners (scratch AC runs at 0.2 and 1.4 V)
+XCvz vss vz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; C_z about 2 pF (MOS): the loop's dominant pole; unity gain 20 to 160 MHz with C_f (0.2 V control)
 
 * ---- latch line: NMOS copy I_T/20 -> PMOS mirror -> latch master diode
 XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode of the copy
 XMq q1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; 1/20 of a tail: I_T/20
 XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; PMOS diode at I_T/20 (5 to 60 uA)
-XMpl2 lin pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into the latch master
+XMpl2 lin pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into the latch master's drain node lin (lin sits at vbl plus the follower's V_GS, -0.11 to 0 V)
 XMlc lin vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
-XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4
-Vlpl lin ling dc 0 ; loop probe
-XMlf vdd ling vbl vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode
-XMls vbl iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; sink
-XRlz lin lz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; zero
-XClz vss lz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; compensation
+XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4; gate on the buffered line vbl
+Vlpl lin ling dc 0 ; loop probe of the latch master's buffered diode
+XMlf vdd ling vbl vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode, as XMvf: native follower from lin to the latch line, which carries C_f while en is low; the W=4 master alone had C_f/gm of several hundred ns at the bottom of the band
+XMls vbl iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; follower's sink, 3 x iref (60 uA)
+XRlz lin lz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; about 6 kohm: zero of the loop, as XRvz (88 to 100 deg with C_f, 131 deg or more running)
+XClz vss lz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; C_z about 2 pF (MOS), as XCvz
 
 * ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
 *      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger
@@ -102,31 +106,31 @@ XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; latch copy, beta I
 XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA
 
 * ---- replica OTA (symmetric, three mirrors): vbp rises when rr rises above vrf
-XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ; input on the replica node; 16 um2 for a small offset (it sets dV)
+XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ; input on the replica node; 64 um2 (4 x note 40's, same density) for a small offset (it sets dV)
 XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ; input on the reference, matched to XMa
-XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; LVT load, W doubled with the tail current (same density): the pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
+XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; LVT load at the pair's density (4 x note 40's W for 4 x the current): the pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
 XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; matched load
 XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; sources Ia into vbp
 XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; copies Ib to the NMOS mirror
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ; NMOS mirror diode
 XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
-XMac nac da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; slew boost: Ia/4
-XMna nac nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; diode of Ia/4
-XMbd1 w1 db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; Ib/4 into w1
-XMbd2 w1 nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; Ia/4 out of w1
-XMbd3 w1 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band
-XMbd4 w1 w1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes the excess
-XMbd5 vbpo w1 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ; pull-down boost
-XMbu1 w2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; Ia/4 into w2
-XMbu2 w2 nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; Ib/4 out of w2
-XMbu3 w2 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band
-XMbu4 w2 w2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes the excess
-XMbu5 pu w2 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ; pull-up boost, via the PMOS mirror
-XMbu6 pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; diode
-XMbu7 vbpo pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; 1:1 into the loop node
+XMac nac da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; slew boost (design review R9): Ia/8 copy at the OTA's own length, one eighth of its mirror's area so the mirror pole barely moves
+XMna nac nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; NMOS diode of Ia/8 (an eighth of XMnb)
+XMbd1 w1 db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; pull-down comparator: Ib/8 into w1
+XMbd2 w1 nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes Ia/8 out of w1
+XMbd3 w1 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band: 1 uA (iref's diode W=10 at 20 uA), about 20 % of the copies' 5 uA at balance, far above their mismatch: off near balance, so the small-signal loop is the OTA's alone
+XMbd4 w1 w1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; diode that takes the excess (Ib - Ia)/8 - 1 uA; off (w1 near vss) near balance
+XMbd5 vbpo w1 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ; 32 x the excess out of the loop node: up to about 100 uA while the OTA is driven hard one way
+XMbu1 w2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; pull-up comparator: Ia/8 into w2
+XMbu2 w2 nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes Ib/8 out of w2 (an eighth of XMno)
+XMbu3 w2 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band: 1 uA, as XMbd3
+XMbu4 w2 w2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; diode that takes the excess (Ia - Ib)/8 - 1 uA
+XMbu5 pu w2 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ; 32 x the excess out of the boost's PMOS diode
+XMbu6 pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; PMOS diode of the pull-up boost
+XMbu7 vbpo pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; 1:1 into the loop node: up to about 100 uA
 * loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
 Vrlp vbpo vbp dc 0
-XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=10 nf=12 ; ~2.5 pF to vdd: dominant pole of the replica loop, and vbp follows vdd steps
+XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=10 nf=12 ; about 15 pF to vdd (6 x note 40's 2.5 pF with the OTA at 4 x): dominant pole of the running replica loop (50.3 deg at tt, 0.2 V, against 53.4 before), and vbp follows vdd steps
 
 * ---- wire loads on the bias line outputs
 Cw1 vbn vss 20f ; wire load (comes out when drawn)

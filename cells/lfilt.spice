@@ -135,10 +135,10 @@ XScpn vbp cdisbp cfp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; C_f switc
 XScpp vbp cdisp cfp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; C_f switch, PMOS half: carries the line near its top (vdd - 0.6 V); equal width to the NMOS half, so their gate feedthroughs, in antiphase, cancel
 XDcpn vbp cdisp vbp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy on the line's side, as vbn's
 XDcpp vbp cdisbp vbp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; half-size dummy on the line's side, PMOS half
-XPcn vbpm enb cfp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; precharge
-XPcp vbpm enbuf cfp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; precharge
-XPdn cfp enbuf cfp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; dummy
-XPdp cfp enb cfp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; dummy
+XPcn vbpm enb cfp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; precharge of vbp's C_f while en is low (design review R9), NMOS half, gate enb: straight from the loop node to C_f, beside the W=1 bypass and the C_f switch in series (several kohm, C_f trailed vbpm by about 0.3 us: failure note 31A); opens at en's rising edge, when C_f is disconnected anyway
+XPcp vbpm enbuf cfp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; precharge, PMOS half (gate enbuf), equal width so the two halves' feedthroughs at the edge cancel in part
+XPdn cfp enbuf cfp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy on C_f's side, gate in antiphase: takes back the share of the NMOS half's channel charge that goes to C_f at the edge
+XPdp cfp enb cfp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ; half-size dummy on C_f's side for the PMOS half
 XCfp vdd cfp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF to vdd: LVT so V_SG 0.6 to 1.5 V keeps it inverted
 
 .ends lfilt

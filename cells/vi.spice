@@ -1,12 +1,13 @@
 * vi: op-amp-forced resistor V-I converter of raksrc
 * Ports: vdd vss vctl ioff iout ibias
-*   vctl  : control voltage, 0.2 to 1.4 V (0 V to vdd is safe); loads it with about 280 kohm
+*   vctl  : control voltage, 0.2 to 1.4 V (0 V to vdd is safe); loads it with about 70 kohm
 *   ioff  : the op-amp's inverting-input node (rests at vctl/3); bias SOURCES I_off = 10 uA into it
 *   iout  : I_vi, SOURCED by the cascoded PMOS output mirror into bias's NMOS diode (pin = vbn, 0.55 to 0.86 V)
 *   ibias : the op-amp's bias diode; bias SINKS 20 uA out of it
 * I_vi = (vctl/3 - I_off (R_off + R_vi)) / R_vi = vctl / (3 R_vi) - 15 uA with R_vi = 2.2 kohm, R_off = 1.1 kohm
 * (15 / 106 / 197 uA at 0.2 / 0.8 / 1.4 V, tt). Always on (no enable).
-* Supply current besides I_vi: op-amp 100 uA, divider <= 5 uA, cascode-gate replica 2 x I_vi / 8.
+* Supply current besides I_vi: op-amp 100 uA, divider <= 20 uA, cascode-gate replica 2 x I_vi / 8,
+* cascode-gate buffer 60 uA.
 * Mismatch (design review R1): at 0.2 V control only ~34 mV sits across R_vi, so every device that
 * matters is sized by area from the kit's Vt mismatch, A/sqrt(W L) a device (A = 10.9 mV um for
 * pfet_01v8_lvt); resistors from the kit's 2.06 % um (body) and 6.3 % sqrt(um) (head) figures.
@@ -16,7 +17,7 @@
 * top, which lets the mirror work in moderate inversion at the bottom of the band.
 .subckt vi vdd vss vctl ioff iout ibias
 * --- divider vctl/3: three equal high-resistance poly units (the ratio comes from matching) ---
-XRD1 vctl dv1 vss sky130_fd_pr__res_high_po w=2 l=143  $ divider unit, 93 kohm: draws <= 5 uA from vctl; w=1 (286 um2) puts the ratio's sigma near 0.1 %
+XRD1 vctl dv1 vss sky130_fd_pr__res_high_po w=2 l=143 $ divider unit, about 23 kohm: draws <= 20 uA from vctl; w=2 l=143 keeps the 286 um2 of the 93 kohm units (ratio sigma near 0.1 %) at a quarter of their resistance, so vp follows a control step with about 8 ns (about 34 ns at 93 kohm with the op-amp's input on vp: design review R9)
 XRD2 dv1  vp  vss sky130_fd_pr__res_high_po w=2 l=143  $ divider unit, equal to XRD1
 XRD3 vp   vss vss sky130_fd_pr__res_high_po w=2 l=143  $ divider unit, equal to XRD1: vp = vctl/3
 * --- op-amp: vp on its non-inverting input, the offset node ioff on its inverting input ---
@@ -39,8 +40,8 @@ XMRC rc vd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=4 nf=2 ad=4.5 as=5.2 pd=34
 XNRD rc rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ NMOS diode of the replica current
 XNRS vcgi rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ sinks I_vi / 8 through XMRB; its V_DS (vcg) stays >= 0.35 V
 XMRB vcgi vcgi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1  $ dense diode (W/L=2 at I_vi/8 against the cascodes' 160 at I_vi): XMD/XMO's V_SD is 0.17 V at the bottom to 0.45 V at the top, between their V_SDsat and V_SG(XMD) - V_SDsat(XMDC)
-XMBs bs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; copy of the op-amp bias (20 uA)
-XNBs bs bs vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; diode
-XMCf vdd vcgi vcg vss sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ; cascode gate buffer
-XNCs vcg bs vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ; its sink
+XMBs bs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; 20 uA copy of the op-amp's bias diode for the cascode-gate buffer's sink
+XNBs bs bs vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; NMOS diode of that copy
+XMCf vdd vcgi vcg vss sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ; cascode-gate buffer (design review R9): native follower from the dense diode XMRB to the cascodes' 2 pF of gate, which the diode's I_vi/8 (2 uA at the bottom) moved at 1 mV/ns after power-up and with about 45 ns after a step; its offset moves both cascodes' gates alike (XMD and XMO keep equal V_SD); W=10 at 40 uA puts V_GS near 0 (XMD's V_SD 0.135 V at tt, 0.147 at ss_cold against 0.155 and 0.125 with the diode alone)
+XNCs vcg bs vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ; follower's sink, 40 uA
 .ends vi
