@@ -27,7 +27,7 @@
 XMr iref iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA diode, V_ov ~0.2 V so cascoded copies stay saturated; long L so copies match
 XMn1 pmi iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA into the PMOS master's drain node pmi (uncascoded: no start-up loop through vbnc)
 XMn2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA through the PMOS cascode-gate diode
-XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ; replica OTA's tail at 80 uA (4 x iref): four times the design of failure note 40, with every OTA device four times as wide (same densities) and its capacitor six times, so the running loop keeps its dynamics while the disabled loop, with vbp's C_f on it, moves 3 to 4 times faster (design review R9)
+XMn3 ot iref vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 nf=12 ; replica OTA's tail at 120 uA (6 x iref): six times the design of failure note 40, with every OTA device six times as wide (same densities) and its capacitor nine times, so the running loop keeps most of its margin (48.9 deg at tt, 48.0 at ff_cold, 0.2 V, against 53.4 and 50.6) while the disabled loop, with vbp's C_f on it, moves about four times faster (design review R9)
 XMn4c ibias_oa vbnci n4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the op-amp bias sink
 XMn4 n4 iref vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; 20 uA sunk from vi's ibias pin
 XMn5c vrf vbnci n5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; cascode of the swing reference sink
@@ -106,31 +106,31 @@ XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; latch copy, beta I
 XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA
 
 * ---- replica OTA (symmetric, three mirrors): vbp rises when rr rises above vrf
-XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ; input on the replica node; 64 um2 (4 x note 40's, same density) for a small offset (it sets dV)
-XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ; input on the reference, matched to XMa
-XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; LVT load at the pair's density (4 x note 40's W for 4 x the current): the pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
-XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; matched load
-XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; sources Ia into vbp
-XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ; copies Ib to the NMOS mirror
-XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ; NMOS mirror diode
-XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
-XMac nac da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; slew boost (design review R9): Ia/8 copy at the OTA's own length, one eighth of its mirror's area so the mirror pole barely moves
-XMna nac nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; NMOS diode of Ia/8 (an eighth of XMnb)
-XMbd1 w1 db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; pull-down comparator: Ib/8 into w1
-XMbd2 w1 nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes Ia/8 out of w1
+XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ; input on the replica node; 96 um2 (6 x note 40's, same density) for a small offset (it sets dV)
+XMb db vrf ot vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ; input on the reference, matched to XMa
+XMla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=12 ; LVT load at the pair's density (6 x note 40's W for 6 x the current): the pair keeps V_DS at vdd = 1.62 V; L=1 keeps the mirror pole well above the loop unity gain
+XMlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=12 ; matched load
+XMlo vbpo da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=12 ; sources Ia into vbp
+XMlm nb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=12 ; copies Ib to the NMOS mirror
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=12 ; NMOS mirror diode
+XMno vbpo nb vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=12 ; sinks Ib from vbp: output swings ~0.1 V to vdd - 0.2 V
+XMac nac da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; slew boost (design review R9): Ia/12 copy at the OTA's own length, a twelfth of its mirror's area so the mirror pole barely moves
+XMna nac nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; NMOS diode of Ia/12 (a twelfth of XMnb)
+XMbd1 w1 db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; pull-down comparator: Ib/12 into w1
+XMbd2 w1 nac vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes Ia/12 out of w1
 XMbd3 w1 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band: 1 uA (iref's diode W=10 at 20 uA), about 20 % of the copies' 5 uA at balance, far above their mismatch: off near balance, so the small-signal loop is the OTA's alone
-XMbd4 w1 w1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; diode that takes the excess (Ib - Ia)/8 - 1 uA; off (w1 near vss) near balance
+XMbd4 w1 w1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; diode that takes the excess (Ib - Ia)/12 - 1 uA; off (w1 near vss) near balance
 XMbd5 vbpo w1 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ; 32 x the excess out of the loop node: up to about 100 uA while the OTA is driven hard one way
-XMbu1 w2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; pull-up comparator: Ia/8 into w2
-XMbu2 w2 nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes Ib/8 out of w2 (an eighth of XMno)
+XMbu1 w2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; pull-up comparator: Ia/12 into w2
+XMbu2 w2 nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; takes Ib/12 out of w2 (a twelfth of XMno)
 XMbu3 w2 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ; dead band: 1 uA, as XMbd3
-XMbu4 w2 w2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; diode that takes the excess (Ia - Ib)/8 - 1 uA
+XMbu4 w2 w2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; diode that takes the excess (Ia - Ib)/12 - 1 uA
 XMbu5 pu w2 vss vss sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ; 32 x the excess out of the boost's PMOS diode
 XMbu6 pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; PMOS diode of the pull-up boost
 XMbu7 vbpo pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; 1:1 into the loop node: up to about 100 uA
 * loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
 Vrlp vbpo vbp dc 0
-XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=10 nf=12 ; about 15 pF to vdd (6 x note 40's 2.5 pF with the OTA at 4 x): dominant pole of the running replica loop (50.3 deg at tt, 0.2 V, against 53.4 before), and vbp follows vdd steps
+XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=270 L=10 nf=18 ; about 22 pF to vdd (9 x note 40's 2.5 pF with the OTA at 6 x; at 6 x the loop had 42 to 43 deg at tt, 0.2 V): dominant pole of the running replica loop, and vbp follows vdd steps
 
 * ---- wire loads on the bias line outputs
 Cw1 vbn vss 20f ; wire load (comes out when drawn)
