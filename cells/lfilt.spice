@@ -47,6 +47,10 @@
 *   byp    high: bypass of vbn and vbl closed (en low, and until T_b + T_o after en rises)
 *   cdisbp low: C_f of vbp disconnected (en high, before T_p)
 *   bypp   high: bypass of vbp closed (en low, and until T_p + T_o' after en rises)
+* Precharge (design review R9): while en is low a transmission gate on each line also joins the
+* master straight to its C_f (the bypass and the C_f switch in series were kohms at the top of the
+* band at ss_cold, and several kohm on vbp), so C_f follows its master after power-up or a control
+* step; the gates open at en's rising edge together with the C_f switches.
 
 .subckt lfilt vdd vss en vbnm vblm vbpm vbn vbl vbp
 
@@ -114,6 +118,10 @@ XDbn vbn bypn vbn vss sky130_fd_pr__nfet_01v8_lvt W=13 L=0.15 nf=2 ; dummy on th
 XDbnm vbnm bypn vbnm vss sky130_fd_pr__nfet_01v8_lvt W=11 L=0.15 nf=2 ; dummy on the master's side: takes back the other 0.46, which kicked the master 10 to 60 mV and, through the load replica's copies, vbpm by tens of mV (failure note 40)
 XScn vbn cdisb cfn vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ; C_f switch: about 300 ohm at ss_cold, so the line and C_f agree within ns of reconnection (R_on C_f ~5 ns; W=4 gave 17 ns, failing the settling rule at the top of the band); its noise in series with C_f reaches the line undivided, 2.2 nV/sqrt(Hz), below R_f's filtered noise
 XDcn vbn cdis vbn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ; half-size dummy on the line's side, gate in antiphase: over one disconnect-reconnect cycle the switch leaves +q/2 + C_ov V on C_f and the line (the other half went to the bypassed line at disconnect); the dummy's turn-off at reconnection takes that back (a dummy on C_f's side would cancel itself over the cycle)
+XPnn vbnm enb cfn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; precharge of vbn's C_f while en is low (design review R9), NMOS half, gate enb: from the master straight to C_f; the bypass and C_f switch in series reach about 2.5 kohm at ss_cold at the top of the band (bypass V_GS 0.77 V with its source at 0.85 V), so C_f lagged the master by about 45 ns (wake bench, ss_cold: 2.2 mV across R_f after a step); opens at en's rising edge, when C_f is disconnected anyway
+XPnp vbnm enbuf cfn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ; precharge, PMOS half (gate enbuf): carries the line near its top (0.85 V at 1.62 V supply), where the NMOS half is weak
+XQnn cfn enbuf cfn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy on C_f's side, gate in antiphase, for the NMOS half's channel charge at the edge
+XQnp cfn enb cfn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; half-size dummy on C_f's side for the PMOS half
 XCfn vss cfn vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF: LVT so the gate (0.5 to 0.9 V) stays inverted; L=10 keeps the channel's own RC at a few ns; large so that a switch's fC of injection is a small offset
 
 * ---- vbl: latch tails' gate line (0.5 to 0.9 V)
@@ -123,6 +131,10 @@ XDbl vbl bypn vbl vss sky130_fd_pr__nfet_01v8_lvt W=13 L=0.15 nf=2 ; dummy, as v
 XDblm vblm bypn vblm vss sky130_fd_pr__nfet_01v8_lvt W=11 L=0.15 nf=2 ; dummy on the master's side, as vbn's
 XScl vbl cdisb cfl vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ; C_f switch, as vbn's
 XDcl vbl cdis vbl vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ; dummy, as vbn's
+XPln vblm enb cfl vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ; precharge of vbl's C_f while en is low, as XPnn
+XPlp vblm enbuf cfl vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ; precharge, PMOS half, as XPnp
+XQln cfl enbuf cfl vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ; half-size dummy, as XQnn
+XQlp cfl enb cfl vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ; half-size dummy, as XQnp
 XCfl vss cfl vss vss sky130_fd_pr__nfet_01v8_lvt W=240 L=10 nf=24 ; C_f about 18 pF
 
 * ---- vbp: loads' gate line (0.1 to 1.1 V, referenced to vdd): transmission gates, C_f to vdd
