@@ -562,3 +562,56 @@ main); what main kept of each is said at the end of this section.
     Fix: the complement's inverter at W=8/4, so the dummies turn on with the switches: scratch
     runs give start-up 7.58 ns at ss_cold_rclow, 1.4 V, fast edge, the other start-up runs
     unchanged (4.2 to 11.3 ns), and every line within 0.26 mV at the ten points.
+
+### Lines ready at enable, second attempt (design review R9; drafts for the lead's merge)
+
+43. **The masters' side of the lines was slowed by the whole bias chain, not only by C_f on the
+    masters.** En-low scratch runs of the wake bench's four events at tt (cells of 5a92025 with
+    buffered tail and latch masters only): vbnm still within 0.25 mV only 416 ns after power-up
+    at 0.2 V control and 233 to 300 ns after a step, though the buffered loops had 28 MHz and more
+    of unity gain with C_f. Cause, from the saved nodes: after power-up the PMOS master's gate
+    line (about 7 pF of L=4 copies on a 20 uA diode, C/gm about 58 ns) comes up first, the op-amp's
+    bias and I_off wait for it (vbnci -730 mV until 120 ns), then vi's output mirror gate vd
+    (about 7 pF) slews on the pass device's 25 uA, then vi's cascode gate vcg (2 pF) on I_vi/8
+    (2 uA at the bottom of the band); after a control step vi's divider (3 x 93 kohm with the
+    op-amp's input on vp) gave vp a 34 ns time constant. Fix, partial: the PMOS master buffered
+    like the line masters, the divider at a quarter of its resistance (same area), vcg from a
+    native follower: after a step at tt vbnm within 0.25 mV 83 to 197 ns after the step (wake
+    bench, build/f_wake_tt), after power-up 195 to 300 ns. Left: vd (note 44) and the order of
+    the chain after power-up.
+
+44. **A buffered diode on vi's output mirror gate (vd) was unstable at the top of the band.**
+    Scratch AC loop runs at tt (native follower W=20 L=0.5 at 60 uA from the cascode drain to the
+    7 pF gate line, R_z C_z on the drain node): R_z 6 kohm, C_z 1.9 pF: 64.9 deg at 0.2 V control,
+    -12.7 deg at 1.4 V; R_z 1.6 to 3 kohm: 42 to 86 deg at 0.2 V, 15 to 21 deg at 1.4 V; with the
+    sink partly proportional to I_vi (I_vi + 40 uA), R_z 1 kohm, C_z about 3.4 pF: 62 deg and 38 deg,
+    and in the en-low runs vbnm overshot by 51 mV after the step down (vbpm by 500 mV). Cause: the
+    mirror's gm moves ten times over the band (0.19 to about 2 mS) while the follower's pole on the
+    line stays where it is, and the cascode-gate path (XMRC, XNRS, XMRB) adds a low pole at the
+    bottom; one compensation does not serve both ends. Not kept: vd stays a plain diode (about 25
+    ns at tt and 0.2 V, longer at ss_hot), and it now sets the step-down time.
+
+45. **A start-up pull-down on vd gained 18 ns after power-up and cost 40 ns after each step.**
+    Scratch en-low runs at tt: a detector copy of XMRC into about 1 Mohm and a PMOS pulling vd down
+    while that copy carries nothing: vbpm within 0.25 mV 399 ns after power-up at 0.2 V (417
+    without), but 203 ns after the step up (162) and 372 after the step down (327). Cause: the
+    copy's W=30 L=4 gate adds to the vd line and its detector node (about 35 ns) moves at each step.
+    Not kept.
+
+46. **The replica OTA at four times its current, with its capacitor at four times, left the
+    running loop at 42 to 43 deg.** replica_loop at tt (signoff sim): running, 0.2 V: 42.4 deg at
+    33.4 MHz with the slew boost's copies at a quarter, 43.1 with them at an eighth (53.4 deg
+    before). Cause: the loop node's other capacitance (the bypass, the OTA's drains, the lines'
+    switches) does not scale with the capacitor, so the unity gain rose toward the replica node's
+    pole. Fix: the OTA at six times and its capacitor at nine (22 pF): 48.9 deg at tt, 48.0 at
+    ff_cold, 48.1 at ss_cold, 57.6 at ss_hot (ss_cold_rclow no crossing, as before).
+
+47. **vbn's and vbl's C_f lagged their masters at the top of the band at ss_cold.** Wake bench
+    at ss_cold (build/w3_ss_cold): with en low the ring side of vbn sat 9.9 mV below its master
+    100 ns after the step up and 0.9 mV at the enable edge (time constant about 45 ns, about 2.5
+    kohm in series with C_f), and 2.2 mV stayed across R_f after enable. Cause: the bypass (LVT
+    NMOS) has V_GS 0.77 V with its source at 0.85 V at 1.62 V supply; in series with the C_f switch
+    it is kohms, not the 150 ohm its comment gives. Fix: a transmission gate from each master
+    straight to its C_f while en is low, opening at the enable edge with the C_f switches (half-size
+    dummies on C_f's side): +0.057 mV after the step up at ss_cold (build/f_wake_ss_cold); tune's
+    line offsets 0.11 to 0.22 mV at the five corners.
