@@ -38,8 +38,8 @@ XMpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ; 1/4 density di
 XMpm pmx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ; PMOS master at 20 uA (1.25 uA/um); L=4 puts it and its copies in strong inversion (gm/I ~4 /V), so a copy's Vt mismatch (A_VT 10.9 mV um) moves its current little
 XMpmc pmi vbpc pmx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; master cascode (low-voltage cascode input); its drain pmi is the buffered diode's summing node
 Vlpg pmi pmgi dc 0 ; loop probe of the PMOS master's buffered diode (0 V; an AC bench injects here)
-XMgf vdd pmgi pmg vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode (design review R9): native follower from pmi to the gate line pmg of the master and its ten copies (about 7 pF, L=4 devices); the loop sets pmg where the master carries 20 uA whatever the follower's V_GS (-0.1 to +0.1 V: it moves only pmi); 1.1 mS at 60 uA against the diode's 0.1 mS, so the line no longer settles with its own C/gm (about 60 ns at power-up)
-XMgs pmg iref vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 nf=12 ; follower's sink, 3 x iref (60 uA): pulls pmg down at 8 mV/ns, needed once at power-up
+XMgf vdd pmgi pmg vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode (design review R9): native follower from pmi to the gate line pmg of the master and its five copies (about 7 pF of L=4 gates); the loop sets pmg where the master carries 20 uA whatever the follower's V_GS (-0.1 to +0.1 V: it moves only pmi); 1.1 mS at 60 uA against the diode's 0.1 mS, so the line no longer settles with its own C/gm (about 60 ns at power-up)
+XMgs pmg iref vss vss sky130_fd_pr__nfet_01v8 W=60 L=2 nf=12 ; follower's sink, 6 x iref (120 uA): pulls pmg down at about 17 mV/ns, needed once at power-up
 XRgz pmi gz vss sky130_fd_pr__res_high_po w=0.35 l=3 ; about 3 kohm in series with C_z: a zero that keeps the loop's margin with the follower's pole on the 7 pF line (62 to 69 deg at the five corners, scratch AC runs)
 XCgz vss gz vss vss sky130_fd_pr__nfet_01v8 W=7 L=7 nf=1 ; C_z about 0.4 pF (MOS): the loop's dominant pole, unity gain 25 to 35 MHz
 XMpo ioffx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; 10 uA = iref/2 sourced into ioff; enters I_vi x1.5, so 32 um2 (sigma_Vt ~1.9 mV, ~0.8 % of I_off)
