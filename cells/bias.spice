@@ -88,7 +88,7 @@ XMpl2 lin pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into 
 XMlc lin vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
 XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4; gate on the buffered line vbl
 Vlpl lin ling dc 0 ; loop probe of the latch master's buffered diode
-XMlf vdd ling vbl vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode, as XMvf: native follower from lin to the latch line, which carries C_f while en is low; the W=4 master alone had C_f/gm of several hundred ns at the bottom of the band
+XMlf vdd ling vbl vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode, as XMvf: native follower from lin to the latch line, which carries C_f while en is low; the W=4 master alone, at I_T/20 (about 5 uA, gm about 0.1 mS at the bottom of the band), had C_f/gm of about 180 ns
 XMls vbl iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; follower's sink, 3 x iref (60 uA)
 XRlz lin lz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; about 6 kohm: zero of the loop, as XRvz (88 to 100 deg with C_f, 131 deg or more running)
 XClz vss lz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; C_z about 2 pF (MOS), as XCvz
