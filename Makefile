@@ -11,7 +11,7 @@ CONFIG := signoff/raksrc.toml
 RING_CONFIG := signoff/ring.toml
 SIM_OUT := build/sim
 
-.PHONY: sim plots layout layout-png test deps pytest signoff sweep corners
+.PHONY: sim plots layout layout-png test deps pytest signoff sweep corners mmbudget
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -82,6 +82,26 @@ corners: deps layout
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/corners.toml $$1 --corner $$0 --out $(CORNERS_OUT)/$$0/$$1 > $(CORNERS_OUT)/$$0.$$1.log 2>&1'; \
 	end=$$(date +%s); \
 	$(PYTHON) -m raksrc.corners csv docs/corners.csv $(CORNERS_OUT) $$((end - start))
+
+# The mismatch budget of the band's ends (design review R1, R10; raksrc/mm_budget.py): the 20
+# fixed-seed samples of the mm_lo bench at ff_cold and ss_cold_rclow and of mm_hi at ss_hot
+# through signoff (the ring extracted), then at each point one nominal run and one run for each
+# device of the budget's list, that device alone moved by one sigma of the kit's draw; two ngspice
+# runs at once throughout, one thread each. Writes docs/mm_budget.csv (a generated file, naming
+# its commit, runs and time) and the review's table ($(MMBUDGET_OUT)/table.md). signoff sim exits
+# non-zero when a sample misses its row, so its status is not used: the script fails if any
+# sample has no figure or any sensitivity run fails. Not part of make test.
+MMBUDGET_OUT := build/mmbudget
+MMBUDGET_POINTS := mm_lo:ff_cold mm_lo:ss_cold_rclow mm_hi:ss_hot
+mmbudget: deps layout
+	rm -rf $(MMBUDGET_OUT); mkdir -p $(MMBUDGET_OUT)
+	start=$$(date +%s); \
+	for p in $(MMBUDGET_POINTS); do b=$${p%%:*}; c=$${p##*:}; \
+	  signoff sim $(CONFIG) $$b --corner $$c -j 2 --out $(MMBUDGET_OUT)/$${b}_$$c > $(MMBUDGET_OUT)/$${b}_$$c.log 2>&1; \
+	  tail -n 3 $(MMBUDGET_OUT)/$${b}_$$c.log; \
+	done; \
+	end=$$(date +%s); \
+	$(PYTHON) -m raksrc.mm_budget $(MMBUDGET_OUT) docs/mm_budget.csv $(MMBUDGET_OUT)/table.md $$((end - start)) --jobs 2
 
 # pytest exits 5 when it collects no test: any non-zero exit fails the target.
 pytest: deps
