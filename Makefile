@@ -88,7 +88,9 @@ corners: deps layout
 # through signoff (the ring extracted), then at each point one nominal run and one run for each
 # device of the budget's list, that device alone moved by one sigma of the kit's draw; two ngspice
 # runs at once throughout, one thread each. Writes docs/mm_budget.csv (a generated file, naming
-# its commit, runs and time) and the review's table ($(MMBUDGET_OUT)/table.md). signoff sim exits
+# its commit, runs and time) and the review's table ($(MMBUDGET_OUT)/table.md); then the sample
+# check, docs/mm_budget_samples.csv: each sample's f change predicted from its own draws by the
+# linear budget, against the measured one. signoff sim exits
 # non-zero when a sample misses its row, so its status is not used: the script fails if any
 # sample has no figure or any sensitivity run fails. Not part of make test.
 MMBUDGET_OUT := build/mmbudget
@@ -102,6 +104,7 @@ mmbudget: deps layout
 	done; \
 	end=$$(date +%s); \
 	$(PYTHON) -m raksrc.mm_budget $(MMBUDGET_OUT) docs/mm_budget.csv $(MMBUDGET_OUT)/table.md $$((end - start)) --jobs 2
+	$(PYTHON) -m raksrc.mm_budget check $(MMBUDGET_OUT) docs/mm_budget_samples.csv 0 --jobs 2
 
 # pytest exits 5 when it collects no test: any non-zero exit fails the target.
 pytest: deps

@@ -1,6 +1,7 @@
 """Mismatch budget of the band's ends (design review R1, R10), on the extracted ring (make mmbudget).
 
     python -m raksrc.mm_budget RUN_ROOT OUT.csv OUT.md SECONDS_BEFORE [--jobs N]
+    python -m raksrc.mm_budget check RUN_ROOT OUT.csv SECONDS_BEFORE [--jobs N]
 
 RUN_ROOT holds the signoff sim runs of the two band-end benches, one folder a point:
 RUN_ROOT/mm_lo_ff_cold, RUN_ROOT/mm_lo_ss_cold_rclow, RUN_ROOT/mm_hi_ss_hot (each signoff sim's
@@ -37,7 +38,15 @@ not enter):
     sqrt((sb Rb)^2 + (sh Rh)^2), applied to its body (Rb, Rh read from the simulator at the corner).
   - MIM (cap_mim_m3_1): C x (1 + 0.47 % N / sqrt(w l mult)).
 
-The CSV (a generated file) names this generator, the commit, the run folders and the time taken.
+The sample check (second form, after the first): each sample's draws printed by a deck that is
+the sample's own (same netlist and seed, so the same draws, and no analysis), each device's draw
+in units of its sigma, and the linear budget's prediction of that sample's f change, the sum over
+the groups' devices of s x sign x draw, set against the change the bench measured. The members
+of a group and their signs are listed with it (Entry.others). It says how much of the measured
+spread the linear budget of these devices explains, and the spread of the draws in sigmas tests
+the per-device sigma (1 if it is the kit's).
+
+The CSVs (generated files) name this generator, the commit, the run folders and the time taken.
 """
 
 from __future__ import annotations
@@ -141,23 +150,56 @@ class Ring:
 
 @dataclass(frozen=True)
 class Entry:
+    """A group: its name, the device the run moves, n alike devices in all, and (for the sample
+    check only) the others with the sign of their effect relative to the one moved."""
     group: str
     where: str | Ring
     n: int = 1
+    others: tuple = ()
+
+    def members(self) -> list[tuple[str | Ring, int]]:
+        out = [(self.where, 1)] + list(self.others)
+        if len(out) != self.n:
+            raise ValueError(f"{self.group}: {len(out)} members listed for n = {self.n}")
+        return out
+
+
+def _stage(k: int) -> dict[str, Ring]:
+    """The devices of ring stage k (1 to 3) of the extracted ring, by terminals."""
+    prev = {1: 3, 2: 1, 3: 2}[k]
+    return {"tail": Ring("vbn", f"xd{k}_tn", "vss"), "tailc": Ring(f"gc{k}", f"xd{k}_tn", f"xd{k}_cs"),
+            "ltail": Ring("vbl", f"xd{k}_ln", "vss"), "ltailc": Ring(f"gc{k}", f"xd{k}_ln", f"xd{k}_cl"),
+            "loadp": Ring("vbp", f"o{k}p", "vdd"), "loadn": Ring("vbp", f"o{k}n", "vdd"),
+            "rp": Ring("res", "vdd", f"o{k}p"), "rn": Ring("res", "vdd", f"o{k}n"),
+            "cp": Ring("mim", f"o{k}p", "vdd"), "cn": Ring("mim", f"o{k}n", "vdd"),
+            "m1": Ring(f"o{prev}p", f"o{k}p", f"xd{k}_cs"), "m2": Ring(f"o{prev}n", f"o{k}n", f"xd{k}_cs"),
+            "m5": Ring(f"o{k}n", f"o{k}p", f"xd{k}_cl"), "m6": Ring(f"o{k}p", f"o{k}n", f"xd{k}_cl")}
+
+
+S1, S2, S3 = _stage(1), _stage(2), _stage(3)
+
+
+def _ring(name: str, key: str, key2: str | None = None, sign2: int = 1) -> Entry:
+    """A ring group moved on stage 2's device `key`; the others: that device on stages 1 and 3,
+    and `key2` (the other half of the stage) on all three with sign2."""
+    others = [(S1[key], 1), (S3[key], 1)]
+    if key2:
+        others += [(S[key2], sign2) for S in (S1, S2, S3)]
+    return Entry(name, S2[key], 1 + len(others), tuple(others))
 
 
 DEVICES = [
     # V-I converter: I_vi = vctl/(3 R_vi) - I_off (R_off + R_vi)/R_vi
-    Entry("op-amp input device (vi.opamp XM1, XM2)", "xvi.xoa.xm1", 2),
-    Entry("op-amp mirror load (vi.opamp XM3, XM4)", "xvi.xoa.xm3", 2),
+    Entry("op-amp input device (vi.opamp XM1, XM2)", "xvi.xoa.xm1", 2, (("xvi.xoa.xm2", -1),)),
+    Entry("op-amp mirror load (vi.opamp XM3, XM4)", "xvi.xoa.xm3", 2, (("xvi.xoa.xm4", -1),)),
     Entry("op-amp second stage (vi.opamp XM5)", "xvi.xoa.xm5"),
     Entry("op-amp second-stage source (vi.opamp XM6)", "xvi.xoa.xm6"),
-    Entry("divider upper units (vi XRD1, XRD2)", "xvi.xrd1", 2),
+    Entry("divider upper units (vi XRD1, XRD2)", "xvi.xrd1", 2, (("xvi.xrd2", 1),)),
     Entry("divider lower unit (vi XRD3)", "xvi.xrd3"),
     Entry("R_off (vi XROF)", "xvi.xrof"),
-    Entry("R_vi units (vi XRV1, XRV2)", "xvi.xrv1", 2),
-    Entry("output mirror (vi XMD, XMO)", "xvi.xmo", 2),
-    Entry("output mirror cascodes (vi XMDC, XMOC)", "xvi.xmoc", 2),
+    Entry("R_vi units (vi XRV1, XRV2)", "xvi.xrv1", 2, (("xvi.xrv2", 1),)),
+    Entry("output mirror (vi XMD, XMO)", "xvi.xmo", 2, (("xvi.xmd", -1),)),
+    Entry("output mirror cascodes (vi XMDC, XMOC)", "xvi.xmoc", 2, (("xvi.xmdc", -1),)),
     Entry("cascode-gate diode (vi XMRB)", "xvi.xmrb"),
     # bias: reference, PMOS master and copies (I_off, floor), cascode lines
     Entry("iref diode (bias XMr)", "xbias.xmr"),
@@ -190,23 +232,27 @@ DEVICES = [
     Entry("replica latch copy cascode (bias XMrlc)", "xbias.xmrlc"),
     Entry("swing reference sink (bias XMn5)", "xbias.xmn5"),
     Entry("swing reference R_dv (bias XRdv)", "xbias.xrdv"),
-    Entry("replica OTA input (bias XMa, XMb)", "xbias.xma", 2),
-    Entry("replica OTA PMOS mirrors (bias XMla, XMlo, XMlb, XMlm)", "xbias.xmla", 4),
-    Entry("replica OTA NMOS mirror (bias XMnb, XMno)", "xbias.xmnb", 2),
+    Entry("replica OTA input (bias XMa, XMb)", "xbias.xma", 2, (("xbias.xmb", -1),)),
+    # XMla mirrors into XMlo, XMlb into XMlm: a diode's threshold and its copy's act oppositely,
+    # and the b side oppositely to the a side
+    Entry("replica OTA PMOS mirrors (bias XMla, XMlo, XMlb, XMlm)", "xbias.xmla", 4,
+          (("xbias.xmlo", -1), ("xbias.xmlb", -1), ("xbias.xmlm", 1))),
+    Entry("replica OTA NMOS mirror (bias XMnb, XMno)", "xbias.xmnb", 2, (("xbias.xmno", -1),)),
     Entry("replica OTA tail (bias XMn3)", "xbias.xmn3"),
-    # line filters: the switches that stay on or open onto the lines (charge injection)
-    Entry("vbn/vbl bypass switch (lfilt XSbn, XSbl)", "xlf.xsbn", 2),
-    Entry("vbn/vbl C_f switch (lfilt XScn, XScl)", "xlf.xscn", 2),
-    # the ring (extracted): stage 2 for the three
-    Entry("ring tail (dcell XMt)", Ring("vbn", "xd2_tn", "vss"), 3),
-    Entry("ring tail cascode (dcell XMtc)", Ring("gc2", "xd2_tn", "xd2_cs"), 3),
-    Entry("ring latch tail (dcell XMl)", Ring("vbl", "xd2_ln", "vss"), 3),
-    Entry("ring latch cascode (dcell XMlc)", Ring("gc2", "xd2_ln", "xd2_cl"), 3),
-    Entry("ring load PMOS (dcell XMp1, XMp2)", Ring("vbp", "o2p", "vdd"), 6),
-    Entry("ring load resistor (dcell XRp1, XRp2)", Ring("res", "vdd", "o2p"), 6),
-    Entry("ring delay capacitor (dcell XCp, XCn)", Ring("mim", "o2p", "vdd"), 6),
-    Entry("ring pair device (dcell XM1, XM2)", Ring("o1p", "o2p", "xd2_cs"), 6),
-    Entry("ring latch device (dcell XM5, XM6)", Ring("o2n", "o2p", "xd2_cl"), 6),
+    # line filters: the switches that stay on or open onto the lines (charge injection); vbl's
+    # are taken as alike to vbn's
+    Entry("vbn/vbl bypass switch (lfilt XSbn, XSbl)", "xlf.xsbn", 2, (("xlf.xsbl", 1),)),
+    Entry("vbn/vbl C_f switch (lfilt XScn, XScl)", "xlf.xscn", 2, (("xlf.xscl", 1),)),
+    # the ring (extracted): stage 2 moved, standing for the three stages and both halves
+    _ring("ring tail (dcell XMt)", "tail"),
+    _ring("ring tail cascode (dcell XMtc)", "tailc"),
+    _ring("ring latch tail (dcell XMl)", "ltail"),
+    _ring("ring latch cascode (dcell XMlc)", "ltailc"),
+    _ring("ring load PMOS (dcell XMp1, XMp2)", "loadp", "loadn"),
+    _ring("ring load resistor (dcell XRp1, XRp2)", "rp", "rn"),
+    _ring("ring delay capacitor (dcell XCp, XCn)", "cp", "cn"),
+    _ring("ring pair device (dcell XM1, XM2)", "m1", "m2", -1),
+    _ring("ring latch device (dcell XM5, XM6)", "m5", "m6", -1),
     Entry("start kick bottom (ring XMk1)", Ring("vbn", "k1", "vss")),
 ]
 
@@ -419,12 +465,12 @@ def write_job(folder: str, net: str, tran: str, vectors: str, dev: Device | None
         fh.write("\n".join(lines))
 
 
-def run_job(folder: str, timeout: float = 1800.0) -> None:
+def run_job(folder: str, timeout: float = 1800.0, raw: bool = True) -> None:
     with open(os.path.join(folder, "run.log"), "w") as log:
         r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                            stderr=subprocess.STDOUT, timeout=timeout)
     text = open(os.path.join(folder, "run.log")).read()
-    if r.returncode != 0 or not os.path.exists(os.path.join(folder, RAW)):
+    if r.returncode != 0 or (raw and not os.path.exists(os.path.join(folder, RAW))):
         raise m.MeasureError(f"{folder}: ngspice exit {r.returncode} or no raw file")
     for bad in ("rror", "nable to find", "not available", "unknown"):
         if bad in text:
@@ -521,6 +567,190 @@ def run_budget(root: str, jobs: int) -> dict:
     return {"points": points, "runs": len(tasks)}
 
 
+def _probes(dev: Device) -> list[str]:
+    """The simulator quantities that hold a device's mismatch draw."""
+    if dev.kind == "mos":
+        return [f"@m.{dev.path}.m{dev.model}[delvto]"]
+    if dev.kind == "res":
+        return [f"@r.{dev.path}.rbody[resistance]", f"@r.{dev.path}.rhead[resistance]"]
+    return [f"@c.{dev.path}.c1[capacitance]"]
+
+
+def draw_in_sigmas(dev: Device, drawn: list[float], nominal: list[float]) -> float:
+    """A device's draw in a sample, in units of the kit's sigma for it (the quantities of
+    _probes, in the sample and with the mismatch off)."""
+    if dev.kind == "mos":
+        return (drawn[0] - nominal[0]) * 1e3 / sigma_vt_mv(dev.model, dev.w, dev.l, dev.mult)
+    if dev.kind == "res":
+        rel = (drawn[0] + drawn[1]) / (nominal[0] + nominal[1]) - 1
+        return rel / sigma_res_high_po(dev.w, dev.l, nominal[0], nominal[1], dev.mult)
+    return (drawn[0] / nominal[0] - 1) / sigma_mim(dev.w, dev.l, dev.mult)
+
+
+def predicted_pct(shares: list[tuple[float, list[tuple[int, float]]]]) -> float:
+    """The linear model's f change (%) in one sample: for each group, its device's s (%, at
+    +1 sigma) times each member's draw (in sigmas) with the member's sign."""
+    return sum(s * sign * z for s, members in shares for sign, z in members)
+
+
+def write_draw_deck(folder: str, run_sp: str, cells_path: str, devs: list[Device], mismatch: bool) -> None:
+    """A deck that prints the draws of the listed devices in a sample (same netlist, same seed,
+    so the same draws as the sample's run; no analysis)."""
+    net, _, _ = base_deck(run_sp, cells_path)
+    if mismatch:
+        net = net.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write(SPICEINIT)
+    title, rest = net.split("\n", 1)
+    probes = [f"print {q}" for d in devs for q in _probes(d)]
+    with open(os.path.join(folder, "deck.sp"), "w") as fh:
+        fh.write("\n".join([title, "* mm_budget draws of the budget's devices", rest, ".control",
+                            "set num_threads=1", *probes, "quit 0", ".endc", ".end", ""]))
+
+
+def read_draws(folder: str, devs: list[Device]) -> list[list[float]]:
+    text = open(os.path.join(folder, "run.log")).read()
+    vals = dict(re.findall(r"^(@\S+) = (\S+)$", text, re.M))
+    out = []
+    for d in devs:
+        try:
+            out.append([float(vals[q]) for q in _probes(d)])
+        except KeyError as exc:
+            raise m.MeasureError(f"{folder}: {exc} not printed") from exc
+    return out
+
+
+def run_check(root: str, jobs: int) -> dict:
+    """The sample check: each sample's f change predicted by the linear budget from that
+    sample's own draws, against the change the bench measured (f_k / f_nominal - 1)."""
+    if not 1 <= jobs <= 2:
+        raise ValueError("at most 2 ngspice runs at once")
+    work = os.path.join(root, "draws")
+    shutil.rmtree(work, ignore_errors=True)
+    budget = read_budget(os.path.join(root, "sens"), root)
+    tasks, plan = [], []
+    for pt in budget:
+        bench, corner = pt["bench"], pt["corner"]
+        d = os.path.join(pt["run"], "spec", bench)
+        cells = subckts(open(os.path.join(d, f"{corner}_sample_1", "cells.spice")).read() + "\n"
+                        + base_deck(os.path.join(d, f"{corner}_sample_1", "run.sp"), "cells.spice")[0])
+        members = [[(resolve(cells, Entry(e.group, w)), sign) for w, sign in e.members()] for e in DEVICES]
+        flat = [dev for grp in members for dev, _ in grp]
+        folders = []
+        for k in range(0, len(pt["f_samples"]) + 1):
+            src = os.path.join(d, f"{corner}_sample_{max(k, 1)}")
+            folder = os.path.join(work, f"{bench}_{corner}", "nominal" if k == 0 else f"sample_{k}")
+            write_draw_deck(folder, os.path.join(src, "run.sp"),
+                            os.path.abspath(os.path.join(src, "cells.spice")), flat, k > 0)
+            folders.append(folder)
+            tasks.append(folder)
+        plan.append((pt, members, flat, folders))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(lambda f: run_job(f, raw=False), tasks))
+    out = []
+    for pt, members, flat, folders in plan:
+        nominal = read_draws(folders[0], flat)
+        rows, zs, zall, by_group = [], {"mos": [], "res": [], "mim": []}, [], []
+        for k, folder in enumerate(folders[1:], start=1):
+            drawn = read_draws(folder, flat)
+            i, shares, zk = 0, [], []
+            for e, grp, srow in zip(DEVICES, members, pt["rows"]):
+                mem = []
+                for dev, sign in grp:
+                    z = draw_in_sigmas(dev, drawn[i], nominal[i])
+                    zs[dev.kind].append(z)
+                    zk.append(z)
+                    mem.append((sign, z))
+                    i += 1
+                shares.append((srow["s_pct"], mem))
+            zall.append(zk)
+            by_group.append([predicted_pct([sh]) for sh in shares])
+            meas = 100 * (pt["f_samples"][k - 1] * 1e9 / pt["f0"] - 1)
+            rows.append({"sample": k, "f_ghz": pt["f_samples"][k - 1], "meas_pct": meas,
+                         "pred_pct": predicted_pct(shares)})
+        meas = np.array([r["meas_pct"] for r in rows])
+        pred = np.array([r["pred_pct"] for r in rows])
+        # the prediction's variance over the samples = the groups' own variances + the cross
+        # terms (the samples' covariances of independent draws, zero on average)
+        g = np.array(by_group)
+        own = float(np.sum(np.var(g, axis=0, ddof=1)))
+        cmat = np.corrcoef(np.array(zall).T)
+        off = cmat[np.triu_indices(len(flat), 1)]
+        out.append({**pt, "samples": rows, "corr": float(np.corrcoef(meas, pred)[0, 1]),
+                    "sd_meas": float(np.std(meas, ddof=1)), "sd_pred": float(np.std(pred, ddof=1)),
+                    "sd_resid": float(np.std(meas - pred, ddof=1)),
+                    "sd_own": math.sqrt(own), "cross": float(np.var(pred, ddof=1)) - own,
+                    "zcorr": (float(np.mean(off)), float(np.std(off)), 1 / math.sqrt(len(rows) - 1)),
+                    "z_sd": {k: float(np.std(v, ddof=1)) for k, v in zs.items() if len(v) > 1}})
+    return {"points": out, "runs": len(tasks)}
+
+
+def read_budget(work: str, root: str) -> list[dict]:
+    """The budget's figures from its sensitivity runs' folders (as run_budget measured them)."""
+    out = []
+    for bench, corner, vctl in POINTS:
+        run = os.path.join(root, f"{bench}_{corner}")
+        src = os.path.join(run, "spec", bench, f"{corner}_sample_1")
+        net = base_deck(os.path.join(src, "run.sp"), "cells.spice")[0]
+        cells = subckts(open(os.path.join(src, "cells.spice")).read() + "\n" + net)
+        devs = [resolve(cells, e) for e in DEVICES]
+        base = os.path.join(work, f"{bench}_{corner}")
+        f0 = frequency(os.path.join(base, "nominal"), vctl)
+        rows = []
+        for k, dev in enumerate(devs, start=1):
+            folder = os.path.join(base, f"d{k:02d}")
+            sig = applied_sigma(folder, dev)
+            sv = frequency(folder, vctl) / f0 - 1
+            rows.append({"sigma": sig, "s_pct": 100 * sv, "share_pct": 100 * group_share(sv, dev.entry.n)})
+        out.append({"bench": bench, "corner": corner, "vctl": vctl, "run": run, "f0": f0, "devs": devs,
+                    "rows": rows, "f_samples": measured(run, bench, corner)})
+    return out
+
+
+def write_check(res: dict, csv: str, seconds: float, root: str) -> None:
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+    with open(csv, "w") as fh:
+        fh.write("# raksrc mismatch budget, sample check; generated by raksrc/mm_budget.py "
+                 f"(make mmbudget) on commit {commit} from the signoff sim runs in "
+                 f"{root}/<bench>_<corner>, the budget's sensitivity runs in {root}/sens and "
+                 f"{res['runs']} runs in {root}/draws that print each sample's draws; "
+                 f"{seconds:.0f} s wall time\n")
+        fh.write("# meas: f_k / f_nominal - 1 (%) of sample k as the bench measured it; pred: the "
+                 "linear budget's sum over its devices of s (at +1 sigma) x sign x the device's "
+                 "draw in that sample (in sigmas); last rows per point: correlation, sample "
+                 "standard deviations (n - 1) of meas, pred and meas - pred (%), and the "
+                 "standard deviation of all draws in sigmas by kind (1 if the budget's sigma is "
+                 "the kit's), the prediction's sd from the groups' own variances alone and the "
+                 "variance its cross terms add (the samples' covariances of independent draws), "
+                 "and the mean and sd of the draws' correlations between devices over the "
+                 "samples\n")
+        fh.write("point,sample,f_ghz,meas_pct,pred_pct\n")
+        for p in res["points"]:
+            name = f"{p['bench']} {p['corner']}"
+            for r in p["samples"]:
+                fh.write(f"{name},{r['sample']},{r['f_ghz']:.5f},{r['meas_pct']:+.3f},{r['pred_pct']:+.3f}\n")
+            fh.write(f"{name},correlation,,{p['corr']:.3f},\n")
+            fh.write(f"{name},sd,,{p['sd_meas']:.3f},{p['sd_pred']:.3f}\n")
+            fh.write(f"{name},sd of meas - pred,,{p['sd_resid']:.3f},\n")
+            fh.write(f"{name},sd of draws in sigmas," + ",".join(
+                f"{k} {v:.3f}" for k, v in p["z_sd"].items()) + ",\n")
+            fh.write(f"{name},pred sd from the groups' own variances,,,{p['sd_own']:.3f}\n")
+            fh.write(f"{name},pred variance from cross terms (%^2),,,{p['cross']:.2f}\n")
+            fh.write(f"{name},correlation of draws between devices: mean sd (expected 0 and),,"
+                     f"{p['zcorr'][0]:.4f} {p['zcorr'][1]:.3f},{p['zcorr'][2]:.3f}\n")
+    for p in res["points"]:
+        worst = max(p["samples"], key=lambda r: abs(r["meas_pct"] - r["pred_pct"]))
+        print(f"{p['bench']} {p['corner']}: correlation {p['corr']:.3f}, sd meas {p['sd_meas']:.2f} %, "
+              f"pred {p['sd_pred']:.2f} %, meas - pred {p['sd_resid']:.2f} %; largest miss sample "
+              f"{worst['sample']} ({worst['meas_pct']:+.2f} against {worst['pred_pct']:+.2f} %); draws in "
+              "sigmas: " + ", ".join(f"{k} {v:.2f}" for k, v in p["z_sd"].items())
+              + f"; pred sd from own variances {p['sd_own']:.2f} %, cross terms {p['cross']:+.1f} %^2; "
+              f"draws' correlation between devices {p['zcorr'][0]:+.3f} +- {p['zcorr'][1]:.3f} "
+              f"(expected 0 +- {p['zcorr'][2]:.3f})")
+
+
 def write_outputs(res: dict, csv: str, md: str, seconds: float, root: str) -> None:
     pts = res["points"]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -591,11 +821,14 @@ def main(argv: list[str]) -> int:
         k = args.index("--jobs")
         jobs = int(args[k + 1])
         del args[k:k + 2]
+    start = time.time()
+    if len(args) == 4 and args[0] == "check":
+        root, csv, before = args[1], args[2], float(args[3])
+        return m.run_step(lambda: write_check(run_check(root, jobs), csv, before + time.time() - start, root))
     if len(args) != 4:
         print(__doc__, file=sys.stderr)
         return 2
     root, csv, md, before = args[0], args[1], args[2], float(args[3])
-    start = time.time()
 
     def step():
         res = run_budget(root, jobs)

@@ -115,3 +115,24 @@ def test_perturbation_moves_the_kits_own_parameter():
     s = b.sigma_vt_mv("sky130_fd_pr__nfet_01v8", 16, 0.3) * 1e-3
     assert f"alter @m.xdut.xbias.xmv.msky130_fd_pr__nfet_01v8[delvto] = mmb_d0 + {s:.6e}" in lines
     assert b.perturbation(None) == []
+
+
+def test_draw_in_sigmas_and_the_linear_prediction():
+    cells = b.subckts(NET)
+    mv = b.resolve(cells, b.Entry("tail master", "xbias.xmv"))
+    s = b.sigma_vt_mv("sky130_fd_pr__nfet_01v8", 16, 0.3)
+    assert b.draw_in_sigmas(mv, [0.010 + 2 * s * 1e-3], [0.010]) == pytest.approx(2.0)
+    r = b.resolve(cells, b.Entry("R_dv", "xbias.xrdv"))
+    sr = b.sigma_res_high_po(0.35, 25, 22000, 600)
+    assert b.draw_in_sigmas(r, [22000 * (1 - sr) - 600 * sr, 600], [22000, 600]) == pytest.approx(-1.0)
+    c = b.resolve(cells, b.Entry("cap", b.Ring("mim", "o2p", "vdd")))
+    assert b.draw_in_sigmas(c, [1e-14 * (1 + 0.5 * b.sigma_mim(4.6, 4.6))], [1e-14]) == pytest.approx(0.5)
+    # two groups: a pair of opposite signs drawn at +1 and +1 sigma cancels; a single device adds
+    assert b.predicted_pct([(2.0, [(1, 1.0), (-1, 1.0)]), (-0.5, [(1, 2.0)])]) == pytest.approx(-1.0)
+
+
+def test_group_members_match_n():
+    for e in b.DEVICES:
+        assert len(e.members()) == e.n
+    with pytest.raises(ValueError):
+        b.Entry("bad", "xbias.xmv", 2).members()
