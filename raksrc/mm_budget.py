@@ -567,6 +567,23 @@ def run_budget(root: str, jobs: int) -> dict:
     return {"points": points, "runs": len(tasks)}
 
 
+def chance_of_spread(s_pct: list[float], n_samples: int, sd: float, sets: int = 100000,
+                     seed: int = 1) -> float:
+    """The share of sets of n_samples independent unit normal draws of every device (s_pct: each
+    device's f change at +1 sigma, one entry a device) whose predicted f spread (sample standard
+    deviation, n - 1) is at least sd: how rare the measured spread is for the linear budget.
+    Fixed seed."""
+    rng = np.random.default_rng(seed)
+    s = np.asarray(s_pct, dtype=float)
+    hits, done = 0, 0
+    while done < sets:
+        k = min(5000, sets - done)
+        pred = rng.standard_normal((k, n_samples, s.size)) @ s
+        hits += int(np.count_nonzero(np.std(pred, axis=1, ddof=1) >= sd))
+        done += k
+    return hits / sets
+
+
 def _probes(dev: Device) -> list[str]:
     """The simulator quantities that hold a device's mismatch draw."""
     if dev.kind == "mos":
@@ -682,6 +699,9 @@ def run_check(root: str, jobs: int) -> dict:
                     "sd_resid": float(np.std(meas - pred, ddof=1)),
                     "sd_own": math.sqrt(own), "cross": float(np.var(pred, ddof=1)) - own,
                     "zcorr": (float(np.mean(off)), float(np.std(off)), 1 / math.sqrt(len(rows) - 1)),
+                    "p_meas": chance_of_spread([r["s_pct"] for e, r in zip(DEVICES, pt["rows"])
+                                                for _ in range(e.n)], len(rows),
+                                               float(np.std(meas, ddof=1))),
                     "z_sd": {k: float(np.std(v, ddof=1)) for k, v in zs.items() if len(v) > 1}})
     return {"points": out, "runs": len(tasks)}
 
@@ -724,6 +744,8 @@ def write_check(res: dict, csv: str, seconds: float, root: str) -> None:
                  "standard deviation of all draws in sigmas by kind (1 if the budget's sigma is "
                  "the kit's), the prediction's sd from the groups' own variances alone and the "
                  "variance its cross terms add (the samples' covariances of independent draws), "
+                 "the chance that independent unit normal draws of every device (100000 sets of as "
+                 "many samples, numpy seed 1) give the linear budget a spread at least meas's, "
                  "and the mean and sd of the draws' correlations between devices over the "
                  "samples\n")
         fh.write("point,sample,f_ghz,meas_pct,pred_pct\n")
@@ -738,6 +760,8 @@ def write_check(res: dict, csv: str, seconds: float, root: str) -> None:
                 f"{k} {v:.3f}" for k, v in p["z_sd"].items()) + ",\n")
             fh.write(f"{name},pred sd from the groups' own variances,,,{p['sd_own']:.3f}\n")
             fh.write(f"{name},pred variance from cross terms (%^2),,,{p['cross']:.2f}\n")
+            fh.write(f"{name},chance of a spread at least meas's sd (linear budget; 100000 sets),,"
+                     f"{p['p_meas']:.4f},\n")
             fh.write(f"{name},correlation of draws between devices: mean sd (expected 0 and),,"
                      f"{p['zcorr'][0]:.4f} {p['zcorr'][1]:.3f},{p['zcorr'][2]:.3f}\n")
     for p in res["points"]:
@@ -748,7 +772,8 @@ def write_check(res: dict, csv: str, seconds: float, root: str) -> None:
               "sigmas: " + ", ".join(f"{k} {v:.2f}" for k, v in p["z_sd"].items())
               + f"; pred sd from own variances {p['sd_own']:.2f} %, cross terms {p['cross']:+.1f} %^2; "
               f"draws' correlation between devices {p['zcorr'][0]:+.3f} +- {p['zcorr'][1]:.3f} "
-              f"(expected 0 +- {p['zcorr'][2]:.3f})")
+              f"(expected 0 +- {p['zcorr'][2]:.3f}); chance of a 20-sample spread at least the "
+              f"measured: {p['p_meas']:.4f}")
 
 
 def write_outputs(res: dict, csv: str, md: str, seconds: float, root: str) -> None:

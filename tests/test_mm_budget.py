@@ -136,3 +136,11 @@ def test_group_members_match_n():
         assert len(e.members()) == e.n
     with pytest.raises(ValueError):
         b.Entry("bad", "xbias.xmv", 2).members()
+
+
+def test_chance_of_spread():
+    # one device of s = 1 %: the 20-sample sd exceeds 1 % about half the time, 2 % almost never
+    assert 0.35 < b.chance_of_spread([1.0], 20, 1.0, sets=20000) < 0.6
+    assert b.chance_of_spread([1.0], 20, 2.0, sets=20000) < 1e-3
+    # fixed seed: the same answer twice
+    assert b.chance_of_spread([1.0, 0.5], 20, 1.2, sets=5000) == b.chance_of_spread([1.0, 0.5], 20, 1.2, sets=5000)
