@@ -72,50 +72,141 @@ cut"). Figures: the CI run named in the README unless the line names another run
 | R7 the replica loop has no stability bench | `benches/replica_loop.sp` (Middlebrook injection at a 0 V probe source in `bias`, ring disabled), project row replica_pm >= 45 deg at every corner | **open at one corner**: 64.9 deg or more at tt, ss_hot, ss_cold and ff_cold; at ss_cold_rclow, 1.4 V control, the loop is open (no unity-gain crossing: the loads cannot carry the current at dV there, the OTA rests at its rail); pending, design failure note 22 |
 | R8 code and comments | the post-step entry is `python3 -m raksrc.benches BENCH` (measure.py imports nothing of the benches); cmlbuf's comments give the kit's sheet resistances | **fixed** |
 
-### Mismatch budget (design review R1)
+### Mismatch budget (design review R1, redone for R10 on the extracted ring)
 
-The share of sigma(f) from each matched group at the band's ends. Each sensitivity is one scratch
-run of the whole VCO with a 1 mV gate offset source in one device (or one resistor 1 % longer),
-with signoff's model header and ngspice mode, on the schematic of commit 6426c8e (wire loads of
-10 fF, delay capacitors 7.5 x 7.5 um; before the layout, so the extracted ring's figures differ a
-little). Sigma per device is the kit's Pelgrom figure over sqrt(W L) (nfet_01v8 3.36, nfet_01v8_lvt
-5.46, pfet_01v8 5.86, pfet_01v8_lvt 10.89 mV um; res_high_po 2.06 % um); a group of n alike
-devices counts sqrt(n) times one. Points: ff_cold and ss_cold_rclow at 0.2 V control, ss_hot at
-1.4 V (0.370, 0.413 and 1.618 GHz in those runs).
+The share of sigma(f) from each device that carries or mirrors a current that sets f, sets the
+swing, a node's capacitance or a line, at the three points of rows f_lo_mm and f_hi_mm: ff_cold
+and ss_cold_rclow at 0.2 V control (bench mm_lo), ss_hot at 1.4 V (bench mm_hi). Made by
+`make mmbudget` (`raksrc/mm_budget.py`; `docs/mm_budget.csv` and `docs/mm_budget_samples.csv`,
+generated files): signoff sim of both benches with their 20 fixed-seed samples on the cells of
+main (commit 05ac19e, cells as 8e2abc3's, the ring extracted and its fingers joined), then 168
+sensitivity runs, 2458 s in all on two ngspice runs at once. Each sensitivity run is sample 1's own
+deck (signoff's model header, corner, temperature and cells, in signoff's ngspice mode) with the
+kit's mismatch off and one device alone moved by one sigma of the kit's own draw, measured as the
+bench measures f (settling rule, window from 60 ns). A device's share is |f/f_nominal - 1| at
++1 sigma; a group of n alike devices (matched halves, the three stages, stage 2 moved) counts
+sqrt(n) times one.
 
-The table leaves out the latch line's copy chain (bias XMq, and the PMOS mirror XMpl/XMpl2 that
-feeds the latch master): scratch runs on the mm_lo bench's samples of the CI run of 4b3a456 show
-it carrying much of the spread at 0.2 V control (design failure notes, entry 30): a large part
-of why the table's sum falls short of the sigma the bench measures.
+What the kit draws (its mismatch statements in the continuous models, MC_MM_SWITCH): for a
+transistor only the threshold (delvto; the current-factor and oxide terms, mulu0 and deltox, are
+commented out in the kit, so there is no other term to cover), with sigma = A_vt/sqrt(w l mult),
+w the total width (3.356, 5.456, 5.856 and 10.89 mV um for nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+pfet_01v8_lvt); nfet_01v8 draws inside swx_vth, which its model multiplies by a geometry factor
+(1.19 at W=16 L=0.3, 1.29 at W=4 L=0.3, 1.38 at W=80 L=0.15), so its sigma is that much above the
+bare Pelgrom figure that issue 6's table used. The runs move the device's own delvto with an
+alter (nothing added to the netlist), so the term moved is exactly the kit's. res_high_po draws
+its body (2.06 % over sqrt(w l)) and its head (6.3 % over sqrt(w)) apart: one sigma of the whole
+resistor weighs each by its resistance at the corner (a ring load 0.52 %, against issue 6's
+0.44 % for the body alone). MIM capacitors 0.47 % over sqrt(w l).
 
-| Group (device offset) | n | sigma a device | sensitivity, %/mV (or %/%), ff_cold / ss_cold_rclow / ss_hot | share ff_cold 0.2 V (%) | share ss_cold_rclow 0.2 V (%) | share ss_hot 1.4 V (%) |
+| Group (device moved) | n | sigma a device | s at +1 sigma, % (ff_cold / ss_cold_rclow / ss_hot) | share ff_cold (%) | share ss_cold_rclow (%) | share ss_hot (%) |
 |---|---|---|---|---|---|---|
-| op-amp input device (opamp XM1) | 2 | 0.54 mV | -1.93 / -2.12 / -0.16 | 1.49 | 1.63 | 0.12 |
-| op-amp mirror load (opamp XM3) | 2 | 0.61 mV | -1.24 / -1.38 / -0.10 | 1.07 | 1.19 | 0.09 |
-| vi output mirror (vi XMO) | 2 | 0.35 mV | +0.90 / +1.07 / +0.36 | 0.45 | 0.53 | 0.18 |
-| I_off copy (bias XMpo) | 1 | 1.93 mV | -0.25 / -0.29 / -0.02 | 0.49 | 0.55 | 0.04 |
-| floor copy (bias XMpf) | 1 | 2.30 mV | +0.11 / +0.13 / +0.01 | 0.26 | 0.29 | 0.02 |
-| PMOS master (bias XMpm) | 1 | 1.36 mV | +0.15 / +0.17 / +0.02 | 0.21 | 0.23 | 0.02 |
-| tail master (bias XMv) | 1 | 1.53 mV | -2.04 / -2.22 / -0.67 | 3.12 | 3.40 | 1.03 |
-| one ring tail (dcell XMt) | 3 | 0.69 mV | +1.44 / +0.81 / +0.18 | 1.71 | 0.96 | 0.21 |
-| latch master (bias XMl) | 1 | 3.06 mV | +0.61 / +0.37 / +0.17 | 1.86 | 1.15 | 0.53 |
-| replica PMOS (bias XMrp) | 1 | 3.09 mV | -0.44 / -0.62 / -0.23 | 1.36 | 1.93 | 0.71 |
-| replica resistor (bias XRrp) | 1 | 0.44 % | +0.47 / +0.68 / +0.09 | 0.21 | 0.30 | 0.04 |
-| replica tail copy (bias XMrt) | 1 | 0.69 mV | +1.22 / +1.85 / +0.66 | 0.84 | 1.27 | 0.45 |
-| replica OTA input (bias XMa) | 2 | 0.84 mV | -0.21 / -0.25 / -0.07 | 0.24 | 0.30 | 0.08 |
-| replica OTA load (bias XMla) | 4 | 5.45 mV | +0.10 / +0.13 / +0.04 | 1.07 | 1.44 | 0.43 |
-| swing reference R_dv (bias XRdv) | 1 | 0.70 % | -0.83 / -0.95 / -0.39 | 0.58 | 0.66 | 0.27 |
-| one ring load PMOS (dcell XMp1) | 6 | 3.09 mV | +0.22 / +0.31 / +0.12 | 1.67 | 2.37 | 0.88 |
-| one ring load resistor (dcell XRp1) | 6 | 0.44 % | -0.26 / -0.30 / -0.04 | 0.28 | 0.32 | 0.05 |
-| one ring pair device (dcell XM1) | 6 | 2.88 mV | -0.00 / -0.00 / +0.00 | 0.00 | 0.01 | 0.00 |
-| one ring latch device (dcell XM5) | 6 | 3.52 mV | -0.00 / -0.00 / -0.00 | 0.01 | 0.01 | 0.00 |
-| **root-sum-square** | | | | **5.2** | **5.7** | **1.8** |
+| op-amp input device (vi.opamp XM1, XM2) | 2 | 0.54 mV | -0.949 / -1.051 / -0.077 | 1.34 | 1.49 | 0.11 |
+| op-amp mirror load (vi.opamp XM3, XM4) | 2 | 0.61 mV | +0.748 / +0.830 / +0.061 | 1.06 | 1.17 | 0.09 |
+| op-amp second stage (vi.opamp XM5) | 1 | 0.43 mV | +0.020 / +0.015 / +0.001 | 0.02 | 0.02 | 0.00 |
+| op-amp second-stage source (vi.opamp XM6) | 1 | 2.72 mV | +0.057 / +0.051 / +0.003 | 0.06 | 0.05 | 0.00 |
+| divider upper units (vi XRD1, XRD2) | 2 | 0.123 / 0.123 / 0.123 % | -0.052 / -0.057 / -0.030 | 0.07 | 0.08 | 0.04 |
+| divider lower unit (vi XRD3) | 1 | 0.123 / 0.123 / 0.123 % | +0.105 / +0.114 / +0.059 | 0.11 | 0.11 | 0.06 |
+| R_off (vi XROF) | 1 | 0.163 / 0.163 / 0.162 % | -0.030 / -0.031 / -0.003 | 0.03 | 0.03 | 0.00 |
+| R_vi units (vi XRV1, XRV2) | 2 | 0.163 / 0.163 / 0.162 % | -0.089 / -0.099 / -0.057 | 0.13 | 0.14 | 0.08 |
+| output mirror (vi XMD, XMO) | 2 | 0.35 mV | +0.268 / +0.322 / +0.093 | 0.38 | 0.46 | 0.13 |
+| output mirror cascodes (vi XMDC, XMOC) | 2 | 0.86 mV | +0.034 / +0.055 / +0.012 | 0.05 | 0.08 | 0.02 |
+| cascode-gate diode (vi XMRB) | 1 | 3.85 mV | +0.025 / +0.009 / -0.000 | 0.03 | 0.01 | 0.00 |
+| iref diode (bias XMr) | 1 | 0.76 mV | -1.049 / -1.146 / -0.297 | 1.05 | 1.15 | 0.30 |
+| PMOS master's NMOS feed (bias XMn1) | 1 | 0.76 mV | +0.325 / +0.327 / +0.029 | 0.32 | 0.33 | 0.03 |
+| PMOS master (bias XMpm) | 1 | 1.36 mV | +0.129 / +0.167 / +0.014 | 0.13 | 0.17 | 0.01 |
+| PMOS master cascode (bias XMpmc) | 1 | 5.44 mV | +0.101 / +0.095 / +0.010 | 0.10 | 0.10 | 0.01 |
+| I_off copy (bias XMpo) | 1 | 1.93 mV | -0.314 / -0.400 / -0.031 | 0.31 | 0.40 | 0.03 |
+| I_off copy cascode (bias XMpoc) | 1 | 7.70 mV | -0.151 / -0.169 / -0.019 | 0.15 | 0.17 | 0.02 |
+| floor copy (bias XMpf) | 1 | 2.30 mV | +0.166 / +0.210 / +0.017 | 0.17 | 0.21 | 0.02 |
+| floor copy cascode (bias XMpfc) | 1 | 9.20 mV | +0.095 / +0.112 / +0.011 | 0.09 | 0.11 | 0.01 |
+| vbnc feed (bias XMpn) | 1 | 0.61 mV | +0.002 / -0.002 / -0.003 | 0.00 | 0.00 | 0.00 |
+| vbnc diode (bias XMbc) | 1 | 1.99 mV | +0.010 / -0.007 / -0.012 | 0.01 | 0.01 | 0.01 |
+| vbnci feed (bias XMpi) | 1 | 1.36 mV | -0.015 / -0.010 / +0.004 | 0.02 | 0.01 | 0.00 |
+| vbnci diode (bias XMbi) | 1 | 6.01 mV | -0.101 / -0.053 / +0.022 | 0.10 | 0.05 | 0.02 |
+| tail master (bias XMv) | 1 | 1.83 mV | +3.743 / +4.070 / +1.172 | 3.74 | 4.07 | 1.17 |
+| tail master cascode (bias XMvc) | 1 | 3.08 mV | +0.098 / +0.106 / +0.071 | 0.10 | 0.11 | 0.07 |
+| latch chain NMOS copy (bias XMq) | 1 | 3.96 mV | +2.062 / +1.198 / +0.596 | 2.06 | 1.20 | 0.60 |
+| latch chain copy cascode (bias XMqc) | 1 | 6.89 mV | +0.058 / +0.034 / +0.037 | 0.06 | 0.03 | 0.04 |
+| latch chain PMOS diode (bias XMpl) | 1 | 5.44 mV | +1.568 / +1.004 / +0.404 | 1.57 | 1.00 | 0.40 |
+| latch chain PMOS copy (bias XMpl2) | 1 | 5.44 mV | -1.644 / -1.096 / -0.421 | 1.64 | 1.10 | 0.42 |
+| latch master (bias XMl) | 1 | 3.96 mV | -2.272 / -1.342 / -0.618 | 2.27 | 1.34 | 0.62 |
+| latch master cascode (bias XMlc) | 1 | 6.89 mV | -0.068 / -0.037 / -0.040 | 0.07 | 0.04 | 0.04 |
+| replica PMOS (bias XMrp) | 1 | 3.09 mV | -1.141 / -1.629 / -0.586 | 1.14 | 1.63 | 0.59 |
+| replica resistor (bias XRrp) | 1 | 0.517 / 0.517 / 0.511 % | +0.242 / +0.349 / +0.047 | 0.24 | 0.35 | 0.05 |
+| replica tail copy (bias XMrt) | 1 | 0.80 mV | -0.861 / -1.277 / -0.475 | 0.86 | 1.28 | 0.48 |
+| replica tail copy cascode (bias XMrtc) | 1 | 1.34 mV | -0.024 / -0.036 / -0.030 | 0.02 | 0.04 | 0.03 |
+| replica latch copy (bias XMrl) | 1 | 1.28 mV | -0.719 / -0.850 / -0.298 | 0.72 | 0.85 | 0.30 |
+| replica latch copy cascode (bias XMrlc) | 1 | 2.14 mV | -0.021 / -0.023 / -0.018 | 0.02 | 0.02 | 0.02 |
+| swing reference sink (bias XMn5) | 1 | 0.76 mV | +0.770 / +0.857 / +0.270 | 0.77 | 0.86 | 0.27 |
+| swing reference R_dv (bias XRdv) | 1 | 0.740 / 0.742 / 0.739 % | -0.598 / -0.675 / -0.268 | 0.60 | 0.67 | 0.27 |
+| replica OTA input (bias XMa, XMb) | 2 | 0.86 mV | +0.167 / +0.200 / +0.055 | 0.24 | 0.28 | 0.08 |
+| replica OTA PMOS mirrors (bias XMla, XMlo, XMlb, XMlm) | 4 | 3.85 mV | +0.369 / +0.512 / +0.141 | 0.74 | 1.02 | 0.28 |
+| replica OTA NMOS mirror (bias XMnb, XMno) | 2 | 1.84 mV | +0.340 / +0.407 / +0.111 | 0.48 | 0.58 | 0.16 |
+| replica OTA tail (bias XMn3) | 1 | 0.76 mV | +0.001 / +0.003 / +0.002 | 0.00 | 0.00 | 0.00 |
+| vbn/vbl bypass switch (lfilt XSbn, XSbl) | 2 | 2.88 mV | +0.005 / +0.002 / +0.000 | 0.01 | 0.00 | 0.00 |
+| vbn/vbl C_f switch (lfilt XScn, XScl) | 2 | 4.07 mV | -0.001 / -0.001 / -0.000 | 0.00 | 0.00 | 0.00 |
+| ring tail (dcell XMt) | 3 | 0.80 mV | -0.379 / -0.229 / -0.054 | 0.66 | 0.40 | 0.09 |
+| ring tail cascode (dcell XMtc) | 3 | 1.34 mV | -0.011 / -0.007 / -0.005 | 0.02 | 0.01 | 0.01 |
+| ring latch tail (dcell XMl) | 3 | 1.28 mV | +0.474 / +0.417 / +0.165 | 0.82 | 0.72 | 0.29 |
+| ring latch cascode (dcell XMlc) | 3 | 2.14 mV | +0.014 / +0.013 / +0.013 | 0.02 | 0.02 | 0.02 |
+| ring load PMOS (dcell XMp1, XMp2) | 6 | 3.09 mV | +0.186 / +0.270 / +0.095 | 0.46 | 0.66 | 0.23 |
+| ring load resistor (dcell XRp1, XRp2) | 6 | 0.519 / 0.519 / 0.513 % | -0.045 / -0.050 / -0.007 | 0.11 | 0.12 | 0.02 |
+| ring delay capacitor (dcell XCp, XCn) | 6 | 0.102 % | -0.003 / -0.003 / -0.003 | 0.01 | 0.01 | 0.01 |
+| ring pair device (dcell XM1, XM2) | 6 | 2.88 mV | +0.001 / -0.000 / +0.001 | 0.00 | 0.00 | 0.00 |
+| ring latch device (dcell XM5, XM6) | 6 | 3.52 mV | +0.001 / +0.002 / +0.002 | 0.00 | 0.00 | 0.00 |
+| start kick bottom (ring XMk1) | 1 | 0.80 mV | +0.000 / +0.000 / +0.000 | 0.00 | 0.00 | 0.00 |
+| **root-sum-square** | | | | **6.23** | **6.04** | **1.91** |
+| measured sigma/mean (20 samples, n - 1) | | | | 9.09 | 8.84 | 2.86 |
+| budget / measured | | | | 0.69 | 0.68 | 0.67 |
 
-The budget's sum (5.2 to 5.7 % at 0.2 V, 1.8 % at 1.4 V) is below what the 20-sample runs show
-(about 8 % and 2.7 %): devices not in the table (cascodes, the kick, switches) and one outlying
-sample (seed 17, 3 sigma) make the rest. The largest shares name the next repairs: the tail and
-latch masters (weak inversion at 0.2 V: a larger master at the same current density), the near-
-threshold PMOS loads and their replica (lower gm/I), the op-amp.
+The root-sum-square is 6.23 % at ff_cold, 6.04 % at ss_cold_rclow and 1.91 % at ss_hot. The 20
+samples give sigma/mean 9.09, 8.84 and 2.86 % (sample standard deviation, n - 1: the sigma that
+signoff prints, 0.0334, 0.0358 and 0.047 GHz). The budget is 0.69, 0.68 and 0.67 of the measured
+sigma, 31 to 33 % short: outside the 20 % window at all three points.
+
+No device that sets f is missing. The sample check prints each sample's draws of the budget's 101
+devices from that sample's own deck. For each sample, the linear budget's sum of s x draw
+predicts the change in f (correlation 0.998, 0.996 and 1.000; rms miss 0.67, 0.90 and 0.03 %).
+The largest miss is seed 17 at ss_cold_rclow: +25.3 % measured against +21.9 % predicted, the
+curvature at 2.5 sigma. The draws are the kit's: their standard deviation is 0.99 sigma for
+thresholds and 1.04 for resistors. They are also independent: the correlation between devices
+over the 20 samples is -0.004 +- 0.228, against 0 +- 0.229 expected.
+
+What the root-sum-square leaves out is how these 20 seeds happen to line up. The groups' own
+variances in the 20 samples give 6.58, 6.24 and 2.04 %. The cross terms (covariances of
+independent draws that arise by chance over 20 samples) add 31, 28 and 4 %^2. The three points
+share that one chance: the same seeds draw the same offsets at every corner. Such a spread is
+rare for this budget: 0.38, 0.35 and 0.16 % of 100000 fixed-seed sets of 20 samples reach it. Seed
+17 is above 0.45 GHz at both low points. It draws the tail master at +2.55 sigma and the replica
+PMOS at -2.48 sigma, and both raise f: together they give 12.4 of its predicted 21.0 % at ff_cold.
+
+The largest shares and the next repairs (design review R10):
+- **Tail master** (bias XMv): 3.74, 4.07 and 1.17 %, the largest single device at every point.
+  It runs in weak inversion at I_T/5, W=16 L=0.3 (1.83 mV, with the model's factor of 1.19). Four
+  times its area halves its share. It shares W/L and L with the ring's tail bottoms, so both need
+  the longer L, and the bottoms' gate charge on the line then needs note 41's buffered master
+  (design failure notes 32B, 41).
+- **Latch line** (bias XMq, XMpl, XMpl2, XMl): 3.82, 2.33 and 1.04 % together, each device 1.0 to
+  2.3 % at 0.2 V. This is the chain that issue 6's table left out, and it is the second largest.
+  Taking vbl from the tail master's gate (beta by drawn ratio, note 31B) removes all four; the
+  latch current then follows the master's draw.
+- **Load replica** (bias XMrp, XRrp, XMrt, XMrl and the OTA): 1.86, 2.57 and 0.88 %. The replica
+  PMOS (1.14 and 1.63 %, 3.09 mV near threshold) and its tail and latch copies are each one copy
+  against the ring's three stages. It is the second largest group at ss_cold_rclow. The repair is
+  more area in the replica and in the OTA's mirrors (0.74 and 1.02 %).
+- **Swing reference** (iref diode XMr, its sink XMn5, R_dv): 1.43, 1.58 and 0.48 %. The iref
+  diode (1.05 and 1.15 %) was not in issue 6's table: it mirrors into R_dv's sink as well as into
+  the PMOS master's feed. The repair is more area for XMr and XMn5 (W=10 L=2, 0.76 mV).
+- **Op-amp** (vi): 1.71, 1.90 and 0.14 % (pair 1.34 and 1.49, loads 1.06 and 1.17). At 0.2 V its
+  offset falls on the 33 mV across R_vi.
+- **Ring**: 1.15, 1.06 and 0.38 % (tails 0.66, latch tails 0.82, loads 0.46 at ff_cold). The
+  pair and latch devices, the delay capacitors, the cascodes, the line-filter switches and the
+  kick (off in the window) each stay under 0.03 %.
+
+With the tail master at four times the area and the latch line gone, the table's arithmetic (not
+a run) leaves about 3.7 % at ff_cold and 4.3 % at ss_cold_rclow. The master's share would grow
+somewhat, because the latch tails would then follow it.
 
 ## Review of the landed design (issue 12)
 
@@ -126,7 +217,7 @@ Findings R9 to R14 and the lesser points of the review held on the design of iss
 | Finding | What answers it | Status |
 |---|---|---|
 | R9 lines left stale at enable after power-up or a control change | `benches/wake.sp` with `raksrc/wake.py`: supply and iref ramped up, en raised 100 and 300 ns later; the control stepped 0.2 to 1.4 V and back while en is low, en raised 200 ns later; both control ends, five corners; rows wake_settle_fault, wake_stuck, wake_apart; en-low runs that give the least en-low time after power-up and after a step (datasheet; a run that does not settle by its end gives no figure and no longer voids the rows). The circuit change tried (a slew boost on the replica OTA, the latch chain at I_T/5: design failure notes 31A to 33A) shortened the least en-low time but met no row, and was not kept; this stop's line sequence and replica OTA at 20 uA (notes 40, 42) shortened it again but were made for the settling rule at enable, not for this row | **open**: every wake row missed at every corner (the lines off by up to 983 mV; least en-low time 1.74 to 2.52 us after power-up at tt, ff_cold and ss_cold_rclow, longer than 4 us at ss_hot and ss_cold; 1.16 to 2.42 us after a step at the five corners); pending rows wake_settle_fault, wake_stuck, wake_apart. The datasheet states the least en-low time and that a control step settles in 7 to 8 line time constants |
-| R10 the bottom of the band over mismatch | attempts in design failure notes 31B to 37B and 41: the latch line tied to the tail master's gate (beta by drawn ratio), tail and latch bottoms and the master at twice the area, wider loads and replica, larger load resistors. Branch commit 023d380 met f_lo_mm (ff_cold 0.354 to 0.406 GHz, 4.0 %; ss_cold_rclow 0.353 to 0.423 GHz, 5.5 %) in its own runs but left vbp unsettled at ss_hot (note 35B); with this stop's line sequence vbp settles, but start-up takes 15 to 27 ns at the top of the band (21.9 ns at tt) and stage 1 is 0.195 V apart at ff_cold (note 41), so it was not kept | **open**: f_lo_mm 0.299 to 0.460 GHz at ff_cold and 0.335 to 0.515 GHz at ss_cold_rclow (sigma/mean 8.9 and 8.6 %), one sample above 0.45 at each; f_hi_mm met (1.538 to 1.766 GHz, 2.8 %); pending. The mismatch budget above is still issue 6's (not redone on the extracted ring) |
+| R10 the bottom of the band over mismatch | attempts in design failure notes 31B to 37B and 41: the latch line tied to the tail master's gate (beta by drawn ratio), tail and latch bottoms and the master at twice the area, wider loads and replica, larger load resistors. Branch commit 023d380 met f_lo_mm (ff_cold 0.354 to 0.406 GHz, 4.0 %; ss_cold_rclow 0.353 to 0.423 GHz, 5.5 %) in its own runs but left vbp unsettled at ss_hot (note 35B); with this stop's line sequence vbp settles, but start-up takes 15 to 27 ns at the top of the band (21.9 ns at tt) and stage 1 is 0.195 V apart at ff_cold (note 41), so it was not kept | **open**: f_lo_mm 0.299 to 0.460 GHz at ff_cold and 0.335 to 0.515 GHz at ss_cold_rclow (sigma/mean 8.9 and 8.6 %), one sample above 0.45 at each; f_hi_mm met (1.538 to 1.766 GHz, 2.8 %); pending. The mismatch budget above is redone on the extracted ring (make mmbudget): its root-sum-square (6.23, 6.04 and 1.91 %) is 0.67 to 0.69 of the 20 samples' sigma; the sample check predicts every sample from its own draws and puts the rest on these seeds' chance alignment; its largest shares (tail master, latch line, replica) name the repairs |
 | R11 the output swing follows the poly and iref | `cmlbuf`: a gain stage with capacitive source degeneration between pre-driver and output pair, every tail one device of nf unit fingers (no `m=`); `benches/swing_iref.sp` (control 0.2, 0.4 and 1.4 V at iref 19 and 21 uA), project row swing_iref; mm_lo and mm_hi print the swing; the datasheet states iref's tolerance (+-5 %); the line sequence of note 40 settles vbp at ss_hot, 21 uA, 0.2 V | **fixed**: least swing over the five corners 298.8 mVpp (ss_cold_rclow; 206.6 before the gain stage), 278.4 mVpp over iref +-5 % at the five corners (swing_iref met, ss_hot 424.4); over the operating range see the grid (README, results). The third harmonic's margin shrank (model -18.0 dBc at ss_cold against -15) |
 | R12 the replica loop open at the top of the band at ss_cold_rclow | wider loads and replica (note 33B) close the loop there (50.9 to 57.6 deg at the five corners, in 023d380 and again with this stop's line sequence, note 41) but cost the settling at ss_hot (35B) or the start-up (41); not kept. The OTA's tail went to 20 uA for vbp's settling (note 40), which lowered the margins (ff_cold 50.6 deg) | **open**: replica_pm has no figure at ss_cold_rclow (the loop is open at 1.4 V); 50.6 deg or more elsewhere; pending |
 | R13 standby current 3.6 to 6.3 mA | not attempted in issue 12: analysis in the pending row `budgets` (the kick must sink about I_T at the top of the band to hold stage 1 0.2 V apart with the loads at vbp, and the replica must run while en is low for R9) | **open** (pending row `budgets`): 3.6 to 6.3 mA at the worse of 1.4 V and vdd control (limits bench) |
