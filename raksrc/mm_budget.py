@@ -31,8 +31,8 @@ not enter):
     g = 1 except for nfet_01v8, whose draw sits inside swx_vth, which the model multiplies by
     (0.008 8/l + 0.992)(0.035 7/w + 0.965)(0.001 56/(w l) + 0.999): 1.19 for the tail master
     (W=16 L=0.3), 1.38 for a ring tail cascode (W=80 L=0.15).
-    The run moves the device's own delvto, exactly the kit's term (a gate offset source would add
-    the source-to-body difference of a shifted threshold).
+    The run moves the device's own delvto, exactly the kit's term (a gate offset source matches it
+    only to first order, and moves the gate's charge with it).
   - res_high_po: body sheet resistance x (1 + 2.06 % N / sqrt(w l mult)) and head resistance
     x (1 + 6.3 % N' / sqrt(w mult)), two draws: one sigma of the whole resistor is
     sqrt((sb Rb)^2 + (sh Rh)^2), applied to its body (Rb, Rh read from the simulator at the corner).
@@ -376,17 +376,17 @@ def resolve(cells: dict[str, list[Inst]], e: Entry, top: str = "raksrc", prefix:
             path += "." + name
             if k < len(names) - 1:
                 sub = inst.model
-    model = inst.model
-    p = inst.params
+    if isinstance(e.where, Ring):
+        path = f"{path}.{inst.name}"
+    model, p = inst.model, inst.params
+    if "m" in p:
+        raise ValueError(f"{e.group}: {path} has m=, whose copies share one draw")
     w = p.get("w", float("nan"))
     mt = re.match(r"^(sky130_fd_pr__res_high_po)_(\d+)p(\d+)$", model)
     if mt:      # the kit's fixed-width wrapper: res_high_po_1p41 holds x0, a res_high_po w=1.41
         w = float(f"{mt.group(2)}.{mt.group(3)}")
         model = mt.group(1)
-        if not isinstance(e.where, Ring):
-            path += ".x0"
-    if isinstance(e.where, Ring):
-        path = f"{path}.{inst.name}" + (".x0" if mt else "")
+        path += ".x0"
     dev = Device(e, path, model, w, p.get("l", float("nan")), p.get("nf", 1.0), p.get("mult", 1.0))
     if not (np.isfinite(dev.w) and np.isfinite(dev.l)):
         raise ValueError(f"{e.group}: {dev.path} has no w or l")

@@ -144,3 +144,10 @@ def test_chance_of_spread():
     assert b.chance_of_spread([1.0], 20, 2.0, sets=20000) < 1e-3
     # fixed seed: the same answer twice
     assert b.chance_of_spread([1.0, 0.5], 20, 1.2, sets=5000) == b.chance_of_spread([1.0, 0.5], 20, 1.2, sets=5000)
+
+
+def test_m_copies_are_refused():
+    cells = b.subckts(".subckt bias vdd vss\nXMv a b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 m=4\n.ends bias\n"
+                      ".subckt raksrc vdd vss\nxbias vdd vss bias\n.ends raksrc\n")
+    with pytest.raises(ValueError):
+        b.resolve(cells, b.Entry("copies", "xbias.xmv"))
