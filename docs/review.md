@@ -161,9 +161,11 @@ resistor weighs each by its resistance at the corner (a ring load 0.52 %, agains
 | budget / measured | | | | 0.69 | 0.68 | 0.67 |
 
 The root-sum-square is 6.23 % at ff_cold, 6.04 % at ss_cold_rclow and 1.91 % at ss_hot. The 20
-samples give sigma/mean 9.09, 8.84 and 2.86 % (sample standard deviation, n - 1: the sigma that
-signoff prints, 0.0334, 0.0358 and 0.047 GHz). The budget is 0.69, 0.68 and 0.67 of the measured
-sigma, 31 to 33 % short: outside the 20 % window at all three points.
+samples give sigma/mean 9.09, 8.84 and 2.86 %. That is the sample standard deviation (n - 1),
+the sigma that signoff prints (0.0334, 0.0358 and 0.047 GHz). Over n, as the review of the
+landed design below quotes them, they are 8.86, 8.61 and 2.79 %. The budget is 0.69, 0.68 and
+0.67 of the measured sigma (0.70, 0.70 and 0.69 over n): 30 to 33 % short, outside the 20 %
+window at all three points.
 
 No device that sets f is missing. The sample check prints each sample's draws of the budget's 101
 devices from that sample's own deck. For each sample, the linear budget's sum of s x draw
@@ -183,10 +185,10 @@ PMOS at -2.48 sigma, and both raise f: together they give 12.4 of its predicted 
 
 The largest shares and the next repairs (design review R10):
 - **Tail master** (bias XMv): 3.74, 4.07 and 1.17 %, the largest single device at every point.
-  It runs in weak inversion at I_T/5, W=16 L=0.3 (1.83 mV, with the model's factor of 1.19). Four
-  times its area halves its share. It shares W/L and L with the ring's tail bottoms, so both need
-  the longer L, and the bottoms' gate charge on the line then needs note 41's buffered master
-  (design failure notes 32B, 41).
+  At the bottom of the band it runs in weak inversion at I_T/5, W=16 L=0.3 (1.83 mV, with the
+  model's factor of 1.19). Four times its area halves its share. It shares W/L and L with the
+  ring's tail bottoms, so both need the longer L, and the bottoms' gate charge on the line then
+  needs note 41's buffered master (design failure notes 32B, 41).
 - **Latch line** (bias XMq, XMpl, XMpl2, XMl): 3.82, 2.33 and 1.04 % together, each device 1.0 to
   2.3 % at 0.2 V. This is the chain that issue 6's table left out, and it is the second largest.
   Taking vbl from the tail master's gate (beta by drawn ratio, note 31B) removes all four; the
