@@ -176,8 +176,8 @@ On a fresh clone:
                  # in its last run, of 8e2abc3)
     make mmbudget # the mismatch budget of the band's ends: mm_lo (ff_cold, ss_cold_rclow) and
                  # mm_hi (ss_hot) with their 20 samples, one sensitivity run a device at each,
-                 # then docs/mm_budget.csv and the sample check docs/mm_budget_samples.csv (2458 s
-                 # plus 28 s at two ngspice runs at once in its last run, of 05ac19e)
+                 # then docs/mm_budget.csv and the sample check docs/mm_budget_samples.csv (2500 s
+                 # at two ngspice runs at once in its last run, of a1509b6)
     make layout  # the ring core: build/gds/ring.gds, Magic's netlist of it and the joined
                  # netlist build/joined/ring.spice (none committed)
 

@@ -79,8 +79,9 @@ swing, a node's capacitance or a line, at the three points of rows f_lo_mm and f
 and ss_cold_rclow at 0.2 V control (bench mm_lo), ss_hot at 1.4 V (bench mm_hi). Made by
 `make mmbudget` (`raksrc/mm_budget.py`; `docs/mm_budget.csv` and `docs/mm_budget_samples.csv`,
 generated files): signoff sim of both benches with their 20 fixed-seed samples on the cells of
-main (commit 05ac19e, cells as 8e2abc3's, the ring extracted and its fingers joined), then 168
-sensitivity runs, 2458 s in all on two ngspice runs at once. Each sensitivity run is sample 1's own
+main (commit a1509b6, cells as 8e2abc3's, the ring extracted and its fingers joined), then 168
+sensitivity runs, 2468 s in all on two ngspice runs at once, and the sample check's 63 runs in
+27 s (an earlier run of the same steps on 05ac19e gave every figure the same). Each sensitivity run is sample 1's own
 deck (signoff's model header, corner, temperature and cells, in signoff's ngspice mode) with the
 kit's mismatch off and one device alone moved by one sigma of the kit's own draw, measured as the
 bench measures f (settling rule, window from 60 ns). A device's share is |f/f_nominal - 1| at
