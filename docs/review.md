@@ -78,15 +78,16 @@ The share of sigma(f) from each device that carries or mirrors a current that se
 swing, a node's capacitance or a line, at the three points of rows f_lo_mm and f_hi_mm: ff_cold
 and ss_cold_rclow at 0.2 V control (bench mm_lo), ss_hot at 1.4 V (bench mm_hi). Made by
 `make mmbudget` (`raksrc/mm_budget.py`; `docs/mm_budget.csv` and `docs/mm_budget_samples.csv`,
-generated files): signoff sim of both benches with their 20 fixed-seed samples on the cells of
-main (commit a1509b6, cells as 8e2abc3's, the ring extracted and its fingers joined), then 168
-sensitivity runs, 2468 s in all on two ngspice runs at once, and the sample check's 63 runs in
-27 s (an earlier run of the same steps on 05ac19e gave every figure the same). Each sensitivity run is sample 1's own
-deck (signoff's model header, corner, temperature and cells, in signoff's ngspice mode) with the
-kit's mismatch off and one device alone moved by one sigma of the kit's own draw, measured as the
-bench measures f (settling rule, window from 60 ns). A device's share is |f/f_nominal - 1| at
-+1 sigma; a group of n alike devices (matched halves, the three stages, stage 2 moved) counts
-sqrt(n) times one.
+generated files) on commit a1509b6, whose cells are 8e2abc3's, with the ring extracted and its
+fingers joined. The run was signoff sim of both benches with their 20 fixed-seed samples, then
+168 sensitivity runs (2468 s in all, two ngspice runs at once), then the sample check's 63 runs
+(27 s). An earlier run of the same steps on 05ac19e gave every figure the same.
+
+Each sensitivity run is sample 1's own deck (signoff's model header, corner, temperature and
+cells, in signoff's ngspice mode) with the kit's mismatch off and one device alone moved by one
+sigma of the kit's own draw. f is measured as the bench measures it (settling rule, window from
+60 ns). A device's share is |f/f_nominal - 1| at +1 sigma. A group of n alike devices (matched
+halves, or the three stages with stage 2 moved) counts sqrt(n) times one.
 
 What the kit draws (its mismatch statements in the continuous models, MC_MM_SWITCH): for a
 transistor only the threshold (delvto; the current-factor and oxide terms, mulu0 and deltox, are
