@@ -6,8 +6,7 @@
 *   ibias : the op-amp's bias diode; bias SINKS 20 uA out of it
 * I_vi = (vctl/3 - I_off (R_off + R_vi)) / R_vi = vctl / (3 R_vi) - 15 uA with R_vi = 2.2 kohm, R_off = 1.1 kohm
 * (15 / 106 / 197 uA at 0.2 / 0.8 / 1.4 V, tt). Always on (no enable).
-* Supply current besides I_vi: op-amp 100 uA, divider <= 20 uA, cascode-gate replica 2 x I_vi / 8,
-* cascode-gate buffer 60 uA.
+* Supply current besides I_vi: op-amp 100 uA, divider <= 20 uA, cascode-gate replica 2 x I_vi / 8.
 * Mismatch (design review R1): at 0.2 V control only ~34 mV sits across R_vi, so every device that
 * matters is sized by area from the kit's Vt mismatch, A/sqrt(W L) a device (A = 10.9 mV um for
 * pfet_01v8_lvt); resistors from the kit's 2.06 % um (body) and 6.3 % sqrt(um) (head) figures.
@@ -38,10 +37,6 @@ XMOC iout vcg om vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=16 ad=24 as=27.6 p
 * --- cascode gate: vcg = vdd - V_SG(XMRB) at I_vi / 8, so XMD/XMO's V_SD = V_SG(XMRB) - V_SG(XMDC) ---
 XMRC rc vd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=4 nf=2 ad=4.5 as=5.2 pd=34 ps=39  $ 1/8 copy of I_vi for the replica sink
 XNRD rc rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ NMOS diode of the replica current
-XNRS vcgi rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ sinks I_vi / 8 through XMRB; its V_DS (vcg) stays >= 0.35 V
-XMRB vcgi vcgi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1  $ dense diode (W/L=2 at I_vi/8 against the cascodes' 160 at I_vi): XMD/XMO's V_SD is 0.17 V at the bottom to 0.45 V at the top, between their V_SDsat and V_SG(XMD) - V_SDsat(XMDC)
-XMBs bs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ; 20 uA copy of the op-amp's bias diode for the cascode-gate buffer's sink
-XNBs bs bs vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ; NMOS diode of that copy
-XMCf vdd vcgi vcg vss sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 nf=1 ; cascode-gate buffer (design review R9): native follower from the dense diode XMRB to the cascodes' 2 pF of gate, which the diode's I_vi/8 (2 uA at the bottom) moved at 1 mV/ns after power-up and with about 45 ns after a step; its offset moves both cascodes' gates alike (XMD and XMO keep equal V_SD); W=10 at 40 uA puts V_GS near 0 (XMD's V_SD 0.135 V at tt, 0.147 at ss_cold against 0.155 and 0.125 with the diode alone)
-XNCs vcg bs vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ; follower's sink, 40 uA
+XNRS vcg rc vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1  $ sinks I_vi / 8 through XMRB; its V_DS (vcg) stays >= 0.35 V
+XMRB vcg vcg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1  $ dense diode (W/L=2 at I_vi/8 against the cascodes' 160 at I_vi): XMD/XMO's V_SD is 0.17 V at the bottom to 0.45 V at the top, between their V_SDsat and V_SG(XMD) - V_SDsat(XMDC); a native follower between this diode and the cascode gates (to speed vcg after a step) moved that V_SD by its V_GS and bent I_vi at the bottom of the band by 1 % at ss_hot (failure note 48): not kept
 .ends vi
