@@ -563,7 +563,7 @@ main); what main kept of each is said at the end of this section.
     runs give start-up 7.58 ns at ss_cold_rclow, 1.4 V, fast edge, the other start-up runs
     unchanged (4.2 to 11.3 ns), and every line within 0.26 mV at the ten points.
 
-### Lines ready at enable, second attempt (design review R9; drafts for the lead's merge)
+### Lines ready at enable, second attempt (design review R9, issue 12, third stop)
 
 43. **The masters' side of the lines was slowed by the whole bias chain, not only by C_f on the
     masters.** En-low scratch runs of the wake bench's four events at tt (cells of 5a92025 with
@@ -577,8 +577,8 @@ main); what main kept of each is said at the end of this section.
     op-amp's input on vp) gave vp a 34 ns time constant. Fix, partial: the PMOS master buffered
     like the line masters, the divider at a quarter of its resistance (same area), vcg from a
     native follower: after a step at tt vbnm within 0.25 mV 83 to 197 ns after the step (wake
-    bench, build/f_wake_tt), after power-up 195 to 300 ns. Left: vd (note 44) and the order of
-    the chain after power-up.
+    bench, signoff sim at tt on the attempt's cells), after power-up 195 to 300 ns. Left: vd (note 44) and the order of
+    the chain after power-up. The vcg follower was taken out again before the merge (note 48).
 
 44. **A buffered diode on vi's output mirror gate (vd) was unstable at the top of the band.**
     Scratch AC loop runs at tt (native follower W=20 L=0.5 at 60 uA from the cascode drain to the
@@ -607,11 +607,11 @@ main); what main kept of each is said at the end of this section.
     ff_cold, 48.1 at ss_cold, 57.6 at ss_hot (ss_cold_rclow no crossing, as before).
 
 47. **vbn's and vbl's C_f lagged their masters at the top of the band at ss_cold.** Wake bench
-    at ss_cold (build/w3_ss_cold): with en low the ring side of vbn sat 9.9 mV below its master
+    at ss_cold (signoff sim on a scratch clone): with en low the ring side of vbn sat 9.9 mV below its master
     100 ns after the step up and 0.9 mV at the enable edge (time constant about 45 ns, about 2.5
     kohm in series with C_f), and 2.2 mV stayed across R_f after enable. Cause: the bypass (LVT
     NMOS) has V_GS 0.77 V with its source at 0.85 V at 1.62 V supply; in series with the C_f switch
     it is kohms, not the 150 ohm its comment gives. Fix: a transmission gate from each master
     straight to its C_f while en is low, opening at the enable edge with the C_f switches (half-size
-    dummies on C_f's side): +0.057 mV after the step up at ss_cold (build/f_wake_ss_cold); tune's
+    dummies on C_f's side): +0.057 mV after the step up at ss_cold (signoff sim of the wake bench); tune's
     line offsets 0.11 to 0.22 mV at the five corners.
