@@ -615,3 +615,17 @@ main); what main kept of each is said at the end of this section.
     straight to its C_f while en is low, opening at the enable edge with the C_f switches (half-size
     dummies on C_f's side): +0.057 mV after the step up at ss_cold (signoff sim of the wake bench); tune's
     line offsets 0.11 to 0.22 mV at the five corners.
+
+48. **The native follower on vi's cascode gate bent I_vi at the bottom of the band.** The second
+    attempt's cells failed the model bench at ss_hot (signoff sim): "V-I sweep departs from a
+    line in the band by more than 1 %". Scratch DC sweeps of vi with bias (the model bench's
+    vi.sp at ss_hot): largest departure from the fitted line over 0.2 to 1.4 V 0.67 % at 1.62 V
+    and 1.01 % at 1.80 V with the follower, 0.13 and 0.21 % with the plain diode and the
+    quarter-resistance divider, 0.20 and 0.12 % with main's vi and bias before the attempt.
+    Cause: the follower's V_GS (native device, about -0.1 to +0.1 V over the corners) moves the
+    cascode gate vcg away from the dense diode's level, and with it the V_SD of the output
+    mirror XMD/XMO, which is only 0.17 V at the bottom of the band: the mirror leaves saturation
+    there and its ratio bends. Fix: the follower taken out (vcg is the plain diode again, as in
+    the design before the attempt); the divider change kept. Cost: the wake bench at tt gives a
+    least en-low time of 602 ns after power-up against 389 ns with the follower (348 against
+    328 ns after a step); ss_hot 814 against 536 ns (530 against 531).
