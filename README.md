@@ -57,25 +57,17 @@ sequence and bias has none.
 
 All figures below are from one run: `.ci/run` (that is, `make test`: pytest, the ring's layout
 and its joined netlist, `signoff run signoff/ring.toml`, then `signoff run signoff/raksrc.toml`)
-with an empty HOME and CI=true on a fresh clone of commit 8e2abc3 beside a read-only copy of the
-shared documents, 2026-12-23, on 8 cores with nothing else running: exit 0 in **1541 s (25.7
-minutes)**: pytest 110 passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row); the
-whole block SIGNOFF OPEN, not signed off: lock PASS, spec OPEN after 1197 s with 16 of 21 items
+with an empty HOME and CI=true on a fresh clone of commit 7ad8798 beside a read-only copy of the
+shared documents, 2026-12-24, on 8 cores with nothing else running: exit 0 in **1537 s (25.6
+minutes)**: pytest 130 passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row); the
+whole block SIGNOFF OPEN, not signed off: lock PASS, spec OPEN after 1156 s with 16 of 21 items
 passed and the five others on the pending list, faults PASS (the planted no-kick fault is caught,
-283 s). The run's time misses the 20-minute target (pending row `ci-time`; 23.6 minutes in the later run of 5a92025); CI's limit is 120
-minutes, and on a 2-core machine the same run would take up to four times as long (not
-measured). An earlier CI run in this stop, of 0a8132f, failed: start-up took 23.46 ns at
-ss_cold_rclow (failure note 42, fixed in 8e2abc3). The commits after 8e2abc3 change documents,
-the pending list, failure notes and generated data (`docs/corners.csv`, `docs/sweep.csv` and its
-plots, `docs/tuning_tt.png`), a comment in the Makefile (the sweep's time) and three
-device comments in `cells/lfilt.spice` (figures and a load they quoted) and a comment in
-`raksrc/wake.py`, no device, bench, code or layout;
-`.ci/run` ran again, the same way, on a fresh clone of 5a92025 (documents, the grid, the sweep and
-the pending list as now, cells as 8e2abc3): exit 0 in 1417 s (23.6 minutes), pytest 110 passed,
-the ring SIGNOFF PASS, the whole block SIGNOFF OPEN (spec 16 of 21 after 1068 s, faults PASS in
-294 s), every row's value equal to the run above; the commits after it change only comments in
-`cells/lfilt.spice` and `raksrc/wake.py` (no device or code), a failure note's figure and
-documents, and were not run.
+313 s). The run's time misses the 20-minute target (pending row `ci-time`: the benches' own time
+fell by about a tenth with KLU, and the second attempt at design review R9 added about 40 devices,
+which took it back); CI's limit is 120 minutes, and on a 2-core machine the same run would take up
+to four times as long (not measured). Commit 7ad8798 holds the second R9 attempt (failure notes
+43 to 48); the commits after it change failure notes, documents, the pending list and generated
+data only.
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined), the other blocks as schematics; every frequency is counted only on settled bias lines
@@ -86,44 +78,50 @@ datasheet (`docs/datasheet.md`) gives every figure of the run with its source.
 
 | Row (specification) | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow | Status |
 |---|---|---|---|---|---|---|---|
-| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2516 | 0.1772 | 0.2108 | 0.3726 | 0.4114 | met |
-| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1932 | 1.6485 | 1.9550 | 3.0464 | 2.6302 | met |
-| least 100 mV step (%) | >= 2 | 5.57 | 5.56 | 5.39 | 5.73 | 2.59 | met |
-| largest 100 mV step (%) | <= 90 | 71.25 | 69.12 | 66.46 | 70.92 | 76.44 | met |
-| swing into the load, least over the band (mVpp) | >= 200 | 426.7 | 437.7 | 467.9 | 375.5 | 298.8 | met |
-| power, control 1.4 V (mW) | <= 50 at tt | 31.61 |  |  |  |  | met |
-| t_start, worst state, both control ends (ns) | <= 20 | 8.34 | 8.24 | 8.39 | 7.61 | 11.30 | met |
+| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2494 | 0.1751 | 0.2107 | 0.3696 | 0.4113 | met |
+| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1885 | 1.6450 | 1.9619 | 3.0430 | 2.6977 | met |
+| least 100 mV step (%) | >= 2 | 5.59 | 5.59 | 5.44 | 5.77 | 2.67 | met |
+| largest 100 mV step (%) | <= 90 | 72.01 | 70.35 | 66.44 | 71.61 | 76.50 | met |
+| swing into the load, least over the band (mVpp) | >= 200 | 427.0 | 437.2 | 468.7 | 376.9 | 298.6 | met |
+| power, control 1.4 V (mW) | <= 50 at tt | 32.49 |  |  |  |  | met |
+| t_start, worst state, both control ends (ns) | <= 20 | 8.31 | 8.80 | 8.35 | 7.89 | 11.55 | met |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.53 |  |  |  |  | met |
-| V-I loop phase margin, least (deg) | >= 45 | 69.1 | 73.1 | 73.2 | 64.2 | 62.8 | met (schematic: vi is not drawn) |
-| model against transistors, 0.8 V (%) | <= 5 | 0.52 | 0.66 | 0.95 | 0.43 | 0.18 | met |
-| phase noise, 1 MHz from 1 GHz (stretch, estimate, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.8 | missed (stretch): pending |
-| third harmonic at the output (stretch, model, dBc) | <= -15 | -26.1 | -21.5 | -18.0 | -35.0 | -32.2 | met |
+| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.22 |  |  |  |  | met |
+| V-I loop phase margin, least (deg) | >= 45 | 62.8 | 66.4 | 69.1 | 58.3 | 57.5 | met (schematic: vi is not drawn) |
+| model against transistors, 0.8 V (%) | <= 5 | 0.54 | 0.73 | 0.97 | 0.40 | 0.25 | met |
+| phase noise, 1 MHz from 1 GHz (stretch, estimate, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.9 | missed (stretch): pending |
+| third harmonic at the output (stretch, model, dBc) | <= -15 | -25.6 | -21.0 | -18.0 | -34.8 | -32.2 | met |
 
 The buffer limits (its gain stage), so t_start measures the output reaching 90 % of its settled
 swing, which it does before the ring itself has settled (datasheet, start-up). Largest average
-across a line-filter resistor in any tune window: 0.07 / 0.07 / 0.07 / 0.19 / 0.10 mV (the
-settling rule's limit is 0.5; 0.44 mV at ss_hot before this stop's line sequence, failure note 40).
+across a line-filter resistor in any tune window: 0.12 / 0.22 / 0.11 / 0.17 / 0.18 mV (the
+settling rule's limit is 0.5; 0.07 to 0.19 mV before the second R9 attempt).
 
 The project's own rows, same run:
 
 | Row (project) | Limit | Figure | Status |
 |---|---|---|---|
-| f_lo_mm: f at 0.2 V, every one of 20 mismatch samples (GHz) | <= 0.45 | ff_cold 0.299 to 0.460 (sigma/mean 8.9 %, 1 above); ss_cold_rclow 0.335 to 0.515 (8.6 %, 1 above) | **missed**: pending |
-| f_hi_mm: f at 1.4 V, every one of 20 mismatch samples (GHz) | >= 1.5 | ss_hot 1.538 to 1.766 (sigma/mean 2.8 %) | met |
-| replica_pm: replica loop phase margin, disabled and running, 0.2 and 1.4 V (deg) | >= 45 | tt 53.4, ss_hot 68.1, ss_cold 60.8, ff_cold 50.6, ss_cold_rclow no figure | **missed** at ss_cold_rclow (1.4 V: the loop is open): pending |
-| swing_iref: least swing at control 0.2, 0.4, 1.4 V with iref 19 and 21 uA (mVpp) | >= 200 | tt 406.0, ss_hot 424.4, ss_cold 446.6, ff_cold 353.9, ss_cold_rclow 278.4 | met (no figure at ss_hot before this stop's line sequence) |
-| wake_settle_fault / wake_stuck / wake_apart (wake bench: en 100 and 300 ns after power-up, 200 ns after a control step) | 0 / 0 / >= 200 mV | 6 / 5 to 6 / 0.04 to 0.16 mV at the five corners | **missed**: pending |
-| t_restart / restart_stuck / restart_sequence (limits bench) | <= 20 ns / 0 / 0 | tt 4.88, ss_hot 4.66, ss_cold 3.97, ff_cold 4.16, ss_cold_rclow 7.01 (0 / 0 at each) | met (the sequence's check reads vbn's and vbl's bypass only: pending row `restart-vbp`) |
+| f_lo_mm: f at 0.2 V, every one of 20 mismatch samples (GHz) | <= 0.45 | ff_cold 0.321 to 0.410 (sigma/mean 7.0 %, none above); ss_cold_rclow 0.355 to 0.466 (7.2 %, 2 above) | **missed** at ss_cold_rclow: pending |
+| f_hi_mm: f at 1.4 V, every one of 20 mismatch samples (GHz) | >= 1.5 | ss_hot 1.570 to 1.707 (sigma/mean 2.2 %) | met |
+| replica_pm: replica loop phase margin, disabled and running, 0.2 and 1.4 V (deg) | >= 45 | tt 49.0, ss_hot 57.7, ss_cold 48.1, ff_cold 48.0, ss_cold_rclow no figure | **missed** at ss_cold_rclow (1.4 V: the loop is open): pending |
+| swing_iref: least swing at control 0.2, 0.4, 1.4 V with iref 19 and 21 uA (mVpp) | >= 200 | tt 405.7, ss_hot 423.3, ss_cold 447.3, ff_cold 355.0, ss_cold_rclow 278.2 | met |
+| wake_settle_fault / wake_stuck / wake_apart (wake bench: en 100 and 300 ns after power-up, 200 ns after a control step) | 0 / 0 / >= 200 mV | tt 4 / 2 / 33.7; ss_hot 4 / 2 / 1.3; ss_cold 6 / 3 / 0.16; ff_cold 5 / 1 / 33.7; ss_cold_rclow 3 / 2 / 5.7 | **missed**: pending |
+| t_restart / restart_stuck / restart_sequence (limits bench) | <= 20 ns / 0 / 0 | tt 4.84, ss_hot 4.60, ss_cold 4.44, ff_cold 4.44, ss_cold_rclow 7.25 (0 / 0 at each) | met (the sequence read from vbn's and vbl's bypass and from vbp's own later step) |
+
+The mismatch samples draw other offsets than in the CI run of 8e2abc3 (0.299 to 0.460 and 0.335
+to 0.515 GHz, 8.9 and 8.6 %), because the second R9 attempt added devices: the change of sigma is
+mostly the draw. The mismatch budget (`make mmbudget`, `docs/mm_budget.csv`, on the cells of
+8e2abc3; review table, "Mismatch budget") sums to 6.2, 6.0 and 1.9 % at the three points against
+the earlier samples' 9.1, 8.8 and 2.9 % (n - 1): its sample check predicts every sample from its
+own draws and puts the gap on those 20 seeds' chance alignment.
 
 Least en-low time (wake bench, until every master is within 0.25 mV of its final value): after
-power-up 2.52 us at tt, 1.74 at ff_cold, 2.15 at ss_cold_rclow, and longer than the bench's 4 us
-en-low runs at ss_hot and ss_cold (those runs do not settle, so the bench gives no figure there);
-after a full-range control step 1.36, 2.42, 1.47, 1.22 and 1.16 us (tt, ss_hot, ss_cold, ff_cold,
-ss_cold_rclow). Standby current with en low (limits bench, worse of 1.4 V and vdd control): 4.72 /
-3.61 / 3.78 / 6.27 / 4.93 mA (target 1 mA; pending row `budgets`). Mismatch, 20 fixed-seed samples
-at tt, 0.8 V control, no trim (reported rows): frequency 1.257 to 1.566 GHz, sigma/mean 4.54 %
-(signoff's statistic); duty-cycle error 0.30 to 4.18 %.
+power-up 602 / 815 / 705 / 470 / 453 ns, after a full-range control step 349 / 530 / 346 / 251 /
+199 ns (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow; 1.74 to more than 4 us and 1.16 to 2.42
+us before the second R9 attempt). Standby current with en low (limits bench, worse of 1.4 V and
+vdd control): 5.21 / 4.09 / 4.22 / 6.79 / 5.36 mA (target 1 mA; pending row `budgets`).
+Mismatch, 20 fixed-seed samples at tt, 0.8 V control, no trim (reported rows): frequency 1.300 to
+1.485 GHz, sigma/mean 3.62 % (signoff's statistic); duty-cycle error 0.03 to 4.45 %.
 
 The operating range as a grid (`make corners`, `docs/corners.csv`): the whole 40-point grid on the cells of 8e2abc3, 2560 s
 on 8 cores (2549 s for the runs, as the CSV's header says), met every binding row at every point
@@ -142,23 +140,23 @@ sim` prints the same table from its own run):
 
 | vctl (V) | f (GHz) | step (%) | swing (mVpp) | power (mW) | duty (%) | HD3 (dBc) |
 |---|---|---|---|---|---|---|
-| 0.2 | 0.2516 |  | 457 | 21.32 | 50.0 | -25.7 |
-| 0.3 | 0.4309 | +71.3 | 448 | 22.22 | 50.0 | -26.2 |
-| 0.4 | 0.6433 | +49.3 | 436 | 23.10 | 50.0 | -26.6 |
-| 0.5 | 0.8600 | +33.7 | 428 | 23.98 | 50.0 | -26.7 |
-| 0.6 | 1.0601 | +23.3 | 427 | 24.85 | 50.0 | -27.0 |
-| 0.7 | 1.2409 | +17.1 | 429 | 25.71 | 50.0 | -27.1 |
-| 0.8 | 1.4054 | +13.3 | 432 | 26.57 | 50.0 | -27.1 |
-| 0.9 | 1.5570 | +10.8 | 436 | 27.42 | 50.0 | -27.0 |
-| 1.0 | 1.6983 | +9.1 | 439 | 28.27 | 50.0 | -26.9 |
-| 1.1 | 1.8312 | +7.8 | 443 | 29.11 | 50.0 | -26.8 |
-| 1.2 | 1.9572 | +6.9 | 445 | 29.95 | 50.0 | -26.6 |
-| 1.3 | 2.0776 | +6.2 | 447 | 30.78 | 50.0 | -26.5 |
-| 1.4 | 2.1932 | +5.6 | 449 | 31.61 | 50.0 | -26.4 |
+| 0.2 | 0.2494 |  | 456 | 22.10 | 50.0 | -25.3 |
+| 0.3 | 0.4289 | +72.0 | 448 | 23.02 | 50.0 | -26.0 |
+| 0.4 | 0.6416 | +49.6 | 435 | 23.91 | 50.0 | -26.5 |
+| 0.5 | 0.8578 | +33.7 | 428 | 24.80 | 50.0 | -26.7 |
+| 0.6 | 1.0570 | +23.2 | 427 | 25.67 | 50.0 | -26.9 |
+| 0.7 | 1.2370 | +17.0 | 429 | 26.54 | 50.0 | -27.0 |
+| 0.8 | 1.4009 | +13.3 | 433 | 27.40 | 50.0 | -26.9 |
+| 0.9 | 1.5521 | +10.8 | 436 | 28.26 | 50.0 | -26.8 |
+| 1.0 | 1.6931 | +9.1 | 440 | 29.12 | 50.0 | -26.7 |
+| 1.1 | 1.8260 | +7.8 | 443 | 29.96 | 50.0 | -26.5 |
+| 1.2 | 1.9521 | +6.9 | 445 | 30.81 | 50.0 | -26.4 |
+| 1.3 | 2.0726 | +6.2 | 447 | 31.65 | 50.0 | -26.3 |
+| 1.4 | 2.1885 | +5.6 | 449 | 32.49 | 50.0 | -26.2 |
 
 What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:f_lo_mm`,
 `raksrc:spec:replica_pm`, `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`,
-`raksrc:spec:wake_apart`, `phase-noise`, `budgets`, `restart-vbp`, `ci-time`.
+`raksrc:spec:wake_apart`, `phase-noise`, `budgets`, `ci-time`.
 
 ## Commands
 

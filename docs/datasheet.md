@@ -12,14 +12,14 @@ How to read the figures. Every figure names its source:
 other blocks from their SPICE netlists), **schematic** (transistor simulation of a block that is
 not drawn), **model** (the Python model, `raksrc/model.py`, fitted at the same corner to block
 simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the
-CI run of commit 8e2abc3 (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-23, exit 0 in
-1541 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
-PASS and the spec check OPEN after 1197 s, 16 of 21 items passed and the five others on the
-pending list) unless a line names another run. The sections "Model" and "Phase-noise estimate"
-and parts of "Control input" and "Curves" still quote the CI run of 4b3a456 (issue 7's design:
-the same ring and V-I converter; the buffer has gained a stage and the line filters a new
-start-up sequence since, and the ring's netlist was then simulated finger by finger); each names
-its run. The ring's netlist has each device's fingers joined (`layout/join.py`): at tt it gives
+CI run of commit 7ad8798 (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-24, exit 0 in
+1537 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
+PASS and the spec check OPEN after 1156 s, 16 of 21 items passed and the five others on the
+pending list) unless a line names another run. That commit holds the second attempt at design
+review R9 (buffered masters in bias, precharge gates in lfilt, a faster replica OTA, vi's divider
+at a quarter of its resistance; failure notes 43 to 48); the commits after it change notes,
+documents and generated data only. Parts of "Curves" and the grid and sweep figures name their own
+runs. The ring's netlist has each device's fingers joined (`layout/join.py`): at tt it gives
 the finger-by-finger figures to four digits, at the other corners within 1.1 % (the kit's
 size-dependent model terms see the whole device's width, as in the schematic).
 
@@ -60,58 +60,59 @@ vi is not drawn) or **model**.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow | Source |
 |---|---|---|---|---|---|---|---|
-| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2516 | 0.1772 | 0.2108 | 0.3726 | 0.4114 | extracted |
-| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1932 | 1.6485 | 1.9550 | 3.0464 | 2.6302 | extracted |
-| least 100 mV step (%) | >= 2 | 5.57 | 5.56 | 5.39 | 5.73 | 2.59 | extracted |
-| largest 100 mV step (%) | <= 90 | 71.25 | 69.12 | 66.46 | 70.92 | 76.44 | extracted |
-| least swing into the load over the band (mVpp) | >= 200 | 426.7 | 437.7 | 467.9 | 375.5 | 298.8 | extracted |
-| power, control 1.4 V (mW) | <= 50 at tt | 31.61 | | | | | extracted |
-| start-up to full swing, worst state (ns) | <= 20 | 8.34 | 8.24 | 8.39 | 7.61 | 11.30 | extracted |
+| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2494 | 0.1751 | 0.2107 | 0.3696 | 0.4113 | extracted |
+| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1885 | 1.6450 | 1.9619 | 3.0430 | 2.6977 | extracted |
+| least 100 mV step (%) | >= 2 | 5.59 | 5.59 | 5.44 | 5.77 | 2.67 | extracted |
+| largest 100 mV step (%) | <= 90 | 72.01 | 70.35 | 66.44 | 71.61 | 76.50 | extracted |
+| least swing into the load over the band (mVpp) | >= 200 | 427.0 | 437.2 | 468.7 | 376.9 | 298.6 | extracted |
+| power, control 1.4 V (mW) | <= 50 at tt | 32.49 | | | | | extracted |
+| start-up to full swing, worst state (ns) | <= 20 | 8.31 | 8.80 | 8.35 | 7.89 | 11.55 | extracted |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.53 | | | | | extracted |
-| V-I loop phase margin, least (deg) | >= 45 | 69.1 | 73.1 | 73.2 | 64.2 | 62.8 | schematic |
-| model against transistors, 0.8 V (%) | <= 5 | 0.52 | 0.66 | 0.95 | 0.43 | 0.18 | model against extracted |
-| phase noise, 1 MHz from 1 GHz (stretch, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.8 | estimate (below) |
-| third harmonic at the output, worst over the band (stretch, dBc) | <= -15 | -26.1 | -21.5 | -18.0 | -35.0 | -32.2 | model |
+| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.22 | | | | | extracted |
+| V-I loop phase margin, least (deg) | >= 45 | 62.8 | 66.4 | 69.1 | 58.3 | 57.5 | schematic |
+| model against transistors, 0.8 V (%) | <= 5 | 0.54 | 0.73 | 0.97 | 0.40 | 0.25 | model against extracted |
+| phase noise, 1 MHz from 1 GHz (stretch, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.9 | estimate (below) |
+| third harmonic at the output, worst over the band (stretch, dBc) | <= -15 | -25.6 | -21.0 | -18.0 | -34.8 | -32.2 | model |
 
-The pushing row is the specification's at tt; the same bench gives, at tt, 10.76 %/V at 0.2 V
-and 2.63 %/V at 1.4 V control (extracted).
+The pushing row is the specification's at tt; the same bench gives, at tt, 11.67 %/V at 0.2 V
+and 1.87 %/V at 1.4 V control (extracted).
 
 Start-up: the buffer limits (its gain stage), so its output reaches 90 % of its settled swing
 before the ring itself has settled; the start-up figure is that of the output the specification
-names, and the ring's own settling is the lines' (t_bias 4.4 to 5.6 ns, the tail's cascode gate).
+names, and the ring's own settling is the lines' (t_bias 4.3 to 5.6 ns, the tail's cascode gate).
 The worst run at every corner is at 1.4 V control; at ss_cold_rclow the 5 ns enable edge gives
-11.30 ns and the 50 ps edge 7.58 ns (23.46 ns in the CI run of 0a8132f, failure note 42).
+11.55 ns and the 50 ps edge 7.83 ns (23.46 ns in the CI run of 0a8132f, failure note 42).
 
 Diagnostics of the same runs (no limit): least tail drain voltage at the crossings
-245 / 268 / 192 / 260 / 177 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
-largest line offset across a filter resistor in any tune window 0.07 / 0.07 / 0.07 / 0.19 / 0.10 mV
-(the settling rule's limit is 0.5; 0.44 mV at ss_hot before this stop's line sequence).
+244 / 266 / 193 / 259 / 178 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
+largest line offset across a filter resistor in any tune window 0.12 / 0.22 / 0.11 / 0.17 / 0.18 mV
+(the settling rule's limit is 0.5; 0.07 to 0.19 mV before the second R9 attempt, 0.44 mV at ss_hot
+before the line sequence of failure note 40).
 
 ## Project rows
 
 | Row (project) | Limit | Figure | Source |
 |---|---|---|---|
-| f_lo_mm: f at 0.2 V, 20 mismatch samples (GHz) | <= 0.45 in every sample | ff_cold 0.299 to 0.460 (sigma/mean 8.9 %, 1 sample above); ss_cold_rclow 0.335 to 0.515 (8.6 %, 1 above): **missed**, pending | extracted |
-| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | 1.538 to 1.766, sigma/mean 2.8 %: met | extracted |
-| swing at the band's ends over mismatch (mm_lo, mm_hi; printed, no row) (mVpp) | | least 286.5 (mm_lo, 40 samples), 441.7 (mm_hi) | extracted |
-| replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 53.4, ss_hot 68.1, ss_cold 60.8, ff_cold 50.6, ss_cold_rclow no figure (the loop is open at 1.4 V: pending) | schematic |
-| swing_iref: least swing at 0.2, 0.4 and 1.4 V control, iref 19 and 21 uA (mVpp) | >= 200 | tt 406.0, ss_hot 424.4, ss_cold 446.6, ff_cold 353.9, ss_cold_rclow 278.4: met | extracted |
-| wake_settle_fault, wake_stuck, wake_apart (wake bench) | 0, 0, >= 200 mV | tt 6, 5, 0.10 mV; ss_hot 6, 6, 0.16; ss_cold 6, 6, 0.11; ff_cold 6, 6, 0.04; ss_cold_rclow 6, 6, 0.08: **missed**, pending | extracted |
-| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 4.88, ss_hot 4.66, ss_cold 3.97, ff_cold 4.16, ss_cold_rclow 7.01 | extracted |
-| restart_stuck, restart_sequence | 0, 0 | 0, 0 at each of the five corners (the sequence read from vbn's and vbl's bypass; vbp's step is not read: pending, `restart-vbp`) | extracted |
+| f_lo_mm: f at 0.2 V, 20 mismatch samples (GHz) | <= 0.45 in every sample | ff_cold 0.321 to 0.410 (sigma/mean 7.0 %, none above); ss_cold_rclow 0.355 to 0.466 (7.2 %, 2 above): **missed**, pending (8.9 and 8.6 % in the CI run of 8e2abc3: the added devices make the same seeds draw other offsets, see the mismatch budget in the review table) | extracted |
+| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | 1.570 to 1.707, sigma/mean 2.2 %: met | extracted |
+| swing at the band's ends over mismatch (mm_lo, mm_hi; printed, no row) (mVpp) | | least 297.9 (mm_lo, 40 samples), 436.5 (mm_hi) | extracted |
+| replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 49.0, ss_hot 57.7, ss_cold 48.1, ff_cold 48.0, ss_cold_rclow no figure (the loop is open at 1.4 V: pending) | schematic |
+| swing_iref: least swing at 0.2, 0.4 and 1.4 V control, iref 19 and 21 uA (mVpp) | >= 200 | tt 405.7, ss_hot 423.3, ss_cold 447.3, ff_cold 355.0, ss_cold_rclow 278.2: met | extracted |
+| wake_settle_fault, wake_stuck, wake_apart (wake bench) | 0, 0, >= 200 mV | tt 4, 2, 33.7 mV; ss_hot 4, 2, 1.3; ss_cold 6, 3, 0.16; ff_cold 5, 1, 33.7; ss_cold_rclow 3, 2, 5.7: **missed**, pending (6, 5 to 6, 0.04 to 0.16 mV in the CI run of 8e2abc3) | extracted |
+| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 4.84, ss_hot 4.60, ss_cold 4.44, ff_cold 4.44, ss_cold_rclow 7.25 | extracted |
+| restart_stuck, restart_sequence | 0, 0 | 0, 0 at each of the five corners (the sequence read from vbn's and vbl's bypass and from vbp's own later step) | extracted |
 
 ## Output swing and the buffer's gain stage (design review R11)
 
 The buffer has a gain stage with capacitive source degeneration between pre-driver and output
 pair (`cells/cmlbuf.spice`), so the output swing no longer follows the ring's dV and the poly
-through a linear chain. CI run of 8e2abc3, tune bench:
+through a linear chain. CI run of 7ad8798, tune bench:
 
 | Figure (tune bench) | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
-| least swing into the load over the band (mVpp) | 426.7 | 437.7 | 467.9 | 375.5 | 298.8 |
-| power, control 1.4 V (mW) | 31.61 | | | | |
-| third harmonic (model, stretch row, dBc) | -26.1 | -21.5 | -18.0 | -35.0 | -32.2 |
+| least swing into the load over the band (mVpp) | 427.0 | 437.2 | 468.7 | 376.9 | 298.6 |
+| power, control 1.4 V (mW) | 32.49 | | | | |
+| third harmonic (model, stretch row, dBc) | -25.6 | -21.0 | -18.0 | -34.8 | -32.2 |
 
 Beyond the lock's corners (scratch `signoff sim` runs of the buffer's commit d6ca88d, whose devices
 equal 62af179's; the grid of `make corners` runs such corners):
@@ -127,37 +128,37 @@ transient; the stretch row is the model's); outside the lock's corners, at ff, 1
 poly high with iref 21 uA, one scratch run at 0.2 V control gives -16.7 dBc (537.6 mVpp).
 
 Over iref's tolerance (swing_iref bench, control 0.2, 0.4 and 1.4 V at 19 and 21 uA, CI run of
-8e2abc3, least of the six): tt 406.0 mVpp, ss_hot 424.4, ss_cold 446.6, ff_cold 353.9,
-ss_cold_rclow 278.4. (In the CI run of 62af179 ss_hot had no figure: its run at 21 uA and 0.2 V
+7ad8798, least of the six): tt 405.7 mVpp, ss_hot 423.3, ss_cold 447.3, ff_cold 355.0,
+ss_cold_rclow 278.2. (In the CI run of 62af179 ss_hot had no figure: its run at 21 uA and 0.2 V
 failed the settling rule on vbp, +1.015 mV; the line sequence of failure note 40 answers it.)
 Scratch runs of d6ca88d at ss, 1.62 V, 85 C, poly low gave 228.2 mVpp (0.4 V, 19 uA), and f at
 0.2 V control 0.4398 GHz at ss_cold_rclow with iref at 19 uA (f_lo row 0.45 GHz).
 
 ## Mismatch (20 fixed-seed samples, no trim, tt, 0.8 V control)
 
-Frequency 1.257 to 1.566 GHz, sigma/mean 4.54 % (signoff's statistic); duty-cycle error 0.30 to 4.18 % (reported rows, extracted; CI run of 8e2abc3).
+Frequency 1.300 to 1.485 GHz, sigma/mean 3.62 % (signoff's statistic); duty-cycle error 0.03 to 4.45 % (reported rows, extracted; CI run of 7ad8798; 1.257 to 1.566 GHz, 4.54 % in the CI run of 8e2abc3, whose seeds drew other offsets on fewer devices).
 
-## Model (fitted at each corner to block simulations; `raksrc/model.py`; CI run of 4b3a456)
+## Model (fitted at each corner to block simulations; `raksrc/model.py`; CI run of 7ad8798)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
-| f at 0.8 V, model / transistors (GHz) | 1.3993 / 1.4067 | 1.0392 / 1.0462 | 1.2336 / 1.2457 | 1.9450 / 1.9514 | 1.8752 / 1.8785 |
-| f_lo / f_hi (GHz, model) | 0.2510 / 2.199 | 0.1755 / 1.651 | 0.2082 / 1.961 | 0.3761 / 3.056 | 0.4084 / 2.650 |
-| first step 0.2 to 0.3 V (%, model; design review DR1) | 71.7 | 70.3 | 68.2 | 69.7 | 77.2 |
-| pushing at 0.8 V (%/V, model) | 0.48 | 0.21 | 0.83 | 1.63 | 1.10 |
-| amplitude at 0.8 V, model / transistors (mVpp) | 292 / 287 | 296 / 291 | 330 / 324 | 264 / 259 | 212 / 209 |
-| R_vi (kohm) / V_off (mV) | 2.198 / 33.6 | 2.580 / 38.8 | 2.449 / 36.4 | 1.839 / 28.6 | 1.837 / 27.3 |
-| k / I_fl (uA) / beta at 0.8 V | 5.26 / 38.6 / 0.433 | 5.22 / 37.0 / 0.407 | 5.08 / 34.9 / 0.387 | 5.32 / 40.9 / 0.462 | 5.12 / 33.9 / 0.380 |
-| C_node (fF) / t_0 (ps) | 336 / 9.5 | 353 / 12.2 | 327 / 10.8 | 324 / 8.4 | 321 / 12.8 |
+| f at 0.8 V, model / transistors (GHz) | 1.3934 / 1.4009 | 1.0347 / 1.0423 | 1.2323 / 1.2443 | 1.9362 / 1.9441 | 1.8780 / 1.8826 |
+| f_lo / f_hi (GHz, model) | 0.2492 / 2.188 | 0.1744 / 1.645 | 0.2096 / 1.963 | 0.3699 / 3.045 | 0.4113 / 2.700 |
+| first step 0.2 to 0.3 V (%, model; design review DR1) | 72.3 | 71.7 | 68.0 | 71.0 | 76.4 |
+| pushing at 0.8 V (%/V, model) | 0.42 | 0.07 | 1.17 | 1.44 | 0.34 |
+| amplitude at 0.8 V, model / transistors (mVpp) | 388 / 433 | 404 / 440 | 445 / 472 | 337 / 383 | 281 / 325 |
+| R_vi (kohm) / V_off (mV) | 2.197 / 33.4 | 2.579 / 38.5 | 2.449 / 36.5 | 1.839 / 28.5 | 1.837 / 27.3 |
+| k / I_fl (uA) / beta at 0.8 V | 5.27 / 38.7 / 0.446 | 5.35 / 38.4 / 0.421 | 5.22 / 36.6 / 0.386 | 5.21 / 39.0 / 0.475 | 5.24 / 36.0 / 0.379 |
+| C_node (fF) / t_0 (ps) | 341 / 8.6 | 357 / 10.7 | 326 / 10.5 | 331 / 7.7 | 319 / 12.6 |
 
 The model: I_vi = (vctl/3 - V_off)/R_vi; I_T = (k I_vi + I_fl)/(1 + I_vi/I_c) a stage and the
 latch current likewise; t_d = (C_0 dV + C_1 dV^2)/((1 + beta) I_T) + t_0, f = 1/(6 t_d); the
 buffer's measured transfer and two poles for amplitude and third harmonic. Beta runs above 0.5 at
-the bottom of the band (0.52 at tt, 0.57 at ff_cold in the model's fits): the pair still wins
+the bottom of the band (0.52 at tt, 0.57 at ff_cold in the model's fits of the CI run of 4b3a456; not printed by the model bench since): the pair still wins
 (no stuck state at 0.2 V in any start-up run), but the architecture's 0.3 to 0.5 does not hold
 there (pending, `budgets`).
 
-## Phase-noise estimate (stretch row, model bench; table from the CI run of 4b3a456, totals of 8e2abc3 in the rows table)
+## Phase-noise estimate (stretch row, model bench; CI run of 7ad8798)
 
 This figure is an estimate, not a simulation of phase noise, made in `raksrc/noise.py` after
 Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE Journal of
@@ -185,11 +186,11 @@ sigma_T^2 = L f_m^2 / f0^3 (model).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
-| control for 1 GHz (V, model) | 0.576 | 0.768 | 0.654 | 0.423 | 0.395 |
-| L(1 MHz), total (dBc/Hz) | -83.3 | -84.8 | -83.0 | -81.6 | -82.9 |
-| of it the delay cells / the bias chain (dBc/Hz) | -84.4 / -89.8 | -85.9 / -91.2 | -84.3 / -88.8 | -82.8 / -87.9 | -84.3 / -88.4 |
-| FoM, core / whole block (dB) | 138.2 / 130.0 | 139.7 / 132.3 | 138.6 / 130.5 | 136.5 / 127.9 | 139.5 / 130.5 |
-| period jitter (fs rms, model) | 2172 | 1827 | 2249 | 2621 | 2269 |
+| control for 1 GHz (V, model) | 0.578 | 0.771 | 0.655 | 0.424 | 0.394 |
+| L(1 MHz), total (dBc/Hz) | -83.3 | -84.7 | -82.9 | -81.6 | -82.9 |
+| of it the delay cells / the bias chain (dBc/Hz) | -84.3 / -89.9 | -85.9 / -91.1 | -84.2 / -88.7 | -82.7 / -88.0 | -84.3 / -88.5 |
+| FoM, core / whole block (dB) | 138.1 / 129.2 | 139.5 / 131.4 | 138.4 / 129.6 | 136.5 / 127.1 | 139.4 / 129.7 |
+| period jitter (fs rms, model) | 2175 | 1833 | 2259 | 2633 | 2261 |
 
 The estimate misses the stretch row at every corner (pending, `phase-noise`): most of the cells'
 part is flicker noise of the latch tails' bottom devices (design failure note 25). Without the line
@@ -198,13 +199,15 @@ shorted).
 
 ## Control input
 
-- Load on the control source: about 280 kohm to vss (three 93 kohm high-resistance poly units of
-  the V-I converter's divider), no DC current into the block otherwise.
+- Load on the control source: about 70 kohm to vss (three 23 kohm high-resistance poly units of
+  the V-I converter's divider, 20 uA at 1.4 V control), no DC current into the block otherwise.
+  The divider was 280 kohm until the second R9 attempt (failure note 43): at a quarter of the
+  resistance, with the same area, its node follows a control step in about 8 ns instead of 34.
 - Control bandwidth: the ring's lines follow a control change through the line filters, R_f about
   160 kohm and C_f 11 to 18 pF a line: time constant 2.6 to 3.4 us, a bandwidth of 47 to 61 kHz
-  (limits bench, table below). The V-I loop in front of them has its unity gain at 20.1 to 35.2 MHz (least, vi_loop
+  (limits bench, table below). The V-I loop in front of them has its unity gain at 21.7 to 37.2 MHz (least, vi_loop
   bench) and the masters' side of the lines follows a return from 0 V or vdd control to 0.8 V in
-  128 to 212 ns (limits bench, below; CI run of 8e2abc3). Plan 7 to 8 line time constants (21 to 27 us) for a frequency step to
+  80 to 172 ns (limits bench, below; CI run of 7ad8798). Plan 7 to 8 line time constants (21 to 27 us) for a frequency step to
   settle within the settling rule's 0.5 mV: a full-range step moves a line by up to 0.6 V (vbp,
   0.42 to 1.00 V at tt in the wake bench's en-low runs), and a line's offset falls below 0.5 mV
   after ln(0.6 V / 0.5 mV) = 7.1 time constants (5 leave 2 to 5 mV); a reflectometer sweep that
@@ -229,48 +232,59 @@ shorted).
   the same cells), after the load replica's node has come back from the masters' steps. The
   frequency is settled by the project's rule (lines within 0.5 mV of their masters) from 60 ns
   after the edge: every frequency in this datasheet is measured from 60 ns.
-- Least en-low time (design review R9; wake bench, en held low, CI run of 8e2abc3): after
-  power-up 2.52 us at tt, 1.74 us at ff_cold and 2.15 us at ss_cold_rclow; at ss_hot and ss_cold
-  the bench's 4 us en-low runs do not settle, so there it is longer than 4 us (the bench prints
-  'not measured'); after a full-range control step 1.36, 2.42, 1.47, 1.22 and 1.16 us (tt,
-  ss_hot, ss_cold, ff_cold, ss_cold_rclow; 2.03 to 2.17 us at three corners in the CI run of
-  62af179, before the replica OTA's tail went to 20 uA). While en is low each line's C_f hangs on
-  its master, and at en's rising edge C_f is disconnected and returns to the line later in the
-  sequence with the value it held, so the masters must have carried it to its new value before
-  en rises. After the supply and iref are up, and after a control step made while en is low, keep
-  en low for at least that time; the figure is the time until every master is within 0.25 mV of
-  its final value (half the settling rule, the other half left to the start-up sequence). Raised
-  earlier, the ring starts (not always: runs enabled 100 ns after power-up did not, and stage 1
-  was not held apart), and a line left off by a millivolt or more then creeps back with R_f C_f
-  (microseconds), which the settling rule from 60 ns after enable does not allow; the wake
-  bench's rows at 100 and 300 ns after power-up and 200 ns after a step are missed (pending,
-  `raksrc:spec:wake_settle_fault`, `wake_stuck`, `wake_apart`).
+- Least en-low time (design review R9; wake bench, en held low, CI run of 7ad8798): after
+  power-up 602, 815, 705, 470 and 453 ns; after a full-range control step 349, 530, 346, 251 and
+  199 ns (tt, ss_hot, ss_cold, ff_cold, ss_cold_rclow). In the CI run of 8e2abc3, before the second
+  R9 attempt, these were 1.74 to more than 4 us and 1.16 to 2.42 us. While en is low each line's
+  C_f hangs on its master, and a transmission gate joins the master straight to C_f; at en's
+  rising edge C_f is disconnected and returns to the line later in the sequence with the value it
+  held, so the masters must have carried it to its new value before en rises. The masters carry
+  it through buffered diodes (tail, latch and PMOS masters: a native follower drives each gate line
+  inside a loop that sets the gate where the master carries its input current, so the follower's
+  offset moves only the master's cascoded drain; failure notes 43 and 47), and the load replica's
+  OTA runs at 120 uA with a slew boost (note 46). After the supply and iref are up, and after a
+  control step made while en is low, keep en low for at least that time; the figure is the time
+  until every master is within 0.25 mV of its final value (half the settling rule, the other half
+  left to the start-up sequence). Raised earlier, the ring starts (not always: enabled 100 ns after
+  power-up the lines are not up, and stage 1 is held 0.2 to 34 mV apart, not 200), and a line left
+  off by a millivolt or more then creeps back with R_f C_f (microseconds), which the settling rule
+  from 60 ns after enable does not allow; the wake bench's rows at 100 and 300 ns after power-up
+  and 200 ns after a step are missed (3 to 6 of the six runs at each corner break the rule;
+  pending, `raksrc:spec:wake_settle_fault`, `wake_stuck`, `wake_apart`). What is still slow (failure
+  notes 43 to 45, 48): after power-up the bias chain comes up in order (iref, the PMOS master's
+  gate line, the op-amp's bias, vi's mirror gate vd, its cascode gate vcg, then the lines), and
+  vd and vcg are plain diodes on I_vi (a buffered vd was unstable at the top of the band, a
+  follower on vcg bent I_vi at the bottom).
 - en dropped and raised while running (limits bench): the block restarts through the whole
   sequence, within the start-up limit (rows t_restart, restart_stuck, restart_sequence).
 - Standby current (en low, from a transient with the lines live): see the limits table. It scales
   with the control voltage: the load replica carries (1 + beta) I_T and the start kick sinks about
-  I_T from stage 1 while disabled, so at the worse of 1.4 V and vdd control standby is 3.6 to
-  6.3 mA (limits bench, CI run of 8e2abc3; 0.71 to 0.93 mA at 0.2 V control in the CI run of
-  62af179); the architecture's 1 mA budget is missed (pending, `budgets`, with the analysis of
-  why neither the kick nor the replica can simply be cut).
+  I_T from stage 1 while disabled, so at the worse of 1.4 V and vdd control standby is 4.1 to
+  6.8 mA (limits bench, CI run of 7ad8798; 1.29 mA at 0.2 V control at tt; the second R9 attempt
+  added about 0.5 mA: the replica OTA at 120 uA and the buffered masters' followers and sinks; 3.6
+  to 6.3 mA in the CI run of 8e2abc3); the architecture's 1 mA budget is missed (pending, `budgets`,
+  with the analysis of why neither the kick nor the replica can simply be cut).
 
 ## Limits of use (limits bench, extracted)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
 | control 0 V: rests (1) or oscillates (0) | 0 | 0 | 0 | 0 | 0 |
-| control 0 V: f (GHz) / swing (mVpp) | 0.1487 / 257 | 0.1269 / 276 | 0.1487 / 323 | 0.1740 (unsettled) / 222 | 0.1927 / 145 |
-| control 0 V back to 0.8 V: recovery (ns) | 180 | 200 | 212 | 166 | 208 |
+| control 0 V: f (GHz) / swing (mVpp) | 0.1446 / 268 | 0.1236 / 290 | 0.1487 / 324 | 0.1690 / 233 | 0.1927 / 145 |
+| control 0 V back to 0.8 V: recovery (ns) | 156 | 172 | 170 | 142 | 154 |
 | control at vdd: rests (1) or oscillates (0) | 0 | 0 | 0 | 0 | 0 |
-| control at vdd: f (GHz) / swing (mVpp) / supply current (mA) | 2.6193 / 452 / 19.4 | 1.8268 / 460 / 16.2 | 2.1548 / 488 / 16.8 | 3.9062 / 379 / 22.8 | 2.6982 / 396 / 19.0 |
-| control at vdd back to 0.8 V: recovery (ns) | 152 | 182 | 172 | 128 | 156 |
-| restart after an enable drop, worst (ns) | 4.88 | 4.66 | 3.97 | 4.16 | 7.01 |
-| bypass opening of vbn and vbl, T_b + T_o (ns) | 24.2 | 32.0 | 28.4 | 19.2 | 23.0 |
-| standby current, en low, worst of 1.4 V and vdd control (mA) | 4.72 | 3.61 | 3.78 | 6.27 | 4.93 |
-| line time constant, slowest (us) / control bandwidth (kHz) | 2.99 / 53 | 3.37 / 47 | 3.36 / 47 | 2.62 / 61 | 2.71 / 59 |
+| control at vdd: f (GHz) / swing (mVpp) / supply current (mA) | 2.6182 / 451 / 19.9 | 1.8247 / 459 / 16.7 | 2.1671 / 488 / 17.3 | 3.9171 / 379 / 23.4 | 2.7207 / 393 / 19.4 |
+| control at vdd back to 0.8 V: recovery (ns) | 92 | 92 | 80 | 98 | 82 |
+| restart after an enable drop, worst (ns) | 4.84 | 4.60 | 4.44 | 4.44 | 7.25 |
+| bypass opening of vbn and vbl, T_b + T_o (ns) | 24.5 | 32.4 | 28.8 | 19.4 | 23.4 |
+| bypass opening of vbp, T_p + T_o' (ns) | 39.3 | 51.7 | 45.7 | 31.1 | 37.0 |
+| standby current, en low, worst of 1.4 V and vdd control (mA) | 5.21 | 4.09 | 4.22 | 6.79 | 5.36 |
+| line time constant, slowest (us) / control bandwidth (kHz) | 3.00 / 53 | 3.39 / 47 | 3.36 / 47 | 2.62 / 61 | 2.72 / 59 |
 
-Figures of the CI run of 8e2abc3. At ff_cold and 0 V control the frequency is read from a window
-that fails the settling rule (the bench prints it apart, as unsettled). "Recovery": from the control's return to the ring holding its swing and the lines' masters back at
+Figures of the CI run of 7ad8798; every restart reruns both steps of the sequence (vbn and vbl,
+then vbp) with the same timing as the first start. At 0 V control the window now settles at every
+corner (in the CI run of 8e2abc3 the ff_cold figure was read from a window that failed the
+settling rule, printed apart as unsettled). "Recovery": from the control's return to the ring holding its swing and the lines' masters back at
 their 0.8 V values; the ring side of the lines then follows R_f C_f (the row above). At 0 V control
 only the floor current flows and the swing is below the 200 mVpp of the specified range.
 
@@ -297,12 +311,11 @@ run to the fourth digit; the swing plot now includes the buffer's gain stage.
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds (CI run of 8e2abc3):
-`raksrc:spec:f_lo_mm` (one sample of 20 above 0.45 GHz at ff_cold and at ss_cold_rclow),
+The list `signoff/pending`, printed by every CI run, holds (CI run of 7ad8798):
+`raksrc:spec:f_lo_mm` (two samples of 20 above 0.45 GHz at ss_cold_rclow; none at ff_cold),
 `raksrc:spec:replica_pm` (the replica loop open at ss_cold_rclow, 1.4 V control),
 `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not
 ready 100 to 300 ns after power-up nor 200 ns after a control step made while en is low: see the
 least en-low time), `phase-noise` (stretch row, -81.6 to -84.7 dBc/Hz against -85), `budgets`
-(architecture targets missed, standby current among them), `restart-vbp` (the restart check reads
-vbn's and vbl's bypass, not vbp's later step), `ci-time` (.ci/run 25.7 minutes on 8 cores
-against 20). Each row gives its best figure, its cause and its attempts.
+(architecture targets missed, standby current among them), `ci-time` (.ci/run 25.6 minutes on 8
+cores against 20). Each row gives its best figure, its cause and its attempts.
