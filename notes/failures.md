@@ -635,15 +635,16 @@ main); what main kept of each is said at the end of this section.
     wake_apart 33.7 / 1.3 / 0.16 / 33.7 / 5.7 mV (tt / ss_hot / ss_cold / ff_cold /
     ss_cold_rclow); the en-low reference runs put every master within 0.25 mV 453 to 815 ns after
     power-up and 199 to 530 ns after a full-range step (1.74 to more than 4 us and 1.16 to 2.42 us
-    before). What passes: the step up and the power-up at 1.4 V control enabled 300 ns after the
-    ramp at tt (lines within 0.19 mV), the step down at ff_cold. What fails, and why: (a) the
+    before). Runs within the settling rule: the step up and the power-up at 1.4 V control enabled
+    300 ns after the ramp at tt, ss_hot and ss_cold_rclow (lines within 0.38 mV), the step down
+    at ff_cold and ss_cold_rclow; none at ss_cold. What fails, and why: (a) the
     power-ups enabled 100 ns after the ramp, at every corner: the bias chain is not up then (the
     masters reach their values 200 to 500 ns after the ramp, note 43), so the lines are tens to
     hundreds of mV off and stage 1 is not held apart (the kick sinks nothing while vbn is low);
     (b) vbp at the top of the band at ss_cold and ff_cold, 0.6 to 2.0 mV across its R_f in the
     step-up and 300 ns power-up runs: the replica loop with C_f on it still moves 1 to 2 mV at the
     edge (it comes within 0.25 mV 239 to 251 ns after the step there, against the 200 ns the row
-    gives); (c) vbp after the step down at tt, ss_hot, ss_cold (1.2 to 31 mV): vi's mirror gate
+    gives); (c) vbp after the step down at tt, ss_hot and ss_cold (1.7, 29.2 and 1.2 mV): vi's mirror gate
     vd, a plain diode on I_vi, sets that step's time (note 44), and the replica turns each mV on
     vbn into up to 25 mV on vbpm at the bottom of the band. Kept, since every other row stays met
     and the least en-low time is a third to a fifth of what it was; costs in the pending row
