@@ -649,3 +649,23 @@ main); what main kept of each is said at the end of this section.
     vbn into up to 25 mV on vbpm at the bottom of the band. Kept, since every other row stays met
     and the least en-low time is a third to a fifth of what it was; costs in the pending row
     `budgets` (standby +0.5 mA, control input 70 kohm) and in replica_pm (48.0 deg least).
+
+### Standby current (design review R13, issue 12, third stop)
+
+50. **A quarter-size replica and a half-size start kick left standby at 2.5 mA and stage 1 too
+    close at the edge.** Scratch ngspice runs (signoff's model header and ngspice mode, cells of
+    7ad8798 with the ring as its schematic, so frequencies are the schematic's): the load replica
+    at a quarter (PMOS W=6, resistor 14.4 kohm, tail and latch copies W=20 and W=8) and the kick's
+    sink and switch at half (W=40). Standby with en low at tt: 4.23 to 2.47 mA at 1.4 V control,
+    1.29 to 1.08 mA at 0.2 V; at ff_cold 5.03 to 2.85 and 1.42 to 1.15 mA. Stage 1 at the enable
+    edge: 142 to 169 mV apart (347 to 369 mV with the full kick), below the 200 mV of design reviews
+    DR9 and R4; f moved +1.2 % at 1.4 V (tt) and -0.6 % at 0.2 V. A supply split of the same block
+    at tt, 1.4 V control, en low (CI run's cells): V-I converter 0.54 mA, bias 2.43 mA (of it the
+    replica about (1 + beta) I_T, 1.5 mA), ring 1.24 mA (the kick), line filters and buffer
+    nothing. Cause: every current of the bias chain scales with I_T, and R9 needs the chain live
+    while en is low, so even with no kick and no replica the V-I converter and bias's masters,
+    followers and OTA draw about 1.5 mA at 1.4 V control; the kick must sink about I_T to hold
+    stage 1 0.2 V apart against the loads at vbp. Not kept. Next: standby as a mode of its own
+    that parks the lines on their C_f with the chain at a fraction of its current (which then
+    needs the wake-up time of issue 13's power-down, not the 20 ns restart), or a kick that pulls
+    stage 1 apart against loads parked off while disabled.
