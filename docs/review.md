@@ -224,7 +224,7 @@ Findings R9 to R14 and the lesser points of the review held on the design of iss
 | R10 the bottom of the band over mismatch | attempts in design failure notes 31B to 37B and 41: the latch line tied to the tail master's gate (beta by drawn ratio), tail and latch bottoms and the master at twice the area, wider loads and replica, larger load resistors. Branch commit 023d380 met f_lo_mm (ff_cold 0.354 to 0.406 GHz, 4.0 %; ss_cold_rclow 0.353 to 0.423 GHz, 5.5 %) in its own runs but left vbp unsettled at ss_hot (note 35B); with the line sequence of note 40 vbp settles, but start-up takes 15 to 27 ns at the top of the band (21.9 ns at tt) and stage 1 is 0.195 V apart at ff_cold (note 41), so it was not kept | **open**: f_lo_mm 0.321 to 0.410 GHz at ff_cold (met there, 7.0 %) and 0.355 to 0.466 GHz at ss_cold_rclow (7.2 %), two samples above 0.45 there; f_hi_mm met (1.570 to 1.707 GHz, 2.2 %); pending. The samples draw other offsets than in the CI run of 8e2abc3 (8.9 and 8.6 %), since R9's attempt 2 added devices: the change is mostly the draw. The mismatch budget above is redone on the extracted ring (make mmbudget, cells of 8e2abc3, not rerun on attempt 2's): its root-sum-square (6.23, 6.04 and 1.91 %) is 0.67 to 0.69 of that run's 20-sample sigma, not within the issue's 20 %; the sample check predicts every sample from its own draws and puts the rest on those seeds' chance alignment; its largest shares (tail master, latch line, replica) name the repairs |
 | R11 the output swing follows the poly and iref | `cmlbuf`: a gain stage with capacitive source degeneration between pre-driver and output pair, every tail one device of nf unit fingers (no `m=`); `benches/swing_iref.sp` (control 0.2, 0.4 and 1.4 V at iref 19 and 21 uA), project row swing_iref; mm_lo and mm_hi print the swing; the datasheet states iref's tolerance (+-5 %); the line sequence of note 40 settles vbp at ss_hot, 21 uA, 0.2 V | **fixed**: least swing over the five corners 298.6 mVpp (ss_cold_rclow; 206.6 before the gain stage), 278.2 mVpp over iref +-5 % at the five corners (swing_iref met, ss_hot 423.3); over the operating range see the grid (README, results). The third harmonic's margin shrank (model -18.0 dBc at ss_cold against -15) |
 | R12 the replica loop open at the top of the band at ss_cold_rclow | wider loads and replica (note 33B) close the loop there (50.9 to 57.6 deg at the five corners, in 023d380 and again with the line sequence of note 40, note 41) but cost the settling at ss_hot (35B) or the start-up (41); not kept. The OTA's tail went to 20 uA for vbp's settling (note 40), then to 120 uA with its capacitor at 22 pF for R9 (note 46), which lowered the margins | **open**: replica_pm has no figure at ss_cold_rclow (the loop is open at 1.4 V); 48.0 deg or more elsewhere (ff_cold 48.0, ss_cold 48.1, tt 49.0, ss_hot 57.7); pending |
-| R13 standby current 3.6 to 6.3 mA | no circuit attempt in issue 12: analysis in the pending row `budgets` (the kick must sink about I_T at the top of the band to hold stage 1 0.2 V apart with the loads at vbp, and the replica must run while en is low for R9); R9's attempt 2 added about 0.5 mA | **open** (pending row `budgets`): 4.09 to 6.79 mA at the worse of 1.4 V and vdd control (limits bench) |
+| R13 standby current 3.6 to 6.3 mA | attempt 1 (scratch, failure note 50): the load replica at a quarter and the start kick at half: 2.47 mA at tt, 1.4 V control, but stage 1 only 142 to 169 mV apart at the edge (DR9, R4 ask 200); not kept. Analysis in the pending row `budgets` (the kick must sink about I_T at the top of the band to hold stage 1 0.2 V apart with the loads at vbp, and the replica must run while en is low for R9); R9's attempt 2 added about 0.5 mA | **open** (pending row `budgets`): 4.09 to 6.79 mA at the worse of 1.4 V and vdd control (limits bench) |
 | R14 sign-off takes 60 minutes | `layout/join.py` joins the fingers of signoff extract's ring netlist (total w, nf, summed junction areas, no `m=`; pytest cases in `tests/test_join.py`), run by `make layout`; the ring cell's `extracted` key names it. Tune at tt on the joined netlist equals the finger-by-finger run of CI (4b3a456) to four digits; at the other corners it differs by up to 1 % (f_lo 0.4123 against 0.4087 GHz at ss_cold_rclow): the kit's size-dependent model terms see the whole device's width, as in the schematic, where Magic's netlist gave each finger its own | **partly fixed**: .ci/run 1537 s (25.6 minutes) on 8 cores with nothing else on the machine (target 20 minutes; pending row ci-time). Attempt 2: KLU in the transient benches (figures equal to their printed digits, about a tenth less time a run), the limits bench's 0 V run shorter, the project's rows longest bench first; R9's attempt 2 added about 40 devices and took the gain back (spec check CPU 7656 to 9190 s) |
 
 Lesser points: t_start at ff_cold was set by the bypass opening: the sequence now reconnects C_f
