@@ -24,7 +24,8 @@ their SPICE netlists. The drawn core passes the kit's DRC in KLayout and Magic a
             |  (op-amp, NMOS pass, wide-  -------->  a stage (vbnm, vbnc), latch      |
  iref ----->|   swing cascoded mirror) <-- ioff,     0.4 I_T (vblm), whole-load       |
             |                              op-amp    replica (vbpm, swing 0.5 V),     |
-            |                              bias      buffer unit (vbb); always on     |
+            |                              bias      buffer unit (vbb); buffered      |
+            |                                        masters (R9); always on          |
             |                                          | vbnm, vblm, vbpm             |
             |                                          v                              |
  en ------->|---+-----------------------------> lfilt: R_f 160 kohm, C_f 18 pF a line |
