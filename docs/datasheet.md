@@ -263,7 +263,9 @@ shorted).
   6.8 mA (limits bench, CI run of 7ad8798; 1.29 mA at 0.2 V control at tt; the second R9 attempt
   added about 0.5 mA: the replica OTA at 120 uA and the buffered masters' followers and sinks; 3.6
   to 6.3 mA in the CI run of 8e2abc3); the architecture's 1 mA budget is missed (pending, `budgets`,
-  with the analysis of why neither the kick nor the replica can simply be cut).
+  with the analysis of why neither the kick nor the replica can simply be cut, and the first
+  attempt, failure note 50: a quarter-size replica and a half-size kick gave 2.47 mA at tt, 1.4 V
+  control, with stage 1 too close at the edge).
 
 ## Limits of use (limits bench, extracted)
 
