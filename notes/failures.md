@@ -669,3 +669,64 @@ main); what main kept of each is said at the end of this section.
     that parks the lines on their C_f with the chain at a fraction of its current (which then
     needs the wake-up time of issue 13's power-down, not the 20 ns restart), or a kick that pulls
     stage 1 apart against loads parked off while disabled.
+
+### Lines ready at enable, third attempt (design review R9, issue 12, third stop; scratch, not merged)
+
+51. **A buffered diode on vi's output mirror gate (vd) with its follower's sink scaled with I_vi
+    was no faster than the plain diode wherever it was stable.** Scratch AC loop runs of vi with
+    bias at tt (native follower from the pass device's drain vdx to the 7 pF line vd, sink a fixed
+    60 uA plus k I_vi copied from the replica diode XNRD, R_z C_z on vdx): follower W=40, k=2,
+    R_z about 1 kohm, C_z about 2 pF: 58.6 deg at 0.2 V control, 3.4 at 0.8 V, -66.3 at 1.4 V
+    (ff_cold -88.4, ss_hot -23.1 at 1.4 V); with R_z of 0.5 kohm or more and followers of W=80 to
+    120 at k=2 to 4 the loop gain stays above 1 beyond the zero at 0.8 and 1.4 V (no single
+    unity-gain crossing); the configurations with 43 to 49 deg at 1.4 V (C_z about 3.4 pF) cross
+    at 7.6 to 8.6 MHz at 0.2 V, about the plain diode's own settling there (time constant 21 to
+    28 ns in the en-low runs), and in en-low scratch runs of the wake events they were slower
+    (power-up at 0.2 V 441 and 885 ns, step down 254 and 718 ns, against 384 and 331 with the
+    plain diode). Cause: the loop's gain is XMD's gm, which moves about ten times over the band;
+    to beat the diode at the bottom C_z must be well below the line's capacitance, which puts the
+    top's unity gain above the follower's pole on that line even with 1 to 2 mA in the follower,
+    and R_z stops helping once gm R_z exceeds 1 at the top. Not kept: vd stays a plain diode and,
+    with vcg buffered (kept), it sets the time after power-up and after a step down at the bottom
+    of the band (note 44 had the fixed-sink version).
+
+52. **A start-up pull-down on vd, gated by a current comparator on vi's replica diode, gained 7
+    to 13 ns after power-up.** En-low scratch runs at tt (a copy of XNRD against a 0.3 uA copy of
+    the op-amp's bias; the pull-down on vd on while I_vi/8 is below it, which never happens after
+    a control step): vbpm within 0.25 mV 358 ns (pull-down W=1 L=1) and 364 ns (W=0.42 L=2) after
+    power-up at 0.2 V control against 371, steps unchanged. Cause: the pull-down stops only once
+    XMRC conducts, while the cascode gate vcg is still high and XMD cannot yet pull vd back, so vd
+    undershoots by 161 and 45 mV and recovers with the diode's own time constant. Not kept.
+
+53. **A stronger sink on the PMOS master's follower did not bring the bias chain up sooner.**
+    En-low scratch run at tt with XMgs at 240 uA (120 before): 374 ns after power-up at 0.2 V
+    against 371. Cause: the reference line (every iref copy's gate, about 3.5 pF on the 20 uA
+    diode) was still 300 mV low at the end of the supply ramp (time constant about 25 ns), and
+    XMgs's own gate added to it. Fix: the reference diode buffered (native follower from the pin
+    to the line, diode-connected sink): after power-up the op-amp's bias is up about 50 ns sooner,
+    and the wake bench's least en-low time after power-up is 299 ns at tt against 371.
+
+54. **The third R9 attempt met none of the wake rows either, and was not merged in this stop.**
+    Kept on the branch r9-attempt3 (its cells as of commit aa97d46; three changes on the cells of
+    921830c; its notes there are numbered 49 to 51, here 51 to 53): vi's cascode gate vcg as a
+    buffered diode (a native follower inside a loop around XMRB, so its V_GS moves only XMRB's
+    drain, not vcg: note 48's bend does not come back, vi's largest departure from a line 0.05
+    to 0.32 % at the five corners, scratch DC sweeps); a 5 uA bleed into the replica OTA's pull-up
+    boost diode (a 0.3 mV tail on vbpm after a step down); the iref reference diode buffered (note
+    53). Wake bench (signoff sim; settle_fault / stuck / apart mV / least en-low time after
+    power-up / after a step, ns): tt 4 / 1 / 222.8 / 299 / 260, ss_hot 4 / 3 / 47.6 / 473 / 397,
+    ss_cold 5 / 2 / 27.5 / 467 / 260, ff_cold 3 / 1 / 319.8 / 295 / 246 (main: tt 4 / 2 / 33.7 /
+    602 / 349, ss_hot 4 / 2 / 1.3 / 815 / 530, ss_cold 6 / 3 / 0.16 / 705 / 346, ff_cold 5 / 1 /
+    33.7 / 470 / 251); stage 1 held 200 mV apart at tt and ff_cold, less at ss_hot (47.6 mV, 170.9
+    with the vcg change alone). Other checks run: vi_loop unchanged at the five corners; the
+    model bench at ss_hot passes its V-I fit; tune at tt meets every row (f_lo 0.2497, f_hi
+    2.1897 GHz, power 32.65 mW); replica_pm 47.4 to 56.3 deg at four corners (no crossing at
+    ss_cold_rclow, as before). Not run on it: startup, limits, swing_iref, the mismatch benches,
+    the grid and the sweep, and ss_cold_rclow's wake; so it was not merged into the design that
+    this stop's CI run, grid and sweep measure. Cause of what is left (its en-low scratch runs at
+    tt): after power-up the chain is up in 80 to 90 ns, then vd slews down from about +0.54 V at
+    I_vi/C (about 3 mV/ns at 0.2 V control) and settles with the plain diode's 21 to 28 ns; after
+    a step down vd's time constant at the bottom of the band sets the time; and vbpm trails vbnm
+    by 70 to 90 ns, since at the bottom of the band 1 mV on a master is about 25 mV on vbpm. Next:
+    these three changes through the whole check, less capacitance on vd without losing its
+    matching area, and a replica less steep at the bottom of the band.
