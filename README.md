@@ -119,7 +119,8 @@ own draws and puts the gap on those 20 seeds' chance alignment.
 Least en-low time (wake bench, until every master is within 0.25 mV of its final value): after
 power-up 602 / 815 / 705 / 470 / 453 ns, after a full-range control step 349 / 530 / 346 / 251 /
 199 ns (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow; 1.74 to more than 4 us and 1.16 to 2.42
-us before the second R9 attempt). Standby current with en low (limits bench, worse of 1.4 V and
+us before the second R9 attempt; a third attempt, not merged, gave 299 and 260 ns at tt in its own
+runs: failure notes 51 to 54). Standby current with en low (limits bench, worse of 1.4 V and
 vdd control): 5.21 / 4.09 / 4.22 / 6.79 / 5.36 mA (target 1 mA; pending row `budgets`).
 Mismatch, 20 fixed-seed samples at tt, 0.8 V control, no trim (reported rows): frequency 1.300 to
 1.485 GHz, sigma/mean 3.62 % (signoff's statistic); duty-cycle error 0.03 to 4.45 %.

@@ -254,7 +254,9 @@ shorted).
   notes 43 to 45, 48): after power-up the bias chain comes up in order (iref, the PMOS master's
   gate line, the op-amp's bias, vi's mirror gate vd, its cascode gate vcg, then the lines), and
   vd and vcg are plain diodes on I_vi (a buffered vd was unstable at the top of the band, a
-  follower on vcg bent I_vi at the bottom).
+  follower on vcg bent I_vi at the bottom). A third attempt, outside this design (failure notes 51
+  to 54; vcg and the iref diode as buffered diodes), gave 299 ns after power-up and 260 ns after a
+  step at tt in its own runs, and still missed the rows.
 - en dropped and raised while running (limits bench): the block restarts through the whole
   sequence, within the start-up limit (rows t_restart, restart_stuck, restart_sequence).
 - Standby current (en low, from a transient with the lines live): see the limits table. It scales
