@@ -213,5 +213,5 @@ failed stands on the pending list, `signoff/pending`, which `make test` prints a
   review table's section on it holds its table.
 - The fine tuning sweep (`docs/sweep.csv`, made by `make sweep` through `raksrc/sweep.py`) and the
   plots drawn from it by `raksrc/plots.py` (`docs/tuning_corners.png`, `docs/tuning_gain.png`,
-  `docs/swing.png`); the tuning curve at the typical corner (`docs/tuning_tt.png`, `make plots`, last made from a `make sim` run on the cells of 8e2abc3);
+  `docs/swing.png`); the tuning curve at the typical corner (`docs/tuning_tt.png`, `make plots`; last drawn by the same `raksrc.plots tune` step from the tune bench's tt folder of the CI run of 7ad8798, the run `make sim` makes);
   the ring core's layout (`docs/ring_layout.png`, made by `layout/png.py`, `make layout-png`).
