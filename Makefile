@@ -52,7 +52,8 @@ plots: sim
 # ring extracted, one signoff sim a corner running side by side (one ngspice thread each), then
 # docs/sweep.csv (a generated file, naming its runs and the time taken, with each point's line
 # offset: a point that fails the settling rule is marked there, and the target fails). About half
-# an hour alone on 8 cores with the ring's fingers joined (1881 s in the run of c46a45a).
+# an hour alone on 8 cores with the ring's fingers joined (1881 s in the run of c46a45a;
+# 4501 s in the run of 921830c, which shared the cores with make corners).
 SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ss_cold_rclow
 SWEEP_OUT := build/sweep
 sweep: deps layout

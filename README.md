@@ -168,8 +168,9 @@ On a fresh clone:
                  # signoff (the ring extracted), then its tuning table
     make test    # pytest, the ring's layout, signoff run signoff/ring.toml (the drawn ring alone:
                  # drc, lvs, pex and its row), signoff run signoff/raksrc.toml, the pending list
-    make sweep   # the fine tuning sweep: 121 control points at the five corners (1881 s on 8
-                 # cores in its last run, of c46a45a), then docs/sweep.csv; fails if a point fails the settling rule
+    make sweep   # the fine tuning sweep: 121 control points at the five corners (1881 s alone
+                 # on 8 cores in its run of c46a45a; 4501 s in its last run, of 921830c, beside
+                 # make corners), then docs/sweep.csv; fails if a point fails the settling rule
     make corners # the operating range as a grid: tune and startup at 40 points (process tt ss ff
                  # sf fs, 1.62 and 1.98 V, -20 and 85 C, poly and MIM low and high), then
                  # docs/corners.csv; fails if a point misses a binding row (2560 s on 8 cores

@@ -213,9 +213,10 @@ shorted).
   after ln(0.6 V / 0.5 mV) = 7.1 time constants (5 leave 2 to 5 mV); a reflectometer sweep that
   steps the control should wait that long before it reads its detectors. A step made while en is
   low settles faster, on the masters alone (see "Enable, start-up and standby").
-- Tuning gain: from the sweep (plot below, make sweep on the cells of 8e2abc3), 0.56 to 3.25 GHz/V
-  over the band and corners: 0.85 to 3.02 GHz/V at four corners, and at ss_cold_rclow 0.56 to
-  3.25 GHz/V, falling at the top of the band where the load replica's loop reaches its rail and the
+- Tuning gain: from the sweep (plot below, make sweep on the cells of 7ad8798), 0.44 to 3.25 GHz/V
+  over the band and corners: 0.85 to 3.02 GHz/V at four corners (tt 1.14 to 2.20, ss_hot 0.85 to
+  1.66, ss_cold 0.99 to 1.97, ff_cold 1.64 to 3.02), and at ss_cold_rclow 0.44 to 3.25 GHz/V
+  (0.56 before the second R9 attempt), falling at the top of the band where the load replica's loop reaches its rail and the
   swing grows (pending row `raksrc:spec:replica_pm`).
 
 ## Enable, start-up and standby
@@ -302,12 +303,13 @@ blocks are not drawn; the line filters' three MOS capacitors alone are 3 x 2400 
 
 ## Curves
 
-From `docs/sweep.csv` (make sweep on commit c46a45a, whose cells are those of the CI run named
-above, extracted ring, 121 control points at each of the five corners, 1881 s on 8 cores): every
-one of the 605 points holds the settling rule (largest average across a line-filter resistor
-0.194 mV, at ff_cold; 0.425 mV at ss_hot in the sweep of 9c2a089 before this stop's line
-sequence), and no 10 mV step lowers the frequency. Its ends agree with the tune bench of the CI
-run to the fourth digit; the swing plot now includes the buffer's gain stage.
+From `docs/sweep.csv` (make sweep on commit 921830c, whose cells are those of the CI run named
+above, extracted ring, 121 control points at each of the five corners; 4501 s on 8 cores shared
+with make corners' six runs and other runs, so not a time of its own: 1881 s alone in its run of
+c46a45a): every one of the 605 points holds the settling rule (largest average across a
+line-filter resistor 0.224 mV, at ss_hot; 0.194 mV in the sweep of c46a45a before the second R9
+attempt), and no 10 mV step lowers the frequency. Its ends agree with the tune bench of the CI
+run to the fourth digit.
 
 ![Tuning curves](tuning_corners.png)
 ![Tuning gain](tuning_gain.png)
