@@ -67,8 +67,9 @@ passed and the five others on the pending list, faults PASS (the planted no-kick
 fell by about a tenth with KLU, and the second attempt at design review R9 added about 40 devices,
 which took it back); CI's limit is 120 minutes, and on a 2-core machine the same run would take up
 to four times as long (not measured). Commit 7ad8798 holds the second R9 attempt (failure notes
-43 to 48); the commits after it change failure notes, documents, the pending list and generated
-data only.
+43 to 48); the commits after it change failure notes, documents, the pending list, generated
+data (`docs/sweep.csv` and its plots, `docs/corners.csv`, `docs/tuning_tt.png`) and a comment in
+the Makefile only, no device, bench, code or layout, and CI was not run on them.
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined), the other blocks as schematics; every frequency is counted only on settled bias lines
