@@ -126,17 +126,17 @@ vdd control): 5.21 / 4.09 / 4.22 / 6.79 / 5.36 mA (target 1 mA; pending row `bud
 Mismatch, 20 fixed-seed samples at tt, 0.8 V control, no trim (reported rows): frequency 1.300 to
 1.485 GHz, sigma/mean 3.62 % (signoff's statistic); duty-cycle error 0.03 to 4.45 %.
 
-The operating range as a grid (`make corners`, `docs/corners.csv`): the whole 40-point grid on the cells of 8e2abc3, 2560 s
-on 8 cores (2549 s for the runs, as the CSV's header says), met every binding row at every point
-(make corners: "40 points, 0 missing a binding row"). Worst of each row over the grid: f_lo
-0.4114 GHz (ss, 1.62 V, -20 C, poly low), f_hi 1.6485 GHz (ss, 1.62 V, 85 C, high, where the
-specification places it), steps 2.59 to 79.18 %, swing 246.0 mVpp (ss, 1.62 V, 85 C, low), power
-at the tt points 38.2 mW at most (tt, 1.98 V, -20 C, low), start-up 19.12 ns (ss, 1.62 V, 85 C,
-low, 0.2 V control with the 5 ns edge: 4.4 % margin, the load replica's node following the latch
-master's step at enable, as in failure note 41), no stuck start-up, largest line offset in a tune
-window 0.34 mV (sf, 1.98 V, 85 C, high). The three points that missed in the first stop's
-partial grid now meet: ff, 1.98 V, 85 C, low starts in 13.6 ns (21.05 before), and the tune bench
-has its figures at ss, 1.98 V, 85 C, low (line offset 0.13 mV) and sf, 1.62 V, 85 C, high (0.26 mV).
+The operating range as a grid (`make corners`, `docs/corners.csv`): the whole 40-point grid on
+commit 921830c (the cells of the CI run above), 5865 s on 8 cores shared with make sweep and other
+runs (5853 s for the runs, as the CSV's header says; 2560 s alone for the grid of 8e2abc3). One
+point misses a binding row (make corners: "40 points, 1 missing a binding row", exit 2): sf, 1.62 V,
+-20 C, poly low, one start-up run stuck (1.4 V control, 50 ps edge: stage 1 0.016 V apart at half
+tail current; it met in the grid of 8e2abc3; failure note 55, pending row `corners`). Worst of each
+row over the grid: f_lo 0.4113 GHz (ss, 1.62 V, -20 C, poly low), f_hi 1.645 GHz (ss, 1.62 V,
+85 C, high, where the specification places it), steps 2.64 to 79.53 %, swing 246.9 mVpp (ss,
+1.62 V, 85 C, low), power at the tt points 39.2 mW at most (tt, 1.98 V, -20 C, low), start-up
+13.64 ns (ss, 1.62 V, 85 C, low; 19.12 ns in the grid of 8e2abc3), largest line offset in a tune
+window 0.36 mV (ss, 1.62 V, 85 C, low).
 
 Tuning table at tt from the same run (`python -m raksrc.table` on the run's tune folder; `make
 sim` prints the same table from its own run):
@@ -159,7 +159,7 @@ sim` prints the same table from its own run):
 
 What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:f_lo_mm`,
 `raksrc:spec:replica_pm`, `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`,
-`raksrc:spec:wake_apart`, `phase-noise`, `budgets`, `ci-time`.
+`raksrc:spec:wake_apart`, `corners`, `phase-noise`, `budgets`, `ci-time`.
 
 ## Commands
 
@@ -174,8 +174,8 @@ On a fresh clone:
                  # make corners), then docs/sweep.csv; fails if a point fails the settling rule
     make corners # the operating range as a grid: tune and startup at 40 points (process tt ss ff
                  # sf fs, 1.62 and 1.98 V, -20 and 85 C, poly and MIM low and high), then
-                 # docs/corners.csv; fails if a point misses a binding row (2560 s on 8 cores
-                 # in its last run, of 8e2abc3)
+                 # docs/corners.csv; fails if a point misses a binding row (2560 s alone on 8
+                 # cores for 8e2abc3; 5865 s for 921830c beside make sweep)
     make mmbudget # the mismatch budget of the band's ends: mm_lo (ff_cold, ss_cold_rclow) and
                  # mm_hi (ss_hot) with their 20 samples, one sensitivity run a device at each,
                  # then docs/mm_budget.csv and the sample check docs/mm_budget_samples.csv (2500 s

@@ -48,9 +48,11 @@ size-dependent model terms see the whole device's width, as in the schematic).
 The lock's five corners sample this range: tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, poly and
 MIM high), ss_cold (ss, 1.62 V, -20 C, high), ff_cold (ff, 1.98 V, -20 C, low), ss_cold_rclow (ss,
 1.62 V, -20 C, poly and MIM low). The grid of `make corners` (`docs/corners.csv`; README,
-results) runs the tune and startup benches at 40 points of the range: on the cells of 8e2abc3 every point meets every binding row (worst start-up
-19.12 ns at ss, 1.62 V, 85 C, poly low; least swing 246.0 mVpp there; largest line offset 0.34 mV
-at sf, 1.98 V, 85 C, high).
+results) runs the tune and startup benches at 40 points of the range: on the cells of 7ad8798
+(make corners on 921830c) 39 points meet every binding row and one misses: sf, 1.62 V, -20 C, poly
+low, where one start-up run at 1.4 V control lost stage 1's hold at half tail current (failure
+note 55, pending row `corners`; that point met on the cells of 8e2abc3). Worst start-up 13.64 ns at
+ss, 1.62 V, 85 C, poly low; least swing 246.9 mVpp there; largest line offset 0.36 mV there.
 
 ## Rows of the specification
 
@@ -323,5 +325,6 @@ The list `signoff/pending`, printed by every CI run, holds (CI run of 7ad8798):
 `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not
 ready 100 to 300 ns after power-up nor 200 ns after a control step made while en is low: see the
 least en-low time), `phase-noise` (stretch row, -81.6 to -84.7 dBc/Hz against -85), `budgets`
-(architecture targets missed, standby current among them), `ci-time` (.ci/run 25.6 minutes on 8
+(architecture targets missed, standby current among them), `corners` (one grid point's stuck
+start-up run), `ci-time` (.ci/run 25.6 minutes on 8
 cores against 20). Each row gives its best figure, its cause and its attempts.

@@ -220,7 +220,7 @@ Findings R9 to R14 and the lesser points of the review held on the design of iss
 
 | Finding | What answers it | Status |
 |---|---|---|
-| R9 lines left stale at enable after power-up or a control change | `benches/wake.sp` with `raksrc/wake.py`: supply and iref ramped up, en raised 100 and 300 ns later; the control stepped 0.2 to 1.4 V and back while en is low, en raised 200 ns later; both control ends, five corners; rows wake_settle_fault, wake_stuck, wake_apart; en-low runs that give the least en-low time after power-up and after a step (datasheet). Attempt 1 (design failure notes 31A to 33A: a slew boost on the replica OTA, the latch chain at I_T/5) was not kept. Attempt 2 (notes 43 to 48, kept): buffered diodes (native followers inside a loop that sets the gate where the master carries its input current, so the follower's offset moves only the cascoded drain) on the tail, latch and PMOS masters; the replica OTA at 120 uA with a dead-band slew boost and 22 pF; a transmission gate from each master to its C_f while en is low; vi's divider at a quarter of its resistance. A buffered diode on vi's mirror gate was unstable at the top of the band (note 44) and a follower on vi's cascode gate bent I_vi (note 48): not kept. Attempt 3 (notes 51 to 54, scratch on the branch r9-attempt3, not merged: vi's cascode gate and the iref diode buffered, a bleed in the replica OTA's boost: at tt 4 of 6 runs failing, stage 1 222.8 mV apart, 299 ns after power-up and 260 after a step; a buffered vd with its compensation scaled by I_vi was unstable or no faster; not run through the whole check) | **open**: 3 to 6 of the six runs break the settling rule at each corner, 1 to 3 stuck, stage 1 0.16 to 33.7 mV apart (6, 5 to 6 and 0.04 to 0.16 mV before attempt 2); least en-low time 453 to 815 ns after power-up and 199 to 530 ns after a step (1.74 to more than 4 us and 1.16 to 2.42 us before); pending rows wake_settle_fault, wake_stuck, wake_apart. Costs: standby about +0.5 mA, replica_pm 48.0 deg least (50.6 before), control input 70 kohm (280 before), power +0.9 mW at tt. The datasheet states the least en-low time and that a control step settles in 7 to 8 line time constants |
+| R9 lines left stale at enable after power-up or a control change | `benches/wake.sp` with `raksrc/wake.py`: supply and iref ramped up, en raised 100 and 300 ns later; the control stepped 0.2 to 1.4 V and back while en is low, en raised 200 ns later; both control ends, five corners; rows wake_settle_fault, wake_stuck, wake_apart; en-low runs that give the least en-low time after power-up and after a step (datasheet). Attempt 1 (design failure notes 31A to 33A: a slew boost on the replica OTA, the latch chain at I_T/5) was not kept. Attempt 2 (notes 43 to 48, kept): buffered diodes (native followers inside a loop that sets the gate where the master carries its input current, so the follower's offset moves only the cascoded drain) on the tail, latch and PMOS masters; the replica OTA at 120 uA with a dead-band slew boost and 22 pF; a transmission gate from each master to its C_f while en is low; vi's divider at a quarter of its resistance. A buffered diode on vi's mirror gate was unstable at the top of the band (note 44) and a follower on vi's cascode gate bent I_vi (note 48): not kept. Attempt 3 (notes 51 to 54, scratch on the branch r9-attempt3, not merged: vi's cascode gate and the iref diode buffered, a bleed in the replica OTA's boost: at tt 4 of 6 runs failing, stage 1 222.8 mV apart, 299 ns after power-up and 260 after a step; a buffered vd with its compensation scaled by I_vi was unstable or no faster; not run through the whole check) | **open**: 3 to 6 of the six runs break the settling rule at each corner, 1 to 3 stuck, stage 1 0.16 to 33.7 mV apart (6, 5 to 6 and 0.04 to 0.16 mV before attempt 2); least en-low time 453 to 815 ns after power-up and 199 to 530 ns after a step (1.74 to more than 4 us and 1.16 to 2.42 us before); pending rows wake_settle_fault, wake_stuck, wake_apart. Costs: standby about +0.5 mA, replica_pm 48.0 deg least (50.6 before), control input 70 kohm (280 before), power +0.9 mW at tt; one grid point (sf, 1.62 V, -20 C, poly low) lost stage 1's hold at half tail current in one start-up run (failure note 55, pending row `corners`). The datasheet states the least en-low time and that a control step settles in 7 to 8 line time constants |
 | R10 the bottom of the band over mismatch | attempts in design failure notes 31B to 37B and 41: the latch line tied to the tail master's gate (beta by drawn ratio), tail and latch bottoms and the master at twice the area, wider loads and replica, larger load resistors. Branch commit 023d380 met f_lo_mm (ff_cold 0.354 to 0.406 GHz, 4.0 %; ss_cold_rclow 0.353 to 0.423 GHz, 5.5 %) in its own runs but left vbp unsettled at ss_hot (note 35B); with the line sequence of note 40 vbp settles, but start-up takes 15 to 27 ns at the top of the band (21.9 ns at tt) and stage 1 is 0.195 V apart at ff_cold (note 41), so it was not kept | **open**: f_lo_mm 0.321 to 0.410 GHz at ff_cold (met there, 7.0 %) and 0.355 to 0.466 GHz at ss_cold_rclow (7.2 %), two samples above 0.45 there; f_hi_mm met (1.570 to 1.707 GHz, 2.2 %); pending. The samples draw other offsets than in the CI run of 8e2abc3 (8.9 and 8.6 %), since R9's attempt 2 added devices: the change is mostly the draw. The mismatch budget above is redone on the extracted ring (make mmbudget, cells of 8e2abc3, not rerun on attempt 2's): its root-sum-square (6.23, 6.04 and 1.91 %) is 0.67 to 0.69 of that run's 20-sample sigma, not within the issue's 20 %; the sample check predicts every sample from its own draws and puts the rest on those seeds' chance alignment; its largest shares (tail master, latch line, replica) name the repairs |
 | R11 the output swing follows the poly and iref | `cmlbuf`: a gain stage with capacitive source degeneration between pre-driver and output pair, every tail one device of nf unit fingers (no `m=`); `benches/swing_iref.sp` (control 0.2, 0.4 and 1.4 V at iref 19 and 21 uA), project row swing_iref; mm_lo and mm_hi print the swing; the datasheet states iref's tolerance (+-5 %); the line sequence of note 40 settles vbp at ss_hot, 21 uA, 0.2 V | **fixed**: least swing over the five corners 298.6 mVpp (ss_cold_rclow; 206.6 before the gain stage), 278.2 mVpp over iref +-5 % at the five corners (swing_iref met, ss_hot 423.3); over the operating range see the grid (README, results). The third harmonic's margin shrank (model -18.0 dBc at ss_cold against -15) |
 | R12 the replica loop open at the top of the band at ss_cold_rclow | wider loads and replica (note 33B) close the loop there (50.9 to 57.6 deg at the five corners, in 023d380 and again with the line sequence of note 40, note 41) but cost the settling at ss_hot (35B) or the start-up (41); not kept. The OTA's tail went to 20 uA for vbp's settling (note 40), then to 120 uA with its capacitor at 22 pF for R9 (note 46), which lowered the margins | **open**: replica_pm has no figure at ss_cold_rclow (the loop is open at 1.4 V); 48.0 deg or more elsewhere (ff_cold 48.0, ss_cold 48.1, tt 49.0, ss_hot 57.7); pending |

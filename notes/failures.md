@@ -730,3 +730,21 @@ main); what main kept of each is said at the end of this section.
     by 70 to 90 ns, since at the bottom of the band 1 mV on a master is about 25 mV on vbpm. Next:
     these three changes through the whole check, less capacitance on vd without losing its
     matching area, and a replica less steep at the bottom of the band.
+
+### The operating-range grid on the second R9 attempt (issue 12, third stop)
+
+55. **One start-up run at one grid point lost stage 1's hold at half tail current.** make corners
+    on 921830c (cells of the CI run of 7ad8798), point sf, 1.62 V, -20 C, poly and MIM low, 1.4 V
+    control, the 50 ps enable edge: stage 1 0.016 V apart when stage 1's tail current reached
+    half its final value, 2.02 ns after the edge (the startup bench counts the run stuck, as
+    design review R4 asks; the ring then started, and the other 19 runs there and all 39 other
+    points met every binding row). The same point met in the grid of 8e2abc3 (t_start 9.40 ns,
+    none stuck). Seen in the run's saved nodes: stage 1 held 342 to 385 mV apart up to 1.5 ns after
+    the edge, then 36 mV at 2.0 ns, while the tail current rose slowly (56 uA at 0.2 ns, 226 uA at
+    1.0 ns, 614 uA at 2.0 ns of about 1.2 mA) and vbn dipped 19 mV at 2.0 ns (0.815 against
+    0.832 V): the kick let go before the tail current was at half. Cause not established in this
+    stop: the second attempt changed the tail master into a buffered diode and added precharge
+    gates on vbn's C_f, both of which move vbn's response to the ring's gate charge at the edge;
+    no run at this point compared the two designs' vbn and kick release. Not fixed; pending row
+    `corners`. Next: that comparison at this point, then the kick's release detector (it follows
+    gc1, not the tail current) or vbn's drive at the edge.
