@@ -69,7 +69,11 @@ which took it back); CI's limit is 120 minutes, and on a 2-core machine the same
 to four times as long (not measured). Commit 7ad8798 holds the second R9 attempt (failure notes
 43 to 48); the commits after it change failure notes, documents, the pending list, generated
 data (`docs/sweep.csv` and its plots, `docs/corners.csv`, `docs/tuning_tt.png`) and a comment in
-the Makefile only, no device, bench, code or layout, and CI was not run on them.
+the Makefile only, no device, bench, code or layout. `.ci/run` ran again, the same way, on a fresh
+clone of a8c371b (all of those but the last commit, which changes only the pending list's text):
+exit 0 in 1769 s (29.5 minutes; spec OPEN 16 of 21 after 1313 s, faults PASS in 373 s), pytest 130
+passed, the ring SIGNOFF PASS, every row's value equal to the run above; the same work took 15 %
+longer with nothing else on the machine, so the time of one run is not exact to better than that.
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined), the other blocks as schematics; every frequency is counted only on settled bias lines
