@@ -15,7 +15,7 @@
 *              filtered by lfilt into the ring's vbl
 *   vbp        gate of the PMOS loads' replica (vbpm in raksrc, filtered by lfilt into the ring's
 *              vbp), from the load replica loop: a copy of one whole load
-*              (PMOS W=24 and its 3.6 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
+*              (PMOS W=36 and its 3.6 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
 *              OTA; dV = 20 uA x 25 kohm (poly) = 0.5 V below vdd, so dV follows no rail
 *   vbb        gate of an NMOS diode W=4 L=0.5 carrying 100 uA (buffer bias unit)
 *   ibias_oa   20 uA SUNK out of vi's op-amp bias pin (cascoded NMOS copy of iref)
@@ -95,7 +95,7 @@ XClz vss lz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; C_z about 2 pF (MOS
 
 * ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
 *      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger
-XMrp rr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ; equal to a ring load (W=24 L=0.15 nf=8)
+XMrp rr vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ; equal to a ring load (W=36 L=0.15 nf=8, dcell XMp1: its reason there)
 XRrp vdd rr vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; equal to a ring load resistor (3.6 kohm)
 XMrtc rr vbnci rt vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ; tail copy cascode, equal to the ring's
 XMrt rt vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; tail copy, I_T (equal to a ring tail)
@@ -130,7 +130,7 @@ XMbu6 pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; PMOS diode of 
 XMbu7 vbpo pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; 1:1 into the loop node: up to about 100 uA
 * loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
 Vrlp vbpo vbp dc 0
-XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=270 L=10 nf=18 ; about 22 pF to vdd (9 x note 40's 2.5 pF with the OTA at 6 x; at 6 x the loop had 42 to 43 deg at tt, 0.2 V): dominant pole of the running replica loop, and vbp follows vdd steps
+XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=330 L=10 nf=22 ; about 27 pF to vdd: dominant pole of the running replica loop, and vbp follows vdd steps. At W=270 (22 pF, 9 x note 40's 2.5 pF with the OTA at 6 x) the loop had 48.0 deg at ff_cold, 0.2 V control; the W=36 replica (design review R16) raised its gain there (unity gain 27.6 to 31.5 MHz, 45.8 deg), and the capacitor at 330/270 of it brings the unity gain back (48.4 deg, replica_loop bench)
 
 * ---- wire loads on the bias line outputs
 Cw1 vbn vss 20f ; wire load (comes out when drawn)

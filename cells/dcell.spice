@@ -49,8 +49,8 @@ XMlc cl gc ln vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.
 XMl ln vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; 8 x latch master (W=4 L=0.3 at I_T/20): beta*I_T = 0.4 I_T
 
 * PMOS loads, gate vbp from the load replica in bias: with the resistors below, drop dV at (1+beta)*I_T
-XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; carries (1+beta) I_T less the resistor's share: 1.6 mA at V_SD = 0.4 V with vbp near 0.1 V at ss_cold, the top of the band; too narrow at ss_cold_rclow, 1.4 V (dV 0.42 V, 1.7 mA): vbp rails there and the replica loop opens (pending, design failure note 22)
-XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; matched load (separate instance)
+XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 ; standard Vt, 1.5 x the former W=24 (design review R16): carries (1+beta) I_T less the resistor's share, about 1.6 mA, at dV = 0.40 V with vbp near 0.18 V at ss_cold_rclow, 1.4 V control (W=24 needed vbp below 0 there: vbpm railed at 19 mV, the loop open); 2.34 mA at vbp = 0 there, 46 % over need. Weighed against pfet_01v8_lvt L=0.35: LVT W=32 carries about as much cold (vbp 0.22 V) but has 2.1 x the gate area (vbp's charge at enable), sigma_Vt 3.3 against 2.5 mV (kit A_VT 10.9 against 5.9 mV um), and carries less than this device hot (ss_hot)
+XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 ; matched load (separate instance)
 
 * resistive part of each load (poly, in parallel with the PMOS load): at the bottom of the band the
 * PMOS load sits near threshold and acts as a current source, which leaves the node level undefined

@@ -20,7 +20,7 @@ import klayout.db as db
 # ---- device sizes: one constant per device group (kind, total W, L, fingers) ----------------
 PAIR = ("nfet_01v8_lvt", 24, 0.15, 8)    # XM1, XM2 (each drawn as two halves)
 LATCH = ("nfet_01v8_lvt", 16, 0.15, 4)   # XM5, XM6 (two halves each)
-LOAD = ("pfet_01v8", 24, 0.15, 8)        # XMp1, XMp2 (two halves each)
+LOAD = ("pfet_01v8", 36, 0.15, 8)        # XMp1, XMp2 (two halves each)
 TAILC = ("nfet_01v8", 80, 0.15, 16)      # XMtc tail cascode
 TAIL = ("nfet_01v8", 80, 0.30, 16)       # XMt tail
 LATCHC = ("nfet_01v8", 32, 0.15, 8)      # XMlc latch cascode (two halves, either side of XMtc)
