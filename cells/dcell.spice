@@ -62,7 +62,7 @@ XRp2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; matched to XRp1 (w=1
 * delay capacitors: with the devices' own ~80 fF and the extracted wiring (~85 fF) they set
 * C_node, so that the band sits between its corner limits; MIM top plate on the node, bottom
 * plate on vdd (the swing is referenced to vdd). They are the knob that re-centres the band.
-XCp outp vdd sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 ; about 45 fF delay capacitor: with the extracted wiring (about 85 fF a node) it centres the band between f_lo at ss_cold_rclow and f_hi at ss_hot (extracted runs)
-XCn outn vdd sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 ; matched delay capacitor (separate instance)
+XCp outp vdd sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 ; about 51 fF delay capacitor: with the extracted wiring (about 85 fF a node) it centres the band between f_lo at ss_cold_rclow and f_hi at ss_hot (extracted runs); 4.6 x 4.6 (45 fF) with the W=36 loads gave f_hi 1.684 GHz at ss_hot (1.645 with W=24), so the plate grew by that 2.4 % of node capacitance
+XCn outn vdd sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 ; matched delay capacitor (separate instance)
 
 .ends dcell
