@@ -748,3 +748,20 @@ main); what main kept of each is said at the end of this section.
     no run at this point compared the two designs' vbn and kick release. Not fixed; pending row
     `corners`. Next: that comparison at this point, then the kick's release detector (it follows
     gc1, not the tail current) or vbn's drive at the edge.
+
+### Loads and replica with headroom cold (design review R16, issue 18 part 3)
+
+56L. **Wider standard-Vt replicas alone cost the replica loop its margin at the bottom of the
+    band at ff_cold.** signoff sim replica_loop at the five lock corners on scratch copies of
+    e919712 with only bias's replica PMOS XMrp widened (the ring's loads, behind R_f while
+    running, unchanged): at ff_cold, 0.2 V control, running, 48.0 deg at 27.6 MHz with W=24,
+    45.8 deg at 31.5 MHz with W=36, 45.1 with W=40 and 44.6 with W=48 (row replica_pm, 45 deg,
+    missed); tt 47.0 / 46.5 / 45.9 deg. Each one closed the loop at ss_cold_rclow, 1.4 V control
+    (vbpm 0.180 / 0.218 / 0.272 V, W=24 rests at 19 mV). Cause: at the bottom of the band the
+    replica carries the same current in a wider device, deeper in weak inversion, so its gm and
+    the loop's unity gain rise towards the OTA's mirror poles and the replica node's pole. Fix
+    (kept, commit 1eabdc1): the loop's dominant capacitor XMcp at 330/270 of its width (about
+    27 pF), which with W=36 gives 48.3 deg at ff_cold (27.6 MHz) and 49.6 at tt; 300/270 gave
+    47.1 deg at ff_cold. W=36 was chosen over W=40 and W=48 for the smaller gate charge on vbp and
+    the smaller loss of the kick's drop at the edge (note 41), its vbpm margin cold being enough
+    (185 mV at ss_cold_rclow, 1.4 V).
