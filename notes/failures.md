@@ -765,3 +765,17 @@ main); what main kept of each is said at the end of this section.
     47.1 deg at ff_cold. W=36 was chosen over W=40 and W=48 for the smaller gate charge on vbp and
     the smaller loss of the kick's drop at the edge (note 41), its vbpm margin cold being enough
     (185 mV at ss_cold_rclow, 1.4 V).
+
+57L. **The W=36 loads reach full swing later after enable at the top of the band.** signoff sim
+    startup on 2de18aa (W=36 loads and replica, MIM 4.9 um): t_start 10.04 ns at tt (8.31 in the
+    CI run of 7ad8798; 8.31 again on e919712, run beside it), 8.89 ns at ff_cold (7.89), 13.13 ns
+    at ss_cold_rclow (11.55); every one the 1.4 V run with the 5 ns enable edge, within the 20 ns
+    row, no run stuck at the lock corners. Cause, from the two tt runs' saved nodes (1.4 V, slow
+    edge): stage 1's tail current rises slowly after enable on both (74 % of final 1.8 ns after the
+    edge, 90 % at 5 ns: design review R15's crawl), vbp stays within 5 mV; with W=24 the output
+    swing reached 90 % of its final value when the tail current did, with W=36 only at 93 % of the
+    tail current. The wider load carries the same current at dV with less overdrive, closer to a
+    current source, so at part of the tail current it drops less than that part of dV (the effect
+    that held stage 1 only 0.195 V apart with W=48 at ff_cold, note 41; with W=36 stage 1 is
+    0.303 V apart at ff_cold's edge and 0.320 V at tt's, 0.346 V with W=24). Kept: the row holds,
+    and the tail current's own rise (R15) is the larger term. Not fixed here.
