@@ -130,7 +130,7 @@ XMbu6 pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; PMOS diode of 
 XMbu7 vbpo pu vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=32 ; 1:1 into the loop node: up to about 100 uA
 * loop probe: 0 V source from the OTA output to the vbp line, where benches/replica_loop.sp injects
 Vrlp vbpo vbp dc 0
-XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=330 L=10 nf=22 ; about 27 pF to vdd: dominant pole of the running replica loop, and vbp follows vdd steps. At W=270 (22 pF, 9 x note 40's 2.5 pF with the OTA at 6 x) the loop had 48.0 deg at ff_cold, 0.2 V control; the W=36 replica (design review R16) raised its gain there (unity gain 27.6 to 31.5 MHz, 45.8 deg), and the capacitor at 330/270 of it brings the unity gain back (48.4 deg, replica_loop bench)
+XMcp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=330 L=10 nf=22 ; about 27 pF to vdd: dominant pole of the running replica loop, and vbp follows vdd steps. At W=270 (22 pF, 9 x note 40's 2.5 pF with the OTA at 6 x) the loop had 48.0 deg at ff_cold, 0.2 V control; the W=36 replica (design review R16) raised its gain there (unity gain 27.6 to 31.5 MHz, 45.8 deg), and the capacitor at 330/270 of it brings the unity gain back (27.6 MHz, 48.3 deg; replica_loop bench, failure note 56L)
 
 * ---- wire loads on the bias line outputs
 Cw1 vbn vss 20f ; wire load (comes out when drawn)

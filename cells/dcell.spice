@@ -49,7 +49,7 @@ XMlc cl gc ln vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.
 XMl ln vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; 8 x latch master (W=4 L=0.3 at I_T/20): beta*I_T = 0.4 I_T
 
 * PMOS loads, gate vbp from the load replica in bias: with the resistors below, drop dV at (1+beta)*I_T
-XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 ; standard Vt, 1.5 x the former W=24 (design review R16): carries (1+beta) I_T less the resistor's share, about 1.6 mA, at dV = 0.40 V with vbp near 0.18 V at ss_cold_rclow, 1.4 V control (W=24 needed vbp below 0 there: vbpm railed at 19 mV, the loop open); 2.34 mA at vbp = 0 there, 46 % over need. Weighed against pfet_01v8_lvt L=0.35: LVT W=32 carries about as much cold (vbp 0.22 V) but has 2.1 x the gate area (vbp's charge at enable), sigma_Vt 3.3 against 2.5 mV (kit A_VT 10.9 against 5.9 mV um), and carries less than this device hot (ss_hot)
+XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 ; standard Vt, W=36 (design review R16; W=24 before): carries (1+beta) I_T less the resistor's share, about 1.6 mA, at dV = 0.41 V with vbp at 0.185 V at ss_cold_rclow, 1.4 V control (W=24 needed vbp below 0 V there: the replica loop railed at 19 mV and opened); 2.40 mA at vbp = 0 V there, 50 % over need. pfet_01v8_lvt at its least L=0.35 would need W=32 (vbp 0.23 V) with 2.1 x the gate capacitance on vbp, 3.3 x the gate charge that a load takes as its drain leaves vdd at enable, sigma_Vt 3.3 against 2.5 mV (kit A_VT 10.9 against 5.9 mV um) and 28 % less current hot (ss_hot); W=40 and W=48 cost the replica loop its margin (failure note 56L)
 XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 ; matched load (separate instance)
 
 * resistive part of each load (poly, in parallel with the PMOS load): at the bottom of the band the

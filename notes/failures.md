@@ -755,7 +755,7 @@ main); what main kept of each is said at the end of this section.
     band at ff_cold.** signoff sim replica_loop at the five lock corners on scratch copies of
     e919712 with only bias's replica PMOS XMrp widened (the ring's loads, behind R_f while
     running, unchanged): at ff_cold, 0.2 V control, running, 48.0 deg at 27.6 MHz with W=24,
-    45.8 deg at 31.5 MHz with W=36, 45.1 with W=40 and 44.6 with W=48 (row replica_pm, 45 deg,
+    45.8 deg at 31.5 MHz with W=36 (nf=12; nf=8 is kept), 45.1 with W=40 and 44.6 with W=48 (row replica_pm, 45 deg,
     missed); tt 47.0 / 46.5 / 45.9 deg. Each one closed the loop at ss_cold_rclow, 1.4 V control
     (vbpm 0.180 / 0.218 / 0.272 V, W=24 rests at 19 mV). Cause: at the bottom of the band the
     replica carries the same current in a wider device, deeper in weak inversion, so its gm and
