@@ -779,3 +779,14 @@ main); what main kept of each is said at the end of this section.
     that held stage 1 only 0.195 V apart with W=48 at ff_cold, note 41; with W=36 stage 1 is
     0.303 V apart at ff_cold's edge and 0.320 V at tt's, 0.346 V with W=24). Kept: the row holds,
     and the tail current's own rise (R15) is the larger term. Not fixed here.
+
+58L. **A larger replica-loop capacitor does not bring the loop to 45 deg at fs, 1.98 V, poly
+    high.** signoff sim replica_loop at the 40 points of the grid (signoff/corners.toml) on
+    2de18aa: a unity-gain crossing at every point and both control ends, least vbpm at 1.4 V
+    control 173 mV (sf, 1.62 V, -20 C, low), but 43.6 deg at fs, 1.98 V, 85 C, high and 44.3 deg
+    at fs, 1.98 V, -20 C, high (0.2 V control, running); e919712 gave 43.9 and 44.1 deg there, so
+    the wider replica did not cause it (the lock's row replica_pm names the five lock corners,
+    where the least is 48.3 deg). Tried on scratch copies of 2de18aa: XMcp W=390 (about 32 pF)
+    44.0 and 45.2 deg, W=450 44.1 and 45.8 deg: the unity gain fell from 18 to 14 MHz with no
+    gain in margin, so the phase lost there is not the capacitor's pole against a fixed second
+    pole. Not kept (W=330 stays). Open: which pole of the OTA or replica node sets it there.
