@@ -49,8 +49,8 @@ XMlc cl gc ln vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.
 XMl ln vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; 8 x latch master (W=4 L=0.3 at I_T/20): beta*I_T = 0.4 I_T
 
 * PMOS loads, gate vbp from the load replica in bias: with the resistors below, drop dV at (1+beta)*I_T
-XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; carries (1+beta) I_T less the resistor's share: 1.6 mA at V_SD = 0.4 V with vbp near 0.1 V at ss_cold, the top of the band; too narrow at ss_cold_rclow, 1.4 V (dV 0.42 V, 1.7 mA): vbp rails there and the replica loop opens (pending, design failure note 22)
-XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; matched load (separate instance)
+XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 ; standard Vt, W=36 (design review R16; W=24 before): carries (1+beta) I_T less the resistor's share, about 1.6 mA, at dV = 0.41 V with vbp at 0.185 V at ss_cold_rclow, 1.4 V control (W=24 needed vbp below 0 V there: the replica loop railed at 19 mV and opened); 2.40 mA at vbp = 0 V there, 50 % over need. pfet_01v8_lvt at its least L=0.35 would need W=32 (vbp 0.23 V) with 2.1 x the gate capacitance on vbp, 3.3 x the gate charge that a load takes as its drain leaves vdd at enable, sigma_Vt 3.3 against 2.5 mV (kit A_VT 10.9 against 5.9 mV um) and 28 % less current hot (ss_hot); W=40 and W=48 cost the replica loop its margin (failure note 56L)
+XMp2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 ; matched load (separate instance)
 
 * resistive part of each load (poly, in parallel with the PMOS load): at the bottom of the band the
 * PMOS load sits near threshold and acts as a current source, which leaves the node level undefined
@@ -62,7 +62,7 @@ XRp2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; matched to XRp1 (w=1
 * delay capacitors: with the devices' own ~80 fF and the extracted wiring (~85 fF) they set
 * C_node, so that the band sits between its corner limits; MIM top plate on the node, bottom
 * plate on vdd (the swing is referenced to vdd). They are the knob that re-centres the band.
-XCp outp vdd sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 ; about 45 fF delay capacitor: with the extracted wiring (about 85 fF a node) it centres the band between f_lo at ss_cold_rclow and f_hi at ss_hot (extracted runs)
-XCn outn vdd sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 ; matched delay capacitor (separate instance)
+XCp outp vdd sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 ; about 51 fF delay capacitor: with the extracted wiring (about 85 fF a node) it centres the band between f_lo at ss_cold_rclow and f_hi at ss_hot (extracted runs); 4.6 x 4.6 (45 fF) with the W=36 loads gave f_hi 1.684 GHz at ss_hot (1.645 with W=24), so the plate grew by that 2.4 % of node capacitance
+XCn outn vdd sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 ; matched delay capacitor (separate instance)
 
 .ends dcell

@@ -748,3 +748,45 @@ main); what main kept of each is said at the end of this section.
     no run at this point compared the two designs' vbn and kick release. Not fixed; pending row
     `corners`. Next: that comparison at this point, then the kick's release detector (it follows
     gc1, not the tail current) or vbn's drive at the edge.
+
+### Loads and replica with headroom cold (design review R16, issue 18 part 3)
+
+56L. **Wider standard-Vt replicas alone cost the replica loop its margin at the bottom of the
+    band at ff_cold.** signoff sim replica_loop at the five lock corners on scratch copies of
+    e919712 with only bias's replica PMOS XMrp widened (the ring's loads, behind R_f while
+    running, unchanged): at ff_cold, 0.2 V control, running, 48.0 deg at 27.6 MHz with W=24,
+    45.8 deg at 31.5 MHz with W=36 (nf=12; nf=8 is kept), 45.1 with W=40 and 44.6 with W=48 (row replica_pm, 45 deg,
+    missed); tt 47.0 / 46.5 / 45.9 deg. Each one closed the loop at ss_cold_rclow, 1.4 V control
+    (vbpm 0.180 / 0.218 / 0.272 V, W=24 rests at 19 mV). Cause: at the bottom of the band the
+    replica carries the same current in a wider device, deeper in weak inversion, so its gm and
+    the loop's unity gain rise towards the OTA's mirror poles and the replica node's pole. Fix
+    (kept, commit 1eabdc1): the loop's dominant capacitor XMcp at 330/270 of its width (about
+    27 pF), which with W=36 gives 48.3 deg at ff_cold (27.6 MHz) and 49.6 at tt; 300/270 gave
+    47.1 deg at ff_cold. W=36 was chosen over W=40 and W=48 for the smaller gate charge on vbp and
+    the smaller loss of the kick's drop at the edge (note 41), its vbpm margin cold being enough
+    (185 mV at ss_cold_rclow, 1.4 V).
+
+57L. **The W=36 loads reach full swing later after enable at the top of the band.** signoff sim
+    startup on 2de18aa (W=36 loads and replica, MIM 4.9 um): t_start 10.04 ns at tt (8.31 in the
+    CI run of 7ad8798; 8.31 again on e919712, run beside it), 8.89 ns at ff_cold (7.89), 13.13 ns
+    at ss_cold_rclow (11.55); every one the 1.4 V run with the 5 ns enable edge, within the 20 ns
+    row, no run stuck at the lock corners. Cause, from the two tt runs' saved nodes (1.4 V, slow
+    edge): stage 1's tail current rises slowly after enable on both (74 % of final 1.8 ns after the
+    edge, 90 % at 5 ns: design review R15's crawl), vbp stays within 5 mV; with W=24 the output
+    swing reached 90 % of its final value when the tail current did, with W=36 only at 93 % of the
+    tail current. The wider load carries the same current at dV with less overdrive, closer to a
+    current source, so at part of the tail current it drops less than that part of dV (the effect
+    that held stage 1 only 0.195 V apart with W=48 at ff_cold, note 41; with W=36 stage 1 is
+    0.303 V apart at ff_cold's edge and 0.320 V at tt's, 0.346 V with W=24). Kept: the row holds,
+    and the tail current's own rise (R15) is the larger term. Not fixed here.
+
+58L. **A larger replica-loop capacitor does not bring the loop to 45 deg at fs, 1.98 V, poly
+    high.** signoff sim replica_loop at the 40 points of the grid (signoff/corners.toml) on
+    2de18aa: a unity-gain crossing at every point and both control ends, least vbpm at 1.4 V
+    control 173 mV (sf, 1.62 V, -20 C, low), but 43.6 deg at fs, 1.98 V, 85 C, high and 44.3 deg
+    at fs, 1.98 V, -20 C, high (0.2 V control, running); e919712 gave 43.9 and 44.1 deg there, so
+    the wider replica did not cause it (the lock's row replica_pm names the five lock corners,
+    where the least is 48.3 deg). Tried on scratch copies of 2de18aa: XMcp W=390 (about 32 pF)
+    44.0 and 45.2 deg, W=450 44.1 and 45.8 deg: the unity gain fell from 18 to 14 MHz with no
+    gain in margin, so the phase lost there is not the capacitor's pole against a fixed second
+    pole. Not kept (W=330 stays). Open: which pole of the OTA or replica node sets it there.
