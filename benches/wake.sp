@@ -35,6 +35,17 @@ rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
+* Step pacer (bench only, no circuit role): ngspice holds one maximum step for a whole run, and
+* 10 ps over the long en-low stretches before each edge (160 to 360 ns a run) took about two
+* thirds of the bench's time. The runs take a 100 ps maximum step instead, and this 14 GHz sine,
+* gated by en into its own RC, holds the solver near 10 ps once en is high, as the 10 ps maximum
+* step did: pu_1.4_300 at tt gave 8337 points after the edge against 8508, the same frequency to
+* 0.01 % (2.187969 against 2.188162 GHz), the same swing, time to full swing and line offsets to
+* 0.3 uV, in 31 s against 65 s (signoff sim, scratch deck of this run).
+bpace pace 0 v = v(en) / {vdd} * sin(2 * 3.14159265 * 14e9 * time)
+rpace pace pacec 1k
+cpace pacec 0 10f
+
 * Ammeter copy of stage 1's tail bottom device (bench only; it loads no node of the ring).
 etn tnr 0 xdut.xring.xd1_tn 0 1
 evb vbr 0 xdut.vbn 0 1
@@ -52,12 +63,12 @@ alterparam c2=0.2
 alterparam ts=1
 alterparam ten=160n
 reset
-tran 2p 280n 0 10p
+tran 2p 280n 0 100p
 write wake_pu_0.2_100.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam ten=360n
 reset
-tran 2p 480n 0 10p
+tran 2p 480n 0 100p
 write wake_pu_0.2_300.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 * power-up, 1.4 V control
@@ -65,12 +76,12 @@ alterparam c1=1.4
 alterparam c2=1.4
 alterparam ten=160n
 reset
-tran 2p 245n 0 10p
+tran 2p 245n 0 100p
 write wake_pu_1.4_100.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam ten=360n
 reset
-tran 2p 445n 0 10p
+tran 2p 445n 0 100p
 write wake_pu_1.4_300.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 * control stepped while disabled, en 200 ns after the step
@@ -80,13 +91,13 @@ alterparam c2=1.4
 alterparam ts=20n
 alterparam ten=220n
 reset
-tran 2p 305n 0 10p
+tran 2p 305n 0 100p
 write wake_st_up.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam c1=1.4
 alterparam c2=0.2
 reset
-tran 2p 340n 0 10p
+tran 2p 340n 0 100p
 write wake_st_dn.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 * the same events with en low throughout (ten past the run): the masters' settling alone
