@@ -748,3 +748,15 @@ main); what main kept of each is said at the end of this section.
     no run at this point compared the two designs' vbn and kick release. Not fixed; pending row
     `corners`. Next: that comparison at this point, then the kick's release detector (it follows
     gc1, not the tail current) or vbn's drive at the edge.
+
+### Sign-off time (design review R18, issue 18)
+
+56T. **The step pacer made the limits bench slower.** ngspice holds one maximum step for a whole
+    run, so the wake bench's en-low stretches (160 to 360 ns before each edge) went at 10 ps. A
+    100 ps maximum step with a 14 GHz sine gated by en into its own RC (the pacer) holds the solver
+    near 10 ps only while en is high: the wake bench at tt took 206 s of CPU against 310 s with
+    every verdict and settled figure equal (commit 2483822 names the comparison); kept there. The
+    same change to the limits bench (signoff sim limits at tt, cells of 4f990c8) gave every figure
+    within 0.1 % but took 338 s against 231 s: its runs are enabled for all but about 190 of 1723
+    ns, and while en is high the pacer's sine costs more solver work per nanosecond than the fixed
+    10 ps step (more rejected steps). Not kept on the limits bench.
