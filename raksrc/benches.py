@@ -148,45 +148,65 @@ def post_tune(d: str) -> None:
 
 # ---------------------------------------------------------------------------------------------
 
-def startup_run(path: str, kind: str, vctl: float) -> float:
-    """Start-up time (s) of one run; raises MeasureError for a stuck or unverified run."""
-    p = m.transient(path)
+def _settled_end(p: m.Plot, name: str) -> tuple[np.ndarray, np.ndarray, np.ndarray, float]:
+    """Time, the differential output, the last quarter's mask and its settled peak-to-peak of one
+    start-up run; raises MeasureError when the end holds no settled oscillation (stuck)."""
     t = p.vec("time").real
-    m.check_settled(p, 0.0, EN_EDGE, f"{os.path.basename(path)}, disabled state before the enable edge")
     diff = _diff(p)
     tail = t >= t[-1] - 0.25 * (t[-1] - t[0])
     xs = m.rising_crossings(t[tail], diff[tail])
     if len(xs) < 4:
-        raise m.MeasureError(f"{os.path.basename(path)}: no settled oscillation at the end: stuck")
-    settled_pp = float(np.mean(m.cycle_pp(t[tail], diff[tail], xs)))
-    stage = [(p.vec(f"v(xdut.o{i}p)") - p.vec(f"v(xdut.o{i}n)")).real for i in (1, 2, 3)]
+        raise m.MeasureError(f"{name}: no settled oscillation at the end: stuck")
+    return t, diff, tail, float(np.mean(m.cycle_pp(t[tail], diff[tail], xs)))
+
+
+def _stage(p: m.Plot, i: int) -> np.ndarray:
+    return (p.vec(f"v(xdut.o{i}p)") - p.vec(f"v(xdut.o{i}n)")).real
+
+
+def kick_hold(p: m.Plot, t: np.ndarray, tail: np.ndarray) -> tuple[float, float, float]:
+    """Stage 1's hold in an enable run (design reviews DR9 and R4): |o1p - o1n| at the enable
+    edge and when stage 1's tail current (the deck's ammeter copy) first reaches half its final
+    value (its mean over the last quarter, mask tail), and that time."""
+    s1 = _stage(p, 1)
+    itail = p.vec(TAIL_CURRENT).real
+    t_half = m.first_reach(t, itail, 0.5 * float(np.mean(itail[tail])), STARTUP_EDGE)
+    return (abs(float(np.interp(STARTUP_EDGE, t, s1))), abs(float(np.interp(t_half, t, s1))), t_half)
+
+
+def enable_run(p: m.Plot, name: str) -> float:
+    """Start-up time (s) of one enable run, judged as design reviews DR9 and R4 ask: stage 1 at
+    least KICK_APART_MIN_V apart at the edge and at half tail current, then full swing; raises
+    MeasureError for a stuck or unverified run."""
+    t, diff, tail, settled_pp = _settled_end(p, name)
+    edge_v, half_v, t_half = kick_hold(p, t, tail)
+    misses = [f"|o1p - o1n| = {v:.3f} V {what}" for v, what in
+              ((edge_v, "at the enable edge"),
+               (half_v, f"at half tail current ({(t_half - STARTUP_EDGE) * 1e9:.2f} ns after the edge)"))
+              if v < m.KICK_APART_MIN_V]
+    if misses:
+        raise m.MeasureError(f"{name}: " + "; ".join(misses)
+                             + f", below {m.KICK_APART_MIN_V} V: unverified")
+    return m.time_to_full_swing(t, diff, STARTUP_EDGE, settled_pp)
+
+
+def startup_run(path: str, kind: str, vctl: float) -> float:
+    """Start-up time (s) of one run; raises MeasureError for a stuck or unverified run."""
+    p = m.transient(path)
+    name = os.path.basename(path)
+    m.check_settled(p, 0.0, EN_EDGE, f"{name}, disabled state before the enable edge")
     if kind.startswith("en"):
-        # DR9: stage 1 held apart while disabled, so the ring does not start from noise.
-        # R4: and still held apart when stage 1's tail current reaches half its final value.
-        itail = p.vec(TAIL_CURRENT).real
-        t_half = m.first_reach(t, itail, 0.5 * float(np.mean(itail[tail])), STARTUP_EDGE)
-        misses = []
-        for what, when in (("at the enable edge", STARTUP_EDGE),
-                           (f"at half tail current ({(t_half - STARTUP_EDGE) * 1e9:.2f} ns after the edge)",
-                            t_half)):
-            apart = float(np.interp(when, t, stage[0]))
-            if abs(apart) < m.KICK_APART_MIN_V:
-                misses.append(f"|o1p - o1n| = {abs(apart):.3f} V {what}")
-        if misses:
-            raise m.MeasureError(f"{os.path.basename(path)}: " + "; ".join(misses)
-                                 + f", below {m.KICK_APART_MIN_V} V: unverified")
-        edge = STARTUP_EDGE
-    else:
-        # The forced state must be there at release, on every stage.
-        want = [int(b) for b in kind[1:]]
-        at = STARTUP_RELEASE - 20e-12
-        for i, (w, s) in enumerate(zip(want, stage), start=1):
-            got = float(np.interp(at, t, s))
-            if (got > 0) != bool(w) or abs(got) < 0.05:
-                raise m.MeasureError(f"{os.path.basename(path)}: stage {i} reads {got:+.3f} V at "
-                                     f"release, not the forced state {kind}: unverified")
-        edge = STARTUP_RELEASE
-    return m.time_to_full_swing(t, diff, edge, settled_pp)
+        return enable_run(p, name)
+    t, diff, _, settled_pp = _settled_end(p, name)
+    # The forced state must be there at release, on every stage.
+    want = [int(b) for b in kind[1:]]
+    at = STARTUP_RELEASE - 20e-12
+    for i, w in enumerate(want, start=1):
+        got = float(np.interp(at, t, _stage(p, i)))
+        if (got > 0) != bool(w) or abs(got) < 0.05:
+            raise m.MeasureError(f"{name}: stage {i} reads {got:+.3f} V at "
+                                 f"release, not the forced state {kind}: unverified")
+    return m.time_to_full_swing(t, diff, STARTUP_RELEASE, settled_pp)
 
 
 def post_startup(d: str) -> None:
@@ -210,6 +230,65 @@ def post_startup(d: str) -> None:
     bias = _bias_settle(d)
     if bias is not None:
         m.emit("t_bias_ns", bias * 1e9)
+
+
+# The kick bench (design review R15): the startup bench's enable runs alone, at 1.4 V control.
+KICK_CONTROLS = [1.4]
+KICK_RUNS = ["en", "enslow"]
+KICK_GATE = "v(xdut.xring.kg)"       # the kick's switch-cascode gate: high holds, low lets go
+CASCODE_LINE = "v(xdut.vbnc)"        # the ring's cascode-gate line, which the edge dips
+
+
+def kick_figures(p: m.Plot, name: str) -> dict[str, float]:
+    """Figures of one kick run beside its verdict: stage 1's hold at the edge and at half tail
+    current (V), the tail current when the kick gate falls through half its disabled level (a
+    share of the final current), and vbnc's dip below its disabled level after the edge (V)."""
+    t, _, tail, _ = _settled_end(p, name)
+    edge_v, half_v, _ = kick_hold(p, t, tail)
+    itail = p.vec(TAIL_CURRENT).real
+    kg = p.vec(KICK_GATE).real
+    kg0 = float(np.interp(STARTUP_EDGE, t, kg))
+    t_rel = m.first_reach(t, -kg, -0.5 * kg0, STARTUP_EDGE)
+    vbnc = p.vec(CASCODE_LINE).real
+    before = float(np.interp(STARTUP_EDGE, t, vbnc))
+    return {"edge_v": edge_v, "half_v": half_v,
+            "release": float(np.interp(t_rel, t, itail)) / float(np.mean(itail[tail])),
+            "t_release": t_rel - STARTUP_EDGE,
+            "dip_v": before - float(np.min(vbnc[t >= STARTUP_EDGE]))}
+
+
+def post_kick(d: str) -> None:
+    """Every run judged by enable_run (as the startup bench's enable runs); a missing, truncated
+    or unverified run counts as stuck. The other figures come from the runs that could be read."""
+    times, stuck, figs = [], 0, []
+    expected = len(KICK_CONTROLS) * len(KICK_RUNS)
+    for v in KICK_CONTROLS:
+        for kind in KICK_RUNS:
+            name = f"kick_{tag(v)}_{kind}.raw"
+            try:
+                p = m.transient(_path(d, name))
+                m.check_settled(p, 0.0, EN_EDGE, f"{name}, disabled state before the enable edge")
+                f = kick_figures(p, name)
+                figs.append(f)
+                print(f"# {name}: stage 1 {f['edge_v'] * 1e3:.0f} mV apart at the edge, "
+                      f"{f['half_v'] * 1e3:.0f} mV at half tail current; kick let go "
+                      f"{f['t_release'] * 1e9:.2f} ns after the edge at {100 * f['release']:.1f} % "
+                      f"of the tail's final current; vbnc dipped {f['dip_v'] * 1e3:.1f} mV", flush=True)
+                ts = enable_run(p, name)
+            except m.MeasureError as exc:
+                stuck += 1
+                print(f"# {name}: counted stuck: {exc}", flush=True)
+                continue
+            times.append(ts)
+            print(f"# {name}: full swing after {ts * 1e9:.2f} ns", flush=True)
+    print(f"# {expected - stuck} of {expected} runs reached full swing", flush=True)
+    m.emit("stuck_runs", stuck)
+    if times:
+        m.emit("t_start_ns", 1e9 * m.worst_max(times))
+    if figs:
+        m.emit("apart_min_mv", 1e3 * m.worst_min([min(f["edge_v"], f["half_v"]) for f in figs]))
+        m.emit("release_pct", 100 * m.worst_min([f["release"] for f in figs]))
+        m.emit("vbnc_dip_mv", 1e3 * m.worst_max([f["dip_v"] for f in figs]))
 
 
 def _bias_settle(d: str) -> float | None:
@@ -345,6 +424,7 @@ def post_swing_iref(d: str) -> None:
 POSTS = {
     "tune": post_tune,
     "startup": post_startup,
+    "kick": post_kick,
     "push": post_push,
     "vi_loop": post_vi_loop,
     "replica_loop": post_replica_loop,

@@ -1,0 +1,50 @@
+* kick: the start kick's hold at enable, alone (design reviews DR9, R4, R15). The enable runs of
+* the startup bench at the control end where stage 1's hold is least (1.4 V: the largest tail
+* current against the kick, and the grid point of design failure note 55), with no latch-state
+* runs: en rises at 1 ns in 50 ps and in 5 ns. The post step (python3 -m raksrc.benches kick)
+* judges each run as the startup bench judges its enable runs (stage 1 at least 0.2 V apart at
+* the edge and when its tail current reaches half its final value, then full swing) and counts a
+* missing, truncated or unverified run as stuck; it prints stuck_runs, t_start_ns, the least
+* hold (apart_min_mv), the tail current when the kick lets go (release_pct, of its final value)
+* and vbnc's dip at the edge (vbnc_dip_mv).
+* Disabled state first: en low from t = 0 (the disabled block, lines settled, checked from 0 to
+* the edge as in the startup bench).
+.include $ROOT/cells/raksrc.spice
+* KLU as in the startup bench.
+.option klu
+
+.param vc=1.4 tr_en=50p
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+vctl vctl 0 {vc}
+ven en 0 pwl(0 0 1n 0 {1n+tr_en} {vdd})
+xdut vdd 0 vctl iref en outp outn raksrc
+rload outp outn 100
+cloadp outp 0 200f
+cloadn outn 0 200f
+
+* Ammeter copy of stage 1's tail bottom device, as in the startup bench (bench only; it loads no
+* node of the ring): equal to XMt, at stage 1's own gate and drain voltages through unity VCVSs.
+etn tnr 0 xdut.xring.xd1_tn 0 1
+evb vbr 0 xdut.vbn 0 1
+vtail tnr tnd 0
+xmtail tnd vbr 0 0 sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16
+
+.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
+
+.control
+set num_threads=1
+* 40 ns runs: the 5 ns edge's start plus ten settled cycles at 1.5 GHz and more, and the last
+* quarter (10 ns) for the settled swing.
+alterparam tr_en=50p
+reset
+tran 2p 40n 0 10p
+write kick_1.4_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
+destroy all
+alterparam tr_en=5n
+reset
+tran 2p 40n 0 10p
+write kick_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
+destroy all
+.endc
+.end
