@@ -47,14 +47,23 @@ XMpoc ioff vbpc ioffx vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ; cascode: 
 XMpf flx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=4 nf=1 ; 7 uA floor into the tail master: 5 x 7 = 35 uA per stage; 22 um2 for matching
 XMpfc ivi vbpc flx vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=0.5 nf=1 ; floor cascode
 XMpn cnx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 ; 100 uA (5 x master) into the vbnc diode: its gm recovers the line from the enable edge in a few ns
-XMpnc vbnc vbpc cnx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
+XMpnc cnd vbpc cnx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode, into the vbnc diode's drain node cnd
 XMpb bbx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 ; 100 uA = 5 x iref into the vbb diode
 XMpbc vbb vbpc bbx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
 
-* ---- cascode gate line: NMOS diode at 100 uA, about 1.1 V; bypassed so the three dcells'
-*      switched cascode gates (about 0.5 pF in all) dip it little at the enable edge
-XMbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=1 nf=1 ; V_GS ~1.1 V at 100 uA: leaves ~0.35 V V_DS on the tail bottoms at full current; gm ~0.6 mS
-XMcbc vss vbnc vss vss sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ; MOS bypass, about 1.7 pF: the three cells' cascode gates (~0.45 pF) dip it ~0.2 V at enable and it recovers with C/gm ~ 3.5 ns
+* ---- cascode gate line vbnc: a buffered diode (design review R15, as the tail master's, R9), stiff
+*      at the enable edge, when the three dcells' switched cascode gates (about 0.4 pF in all,
+*      taken from a 184 mV dip on the 1.7 pF line at ss_cold_rclow) take their charge from it
+*      within about 0.3 ns. The bypass holds the dip (charge sharing: 0.4 pF x 1 V over 10 pF,
+*      about 40 mV); the native follower, not the diode's own gm, recovers it, and the loop sets
+*      vbnc where XMbc carries its 100 uA whatever the follower's V_GS (it moves only cnd).
+XMbc cnd vbnc vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=1 nf=1 ; V_GS ~1.1 V at 100 uA: leaves ~0.35 V V_DS on the tail bottoms at full current; gm ~0.6 mS; its drain cnd is the buffered diode's summing node (V_DS = vbnc plus the follower's V_GS)
+Vlpc cnd cndg dc 0 ; loop probe of the vbnc buffered diode (0 V)
+XMbf vdd cndg vbnc vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; native follower from cnd to the line, as XMvf (about 1.1 mS at 60 uA): it sources the gate charge at the edge and brings the line back with C/gm of a few ns, where the diode alone (0.6 mS) took about 17 ns on 10 pF
+XMbs vbnc iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; follower's sink, 3 x iref (60 uA), as XMvs
+XRbz cnd bz vss sky130_fd_pr__res_high_po w=0.35 l=2.4 ; about 3.8 kohm (1112 ohm/um x 2.4 um + 2 x 590 ohm heads, the kit's w=0.35 model) in series with C_z: a zero near the follower's pole on the line (1.1 mS / 10 pF), so the loop is nearly one-pole, unity gain about gm(XMbc) / C_z = 0.6 mS / 2 pF (about 50 MHz)
+XCbz vss bz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; C_z about 2 pF (MOS, as XCvz): the loop's dominant pole
+XMcbc vss vbnc vss vss sky130_fd_pr__nfet_01v8 W=300 L=4 nf=30 ; MOS bypass, 1200 um2 at 8.3 fF/um2 (the kit's toxe 4.148 nm): about 10 pF, so the gates' charge dips the line about 40 mV; L=4 keeps its channel resistance about 15 ohm (the former W=10 L=20, 1.7 pF, had about 1.5 kohm, a 2.6 ns time constant, slower than the edge)
 
 * ---- internal cascode line vbnci: the same voltage as vbnc from a diode of the same density, for
 *      the cascodes inside bias only, so the enable edge's dip on vbnc (the ring's switched
