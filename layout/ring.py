@@ -10,7 +10,7 @@ Pair, latch and loads: each device split into two halves placed A B B A with a s
 each row end. Ring nodes: m3 verticals at the column edges (p left, n right), six m4 trunks over the pair rows
 (p trunks above the row centre, n trunks mirrored below), each as long as the closing wire
 o3 -> stage 1. Load resistors (res_high_po snakes) between latch and loads; the kick release
-chain (XMr1..XMr3) in a small block left of stage 1. Bias lines, en, kg, vdd and vss are m2
+block (the release detector XMds..XMdm2 and its inverters XMr1, XMr3) left of stage 1. Bias lines, en, kg, vdd and vss are m2
 tracks across the ring; vdd/vss m3 verticals in every gap; p-tap and n-tap guard bars around
 every row. Sizes: the constants below (from cells/dcell.spice and cells/ring.spice).
 """
@@ -38,12 +38,15 @@ RES = (1.41, 15.6, 4)                    # XRp1, XRp2: res_high_po w, total l, l
 RES_LEG = 4.27                           # leg of the 4-leg snake that Magic extracts as l = 15.6 (4.26 to
                                          # 4.28 match; 5.155 gave 19.5): after a change of l, set it from the
                                          # l that `signoff extract` reports
-R1P = ("pfet_01v8", 0.42, 1.0, 1)        # kick release chain (stage 1, left of it): XMr1p
-R1N = ("nfet_01v8", 1.0, 0.15, 1)        # XMr1n
-R2P = ("pfet_01v8", 0.84, 0.15, 1)       # XMr2p
-R2N = ("nfet_01v8", 0.42, 0.15, 1)       # XMr2n
-R3P = ("pfet_01v8", 4, 0.15, 2)          # XMr3p
+R1P = ("pfet_01v8", 0.84, 0.15, 1)       # kick release block (stage 1, left of it): XMr1p, first inverter on kc
+R1N = ("nfet_01v8", 0.42, 0.15, 1)       # XMr1n
+R3P = ("pfet_01v8", 4, 0.15, 2)          # XMr3p, drives kg
 R3N = ("nfet_01v8", 2, 0.15, 1)          # XMr3n
+DSC = ("nfet_01v8", 20, 0.15, 8)         # XMds, sense cascode (gate gc1): a quarter of XMtc
+DSB = ("nfet_01v8", 20, 0.30, 8)         # XMdsb, sense bottom (gate vbn): a quarter of XMt
+DRC = ("nfet_01v8", 12.5, 0.15, 5)       # XMdr, reference cascode (gate vbnc): 5 of the sense's 8 fingers
+DRB = ("nfet_01v8", 12.5, 0.30, 5)       # XMdrb, reference bottom (gate vbn)
+DMP = ("pfet_01v8_lvt", 40, 1.0, 4)      # XMdm1, XMdm2: the reference mirror
 DUMMY_NF = 2                             # fingers of each row-end dummy (finger W as its row)
 
 OUT = "build/gds/ring.gds"
@@ -283,7 +286,8 @@ def bar(kind, x0, x1, y=None, x=None, y0=None, y1=None):
 groups = {"pair": (PAIR, 2), "latch": (LATCH, 2), "load": (LOAD, 2), "tailc": (TAILC, 1), "tail": (TAIL, 1),
           "latchc": (LATCHC, 2), "latcht": (LATCHT, 2), "invp": (INVP, 1), "invn": (INVN, 1), "swn": (SWN, 1),
           "swp": (SWP, 1), "off": (OFF, 1), "kickc": (KICKC, 1), "kickt": (KICKT, 1), "dload": (DLOAD, 1),
-          "r1p": (R1P, 1), "r1n": (R1N, 1), "r2p": (R2P, 1), "r2n": (R2N, 1), "r3p": (R3P, 1), "r3n": (R3N, 1)}
+          "r1p": (R1P, 1), "r1n": (R1N, 1), "r3p": (R3P, 1), "r3n": (R3N, 1),
+          "dsc": (DSC, 1), "dsb": (DSB, 1), "drc": (DRC, 1), "drb": (DRB, 1), "dmp": (DMP, 1)}
 specs, names = {}, {}
 for k, (d, h) in groups.items():
     nm = dev_name(d, h)
@@ -340,7 +344,7 @@ XE = HW + .75                         # ring-node verticals (m3) at the column e
 XB = HW + .5                          # column-edge guard bars
 PITCH = 2 * XE + 2.4
 XL0, XR = -XE - 2.2, 2 * PITCH + XE + 3.0
-CHW = 6.6                                  # the kick release chain's block, left of stage 1
+CHW = 15.0                                 # the kick release block, left of stage 1
 XL = XL0 - CHW
 XN = 2 * PITCH + XE + 2.4             # vbn link between the bottom and top vbn tracks
 
@@ -620,50 +624,116 @@ for k in range(3):
         via1(gx, yb_); vw("m2", gx, yen, yb_, .32)
     via1(wR, y0); vw("m2", wR, y0, yvb, .32)                                        # vbnc
 
-# ---- kick release chain (ring.spice XMr1..XMr3, stage 1): three inverters stacked left of stage 1,
-# n devices in the left column, p devices in an n-well island on the right; gc1 in, kg out ------
-xt = XL0 - .6                               # n-tap bar
-xp = xt - 1.55                              # p devices
-xnw = xp - 1.5                              # island's left edge
-xn = xnw - .34 - .75                        # n devices
-xpt = xn - 1.2                              # p-tap bar
-y1 = GC1[1]
-ys = [y1, y1 + 3.2, y1 + 7.0]
-box("nwell", xnw, ys[0] - 2.0, xt + .5, ys[2] + 2.2)
-bar("n", 0, 0, x=xt, y0=ys[0] - 1.4, y1=ys[2] + 1.6)
-bar("p", 0, 0, x=xpt, y0=1.4, y1=ys[2] + 1.6)
-via1(xt, ys[1])                              # the n-tap bar to vdd (the gap vertical left of stage 1)
-hw("m2", xt, VDDX[0], ys[1], .32); via2(VDDX[0], ys[1])
-prev = None
-for i, (kn, kp) in enumerate((("r1n", "r1p"), ("r2n", "r2p"), ("r3n", "r3p"))):
-    yy = ys[i]
-    Pn = Placed(D[kn], xn, yy, "in", "out", "vss")
-    Pp = Placed(D[kp], xp, yy, "in", "out", "vdd")
-    hw("m1", xpt, Pn.sd[0][0], yy, .23)                               # n source to the p-tap bar
-    yb_n, yb_p = Pn.gate_via("bot"), Pp.gate_via("bot")               # input: bottom straps
-    gxn, gxp = (Pn.bstrap[0] + Pn.bstrap[1]) / 2, (Pp.bstrap[0] + Pp.bstrap[1]) / 2
-    box("m2", gxn - .16, min(yb_n, yb_p) - .16, gxp + .16, max(yb_n, yb_p) + .16)
-    xo = (Pn.sd[-1][0] + gxp) / 2                                      # output column
-    if len(Pp.sd) == 2:
-        hw("m1", Pp.sd[1][0], xt, yy, .23)                             # p source to the n-tap bar
-        via1(Pp.sd[0][0], yy); yo = yy
-    else:                                                              # two fingers: drain in the middle
-        yo = yy - .6
-        via1(Pp.sd[1][0], yo)
-        for v in (Pp.sd[0][0], Pp.sd[2][0]):
-            via1(v, yy + .6)
-        hw("m2", Pp.sd[0][0], xt, yy + .6, .32); via1(xt, yy + .6)
-    via1(Pn.sd[-1][0], yy)
-    hw("m2", Pn.sd[-1][0], xo, yy, .32); vw("m2", xo, yo, yy, .32); hw("m2", xo, Pp.sd[1 if len(Pp.sd) == 3 else 0][0], yo, .32)
-    if prev is None:                                                   # gc1 in: m3 -> m4 -> m3 -> m2
-        via3(GC1[0], GC1[1]); hw("m4", gxn, GC1[0], GC1[1] - 1.2, .4)
-        vw("m4", GC1[0], GC1[1] - 1.4, GC1[1], .4)
-        via3(gxn, GC1[1] - 1.2); vw("m3", gxn, min(yb_n, yb_p), GC1[1] - 1.2, .4); via2(gxn, min(yb_n, yb_p))
-    else:
-        vw("m2", prev[0], prev[1], min(yb_n, yb_p), .32)
-    prev = (xo, yy)
-ykg = YT["kg"][0]                                                      # out: kg up to its track
-vw("m2", prev[0], prev[1], ykg, .32); hw("m2", prev[0], XL0 + .3, ykg, .32)
+# ---- kick release block (ring.spice XMds..XMr3n, stage 1), left of stage 1: the release detector
+# and its two inverters, stacked upward from y = 10.5; n rows over a p-tap bar, p rows over an n-tap
+# bar in one n-well, both bars at the block's left edge. Sense copies left, reference copies right,
+# side by side in one row each (cascodes, then bottoms), same orientation and finger width, so the
+# pair matches as its sigma assumes; the mirror's two devices side by side likewise. Nets run in m3
+# lanes (m2 tracks over each row, via2 where a lane meets its own net); vbn, vbnc and kg come in as
+# m2 stubs from the ends of their tracks across the ring, gc1 by m4 from stage 1's control row.
+xbar = XL + .5                                # p-tap bar (n rows) and n-tap bar (p rows)
+x_dev = XL + 1.3                              # left edge of every row
+LANE = {"gc1": XL + .9, "dsb": XL + 2.1, "vbn": XL + 9.4, "vbnc": XL + 10.2, "kc": XL + 11.0,
+        "dr": XL + 11.8, "kr1": XL + 12.6, "vdd": XL + 13.4, "kg": XL + 14.2}
+yl = {}                                       # each lane's y span: (low, high)
+
+
+def lane(net, y):
+    lo, hi = yl.get(net, (y, y))
+    yl[net] = (min(lo, y), max(hi, y))
+    via2(LANE[net], y)
+
+
+def bx(p):                                    # x of a device's bottom gate via
+    return (p.bstrap[0] + p.bstrap[1]) / 2
+
+
+def put_row(keys, nets, y0, gap=.4):
+    """Devices left to right from x_dev with their bottom edge at y0; returns (placed, centre y, top)."""
+    hgt = max(D[k[0]].hi - D[k[0]].lo for k in keys)
+    yc_ = y0 + hgt / 2
+    x, out = x_dev, []
+    for (k, g, d, s_) in keys:
+        out.append(Placed(D[k], x - D[k].xl, yc_, g, d, s_))
+        x += D[k].width + gap
+    return out, yc_, y0 + hgt
+
+
+def tracks(pl, nets, x0, x1):
+    yc_ = pl[0].y
+    span = min(p.dev.dy[1] - p.dev.dy[0] for p in pl) - .5
+    return sd_tracks(pl, nets, x0, x1, yc_, span)
+
+
+X1 = XL0 - .3                                 # right end of the rows' m2 tracks
+y = 10.5
+# cascodes: sense (gate gc1, bottom strap) | reference (gate vbnc, top strap)
+pc, _, top = put_row([("dsc", "gc1", "kc", "dsb"), ("drc", "vbnc", "dr", "drb")], None, y)
+t = tracks(pc, ["kc", "dsb", "drb", "dr"], x_dev - .2, X1 - 1.2)
+for n in ("kc", "dsb", "dr"):
+    lane(n, t[n])
+yd_rb = t["drb"]
+yg = pc[0].gate_via("bot"); hw("m2", LANE["gc1"], bx(pc[0]), yg, .32); lane("gc1", yg)
+yg = pc[1].gate_via("top"); hw("m2", pc[1].gx, LANE["vbnc"], yg, .32); lane("vbnc", yg)
+y = top + 1.0
+# bottoms: sense | reference, gates vbn (one top track), sources vss to the p-tap bar
+pb, _, top = put_row([("dsb", "vbn", "dsb", "vss"), ("drb", "vbn", "drb", "vss")], None, y)
+t = tracks(pb, ["dsb", "drb", "vss"], xbar - .2, X1 - 1.2)
+lane("dsb", t["dsb"]); via1(xbar, t["vss"])
+xdrb = pb[1].sd[1][0] + .24                  # the reference's drb lane, over its own fingers
+vw("m3", xdrb, yd_rb - .2, t["drb"] + .2, .4); via2(xdrb, yd_rb); via2(xdrb, t["drb"])
+lane("vbn", gate_track(pb, "vbn", "top", x_dev, LANE["vbn"] + .2))
+y_nmos_top = top
+# inverters' n devices, one row each: source (left stripe) to the p-tap bar in m1
+yrow = {}
+for k, g, d in (("r1n", "kc", "kr1"), ("r3n", "kr1", "kg")):
+    y = y_nmos_top + 1.0
+    (pn,), yy, top = put_row([(k, g, d, "vss")], None, y)
+    hw("m1", xbar, pn.sd[0][0], yy, .23)
+    via1(pn.sd[1][0], yy); hw("m2", pn.sd[1][0], LANE[d], yy, .32); lane(d, yy)
+    yg = pn.gate_via("bot"); hw("m2", bx(pn), LANE[g], yg, .32); lane(g, yg)
+    y_nmos_top = top
+ynw0 = y_nmos_top + .8                          # n-well from here up
+# inverters' p devices
+y = ynw0 + .6
+(pp,), yy, top = put_row([("r1p", "kc", "kr1", "vdd")], None, y)
+hw("m1", xbar, pp.sd[0][0], yy, .23)
+via1(pp.sd[1][0], yy); hw("m2", pp.sd[1][0], LANE["kr1"], yy, .32); lane("kr1", yy)
+yg = pp.gate_via("bot"); hw("m2", bx(pp), LANE["kc"], yg, .32); lane("kc", yg)
+y = top + 1.0
+(pp,), yy, top = put_row([("r3p", "kr1", "kg", "vdd")], None, y)       # two fingers: S D S
+for v in (pp.sd[0][0], pp.sd[2][0]):
+    via1(v, yy + .6)
+hw("m2", xbar, pp.sd[2][0] + .16, yy + .6, .32); via1(xbar, yy + .6); lane_vdd_y = [yy + .6]
+hw("m2", pp.sd[2][0] + .16, LANE["vdd"], yy + .6, .32); lane("vdd", yy + .6)
+via1(pp.sd[1][0], yy - .6); hw("m2", pp.sd[1][0], LANE["kg"], yy - .6, .32); lane("kg", yy - .6)
+yg = pp.gate_via("bot"); hw("m2", bx(pp), LANE["kr1"], yg, .32); lane("kr1", yg)
+y = top + 1.0
+# reference mirror: diode (dr) | copy into kc, gates dr (one bottom track)
+pm, _, top = put_row([("dmp", "dr", "dr", "vdd"), ("dmp", "dr", "kc", "vdd")], None, y)
+t = tracks(pm, ["vdd", "dr", "kc"], xbar - .2, LANE["vdd"] + .3)
+via1(xbar, t["vdd"])
+for n in ("vdd", "dr", "kc"):
+    lane(n, t[n])
+lane("dr", gate_track(pm, "dr", "bot", x_dev, LANE["dr"] + .2))
+ynw1 = top + .5
+if ynw1 > nb[0] - 2.0:                          # closer than the well spacing to the loads' n-well: join it
+    ynw1 = nb[0] - .4
+box("nwell", XL + .05, ynw0, XL0 - .1, ynw1)
+bar("p", 0, 0, x=xbar, y0=1.4, y1=ynw0 - .5)
+bar("n", 0, 0, x=xbar, y0=ynw0 + .45, y1=ynw1 - .45)
+# outside nets: vbn and vbnc from their tracks' left ends, gc1 by m4, kg out to its track, vdd to the rail
+for n in ("vbn", "vbnc"):
+    ys_ = min(YT[n])
+    hw("m2", LANE[n], XL0 + .5, ys_, .32); lane(n, ys_)
+ykg = YT["kg"][0]
+hw("m2", LANE["kg"], XL0 + .5, ykg, .32); lane("kg", ykg)
+yh = GC1[1] - 1.2                                                       # gc1: m3 -> m4 -> m3
+via3(GC1[0], GC1[1]); hw("m4", LANE["gc1"], GC1[0], yh, .4)
+vw("m4", GC1[0], yh - .2, GC1[1], .4); via3(LANE["gc1"], yh); yl["gc1"] = (yh, yl["gc1"][1])
+yl["vdd"] = (yl["vdd"][0], YTOP + 1.2)
+for n, (lo, hi) in yl.items():
+    vw("m3", LANE[n], lo - .2, hi + .2, .4)
 
 vw("m3", XN, min(YT["vbn"]) - .2, max(YT["vbn"]) + .2, .4)
 for net in ("vbn", "vbnc", "vbl", "vbp", "en"):
