@@ -1,12 +1,13 @@
 * kick: the start kick's hold at enable, alone (design reviews DR9, R4, R15). The enable runs of
-* the startup bench at the control end where stage 1's hold is least (1.4 V: the largest tail
-* current against the kick, and the grid point of design failure note 55), with no latch-state
-* runs: en rises at 1 ns in 50 ps and in 5 ns. The post step (python3 -m raksrc.benches kick)
-* judges each run as the startup bench judges its enable runs (stage 1 at least 0.2 V apart at
-* the edge and when its tail current reaches half its final value, then full swing) and counts a
-* missing, truncated or unverified run as stuck; it prints stuck_runs, t_start_ns, the least
-* hold (apart_min_mv), the tail current when the kick lets go (release_pct, of its final value)
-* and vbnc's dip at the edge (vbnc_dip_mv).
+* the startup bench, with no latch-state runs: en rises at 1 ns in 50 ps and in 5 ns, at 1.4 V
+* control (the largest tail current against the kick, where the threshold release lost the hold:
+* design failure note 55) and at 0.2 V (where the startup bench's runs at ss_cold_rclow show the
+* least hold: 300 mV at the edge, 307 at half tail current, against 335 and 359 at 1.4 V). The
+* post step (python3 -m raksrc.benches kick) judges each run as the startup bench judges its
+* enable runs (stage 1 at least 0.2 V apart at the edge and when its tail current reaches half its
+* final value, then full swing) and counts a missing, truncated or unverified run as stuck; it
+* prints stuck_runs, t_start_ns, the least hold (apart_min_mv), the tail current when the kick
+* lets go (release_pct, of its final value) and vbnc's dip at the edge (vbnc_dip_mv).
 * Disabled state first: en low from t = 0 (the disabled block, lines settled, checked from 0 to
 * the edge as in the startup bench).
 .include $ROOT/cells/raksrc.spice
@@ -34,8 +35,9 @@ xmtail tnd vbr 0 0 sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16
 
 .control
 set num_threads=1
-* 40 ns runs: the 5 ns edge's start plus ten settled cycles at 1.5 GHz and more, and the last
-* quarter (10 ns) for the settled swing.
+* 1.4 V: 40 ns runs, the 5 ns edge's start plus ten settled cycles at 1.5 GHz and more, and the
+* last quarter (10 ns) for the settled swing.
+alterparam vc=1.4
 alterparam tr_en=50p
 reset
 tran 2p 40n 0 10p
@@ -45,6 +47,19 @@ alterparam tr_en=5n
 reset
 tran 2p 40n 0 10p
 write kick_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
+destroy all
+* 0.2 V: 120 ns runs, so the last quarter holds four cycles at 0.16 GHz (below f_lo at ss_hot,
+* 0.175 GHz) and ten full-swing cycles follow the start.
+alterparam vc=0.2
+alterparam tr_en=50p
+reset
+tran 2p 120n 0 10p
+write kick_0.2_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
+destroy all
+alterparam tr_en=5n
+reset
+tran 2p 120n 0 10p
+write kick_0.2_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 .endc
 .end

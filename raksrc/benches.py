@@ -232,8 +232,8 @@ def post_startup(d: str) -> None:
         m.emit("t_bias_ns", bias * 1e9)
 
 
-# The kick bench (design review R15): the startup bench's enable runs alone, at 1.4 V control.
-KICK_CONTROLS = [1.4]
+# The kick bench (design review R15): the startup bench's enable runs alone, at both control ends.
+KICK_CONTROLS = [1.4, 0.2]
 KICK_RUNS = ["en", "enslow"]
 KICK_GATE = "v(xdut.xring.kg)"       # the kick's switch-cascode gate: high holds, low lets go
 CASCODE_LINE = "v(xdut.vbnc)"        # the ring's cascode-gate line, which the edge dips

@@ -39,13 +39,14 @@ def _figures(out):
 def test_kick_counts_missing_runs_as_stuck(tmp_path, capsys):
     benches.post_kick(str(tmp_path))
     out = capsys.readouterr().out
-    assert "stuck_runs = 2" in out
+    assert "stuck_runs = 4" in out
     assert "t_start_ns" not in out
 
 
 def test_kick_held_runs_give_hold_release_and_dip(tmp_path, capsys):
-    for kind in benches.KICK_RUNS:
-        _kick_raw(tmp_path / f"kick_1.4_{kind}.raw", 4e-9)
+    for v in benches.KICK_CONTROLS:
+        for kind in benches.KICK_RUNS:
+            _kick_raw(tmp_path / f"kick_{benches.tag(v)}_{kind}.raw", 4e-9)
     benches.post_kick(str(tmp_path))
     f = _figures(capsys.readouterr().out)
     assert f["stuck_runs"] == 0
@@ -58,7 +59,8 @@ def test_kick_held_runs_give_hold_release_and_dip(tmp_path, capsys):
 def test_kick_release_before_half_tail_current_is_stuck(tmp_path, capsys):
     """Design review R4, as in the startup bench: a hold lost before the tail is half on."""
     _kick_raw(tmp_path / "kick_1.4_en.raw", 2e-9, release=1.8e-9)
-    _kick_raw(tmp_path / "kick_1.4_enslow.raw", 4e-9)
+    for name in ("kick_1.4_enslow.raw", "kick_0.2_en.raw", "kick_0.2_enslow.raw"):
+        _kick_raw(tmp_path / name, 4e-9)
     benches.post_kick(str(tmp_path))
     out = capsys.readouterr().out
     assert "kick_1.4_en.raw: counted stuck" in out and "half tail current" in out
