@@ -748,3 +748,32 @@ main); what main kept of each is said at the end of this section.
     no run at this point compared the two designs' vbn and kick release. Not fixed; pending row
     `corners`. Next: that comparison at this point, then the kick's release detector (it follows
     gc1, not the tail current) or vbn's drive at the edge.
+
+### The start kick released by the tail current, vbnc stiff (design review R15, issue 18, parts 1 and 2)
+
+56K. **The first netlist of the current-referenced release never let go.** signoff sim of a
+     scratch copy of the kick deck on the schematics (`--schematic`), ss_cold_rclow and ff_cold,
+     cells of c3fd50f before its last edit: all four runs counted stuck (no settled oscillation at
+     the end), kg at vdd throughout, the sense copy's source node at 0 V. Cause: the sense cascode's
+     drain was written on a net of its own (ds) in place of the comparison node kc, so nothing
+     pulled kc down. Fixed in c3fd50f (drain on kc). The kick bench's stuck count is what showed it:
+     a release that never comes is a stuck run.
+
+57K. **The kick and startup decks do not run on the schematic ring.** The same scratch run before
+     the renaming: "Transient op failed, timestep too small", singular matrix at vtail. Cause: both
+     decks' ammeter copy of stage 1's tail reads xdut.xring.xd1_tn, the extracted ring's name of
+     the node; the schematic names it xdut.xring.xd1.tn, so the copy's drain source is left
+     undefined. Not fixed (every bench simulates the extracted ring); a scratch copy of the deck
+     with the schematic's name served for the schematic runs.
+
+58K. **Standby rose by the release detector's reference leg instead of falling by about I_T.**
+     signoff sim limits at tt on a7629f8: standby 5.459 mA (vdd control; 4.441 mA at 1.4 V) against
+     5.21 mA on the cells of the CI run (README). Cause: the reference copy (5/8 of a quarter tail
+     copy, about 0.16 I_T) is on while en is low, as it must be to compare at the edge; and the kick
+     still sinks I_T for the whole disabled time, because DR9 and R4 ask stage 1 at least 0.2 V
+     apart at the edge, which en's edge gives no warning of, and against the loads at vbp a hold of
+     0.2 V costs most of I_T (note 50: a half kick gave 142 to 169 mV). Kept (the release is the
+     point of R15); R13's 1 mA target stays open. Next: loads parked off while en is low (vbp to
+     vdd in the ring, outside this part's files), so that a small kick holds stage 1 apart; a
+     detector at N = 8 would halve the reference leg's share (0.08 I_T) at a slower release at the
+     bottom of the band.
