@@ -768,7 +768,7 @@ main); what main kept of each is said at the end of this section.
 
 58K. **Standby rose by the release detector's reference leg instead of falling by about I_T.**
      signoff sim limits at tt on a7629f8: standby 5.459 mA (vdd control; 4.441 mA at 1.4 V) against
-     5.21 mA on the cells of the CI run (README). Cause: the reference copy (5/8 of a quarter tail
+     5.206 and 4.232 mA in the same bench on e919712's cells. Cause: the reference copy (5/8 of a quarter tail
      copy, about 0.16 I_T) is on while en is low, as it must be to compare at the edge; and the kick
      still sinks I_T for the whole disabled time, because DR9 and R4 ask stage 1 at least 0.2 V
      apart at the edge, which en's edge gives no warning of, and against the loads at vbp a hold of
