@@ -93,14 +93,15 @@ corners: deps layout
 # check, docs/mm_budget_samples.csv: each sample's f change predicted from its own draws by the
 # linear budget, against the measured one. signoff sim exits
 # non-zero when a sample misses its row, so its status is not used: the script fails if any
-# sample has no figure or any sensitivity run fails. Not part of make test.
+# sample has no figure or any sensitivity run fails. Not part of make test. The mm_lo bench
+# stands in signoff/mmbudget.toml (the sign-off reads f_lo_mm from the kick bench's same run).
 MMBUDGET_OUT := build/mmbudget
 MMBUDGET_POINTS := mm_lo:ff_cold mm_lo:ss_cold_rclow mm_hi:ss_hot
 mmbudget: deps layout
 	rm -rf $(MMBUDGET_OUT); mkdir -p $(MMBUDGET_OUT)
 	start=$$(date +%s); \
 	for p in $(MMBUDGET_POINTS); do b=$${p%%:*}; c=$${p##*:}; \
-	  signoff sim $(CONFIG) $$b --corner $$c -j 2 --out $(MMBUDGET_OUT)/$${b}_$$c > $(MMBUDGET_OUT)/$${b}_$$c.log 2>&1; \
+	  signoff sim signoff/mmbudget.toml $$b --corner $$c -j 2 --out $(MMBUDGET_OUT)/$${b}_$$c > $(MMBUDGET_OUT)/$${b}_$$c.log 2>&1; \
 	  tail -n 3 $(MMBUDGET_OUT)/$${b}_$$c.log; \
 	done; \
 	end=$$(date +%s); \

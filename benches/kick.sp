@@ -7,7 +7,11 @@
 * enable runs (stage 1 at least 0.2 V apart at the edge and when its tail current reaches half its
 * final value, then full swing) and counts a missing, truncated or unverified run as stuck; it
 * prints stuck_runs, t_start_ns, the least hold (apart_min_mv), the tail current when the kick
-* lets go (release_pct, of its final value) and vbnc's dip at the edge (vbnc_dip_mv).
+* lets go (release_pct, of its final value) and vbnc's dip at the edge (vbnc_dip_mv). The 0.2 V
+* run with the 50 ps edge goes on to 150 ns and also gives the bottom of the band, f_lo_ghz (and
+* swing_lo_mvpp), over 60 to 150 ns with the settling rule, as the tune bench's 0.2 V point: the
+* row f_lo_mm reads it in the same 20 samples as stuck_mm, at the same two corners, so the
+* band's bottom over mismatch costs no bench of its own (design review R18).
 * Disabled state first: en low from t = 0 (the disabled block, lines settled, checked from 0 to
 * the edge as in the startup bench).
 .include $ROOT/cells/raksrc.spice
@@ -49,11 +53,11 @@ tran 2p 40n 0 10p
 write kick_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 * 0.2 V: 120 ns runs, so the last quarter holds four cycles at 0.16 GHz (below f_lo at ss_hot,
-* 0.175 GHz) and ten full-swing cycles follow the start.
+* 0.175 GHz) and ten full-swing cycles follow the start; the 50 ps run 150 ns, for f_lo (above).
 alterparam vc=0.2
 alterparam tr_en=50p
 reset
-tran 2p 120n 0 10p
+tran 2p 150n 0 10p
 write kick_0.2_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam tr_en=5n

@@ -235,6 +235,7 @@ def post_startup(d: str) -> None:
 # The kick bench (design review R15): the startup bench's enable runs alone, at both control ends.
 KICK_CONTROLS = [1.4, 0.2]
 KICK_RUNS = ["en", "enslow"]
+KICK_F_LO_CONTROL = 0.2          # the kick run whose window gives f_lo (row f_lo_mm)
 KICK_GATE = "v(xdut.xring.kg)"       # the kick's switch-cascode gate: high holds, low lets go
 CASCODE_LINE = "v(xdut.vbnc)"        # the ring's cascode-gate line, which the edge dips
 
@@ -289,6 +290,17 @@ def post_kick(d: str) -> None:
         m.emit("apart_min_mv", 1e3 * m.worst_min([min(f["edge_v"], f["half_v"]) for f in figs]))
         m.emit("release_pct", 100 * m.worst_min([f["release"] for f in figs]))
         m.emit("vbnc_dip_mv", 1e3 * m.worst_max([f["dip_v"] for f in figs]))
+    # The bottom of the band (row f_lo_mm) from the 0.2 V run with the fast edge, over the tune
+    # bench's window with its settling checks; a run that cannot give it prints no f_lo_ghz, and
+    # the row then fails for want of its figure.
+    name = f"kick_{tag(KICK_F_LO_CONTROL)}_en.raw"
+    try:
+        tn = settled_tone(m.transient(_path(d, name)), t_from(KICK_F_LO_CONTROL), name)[0]
+    except m.MeasureError as exc:
+        print(f"# {name}: no f_lo: {exc}", flush=True)
+    else:
+        m.emit("f_lo_ghz", tn.f_hz / 1e9)
+        m.emit("swing_lo_mvpp", tn.vpp * 1e3)
 
 
 def _bias_settle(d: str) -> float | None:
