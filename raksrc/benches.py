@@ -330,16 +330,23 @@ SWING_IREF_CONTROLS = [0.2, 0.4, 1.4]
 
 def post_swing_iref(d: str) -> None:
     """Swing at the load at the band's two ends and 0.4 V control over iref's tolerance (design
-    review R11)."""
-    swings = []
+    review R11), and the band's two ends over that tolerance (design review R17): the highest
+    frequency at the bottom (0.2 V) and the lowest at the top (1.4 V), from the same runs."""
+    swings, f_lo, f_hi = [], [], []
     for ua in SWING_IREF_UA:
         for v in SWING_IREF_CONTROLS:
             name = f"swing_iref_{ua}_{tag(v)}.raw"
             tn = settled_tone(m.transient(_path(d, name)), t_from(v), name)[0]
             swings.append(tn.vpp * 1e3)
+            if v == SWING_IREF_CONTROLS[0]:
+                f_lo.append(tn.f_hz / 1e9)
+            if v == SWING_IREF_CONTROLS[-1]:
+                f_hi.append(tn.f_hz / 1e9)
             print(f"# iref {ua} uA, vctl {v:.1f} V: f {tn.f_hz / 1e9:.4f} GHz, "
                   f"swing {tn.vpp * 1e3:.1f} mVpp", flush=True)
     m.emit("swing_min_mvpp", m.worst_min(swings))
+    m.emit("f_lo_iref_ghz", m.worst_max(f_lo))
+    m.emit("f_hi_iref_ghz", m.worst_min(f_hi))
 
 
 POSTS = {
