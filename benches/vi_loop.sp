@@ -8,7 +8,7 @@
 * as in use. DC stays closed (neither injection has a DC part).
 * The bench sources I_off = 10 uA into ioff and sinks the op-amp's 20 uA bias, as bias does.
 * Prints voff_mv_0p2 and voff_mv_0p8 (V_off = vctl/3 - I_pass R_vi, with R_vi = V(rt) / (I_pass +
-* I_off) measured), ivi_ua_* (I_vi as vi sources it out of iout, through the 0 V source vsi: the
+* I_off) measured), ivi_ua_* (5 I_vi as vi sources it out of iout, through the 0 V source vsi: the
 * current bias sees, output mirror included) and ipass_ua_* (pass-device current); writes loopgain
 * into vi_loop_0p2.raw, vi_loop_0p8.raw and vi_loop_1p4.raw for the post step (python3 -m raksrc.benches vi_loop).
 .include $ROOT/cells/vi.spice
@@ -17,10 +17,11 @@ Vdd  vdd 0 {vdd}
 Vctl vctl 0 0.8
 Ib   ibias 0 dc 20u
 Io   0 ioff dc 10u
-* iout load: a copy of bias's tail master diode (nfet_01v8 W=16 L=0.3 nf=4), so the cascoded
-* output leg sits at the voltage it has in use.
+* iout load: a copy of bias's tail master diode (nfet_01v8 W=80 L=0.3 nf=16, a full tail copy
+* since the 1:5 step moved into vi's mirror), so the cascoded output leg sits at the voltage it has
+* in use.
 Vsi  iout iod 0
-XND  iod iod 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4
+XND  iod iod 0 0 sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16
 xvi  vdd 0 vctl ioff iout ibias vi
 Iinj 0 xvi.pg dc 0 ac 0
 

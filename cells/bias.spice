@@ -4,15 +4,17 @@
 * Ports
 *   vdd, vss   supply
 *   iref       20 uA flowing INTO the pin from the bench, sunk by an NMOS diode (pin about 1.0 V)
-*   ivi        I_vi flowing INTO the pin from vi's cascoded PMOS output; sunk by the tail master
-*              through its cascode (pin = vbn plus a native follower's V_GS, -0.11 to 0 V: 0.45 to 0.85 V). A 7 uA floor (iref/20 x 7) is added on the same node,
-*              so the master carries (I_vi + 7 uA) = I_T/5 and each ring tail (5x) carries
-*              I_T = 5 I_vi + 35 uA
-*   vbn        gate of the tail master W=16 L=0.3 at I_T/5 (tail W=80 L=0.3 at I_T); in raksrc this
-*              port is vbnm, the master's side of lfilt's low-pass, which feeds the ring's vbn
+*   ivi        5 I_vi flowing INTO the pin from vi's cascoded 1:5 PMOS output mirror; sunk by the
+*              tail master through its cascode (pin = vbn plus a native follower's V_GS, -0.11 to
+*              0 V: 0.45 to 0.85 V). A 35 uA floor (iref/20 x 35) is added on the same node, so the
+*              master, a full copy of a ring tail, carries I_T = 5 I_vi + 35 uA, and so does
+*              each ring tail (1:1)
+*   vbn        gate of the tail master W=80 L=0.3 at I_T (equal to a ring tail, design review R17);
+*              in raksrc this port is vbnm, the master's side of lfilt's low-pass, which feeds the
+*              ring's vbn
 *   vbnc       cascode gate line of the ring, about 1.1 V from an NMOS diode at 100 uA (tracks Vtn)
-*   vbl        gate of the latch master W=4 L=0.3 at I_T/20 (latch W=32 at 0.4 I_T); vblm in raksrc,
-*              filtered by lfilt into the ring's vbl
+*   vbl        gate of the latch master W=16 L=0.3 at I_T/5 + 15 uA (latch W=32 at 0.4 I_T + 30
+*              uA); vblm in raksrc, filtered by lfilt into the ring's vbl
 *   vbp        gate of the PMOS loads' replica (vbpm in raksrc, filtered by lfilt into the ring's
 *              vbp), from the load replica loop: a copy of one whole load
 *              (PMOS W=24 and its 3.6 kohm resistor) carrying (1+beta) I_T, held at vdd - dV by an
@@ -44,8 +46,8 @@ XRgz pmi gz vss sky130_fd_pr__res_high_po w=0.35 l=3 ; about 3 kohm in series wi
 XCgz vss gz vss vss sky130_fd_pr__nfet_01v8 W=7 L=7 nf=1 ; C_z about 0.4 pF (MOS): the loop's dominant pole, unity gain 25 to 35 MHz
 XMpo ioffx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; 10 uA = iref/2 sourced into ioff; enters I_vi x1.5, so 32 um2 (sigma_Vt ~1.9 mV, ~0.8 % of I_off)
 XMpoc ioff vbpc ioffx vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ; cascode: ioff pin moves 67 to 467 mV
-XMpf flx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=4 nf=1 ; 7 uA floor into the tail master: 5 x 7 = 35 uA per stage; 22 um2 for matching
-XMpfc ivi vbpc flx vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=0.5 nf=1 ; floor cascode
+XMpf flx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=4 nf=4 ; 35 uA floor a stage (1.75 x XMpm's 20 uA at its density) into the full-size tail master; 112 um2 for matching
+XMpfc ivi vbpc flx vdd sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 nf=2 ; floor cascode, at XMpmc's density
 XMpn cnx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 ; 100 uA (5 x master) into the vbnc diode: its gm recovers the line from the enable edge in a few ns
 XMpnc vbnc vbpc cnx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ; cascode
 XMpb bbx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 ; 100 uA = 5 x iref into the vbb diode
@@ -67,31 +69,43 @@ XMcbi vss vbnci vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ; ~0.14 pF: holds t
 * ---- buffer bias diode (interface: W=4 L=0.5, 100 uA)
 XMbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ; buffer unit: cmlbuf copies this device
 
-* ---- tail master: ivi pin, low-voltage cascode input, 1/5 of a ring tail
+* ---- tail master: ivi pin, low-voltage cascode input, a full copy of a ring tail (1:1)
 *      Buffered diode (design review R9): the input current meets the master's cascoded drain at ivi,
 *      a native follower drives the gate line from ivi, and C_z (with R_z) on ivi is the loop's
 *      dominant pole. The master carries its input current whatever the follower's V_GS, and the
 *      line, with C_f on it while en is low, is driven by the follower, not by the master's gm.
-XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, 1/5 of the tail cascode (W=80)
-XMv vm vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; master, 1/5 of the tail bottom (W=80 L=0.3): carries I_vi + 7 uA = I_T/5; gate on the buffered line vbn
+XMvc ivi vbnci vm vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ; cascode, equal to the tail cascode (W=80)
+XMv vm vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; master, equal to a ring tail bottom (W=80 L=0.3): carries 5 I_vi + 35 uA = I_T; 24 um2, sigma_Vt 0.80 mV against 1.83 at W=16 (design review R17: the largest single mismatch share at the bottom of the band); gate on the buffered line vbn
 Vlpv ivi ivg dc 0 ; loop probe of the tail master's buffered diode
 XMvf vdd ivg vbn vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode (design review R9): native follower from the master's drain node ivi to its gate line; while en is low the line carries C_f (18 pF) through lfilt's bypass, and the follower (1.1 mS at 60 uA) carries it instead of the master (0.2 mS at the bottom of the band); the loop sets vbn where the master carries its input current, whatever the follower's V_GS (-0.11 V at tt: it moves only ivi, the cascode's drain); output impedance of the line about 1 kohm at the enable edge
 XMvs vbn iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; follower's sink, 3 x iref (60 uA): the line falls at 3 mV/ns with C_f on it
-XRvz ivi vz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; about 6 kohm in series with C_z: a zero near the follower's pole, so the loop keeps 54 to 59 deg running and 67 deg or more with C_f at the five corners (scratch AC runs at 0.2 and 1.4 V)
-XCvz vss vz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; C_z about 2 pF (MOS): the loop's dominant pole; unity gain 20 to 160 MHz with C_f (0.2 V control)
+XRvz ivi vz vss sky130_fd_pr__res_high_po w=1.75 l=6 ; about 1.2 kohm in series with C_z: the master's gm is 5 x that of the W=16 master at 5 x the current, so R_z is a fifth and C_z 5 x (gm R_z and R_z C_z kept): the same loop as the 1/5 master's, which kept 54 to 59 deg running and 67 deg or more with C_f at the five corners (scratch AC runs at 0.2 and 1.4 V)
+XCvz vss vz vss vss sky130_fd_pr__nfet_01v8 W=75 L=15 nf=5 ; C_z about 10 pF (MOS), 5 x the 1/5 master's: the loop's dominant pole stays where it was (gm/C_z kept)
 
-* ---- latch line: NMOS copy I_T/20 -> PMOS mirror -> latch master diode
-XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode of the copy
-XMq q1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; 1/20 of a tail: I_T/20
-XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; PMOS diode at I_T/20 (5 to 60 uA)
-XMpl2 lin pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ; 1:1 copy into the latch master's drain node lin (lin sits at vbl plus the follower's V_GS, -0.11 to 0 V)
-XMlc lin vbnci lm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ; cascode, 1/8 of the latch cascode (W=32)
-XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ; latch master, 1/8 of the latch tail (W=32 L=0.3): beta = 8/20 = 0.4; gate on the buffered line vbl
+* ---- latch line: a copy of I_T/5 from the full-size tail master through a PMOS mirror into the
+*      latch master's drain node lin, with a latch floor from iref on the same node.
+*      The latch master (W=16 L=0.3) drives the ring's latch tails (W=32 L=0.3): I_L = 2 x its
+*      current = 0.4 I_T + 30 uA (beta = 0.4 by the ratio of matched devices, 16/80 x 32/16).
+*      The floor keeps the load replica's current (1 + beta) I_T + 30 uA above dV / R_load (about
+*      140 uA at every poly corner, both high-resistance poly) with about 10 % to spare where I_T
+*      is least (ss_hot, 0.2 V: 90 uA): with the latch line tied to the tail master's (I_L = 0.4
+*      I_T alone) the replica carried 126 uA there, its loop sat at its rail and vbp failed the
+*      settling rule (failure note 56M). Devices at four times the old chain's area at four times
+*      its current (the old chain copied I_T/20 through W=4 and W=8 devices: about 3.8 % of
+*      sigma(f) at the bottom of the band, design review R17).
+XMqc pl vbnci q1 vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode of the copy, at the tail cascode's density
+XMq q1 vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; 1/5 of the tail master: I_T/5; 4.8 um2 (sigma_Vt 1.8 mV against 3.6 at W=4)
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=8 ; PMOS diode at I_T/5 (18 to 240 uA, 3.75 uA/um at the top: V_SG about 0.9 V at 1.62 V keeps XMq's cascode saturated); 64 um2 (sigma_Vt 1.4 mV against 7.7 at W=8 L=0.5)
+XMpl2 lin pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=8 ; 1:1 copy into the latch master's drain node lin (lin sits at vbl plus the follower's V_GS, -0.11 to 0 V)
+XMplf lfx pmg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=2 ; latch floor: 15 uA (XMpm's density) into lin, 30 uA in each ring latch tail; 48 um2 for matching
+XMplfc lin vbpc lfx vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ; floor cascode, at XMpmc's density
+XMlc lin vbnci lm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ; cascode, half the latch cascode (W=32)
+XMl lm vbl vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=4 ; latch master, half a ring latch tail (W=32 L=0.3): I_T/5 + 15 uA; 4.8 um2 (sigma_Vt 1.8 mV against 3.6 at W=4); gate on the buffered line vbl
 Vlpl lin ling dc 0 ; loop probe of the latch master's buffered diode
-XMlf vdd ling vbl vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode, as XMvf: native follower from lin to the latch line, which carries C_f while en is low; the W=4 master alone, at I_T/20 (about 5 uA, gm about 0.1 mS at the bottom of the band), had C_f/gm of about 180 ns
+XMlf vdd ling vbl vss sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ; buffered diode, as XMvf: native follower from lin to the latch line, which carries C_f while en is low
 XMls vbl iref vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ; follower's sink, 3 x iref (60 uA)
-XRlz lin lz vss sky130_fd_pr__res_high_po w=0.35 l=6 ; about 6 kohm: zero of the loop, as XRvz (88 to 100 deg with C_f, 131 deg or more running)
-XClz vss lz vss vss sky130_fd_pr__nfet_01v8 W=15 L=15 nf=1 ; C_z about 2 pF (MOS), as XCvz
+XRlz lin lz vss sky130_fd_pr__res_high_po w=1.4 l=6 ; about 1.5 kohm: zero of the loop; the master's gm is 4 x the old W=4 master's at 4 x its current, so R_z is a quarter and C_z 4 x (gm R_z and R_z C_z kept; the old loop had 88 to 100 deg with C_f, 131 deg or more running)
+XClz vss lz vss vss sky130_fd_pr__nfet_01v8 W=60 L=15 nf=4 ; C_z about 8 pF (MOS), 4 x the old loop's, as XRlz
 
 * ---- load replica: one whole load (PMOS and its resistor) carrying (I_T + beta I_T), as the low
 *      side of a stage does; full-size copies so its mismatch is that of a load, not of one finger
@@ -100,7 +114,7 @@ XRrp vdd rr vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; equal to a ring load r
 XMrtc rr vbnci rt vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ; tail copy cascode, equal to the ring's
 XMrt rt vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; tail copy, I_T (equal to a ring tail)
 XMrlc rr vbnci rl vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ; latch copy cascode, equal to the ring's
-XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; latch copy, beta I_T (equal to a ring latch tail)
+XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; latch copy, 0.4 I_T + 30 uA (equal to a ring latch tail)
 
 * ---- swing reference: vrf = vdd - 20 uA x R_dv
 XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA

@@ -62,7 +62,7 @@ XRp2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=15.6 ; matched to XRp1 (w=1
 * delay capacitors: with the devices' own ~80 fF and the extracted wiring (~85 fF) they set
 * C_node, so that the band sits between its corner limits; MIM top plate on the node, bottom
 * plate on vdd (the swing is referenced to vdd). They are the knob that re-centres the band.
-XCp outp vdd sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 ; about 45 fF delay capacitor: with the extracted wiring (about 85 fF a node) it centres the band between f_lo at ss_cold_rclow and f_hi at ss_hot (extracted runs)
-XCn outn vdd sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 ; matched delay capacitor (separate instance)
+XCp outp vdd sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9 ; about 33 fF delay capacitor: with the extracted wiring (about 85 fF a node) it centres the band between f_lo at ss_cold_rclow and f_hi at ss_hot (extracted runs); 45 fF (W=L=4.6) before the 1:5 tail master and the latch floor (design review R17) put f_lo at 0.357 GHz and f_hi(ss_hot) at 1.576
+XCn outn vdd sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9 ; matched delay capacitor (separate instance)
 
 .ends dcell

@@ -33,7 +33,7 @@ OFF = ("nfet_01v8", 0.42, 0.15, 1)       # XMoff
 KICKC = ("nfet_01v8", 80, 0.15, 16)      # XMk1c and its off copies XMk1p, XMk2p/n, XMk3p/n
 KICKT = ("nfet_01v8", 80, 0.30, 16)      # XMk1 (stage 1); shorted dummy in stages 2 and 3
 DLOAD = ("nfet_01v8_lvt", 4, 0.15, 2)    # XMd1p/n, XMd2p/n (gate loads); shorted dummy in stage 3
-MIM = (4.6, 4.6)                         # XCp, XCn: cap_mim_m3_1 W, L (um)
+MIM = (3.9, 3.9)                         # XCp, XCn: cap_mim_m3_1 W, L (um)
 RES = (1.41, 15.6, 4)                    # XRp1, XRp2: res_high_po w, total l, legs of the snake
 RES_LEG = 4.27                           # leg of the 4-leg snake that Magic extracts as l = 15.6 (4.26 to
                                          # 4.28 match; 5.155 gave 19.5): after a change of l, set it from the

@@ -12,7 +12,10 @@ The chain, from the control voltage to the output:
   bias     I_T  = (k   I_vi + I_fl ) / (1 + I_vi / I_c )   tail current of a stage
            I_L  = (k_L I_vi + I_Lfl) / (1 + I_vi / I_cL)   latch current of a stage, beta = I_L/I_T
            k, k_L: mirror ratios at low current; I_fl, I_Lfl: the floor; I_c: the current at which
-           the mirror ratio has fallen by half, as the tails' drain voltage at the crossing shrinks
+           the mirror ratio has fallen by half, as the tails' drain voltage at the crossing shrinks.
+           I_vi is the V-I's output current, the current into bias's ivi pin: since the 1:5 step
+           sits in vi's output mirror (design review R17) it is 5 x the pass device's current, R_vi
+           is the fitted slope's (a fifth of the resistor), and k is about 1, k_L about 0.4
   ring     t_d  = Q(dV) / I_S + t_0,  Q(dV) = C_0 dV + C_1 dV^2,  I_S = I_T + I_L = (1 + beta) I_T
            f    = 1 / (6 t_d)
            The node that falls at an edge is pulled by the pair's and the latch's tails and fed by

@@ -748,3 +748,21 @@ main); what main kept of each is said at the end of this section.
     no run at this point compared the two designs' vbn and kick release. Not fixed; pending row
     `corners`. Next: that comparison at this point, then the kick's release detector (it follows
     gc1, not the tail current) or vbn's drive at the edge.
+
+### The bottom of the band over iref and mismatch (design review R17, issue 18 part 4)
+
+56M. **The latch line tied to the full-size tail master left the load replica short of current
+    at ss_hot, 0.2 V.** signoff sim tune at ss_hot on the cells of d5aca94 with the working
+    tree's tail master W=80 L=0.3 (the 1:5 step in vi's mirror) and bias's latch chain taken out
+    (the latch line was the master's line through a 0 V source: beta = 32/80 = 0.4 by drawn
+    ratio): tune_0.2.raw failed the settling rule, vbp +1.465 mV across its filter resistor.
+    Seen in a scratch run of that point with more nodes saved: vbpm 1.414 V (0.966 V on e919712),
+    the replica node 12.5 mV above its reference (4.0 mV on e919712, the OTA's offset), so the
+    replica loop sat at its rail and vbpm drifted 8 mV over 150 ns. Cause: the replica must carry
+    dV / R_load, about 140 uA at every poly corner (both high-resistance poly); at ss_hot, 0.2 V
+    I_T is 90.3 uA (vi_loop at ss_hot: 5 I_vi = 55.3 uA, plus the 35 uA floor), so (1 + 0.4) I_T
+    is 126 uA; the old chain's channel-length modulation had given beta 0.52 to 0.57 there (note
+    31B), enough to regulate. At ss_cold (96.6 uA) the margin was 3 %. Fix kept: a latch line of
+    its own again, with four times the old chain's devices at four times its current (I_T/5
+    copied from the full-size master) and a latch floor of 30 uA a ring latch from iref, so that
+    the replica carries (1 + 0.4) I_T + 30 uA, about 10 % above dV / R_load where I_T is least.
