@@ -117,7 +117,7 @@ XMrlc rr vbnci rl vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ; latch copy casc
 XMrl rl vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; latch copy, 0.4 I_T + 30 uA (equal to a ring latch tail)
 
 * ---- swing reference: vrf = vdd - 20 uA x R_dv
-XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA
+XRdv vdd vrf vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 25 kohm: dV = 0.5 V with 20 uA; high-resistance poly kept (design review R17, failure note 57M): in the kit's models as signoff simulates them R_dv spans 0.808 (ss_cold_rclow) to 1.137 (ss_hot) of its tt value, a ratio of 1.407 over the two binding corners, and res_generic_nd (120 +-12 ohm/sq, tc1 +1.42e-3/K) 0.832 to 1.180, 1.418, res_generic_po 1.45, res_generic_pd 1.57 (scratch operating points); in ngspice this device makes no thermal noise (isnoisy=0 in the kit's model): a noise bench adds 4kT/R
 
 * ---- replica OTA (symmetric, three mirrors): vbp rises when rr rises above vrf
 XMa da rr ot vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=12 ; input on the replica node; 96 um2 (6 x note 40's, same density) for a small offset (it sets dV)

@@ -766,3 +766,13 @@ main); what main kept of each is said at the end of this section.
     its own again, with four times the old chain's devices at four times its current (I_T/5
     copied from the full-size master) and a latch floor of 30 uA a ring latch from iref, so that
     the replica carries (1 + 0.4) I_T + 30 uA, about 10 % above dV / R_load where I_T is least.
+
+57M. **An N+ diffusion swing reference would not have narrowed the band.** Scratch operating
+    points of 25 kohm resistors at the five corners with the kit's models as signoff includes them
+    (libs.tech/combined, continuous models, ngbehavior=hsa): R at ss_hot / R at ss_cold_rclow, the
+    two corners that bind the band's ends, is 1.407 for res_high_po (w=0.35, 1.41 and 2.85 alike),
+    1.418 for res_generic_nd (w=1, 2 and 4 alike), 1.45 for res_generic_po and 1.57 for
+    res_generic_pd. Cause: in those models res_generic_nd's sheet resistance is 120 +-12 ohm/sq
+    (+-10 %; the kit's older r+c model file has 128.4 / 111.6) and its tc1 of +1.42e-3/K adds to
+    the corner at both ends (hot with high, cold with low); res_xhigh_po gave 1.35 only because
+    ngspice drops its temperature coefficient (tool notes). Not made: R_dv stays res_high_po.
