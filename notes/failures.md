@@ -776,3 +776,15 @@ main); what main kept of each is said at the end of this section.
     (+-10 %; the kit's older r+c model file has 128.4 / 111.6) and its tc1 of +1.42e-3/K adds to
     the corner at both ends (hot with high, cold with low); res_xhigh_po gave 1.35 only because
     ngspice drops its temperature coefficient (tool notes). Not made: R_dv stays res_high_po.
+
+58M. **The full-size tail master and the larger latch chain cut the bottom's sigma/mean to 4.7 to
+    5.0 %, not to 4 %.** signoff sim mm_lo, 20 samples, on 176695a (extracted ring): ss_cold_rclow
+    0.3299 to 0.4048 GHz, mean 0.3723, sigma/mean 4.95 % (n - 1); ff_cold 0.3197 to 0.3867 GHz,
+    mean 0.3573, 4.68 % (6.8 to 7.2 % before, design review R17). Every sample meets f_lo_mm. Cause
+    not established by a budget run in this stop: the budget of 8e2abc3 without the master's and
+    the old chain's shares leaves about 3.0 % in the other devices (op-amp input pair 1.34, replica
+    PMOS 1.14, loads 1.06, iref diode 1.05, ring latch tails 0.82 ...), and the new chain (I_T/5
+    copies at 1.8 mV, estimated 1.6 %) and master (0.8 mV, about 1.6 %) put the estimate near
+    3.8 %; the latch floor added at the same time (note 56M) slows the bottom by about 9 % and may
+    raise every device's share, and 20 samples leave about +-16 % on a sigma. Not fixed: `make
+    mmbudget` on these cells is the next step, then the largest shares by area.
