@@ -788,3 +788,14 @@ main); what main kept of each is said at the end of this section.
     3.8 %; the latch floor added at the same time (note 56M) slows the bottom by about 9 % and may
     raise every device's share, and 20 samples leave about +-16 % on a sigma. Not fixed: `make
     mmbudget` on these cells is the next step, then the largest shares by area.
+
+59M. **A cascoded latch-chain mirror took the pushing at 0.2 V to 0.37 %/V but raised it at 0.8 V
+    to 5.65 %/V.** The push bench at tt on 176695a gives 4.02 %/V at 0.8 V (the row), 4.78 at 0.2 V
+    and 4.86 at 1.4 V (0.22, 11.67 and 1.87 on the cells of the CI run of 7ad8798); the model
+    bench's bias fixture at tt on the same cells shows I_T +2.8 %/V and I_L +14.8 %/V at a fixed
+    I_vi (559.2 / 564.9 uA and 249.4 / 262.7 uA at 1.62 / 1.98 V): the latch chain's PMOS copy
+    XMpl2 (L=1) is not cascoded, so its V_SD follows vdd. With both legs cascoded from vbpc (a
+    wide-swing cascode, W=64 L=0.5 each, as vi's output mirror) the push bench at tt gave 5.65 /
+    0.37 / 5.86 %/V at 0.8 / 0.2 / 1.4 V: the latch current's rise had been cancelling another
+    rising term at 0.8 and 1.4 V (the bias's tails and the ring's own, not separated in this stop).
+    Not kept: the row is met either way (limit 12 %/V at 0.8 V) and 0.8 V is the row's point.
