@@ -831,3 +831,54 @@ main); what main kept of each is said at the end of this section.
      vdd in the ring, outside this part's files), so that a small kick holds stage 1 apart; a
      detector at N = 8 would halve the reference leg's share (0.08 I_T) at a slower release at the
      bottom of the band.
+
+### The bottom of the band over iref and mismatch (design review R17, issue 18 part 4)
+
+56M. **The latch line tied to the full-size tail master left the load replica short of current
+    at ss_hot, 0.2 V.** signoff sim tune at ss_hot on the cells of d5aca94 with the working
+    tree's tail master W=80 L=0.3 (the 1:5 step in vi's mirror) and bias's latch chain taken out
+    (the latch line was the master's line through a 0 V source: beta = 32/80 = 0.4 by drawn
+    ratio): tune_0.2.raw failed the settling rule, vbp +1.465 mV across its filter resistor.
+    Seen in a scratch run of that point with more nodes saved: vbpm 1.414 V (0.966 V on e919712),
+    the replica node 12.5 mV above its reference (4.0 mV on e919712, the OTA's offset), so the
+    replica loop sat at its rail and vbpm drifted 8 mV over 150 ns. Cause: the replica must carry
+    dV / R_load, about 140 uA at every poly corner (both high-resistance poly); at ss_hot, 0.2 V
+    I_T is 90.3 uA (vi_loop at ss_hot: 5 I_vi = 55.3 uA, plus the 35 uA floor), so (1 + 0.4) I_T
+    is 126 uA; the old chain's channel-length modulation had given beta 0.52 to 0.57 there (note
+    31B), enough to regulate. At ss_cold (96.6 uA) the margin was 3 %. Fix kept: a latch line of
+    its own again, with four times the old chain's devices at four times its current (I_T/5
+    copied from the full-size master) and a latch floor of 30 uA a ring latch from iref, so that
+    the replica carries (1 + 0.4) I_T + 30 uA, about 10 % above dV / R_load where I_T is least.
+
+57M. **An N+ diffusion swing reference would not have narrowed the band.** Scratch operating
+    points of 25 kohm resistors at the five corners with the kit's models as signoff includes them
+    (libs.tech/combined, continuous models, ngbehavior=hsa): R at ss_hot / R at ss_cold_rclow, the
+    two corners that bind the band's ends, is 1.407 for res_high_po (w=0.35, 1.41 and 2.85 alike),
+    1.418 for res_generic_nd (w=1, 2 and 4 alike), 1.45 for res_generic_po and 1.57 for
+    res_generic_pd. Cause: in those models res_generic_nd's sheet resistance is 120 +-12 ohm/sq
+    (+-10 %; the kit's older r+c model file has 128.4 / 111.6) and its tc1 of +1.42e-3/K adds to
+    the corner at both ends (hot with high, cold with low); res_xhigh_po gave 1.35 only because
+    ngspice drops its temperature coefficient (tool notes). Not made: R_dv stays res_high_po.
+
+58M. **The full-size tail master and the larger latch chain cut the bottom's sigma/mean to 4.7 to
+    5.0 %, not to 4 %.** signoff sim mm_lo, 20 samples, on 176695a (extracted ring): ss_cold_rclow
+    0.3299 to 0.4048 GHz, mean 0.3723, sigma/mean 4.95 % (n - 1); ff_cold 0.3197 to 0.3867 GHz,
+    mean 0.3573, 4.68 % (6.8 to 7.2 % before, design review R17). Every sample meets f_lo_mm. Cause
+    not established by a budget run in this stop: the budget of 8e2abc3 without the master's and
+    the old chain's shares leaves about 3.0 % in the other devices (op-amp input pair 1.34, replica
+    PMOS 1.14, loads 1.06, iref diode 1.05, ring latch tails 0.82 ...), and the new chain (I_T/5
+    copies at 1.8 mV, estimated 1.6 %) and master (0.8 mV, about 1.6 %) put the estimate near
+    3.8 %; the latch floor added at the same time (note 56M) slows the bottom by about 9 % and may
+    raise every device's share, and 20 samples leave about +-16 % on a sigma. Not fixed: `make
+    mmbudget` on these cells is the next step, then the largest shares by area.
+
+59M. **A cascoded latch-chain mirror took the pushing at 0.2 V to 0.37 %/V but raised it at 0.8 V
+    to 5.65 %/V.** The push bench at tt on 176695a gives 4.02 %/V at 0.8 V (the row), 4.78 at 0.2 V
+    and 4.86 at 1.4 V (0.22, 11.67 and 1.87 on the cells of the CI run of 7ad8798); the model
+    bench's bias fixture at tt on the same cells shows I_T +2.8 %/V and I_L +14.8 %/V at a fixed
+    I_vi (559.2 / 564.9 uA and 249.4 / 262.7 uA at 1.62 / 1.98 V): the latch chain's PMOS copy
+    XMpl2 (L=1) is not cascoded, so its V_SD follows vdd. With both legs cascoded from vbpc (a
+    wide-swing cascode, W=64 L=0.5 each, as vi's output mirror) the push bench at tt gave 5.65 /
+    0.37 / 5.86 %/V at 0.8 / 0.2 / 1.4 V: the latch current's rise had been cancelling another
+    rising term at 0.8 and 1.4 V (the bias's tails and the ring's own, not separated in this stop).
+    Not kept: the row is met either way (limit 12 %/V at 0.8 V) and 0.8 V is the row's point.
