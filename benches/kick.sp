@@ -39,17 +39,20 @@ xmtail tnd vbr 0 0 sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16
 
 .control
 set num_threads=1
-* 1.4 V: 40 ns runs, the 5 ns edge's start plus ten settled cycles at 1.5 GHz and more, and the
-* last quarter (10 ns) for the settled swing.
+* 1.4 V: 60 ns runs, as the startup bench's, so that the last quarter (45 to 60 ns), which sets
+* the settled swing that full swing is judged against, comes after the lines' start-up sequence
+* (vbn's and vbl's bypass opens 20 to 33 ns after the edge): with 40 ns runs that quarter held the
+* sequence's one-cycle swing dip, and two of 20 samples at ss_cold_rclow read full swing 21 and
+* 23 ns after the edge where 60 ns runs read 4.5 ns (design failure note 57T).
 alterparam vc=1.4
 alterparam tr_en=50p
 reset
-tran 2p 40n 0 10p
+tran 2p 60n 0 10p
 write kick_1.4_en.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam tr_en=5n
 reset
-tran 2p 40n 0 10p
+tran 2p 60n 0 10p
 write kick_1.4_enslow.raw v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xring.gc1) v(xdut.xring.kg) i(vtail) v(xdut.vbnc) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 * 0.2 V: 120 ns runs, so the last quarter holds four cycles at 0.16 GHz (below f_lo at ss_hot,

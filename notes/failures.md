@@ -882,3 +882,17 @@ main); what main kept of each is said at the end of this section.
     0.37 / 5.86 %/V at 0.8 / 0.2 / 1.4 V: the latch current's rise had been cancelling another
     rising term at 0.8 and 1.4 V (the bias's tails and the ring's own, not separated in this stop).
     Not kept: the row is met either way (limit 12 %/V at 0.8 V) and 0.8 V is the row's point.
+
+57T. **At the top of the band, two of 20 mismatch samples reach full swing only after the lines'
+    start-up sequence.** signoff sim kick at ss_cold_rclow with its 20 samples, merged cells of
+    d80e29e (kick release, W=36 loads, full tail master, delay MIM 3.5 um): no run stuck, stage 1
+    211.8 mV or more apart, but the 1.4 V runs of samples 2 and 6 reach full swing 23.5 and 26.8 ns
+    after the edge (nominal 4.2 ns; the lock's t_start row is nominal and met). Cause, from the
+    saved lines: when vbn's and vbl's bypass opens (T_b + T_o, about 24 ns there) vbl steps by
+    about 30 mV and one cycle of the output falls to 90 to 91 % of the settled swing in the nominal
+    run too; in those two samples it falls just below 90 %, so full swing counts from after it.
+    The kick bench first ran 40 ns at 1.4 V, whose last quarter (the settled swing it judges
+    against) held that dip, and read 21 to 23 ns in two other samples too; it now runs 60 ns, as
+    the startup bench does. Not fixed in this stop: the bypass dummies of vbl were sized for the
+    latch master's former node (failure note 40); with the latch chain of note 56M the split of
+    the switch's charge has moved. Pending row `startup-mm`.
