@@ -1,13 +1,15 @@
 * ring_alone: the ring core alone (the extracted layout under signoff/ring.toml), run from ideal bias
 * lines at one operating point near mid-band: the levels that bias gives at tt, 1.8 V, 27 C,
-* vctl = 0.8 V (read off a tt run of the whole VCO, cells as of commit 7da1b51: vbn 0.773, vbnc 1.082, vbl 0.782,
-* vbp 0.623 V; 1.43 GHz there on the schematic). The NMOS gate levels are applied as they are at
-* every corner; vbp keeps its tt distance below vdd (1.177 V), as the load replica roughly does.
+* vctl = 0.8 V (read off the tune bench's tt run of the whole VCO, cells of d80e29e: vbn 0.770,
+* vbl 0.784, vbp 0.726 V averaged over 60 to 85 ns; vbnc 1.082 V, its diode unchanged since commit
+* 7da1b51; the W=36 loads need vbp 0.10 V higher than the W=24 loads did). The NMOS gate levels
+* are applied as they are at every corner; vbp keeps its tt distance below vdd (1.074 V), as the
+* load replica roughly does.
 * Nothing tracks the corner, so the figures show the core's own spread. en rises at 1 ns; the
 * window is 20 to 60 ns. Prints f_ghz (o1p - o1n, 5 periods from the first crossing after 20 ns)
 * and swing_mvpp, the least differential peak-to-peak of the three stage outputs in the window.
 * A ring that does not oscillate has no crossings there: the measure fails and the run is void.
-.param v_bn=0.773 v_bnc=1.082 v_bl=0.782 v_sgp=1.177
+.param v_bn=0.770 v_bnc=1.082 v_bl=0.784 v_sgp=1.074
 
 vsup vdd 0 {vdd}
 vbn vbn 0 {v_bn}
