@@ -2,9 +2,12 @@
 * (issue 7, part 6). Every run starts with en low (the settled disabled state, checked by the post
 * step from 0 to 1 ns) and, where it runs, raises en at 1 ns in 50 ps; load 100 ohm differential
 * with 200 fF per side, 20 uA into iref, maximum step 10 ps as in the other benches.
-*   ctl0     control 0 V; the window 60 ns to 180 ns (after the filters' start-up sequence, over
+*   ctl0     control 0 V; the window 60 ns to 240 ns (after the filters' start-up sequence, over
 *            by 52 ns) says whether the ring rests or oscillates, and at what frequency, swing
-*            and supply current; at 180 ns the control returns to 0.8 V in 1 ns, and the run goes
+*            and supply current (180 ns: ten cycles at 0.067 GHz, about what the floor alone gives
+*            at ss_hot since the latch floor of failure note 56M; the window to 180 ns held only 8
+*            to 9 cycles at ss_hot and ss_cold, failure note 58T); at 240 ns the control returns to
+*            0.8 V in 1 ns, and the run goes
 *            on 360 ns so that the masters' side (vbnm, vblm, vbpm) is back at its 0.8 V value
 *            and holds there over the post step's last 40 ns (the V-I converter's input divider
 *            and op-amp, and the load replica's loop, leave their rails: the masters were back
@@ -57,13 +60,13 @@ cloadn outn 0 200f
 
 .control
 set num_threads=1
-* control 0 V, back to 0.8 V at 180 ns
+* control 0 V, back to 0.8 V at 240 ns
 alterparam c1=0
 alterparam k1=0
 alterparam c2=0.8
-alterparam ts=180n
+alterparam ts=240n
 reset
-tran 2p 540n 0 10p
+tran 2p 600n 0 10p
 write limits_ctl0.raw v(outp) v(outn) v(vdd) i(vsup) v(en) v(vctl) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.xlf.byp) v(xdut.xlf.bypp)
 destroy all
 * control at vdd, back to 0.8 V at 150 ns

@@ -44,6 +44,7 @@ XMdrb drb vbn vss vss sky130_fd_pr__nfet_01v8 W=12.5 L=0.3 nf=5 ; reference bott
 XMdm1 dr dr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ; mirror diode: LVT for headroom (V_SG about 0.9 V at 0.19 mA cold leaves the reference cascode saturated at 1.62 V); 40 um2 for 1.7 mV of threshold sigma
 XMdm2 kc dr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ; mirror copy into kc, matched to XMdm1 (separate instance)
 XMr1p kr1 kc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ; first inverter on kc: threshold near vdd/2
+XMka kc en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ; re-arms the kick at once when en falls: pulls kc to vdd while en is low (the reference copy alone, k I_T / 4, took about 6 to 10 ns at the bottom of the band, so after a 5 ns drop of en stage 1 was not held apart at the restart: limits bench at ss_hot and ss_cold, 0.2 V, failure note 58T); off while en is high, so the release is the comparator's alone
 XMr1n kr1 kc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; minimum device
 XMr3p kg kr1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ; drives the kick gate (W=80, about 0.15 pF)
 XMr3n kg kr1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ; pulls the kick gate low: release in about 0.2 ns

@@ -10,7 +10,7 @@ Pair, latch and loads: each device split into two halves placed A B B A with a s
 each row end. Ring nodes: m3 verticals at the column edges (p left, n right), six m4 trunks over the pair rows
 (p trunks above the row centre, n trunks mirrored below), each as long as the closing wire
 o3 -> stage 1. Load resistors (res_high_po snakes) between latch and loads; the kick release
-block (the release detector XMds..XMdm2 and its inverters XMr1, XMr3) left of stage 1. Bias lines, en, kg, vdd and vss are m2
+block (the release detector XMds..XMdm2, its inverters XMr1, XMr3 and the re-arm pull-up XMka) left of stage 1. Bias lines, en, kg, vdd and vss are m2
 tracks across the ring; vdd/vss m3 verticals in every gap; p-tap and n-tap guard bars around
 every row. Sizes: the constants below (from cells/dcell.spice and cells/ring.spice).
 """
@@ -40,6 +40,7 @@ RES_LEG = 4.27                           # leg of the 4-leg snake that Magic ext
                                          # l that `signoff extract` reports
 R1P = ("pfet_01v8", 0.84, 0.15, 1)       # kick release block (stage 1, left of it): XMr1p, first inverter on kc
 R1N = ("nfet_01v8", 0.42, 0.15, 1)       # XMr1n
+KPU = ("pfet_01v8", 1.0, 0.15, 1)        # XMka, re-arms kc while en is low
 R3P = ("pfet_01v8", 4, 0.15, 2)          # XMr3p, drives kg
 R3N = ("nfet_01v8", 2, 0.15, 1)          # XMr3n
 DSC = ("nfet_01v8", 20, 0.15, 8)         # XMds, sense cascode (gate gc1): a quarter of XMtc
@@ -286,7 +287,7 @@ def bar(kind, x0, x1, y=None, x=None, y0=None, y1=None):
 groups = {"pair": (PAIR, 2), "latch": (LATCH, 2), "load": (LOAD, 2), "tailc": (TAILC, 1), "tail": (TAIL, 1),
           "latchc": (LATCHC, 2), "latcht": (LATCHT, 2), "invp": (INVP, 1), "invn": (INVN, 1), "swn": (SWN, 1),
           "swp": (SWP, 1), "off": (OFF, 1), "kickc": (KICKC, 1), "kickt": (KICKT, 1), "dload": (DLOAD, 1),
-          "r1p": (R1P, 1), "r1n": (R1N, 1), "r3p": (R3P, 1), "r3n": (R3N, 1),
+          "r1p": (R1P, 1), "r1n": (R1N, 1), "kpu": (KPU, 1), "r3p": (R3P, 1), "r3n": (R3N, 1),
           "dsc": (DSC, 1), "dsb": (DSB, 1), "drc": (DRC, 1), "drb": (DRB, 1), "dmp": (DMP, 1)}
 specs, names = {}, {}
 for k, (d, h) in groups.items():
@@ -633,7 +634,7 @@ for k in range(3):
 # m2 stubs from the ends of their tracks across the ring, gc1 by m4 from stage 1's control row.
 xbar = XL + .5                                # p-tap bar (n rows) and n-tap bar (p rows)
 x_dev = XL + 1.3                              # left edge of every row
-LANE = {"gc1": XL + .9, "dsb": XL + 2.1, "vbn": XL + 9.4, "vbnc": XL + 10.2, "kc": XL + 11.0,
+LANE = {"gc1": XL + .9, "dsb": XL + 2.1, "en": XL + 7.3, "vbn": XL + 9.4, "vbnc": XL + 10.2, "kc": XL + 11.0,
         "dr": XL + 11.8, "kr1": XL + 12.6, "vdd": XL + 13.4, "kg": XL + 14.2}
 yl = {}                                       # each lane's y span: (low, high)
 
@@ -701,6 +702,12 @@ hw("m1", xbar, pp.sd[0][0], yy, .23)
 via1(pp.sd[1][0], yy); hw("m2", pp.sd[1][0], LANE["kr1"], yy, .32); lane("kr1", yy)
 yg = pp.gate_via("bot"); hw("m2", bx(pp), LANE["kc"], yg, .32); lane("kc", yg)
 y = top + 1.0
+# kc's re-arm pull-up (XMka, gate en): source to the n-tap bar, drain to kc's lane
+(pk,), yy, top = put_row([("kpu", "en", "kc", "vdd")], None, y)
+hw("m1", xbar, pk.sd[0][0], yy, .23)
+via1(pk.sd[1][0], yy); hw("m2", pk.sd[1][0], LANE["kc"], yy, .32); lane("kc", yy)
+yg = pk.gate_via("bot"); hw("m2", bx(pk), LANE["en"], yg, .32); lane("en", yg)
+y = top + 1.0
 (pp,), yy, top = put_row([("r3p", "kr1", "kg", "vdd")], None, y)       # two fingers: S D S
 for v in (pp.sd[0][0], pp.sd[2][0]):
     via1(v, yy + .6)
@@ -723,7 +730,7 @@ box("nwell", XL + .05, ynw0, XL0 - .1, ynw1)
 bar("p", 0, 0, x=xbar, y0=1.4, y1=ynw0 - .5)
 bar("n", 0, 0, x=xbar, y0=ynw0 + .45, y1=ynw1 - .45)
 # outside nets: vbn and vbnc from their tracks' left ends, gc1 by m4, kg out to its track, vdd to the rail
-for n in ("vbn", "vbnc"):
+for n in ("vbn", "vbnc", "en"):
     ys_ = min(YT[n])
     hw("m2", LANE[n], XL0 + .5, ys_, .32); lane(n, ys_)
 ykg = YT["kg"][0]

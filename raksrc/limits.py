@@ -69,7 +69,7 @@ RING_SIDE = {line: ring for line, _, ring in m.FILTER_LINES}
 # Control outside the range and back.
 RETURN_RUNS = ["ctl0", "ctlvdd"]
 RETURN_CONTROL = 0.8           # V, where both runs return to; limits_ref.raw runs there
-# Start of the window measured before the return (the deck returns at 180 and 150 ns): after the
+# Start of the window measured before the return (the deck returns at 240 and 150 ns): after the
 # sequence (lfilt: vbn's and vbl's bypass open 20 to 33 ns after the 1 ns edge, vbp's by 52 ns).
 # At vdd control the load replica's loop settles
 # vbp with 15 to 35 ns after the sequence (ff_cold the slowest), so that window starts later.

@@ -896,3 +896,16 @@ main); what main kept of each is said at the end of this section.
     the startup bench does. Not fixed in this stop: the bypass dummies of vbl were sized for the
     latch master's former node (failure note 40); with the latch chain of note 56M the split of
     the switch's charge has moved. Pending row `startup-mm`.
+
+58T. **The kick released by the tail current did not re-arm within a 5 ns drop of en at the bottom
+    of the band, and the 0 V control window held too few cycles.** CI run of c0f2ebd (fresh clone,
+    empty HOME): the limits bench gave no figures at ss_hot and ss_cold: the restart after the
+    5 ns drop at 0.2 V control found stage 1 0.001 V apart at the edge (counted stuck), and the
+    0 V control window (60 to 180 ns) held 8 and 9 cycles against the 10 the measurement needs.
+    Causes: (a) when en falls, the comparison node kc is pulled back up only by the reference
+    copy's current, k I_T / 4 (about 14 uA at 0.2 V control, ss_hot) into about 0.1 pF, while gc1
+    discharges through the minimum XMoff: about 6 to 10 ns before kg rises and the kick sinks
+    again; (b) the latch floor of note 56M slows the ring at 0 V control (0.093 GHz at tt against
+    0.145 before). Fix: (a) a PMOS XMka pulls kc to vdd while en is low, so the kick re-arms as
+    en falls and the release stays the comparator's while en is high (drawn in the release
+    block, LVS and DRC pass); (b) the 0 V window runs to 240 ns (ten cycles at 0.067 GHz).
