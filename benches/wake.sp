@@ -13,8 +13,9 @@
 *            the same four events with en held low throughout, 4 us, maximum step 1 ns (the ring
 *            rests): how long after each event the masters' side of the lines, with C_f on it,
 *            takes to reach its final value; the post step prints it as the least en-low time
-* Each enabled run ends a frequency window after the enable edge: 60 to 120 ns at 0.2 V (30 cycles
-* at the slowest corner), 60 to 85 ns at 1.4 V. The post step (python3 -m raksrc.wake) holds every run
+* Each enabled run ends a frequency window after the enable edge: 60 to 150 ns at 0.2 V (13.7
+* cycles at 0.152 GHz, f_lo at ss_hot since issue 18 re-centred the band; the window to 120 ns held
+* 9 there, failure note 59T), 60 to 85 ns at 1.4 V. The post step (python3 -m raksrc.wake) holds every run
 * to the settling rule (raksrc/measure.py) over its window, checks stage 1 held apart at the edge
 * and at half its tail current (ammeter copy of stage 1's tail, as in benches/startup.sp), and
 * that the three runs ending at each control agree on the frequency.
@@ -63,12 +64,12 @@ alterparam c2=0.2
 alterparam ts=1
 alterparam ten=160n
 reset
-tran 2p 280n 0 100p
+tran 2p 310n 0 100p
 write wake_pu_0.2_100.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 alterparam ten=360n
 reset
-tran 2p 480n 0 100p
+tran 2p 510n 0 100p
 write wake_pu_0.2_300.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 * power-up, 1.4 V control
@@ -97,7 +98,7 @@ destroy all
 alterparam c1=1.4
 alterparam c2=0.2
 reset
-tran 2p 340n 0 100p
+tran 2p 370n 0 100p
 write wake_st_dn.raw v(outp) v(outn) v(vdd) v(en) v(vctl) v(xdut.o1p) v(xdut.o1n) i(vtail) v(xdut.vbnm) v(xdut.vbn) v(xdut.vblm) v(xdut.vbl) v(xdut.vbpm) v(xdut.vbp)
 destroy all
 * the same events with en low throughout (ten past the run): the masters' settling alone

@@ -68,8 +68,10 @@ GRID = [round(0.2 + 0.1 * i, 1) for i in range(13)]   # the tune bench's control
 RING_VCTLS = (0.2, 0.3, 0.45, 0.7, 1.0, 1.4)           # step 3's currents: I_vi at these controls
 LOW_CONTROL_MAX = 0.4                # step 3 points at or below this control run longer
 # Step 3's runs (the ring without the line filters, see benches/model/ring.sp): as the tune bench,
-# the low points hold >= 12 periods of the slowest corner (0.18 GHz) in their window.
-T_STOP_LO, T_FROM_LO = 120e-9, 50e-9
+# the low points hold >= 12 periods of the slowest corner in their window: 90 ns, 13.7 periods at
+# 0.152 GHz (f_lo at ss_hot since the band was re-centred in issue 18; the former 70 ns window,
+# sized for 0.18 GHz, held 9 cycles there in the CI run of 6f28487, failure note 59T).
+T_STOP_LO, T_FROM_LO = 140e-9, 50e-9
 T_STOP_HI, T_FROM_HI = 60e-9, 35e-9
 # Step 5, the whole VCO, as the tune bench runs 0.8 V: to 85 ns, measured from 60 ns.
 T_STOP_VCO, T_FROM_VCO = 85e-9, 60e-9

@@ -18,12 +18,12 @@ NAMES = ["time", "v(outp)", "v(outn)", "v(vdd)", "v(en)", "v(vctl)", "v(xdut.o1p
 RD_NAMES = ["time", "v(vdd)", "v(en)", "v(vctl)", "v(xdut.vbnm)", "v(xdut.vbn)",
             "v(xdut.vblm)", "v(xdut.vbl)", "v(xdut.vbpm)", "v(xdut.vbp)"]
 # run -> (control before, control after, power-up, en edge, end)
-RUNS = {"pu_0.2_100": (0.2, 0.2, True, 160e-9, 280e-9),
-        "pu_0.2_300": (0.2, 0.2, True, 360e-9, 480e-9),
+RUNS = {"pu_0.2_100": (0.2, 0.2, True, 160e-9, 310e-9),
+        "pu_0.2_300": (0.2, 0.2, True, 360e-9, 510e-9),
         "pu_1.4_100": (1.4, 1.4, True, 160e-9, 245e-9),
         "pu_1.4_300": (1.4, 1.4, True, 360e-9, 445e-9),
         "st_up": (0.2, 1.4, False, 220e-9, 305e-9),
-        "st_dn": (1.4, 0.2, False, 220e-9, 340e-9)}
+        "st_dn": (1.4, 0.2, False, 220e-9, 370e-9)}
 
 
 def _run(path, c0, c1, powerup, edge, t_end, stale=0.0, apart=0.3):

@@ -909,3 +909,12 @@ main); what main kept of each is said at the end of this section.
     0.145 before). Fix: (a) a PMOS XMka pulls kc to vdd while en is low, so the kick re-arms as
     en falls and the release stays the comparator's while en is high (drawn in the release
     block, LVS and DRC pass); (b) the 0 V window runs to 240 ns (ten cycles at 0.067 GHz).
+
+59T. **The re-centred band's bottom at ss_hot (0.152 GHz) outgrew two windows sized for 0.18 GHz.**
+    CI run of 6f28487: the model bench stopped at ss_hot ("9 cycles in the window, need 10": its
+    ring runs at the bottom of the band were measured over 50 to 120 ns), so model_f_mid had no
+    figure there; the wake bench's 0.2 V runs (window 60 to 120 ns) had the same shortfall there
+    (those rows are pending anyway). Cause: issue 18's changes lowered f at 0.2 V control at
+    ss_hot from 0.175 to 0.152 GHz, below the 0.18 GHz those windows were sized for. Fix: both
+    windows 90 ns (13.7 cycles at 0.152 GHz), as the tune bench's; the other benches' windows at
+    0.2 V control already hold ten cycles there (tune, swing_iref, startup: 90 ns or more).
