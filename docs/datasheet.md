@@ -29,7 +29,7 @@ size-dependent model terms see the whole device's width, as in the schematic).
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | one supply for every block |
 | vss | ground | 0 V | |
-| vctl | input | 0.2 to 1.4 V (specified); 0 V to vdd safe | loads the source with about 280 kohm to vss (the V-I converter's /3 divider, three 93 kohm poly units); see "Control input" |
+| vctl | input | 0.2 to 1.4 V (specified); 0 V to vdd safe | loads the source with about 70 kohm to vss (the V-I converter's /3 divider, three 23 kohm poly units); see "Control input" |
 | iref | input | 20 uA +-5 % (19 to 21 uA) into the pin | reference current, sunk by an NMOS diode (pin about 1.0 V); sets the offset, the floor, the swing reference and the buffer's unit current; the swing row is held at both ends of the tolerance (project row swing_iref) |
 | en | input | CMOS, 0 / vdd | high: running. Low: ring, latch, load and buffer currents off; the V-I converter and every bias line stay biased, the line filters' bypass closes and stage 1 is held apart (start kick) |
 | outp, outn | output | CML, common mode near vdd - 0.3 V | into 100 ohm differential with 200 fF per side (the six-port input, as the benches load it) |
@@ -297,21 +297,23 @@ only the floor current flows and the swing is below the 200 mVpp of the specifie
 
 ## Area
 
-The drawn ring core (three delay cells, start kick and its release; `layout/ring.py`) is 78.8 x
-65.0 um (5115 um2; the architecture's budget 60 x 40 um, missed: pending, `budgets`). The other
+The drawn ring core (three delay cells, start kick and its release by the tail current;
+`layout/ring.py`) is 87.2 x 66.5 um (5792 um2; the architecture's budget 60 x 40 um, missed:
+pending, `budgets`; 78.8 x 65.0 um before issue 18's release block and W=36 loads). The other
 blocks are not drawn; the line filters' three MOS capacitors alone are 3 x 2400 um2 of gate.
 
 ![Ring core layout](ring_layout.png)
 
 ## Curves
 
-From `docs/sweep.csv` (make sweep on commit 921830c, whose cells are those of the CI run named
-above, extracted ring, 121 control points at each of the five corners; 4501 s on 8 cores shared
+**Not rerun on issue 18's cells** (make sweep was not run in that stop): the curves below are of
+the design before it (make sweep on commit 921830c, the cells of the CI run of 7ad8798, extracted ring, 121 control points at each of the five corners; 4501 s on 8 cores shared
 with make corners' six runs and other runs, so not a time of its own: 1881 s alone in its run of
 c46a45a): every one of the 605 points holds the settling rule (largest average across a
 line-filter resistor 0.224 mV, at ss_hot; 0.194 mV in the sweep of c46a45a before the second R9
 attempt), and no 10 mV step lowers the frequency. Its ends agree with the tune bench of the CI
-run to the fourth digit.
+run of 7ad8798 to the fourth digit. Issue 18 moved the band (see the rows above): the curves
+show the former design's shape, not today's figures.
 
 ![Tuning curves](tuning_corners.png)
 ![Tuning gain](tuning_gain.png)
