@@ -12,16 +12,20 @@ How to read the figures. Every figure names its source:
 other blocks from their SPICE netlists), **schematic** (transistor simulation of a block that is
 not drawn), **model** (the Python model, `raksrc/model.py`, fitted at the same corner to block
 simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the
-CI run of commit 7ad8798 (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-24, exit 0 in
-1537 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
-PASS and the spec check OPEN after 1156 s, 16 of 21 items passed and the five others on the
-pending list) unless a line names another run. That commit holds the second attempt at design
-review R9 (buffered masters in bias, precharge gates in lfilt, a faster replica OTA, vi's divider
-at a quarter of its resistance; failure notes 43 to 48); the commits after it change notes,
-documents and generated data only. Parts of "Curves" and the grid and sweep figures name their own
-runs. The ring's netlist has each device's fingers joined (`layout/join.py`): at tt it gives
-the finger-by-finger figures to four digits, at the other corners within 1.1 % (the kit's
-size-dependent model terms see the whole device's width, as in the schematic).
+CI run of commit 411c699 (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-24, exit 0 in
+1714 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
+PASS and the spec check OPEN after 1548 s, 22 of 25 items passed and the three wake rows on the
+pending list) unless a line names another run. That commit holds issue 18 (design review R15 to
+R18): the start kick released by stage 1's tail current, vbnc a buffered diode, W=36 loads and
+replica, the tail master a full tail copy with vi's 1:5 mirror, a latch floor, the band re-centred
+(failure notes 56K to 59T). **Sections not rerun on those cells say so and name their run**: the
+model table, control input, limits table and the enable section's least en-low times are of the
+CI run of 7ad8798; the curves of make sweep on 921830c; the grid of make corners on 921830c.
+Every simulation bins a multi-finger device by its finger width (ngspice's wnflag=1). The ring's
+netlist has each device's fingers joined (`layout/join.py`); against Magic's finger-by-finger
+netlist it reads f at 0.2 V 0.9 % high at ss_cold_rclow and f at 1.4 V within 0.06 % at ss_hot,
+because the kit's transistor wrapper scales the corner's threshold shift by the instance's total
+width (review table, lesser points of R15 to R18).
 
 ## Pins
 
@@ -62,47 +66,47 @@ vi is not drawn) or **model**.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow | Source |
 |---|---|---|---|---|---|---|---|
-| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2494 | 0.1751 | 0.2107 | 0.3696 | 0.4113 | extracted |
-| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.1885 | 1.6450 | 1.9619 | 3.0430 | 2.6977 | extracted |
-| least 100 mV step (%) | >= 2 | 5.59 | 5.59 | 5.44 | 5.77 | 2.67 | extracted |
-| largest 100 mV step (%) | <= 90 | 72.01 | 70.35 | 66.44 | 71.61 | 76.50 | extracted |
-| least swing into the load over the band (mVpp) | >= 200 | 427.0 | 437.2 | 468.7 | 376.9 | 298.6 | extracted |
-| power, control 1.4 V (mW) | <= 50 at tt | 32.49 | | | | | extracted |
-| start-up to full swing, worst state (ns) | <= 20 | 8.31 | 8.80 | 8.35 | 7.89 | 11.55 | extracted |
+| f_lo, control 0.2 V (GHz) | <= 0.45 | 0.2284 | 0.1522 | 0.1787 | 0.3580 | 0.3671 | extracted |
+| f_hi, control 1.4 V (GHz) | >= 1.5 at ss_hot | 2.3224 | 1.7411 | 2.0824 | 3.1937 | 2.9083 | extracted |
+| least 100 mV step (%) | >= 2 | 5.90 | 6.07 | 6.07 | 5.76 | 5.09 | extracted |
+| largest 100 mV step (%) | <= 90 | 75.45 | 77.96 | 78.24 | 70.33 | 81.10 | extracted |
+| least swing into the load over the band (mVpp) | >= 200 | 424.9 | 434.6 | 470.8 | 367.5 | 295.3 | extracted |
+| power, control 1.4 V (mW) | <= 50 at tt | 34.81 | | | | | extracted |
+| start-up to full swing, worst state (ns) | <= 20 | 5.38 | 8.06 | 6.91 | 3.48 | 4.23 | extracted |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 0.22 | | | | | extracted |
-| V-I loop phase margin, least (deg) | >= 45 | 62.8 | 66.4 | 69.1 | 58.3 | 57.5 | schematic |
-| model against transistors, 0.8 V (%) | <= 5 | 0.54 | 0.73 | 0.97 | 0.40 | 0.25 | model against extracted |
-| phase noise, 1 MHz from 1 GHz (stretch, dBc/Hz) | <= -85 | -83.3 | -84.7 | -82.9 | -81.6 | -82.9 | estimate (below) |
-| third harmonic at the output, worst over the band (stretch, dBc) | <= -15 | -25.6 | -21.0 | -18.0 | -34.8 | -32.2 | model |
+| supply pushing, control 0.8 V (%/V) | <= 12 at tt | 4.59 | | | | | extracted |
+| V-I loop phase margin, least (deg) | >= 45 | 62.8 | 66.4 | 69.0 | 58.3 | 57.5 | schematic |
+| model against transistors, 0.8 V (%) | <= 5 | 0.12 | 0.31 | 0.44 | 0.03 | 0.59 | model against extracted |
+| phase noise, 1 MHz from 1 GHz (stretch, dBc/Hz) | <= -85 | -82.2 | -82.9 | -81.2 | -81.7 | -81.5 | estimate (below) |
+| third harmonic at the output, worst over the band (stretch, dBc) | <= -15 | -23.3 | -18.8 | -15.8 | -32.5 | -33.8 | model |
 
-The pushing row is the specification's at tt; the same bench gives, at tt, 11.67 %/V at 0.2 V
-and 1.87 %/V at 1.4 V control (extracted).
+The pushing row is the specification's at tt; the same bench gives, at tt, 4.91 %/V at 0.2 V
+and 4.87 %/V at 1.4 V control (push bench at tt, cells of d80e29e, the same as 411c699's in vi and
+bias; 11.67 and 1.87 %/V before issue 18: failure note 59M).
 
 Start-up: the buffer limits (its gain stage), so its output reaches 90 % of its settled swing
-before the ring itself has settled; the start-up figure is that of the output the specification
-names, and the ring's own settling is the lines' (t_bias 4.3 to 5.6 ns, the tail's cascode gate).
-The worst run at every corner is at 1.4 V control; at ss_cold_rclow the 5 ns enable edge gives
-11.55 ns and the 50 ps edge 7.83 ns (23.46 ns in the CI run of 0a8132f, failure note 42).
+before the ring itself has settled. Over mismatch at the top of the band two of 20 samples at
+ss_cold_rclow reach full swing only after the lines' start-up sequence, 23.5 and 26.8 ns after the
+edge (kick bench; failure note 57T, pending `startup-mm`); the specification's row is nominal.
 
 Diagnostics of the same runs (no limit): least tail drain voltage at the crossings
-244 / 266 / 193 / 259 / 178 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
-largest line offset across a filter resistor in any tune window 0.12 / 0.22 / 0.11 / 0.17 / 0.18 mV
-(the settling rule's limit is 0.5; 0.07 to 0.19 mV before the second R9 attempt, 0.44 mV at ss_hot
-before the line sequence of failure note 40).
+250 / 275 / 195 / 264 / 180 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
+largest line offset across a filter resistor in any tune window 0.07 / 0.11 / 0.08 / 0.16 / 0.09 mV
+(the settling rule's limit is 0.5).
 
 ## Project rows
 
 | Row (project) | Limit | Figure | Source |
 |---|---|---|---|
-| f_lo_mm: f at 0.2 V, 20 mismatch samples (GHz) | <= 0.45 in every sample | ff_cold 0.321 to 0.410 (sigma/mean 7.0 %, none above); ss_cold_rclow 0.355 to 0.466 (7.2 %, 2 above): **missed**, pending (8.9 and 8.6 % in the CI run of 8e2abc3: the added devices make the same seeds draw other offsets, see the mismatch budget in the review table) | extracted |
-| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | 1.570 to 1.707, sigma/mean 2.2 %: met | extracted |
-| swing at the band's ends over mismatch (mm_lo, mm_hi; printed, no row) (mVpp) | | least 297.9 (mm_lo, 40 samples), 436.5 (mm_hi) | extracted |
-| replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 49.0, ss_hot 57.7, ss_cold 48.1, ff_cold 48.0, ss_cold_rclow no figure (the loop is open at 1.4 V: pending) | schematic |
-| swing_iref: least swing at 0.2, 0.4 and 1.4 V control, iref 19 and 21 uA (mVpp) | >= 200 | tt 405.7, ss_hot 423.3, ss_cold 447.3, ff_cold 355.0, ss_cold_rclow 278.2: met | extracted |
-| wake_settle_fault, wake_stuck, wake_apart (wake bench) | 0, 0, >= 200 mV | tt 4, 2, 33.7 mV; ss_hot 4, 2, 1.3; ss_cold 6, 3, 0.16; ff_cold 5, 1, 33.7; ss_cold_rclow 3, 2, 5.7: **missed**, pending (6, 5 to 6, 0.04 to 0.16 mV in the CI run of 8e2abc3) | extracted |
-| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 4.84, ss_hot 4.60, ss_cold 4.44, ff_cold 4.44, ss_cold_rclow 7.25 | extracted |
-| restart_stuck, restart_sequence | 0, 0 | 0, 0 at each of the five corners (the sequence read from vbn's and vbl's bypass and from vbp's own later step) | extracted |
+| f_lo_mm: f at 0.2 V, 20 mismatch samples (kick bench's 0.2 V run) (GHz) | <= 0.45 in every sample | ff_cold 0.324 to 0.379 (sigma/mean 3.95 %); ss_cold_rclow 0.327 to 0.395 (4.57 %): met | extracted |
+| f_hi_mm: f at 1.4 V, 20 mismatch samples, ss_hot (GHz) | >= 1.5 in every sample | 1.685 to 1.800, sigma/mean 1.70 %: met | extracted |
+| f_lo_iref / f_hi_iref: f at 0.2 V (five corners) and 1.4 V (ss_hot) with iref 19 and 21 uA (GHz) | <= 0.45 / >= 1.5 | 0.2441 / 0.1628 / 0.1918 / 0.3809 / 0.3935; 1.7007: met | extracted |
+| kick_stuck, stuck_mm: kick bench (enable runs alone, both control ends), nominal at five corners and 20 samples at ss_cold_rclow and ff_cold | 0 | 0 everywhere: met | extracted |
+| replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 48.9, ss_hot 55.6, ss_cold 50.6, ff_cold 48.1, ss_cold_rclow 51.1: met | schematic |
+| swing_iref: least swing at 0.2, 0.4 and 1.4 V control, iref 19 and 21 uA (mVpp) | >= 200 | tt 399.7, ss_hot 417.5, ss_cold 449.3, ff_cold 341.1, ss_cold_rclow 277.2: met | extracted |
+| wake_settle_fault, wake_stuck, wake_apart (wake bench) | 0, 0, >= 200 mV | tt 4, 3, 95.9 mV; ss_hot 5, 3, 64.1; ss_cold 4, 3, 0.18; ff_cold 5, 3, 134.2; ss_cold_rclow 6, 3, 0.008: **missed**, pending | extracted |
+| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 0.50, ss_hot 0.78, ss_cold 0.67, ff_cold 0.40, ss_cold_rclow 0.59 (the kick re-arms as en falls, failure note 58T) | extracted |
+| restart_stuck, restart_sequence | 0, 0 | 0, 0 at each of the five corners | extracted |
 
 ## Output swing and the buffer's gain stage (design review R11)
 
@@ -138,9 +142,9 @@ Scratch runs of d6ca88d at ss, 1.62 V, 85 C, poly low gave 228.2 mVpp (0.4 V, 19
 
 ## Mismatch (20 fixed-seed samples, no trim, tt, 0.8 V control)
 
-Frequency 1.300 to 1.485 GHz, sigma/mean 3.62 % (signoff's statistic); duty-cycle error 0.03 to 4.45 % (reported rows, extracted; CI run of 7ad8798; 1.257 to 1.566 GHz, 4.54 % in the CI run of 8e2abc3, whose seeds drew other offsets on fewer devices).
+Frequency sigma/mean 3.06 % (signoff's statistic); duty-cycle error 0.04 to 3.01 % (reported rows, extracted; CI run of 411c699; 3.62 % and 0.03 to 4.45 % in the CI run of 7ad8798).
 
-## Model (fitted at each corner to block simulations; `raksrc/model.py`; CI run of 7ad8798)
+## Model (fitted at each corner to block simulations; `raksrc/model.py`; CI run of 7ad8798, before issue 18: not rerun here; the rows' figures of 411c699 are in the table above)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
@@ -272,7 +276,7 @@ shorted).
   attempt, failure note 50: a quarter-size replica and a half-size kick gave 2.47 mA at tt, 1.4 V
   control, with stage 1 too close at the edge).
 
-## Limits of use (limits bench, extracted)
+## Limits of use (limits bench, extracted; CI run of 7ad8798, before issue 18; issue 18's run: restart 0.40 to 0.78 ns, standby 5.29 / 5.53 / 8.85 / 7.11 mA at ss_hot / ss_cold / ff_cold / ss_cold_rclow and 6.80 at tt, f at 0 V control 0.079 to 0.117 GHz, CI run of 411c699)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
@@ -321,12 +325,11 @@ show the former design's shape, not today's figures.
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds (CI run of 7ad8798):
-`raksrc:spec:f_lo_mm` (two samples of 20 above 0.45 GHz at ss_cold_rclow; none at ff_cold),
-`raksrc:spec:replica_pm` (the replica loop open at ss_cold_rclow, 1.4 V control),
+The list `signoff/pending`, printed by every CI run, holds (CI run of 411c699):
 `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not
 ready 100 to 300 ns after power-up nor 200 ns after a control step made while en is low: see the
-least en-low time), `phase-noise` (stretch row, -81.6 to -84.7 dBc/Hz against -85), `budgets`
-(architecture targets missed, standby current among them), `corners` (one grid point's stuck
-start-up run), `ci-time` (.ci/run 25.6 minutes on 8
-cores against 20). Each row gives its best figure, its cause and its attempts.
+least en-low time), `corners` and `sweep` (not rerun on issue 18's cells), `phase-noise` (stretch
+row, -81.2 to -82.9 dBc/Hz against -85), `budgets` (architecture targets missed: standby, sigma/mean
+at ss_cold_rclow, beta, area among them), `ci-time` (.ci/run 28.6 minutes and 12,490 s of CPU on 8
+cores against 20 and 8,000), `startup-mm` (two mismatch samples that reach full swing after the
+lines' sequence). Each row gives its best figure, its cause and its attempts.

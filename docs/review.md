@@ -2,7 +2,7 @@
 
 The faults of the plan's design review (DR1 to DR9, in the design review of the plan) and the
 cases of the second review of the plan (issue 4), and the findings of the review of the first cut
-(R1 to R8), and the review of the landed design (R9 to R14), each with the test or run that
+(R1 to R8), the review of the landed design (R9 to R14) and the review of the second landing (R15 to R18), each with the test or run that
 answers it and its status. Figures of the sections before "Review of the landed design" are from
 the CI run of 4b3a456 (issue 7's design: the ring and the V-I converter as now; the buffer, the
 line filters' start-up sequence and the replica OTA have changed since) unless the line names
@@ -235,3 +235,35 @@ mirror (11.67 %/V: the chain that would remove it, note 31B, was not kept; pendi
 `budgets`); the datasheet's control-step settling says 7 to 8 line time constants (21 to 27 us),
 not 5; the review table's figures come from the run the README names; the whole block's area
 against the architecture's budget is still not estimated (pending row `budgets`).
+
+## Review of the second landing (issue 18)
+
+Findings R15 to R18 and the lesser points of the review held on the design of issue 12 (design
+review, section "Review of the second landing"). Figures: the CI run named in the README
+(CI run of 411c699) unless the line names another run; helper runs on the branches kick, loads and
+master are named in failure notes 56K to 58K, 56L to 58L and 56M to 59M.
+
+| Finding | What answers it | Status |
+|---|---|---|
+| R15 the kick let go before the tail current was at half; vbnc dipped 174 mV | `ring`: the kick released by stage 1's tail current: a quarter copy of stage 1's tail (cascode gate gc1, bottom at vbn) against 5/8 of an always-on reference copy of equal finger width through an LVT PMOS mirror, two inverters to the kick gate; the trip point's sigma from the kit's matching figures about 2 % of k at the top of the band and 6 % at the bottom (three sigma: 0.59 to 0.66 and 0.52 to 0.74 of the final current); a pull-up XMka re-arms it as en falls (failure note 58T). `bias`: vbnc a buffered diode (native follower inside the diode's loop) with a 10 pF bypass. `benches/kick.sp`: the startup bench's enable runs alone at 1.4 and 0.2 V (both edges), judged by the same code; rows kick_stuck (every corner) and stuck_mm (20 samples at ss_cold_rclow and ff_cold, the two corners with the least hold in the nominal kick runs, 300 and 320 mV); the planted no-kick fault now fails kick_stuck | **met**: kick_stuck 0 at the five corners; stuck_mm 0 in every sample at ss_cold_rclow and ff_cold; the kick lets go at 83 to 89 % of the tail's final current (50.7 % least before, ss_cold_rclow samples) with stage 1 212 mV or more apart in the samples; vbnc dips 38 to 48 mV (184 to 223 before; target under 50); t_start and the restart rows met (t_start 3.48 to 8.06 ns). Standby rose instead of falling by I_T (5.29 to 8.85 mA; failure note 58K, pending `budgets`). The grid point sf, 1.62 V, -20 C, poly low: no stuck run in the startup bench and none in ten kick samples (helper runs, notes 56K to 58K); make corners not rerun (pending `corners`). Two of 20 kick samples at ss_cold_rclow reach full swing 23.5 and 26.8 ns after the edge, after the lines' sequence (failure note 57T, pending `startup-mm`) |
+| R16 the loads and replica without headroom cold | loads and replica standard-Vt W=36 L=0.15 nf=8 (were W=24): at ss_cold_rclow, 1.4 V control, the load carries (1 + beta) I_T at dV with vbpm 185 mV above its rail (19 mV before), and would carry 2.40 mA at vbp = 0 against the 1.6 mA it must; the replica-loop capacitor 27 pF (22). pfet_01v8_lvt at its least L (W=32 L=0.35 for the same job) was weighed and not taken: 2.1 times the gate capacitance and 3.3 times the gate charge a load takes at enable, 3.3 against 2.5 mV of threshold sigma, 28 % less current hot (failure notes 56L to 58L) | **met**: replica_pm 48.1 to 55.6 deg at the five corners (open at ss_cold_rclow before); least step 5.09 % (2.67 before), tail V_DS 180 mV least; the grid's replica loop has a crossing at all 40 points, 43.6 deg least at fs, 1.98 V, poly high, 0.2 V control (outside the lock's corners; failure note 58L) |
+| R17 the bottom of the band over mismatch and iref; poly twice at the bottom | `bias`: the tail master a full tail copy (W=80 L=0.3, 0.80 mV against 1.83 mV), the 1:5 step in `vi`'s output mirror (XMD W=160, XMO W=800, L=3), the floor copy at 35 uA into the full master; the latch chain copied from the full master at four times its former area with a 30 uA latch floor (the latch line tied to the master itself left the replica short of current at ss_hot, 0.2 V: failure note 56M). Swing reference: res_high_po kept; over the binding corners (ss_hot: high and 85 C; ss_cold_rclow: low and -20 C) its R spans 1.407, res_generic_nd 1.418 (120 ohm/sq +-10 % in the models signoff runs, tc1 +1.42e-3/K adding to the corner at both ends, no mismatch draw in the kit, pw2nd junctions), res_generic_po 1.45, res_generic_pd 1.57 (failure note 57M); res_high_po makes no thermal noise in ngspice (tool notes). The band re-centred with the delay capacitors (MIM 3.5 x 3.5 um, were 4.6). Rows f_lo_iref (five corners) and f_hi_iref (ss_hot) on the swing_iref bench's runs | **met** for the rows, target partly: f_lo_mm 0.324 to 0.379 GHz at ff_cold and 0.327 to 0.395 at ss_cold_rclow; f_hi_mm 1.685 to 1.800 GHz; f_lo_iref 0.3935 GHz least margin (ss_cold_rclow), f_hi_iref 1.7007 GHz; nominal f_lo 0.3671 GHz at most (target 0.39) and f_hi(ss_hot) 1.7411 (target 1.62): ratio 4.74; sigma/mean at 0.2 V 3.95 % at ff_cold and 4.57 % at ss_cold_rclow against 4 % (failure note 58M, pending `budgets`); make mmbudget not rerun on these cells. Costs: pushing 4.59 %/V at 0.8 V (row met, 0.22 before; note 59M), beta above 0.5 at the bottom (latch floor), standby higher |
+| R18 sign-off does not fit two cores | the no-kick fault on the short kick bench (83 s in the CI run of c0f2ebd against 313 s); f_lo_mm read from the kick bench's 0.2 V run in the same samples as stuck_mm (the mm_lo bench only for make mmbudget); the wake bench's en-low stretches at the solver's own step (a 100 ps maximum step with an en-gated 14 GHz step pacer: figures equal, 206 against 310 s of CPU at tt, commit 2483822); the same pacer on the limits bench was slower and not kept (failure note 56T) | **open**: .ci/run 1714 s wall and 12,490 s of CPU on 8 cores (targets 20 minutes, 8,000 s): the kick bench's 20 samples at two corners, which the issue asks for, cost more than the fault and bench they replace; pending `ci-time` with three recorded attempts |
+
+Lesser points. The joined netlist against the finger-by-finger one (design review R14, R18):
+two terms see a joined device's whole width. (1) BSIM4's size-dependent parameters: with
+ngspice's default (wnflag=0) an nf > 1 device is binned by its total width, so a W=80 nf=16 tail
+carried 4.8 % more than its 16 fingers at tt (0.7 V gate, 0.8 V drain); the sign-off now sets
+wnflag=1 (signoff/raksrc.toml and signoff/ring.toml, `[spice]`), and the joined device then gives
+its fingers' current exactly. (2) The kit's wrapper of each transistor computes the corner's
+threshold shift with a narrow-width factor of the instance's w (delvto = swx_vth (0.035 x 7 / w +
+0.965) ...), which is the total width for a joined device and the finger's for Magic's netlist;
+at tt the shift is zero, at the ss corners the joined device has the smaller shift (a W=80 nf=16
+device 3.8 % more current than its fingers at 0.45 V gate, ss_cold_rclow header). Whole block,
+wnflag=1, extracted ring joined against finger by finger (scratch signoff sim, cells of 4f990c8):
+f at 0.2 V, ss_cold_rclow 0.41126 against 0.40764 GHz (+0.9 %); f at 1.4 V, ss_hot 1.64504 against
+1.64405 GHz (+0.06 %). The finger-by-finger netlist is the one to trust (the drawn transistor is
+its fingers, and the kit's geometry terms are fitted on them); the joined one reads the bottom of
+the band 0.9 % high (the safe side of f_lo) and the top within 0.06 %, inside the margins the rows
+keep, and it is four times faster, so the sign-off keeps it and states the difference.
+`docs/swing.png` now shows every corner's whole curve (its top follows the largest swing).
