@@ -7,10 +7,10 @@
 *   outp, outn differential output, each node between vdd and vdd - dV (dV = 0.5 V, from the
 *              swing reference in bias)
 *   vbn        gate of the tail and latch-tail bottom devices' tail mirror (bias: master diode at
-*              I_T/5 in W=16 L=0.3); the tail here is 5x that unit, so it carries I_T
+*              I_T in W=80 L=0.3, a full tail copy since issue 18); the tail equals it, so it carries I_T
 *   vbnc       cascode gate of tail and latch tail (bias: about 1.1 V, an NMOS diode at 100 uA from iref)
-*   vbl        gate of the latch-tail bottom device (bias: master at I_T/20 in W=4 L=0.3);
-*              the latch tail here is 8x that unit, so it carries beta*I_T, beta = 0.4
+*   vbl        gate of the latch-tail bottom device (bias: master W=16 L=0.3 at I_T/5 + 15 uA);
+*              the latch tail here is 2x that master, so it carries 0.4 I_T + 30 uA (beta above 0.5 at the bottom of the band)
 *   vbp        gate of the PMOS loads (bias: a whole-load replica, PMOS and resistor, carrying
 *              (1+beta)*I_T, held at vdd - dV by an OTA)
 *   gc         (output, a monitor) the switched cascode gate of tail and latch: 0 V while disabled,
@@ -38,15 +38,15 @@ XMoff gc enb_l vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; holds gc at 
 XM1 outp inp cs vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; V_GS about 0.65 V at I_T/2 = 0.46 mA at ss_cold: leaves cs at ~0.75 V for the tail stack
 XM2 outn inn cs vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; matched half of the pair (separate instance)
 
-* tail: cascode over a long-L bottom device, 5x the bias master unit (W=16 L=0.3)
+* tail: cascode over a long-L bottom device, equal to the bias master (W=80 L=0.3, a full tail copy)
 XMtc cs gc tn vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; wide so its V_GS stays low at 1.2 mA: keeps cs headroom at ss_cold
-XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; 5 x master (W=16 L=0.3): I_T = 5 I_vi + 35 uA; V_DSsat ~0.2 V at 1.2 mA
+XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; equal to the master (W=80 L=0.3, full tail copy): I_T = I_vi + 35 uA (I_vi is vi's 1:5 output); V_DSsat ~0.2 V at 1.2 mA
 
 * cross-coupled NMOS latch with its own cascoded tail (beta*I_T, beta = 0.4 < 0.5: the pair always wins)
 XM5 outp outn cl vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 ; wide (low V_ov): its negative conductance cancels most of the load's, so the stage gain at the crossing exceeds 2
 XM6 outn outp cl vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 ; matched half of the latch (separate instance)
 XMlc cl gc ln vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 ; latch cascode, same density as the tail cascode
-XMl ln vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; 8 x latch master (W=4 L=0.3 at I_T/20): beta*I_T = 0.4 I_T
+XMl ln vbl vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.3 nf=8 ; 2 x latch master (W=16 L=0.3 at I_T/5 + 15 uA): latch current 0.4 I_T + 30 uA (the latch floor, failure note 56M)
 
 * PMOS loads, gate vbp from the load replica in bias: with the resistors below, drop dV at (1+beta)*I_T
 XMp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 ; standard Vt, W=36 (design review R16; W=24 before): carries (1+beta) I_T less the resistor's share, about 1.6 mA, at dV = 0.41 V with vbp at 0.185 V at ss_cold_rclow, 1.4 V control (W=24 needed vbp below 0 V there: the replica loop railed at 19 mV and opened); 2.40 mA at vbp = 0 V there, 50 % over need. pfet_01v8_lvt at its least L=0.35 would need W=32 (vbp 0.23 V) with 2.1 x the gate capacitance on vbp, 3.3 x the gate charge that a load takes as its drain leaves vdd at enable, sigma_Vt 3.3 against 2.5 mV (kit A_VT 10.9 against 5.9 mV um) and 28 % less current hot (ss_hot); W=40 and W=48 cost the replica loop its margin (failure note 56L)
