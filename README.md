@@ -66,7 +66,7 @@ whole block SIGNOFF OPEN, not signed off: lock PASS, spec OPEN after 1548 s with
 passed and the three others on the pending list (the wake rows), faults PASS (the planted no-kick
 fault fails kick_stuck, 89 s). Both times miss the 20 minutes and 8,000 s the issue asks (pending
 row `ci-time`): on a 2-core machine the run would take about 105 minutes of CI's 120 (12,490 s /
-2, not measured). The commits after 411c699 change documents and the pending list only.
+2, not measured). The commits after 411c699 change documents, the pending list and comments in `cells/dcell.spice` only (no device, bench, code or layout).
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined; every simulation bins a multi-finger device by its finger width, ngspice's wnflag=1), the
