@@ -40,7 +40,7 @@ XM2 outn inn cs vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=8 ad=3.48 as=4.35
 
 * tail: cascode over a long-L bottom device, equal to the bias master (W=80 L=0.3, a full tail copy)
 XMtc cs gc tn vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2 ; wide so its V_GS stays low at 1.2 mA: keeps cs headroom at ss_cold
-XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; equal to the master (W=80 L=0.3, full tail copy): I_T = I_vi + 35 uA (I_vi is vi's 1:5 output); V_DSsat ~0.2 V at 1.2 mA
+XMt tn vbn vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16 ; equal to the master (W=80 L=0.3, full tail copy): I_T = 5 I_vi + 35 uA (the 1:5 step in vi's output mirror); V_DSsat ~0.2 V at 1.2 mA
 
 * cross-coupled NMOS latch with its own cascoded tail (beta*I_T, beta = 0.4 < 0.5: the pair always wins)
 XM5 outp outn cl vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 ; wide (low V_ov): its negative conductance cancels most of the load's, so the stage gain at the crossing exceeds 2

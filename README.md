@@ -20,9 +20,9 @@ their SPICE netlists. The drawn core passes the kit's DRC in KLayout and Magic a
 
 ```
             +------------------------------- raksrc ----------------------------------+
- vctl ----->| vi: vctl/3 - offset -> R_vi -> I_pass,  bias: I_T = I_vi + 35 uA a stage  |
+ vctl ----->| vi: vctl/3 - offset -> R_vi -> I_vi,    bias: I_T = 5 I_vi + 35 uA a stage|
             |  1:5 wide-swing cascoded    -------->  (full tail-copy master vbnm,     |
- iref ----->|  mirror: I_vi = 5 I_pass  <-- ioff,    vbnc buffered), latch 0.4 I_T    |
+ iref ----->|  mirror: 5 I_vi into bias  <-- ioff,    vbnc buffered), latch 0.4 I_T    |
             |                              op-amp    + 30 uA (vblm), whole-load       |
             |                              bias      replica (vbpm, swing 0.5 V),     |
             |                                        buffer unit (vbb); always on     |
