@@ -186,6 +186,37 @@ def test_full_swing_time_of_a_growing_sine():
     assert 12e-9 < ts < 15.5e-9
 
 
+def held_then_ringing(sign, hold, t_edge=1e-9, f0=0.35e9, amp=0.231, step=0.05e-9, end=80e-9):
+    """An enable run's differential output as the startup bench sees it: 0 V with 0.5 mV of noise
+    (the disabled buffer), then, just after the edge, a step in 50 ps to a level held at full
+    amplitude (the buffer turned on onto the third stage's held state) for hold seconds, then an
+    oscillation at full swing that starts from that level (the ring's first transition a quarter
+    period after it)."""
+    t = np.arange(0.0, end, 5e-12)
+    rng = np.random.default_rng(23)
+    v = 0.5e-3 * rng.standard_normal(len(t))
+    t_on = t_edge + 0.02e-9
+    t_go = t_on + step + hold
+    rise = (t >= t_on) & (t < t_on + step)
+    v[rise] += amp * (t[rise] - t_on) / step
+    v[(t >= t_on + step) & (t < t_go)] += amp
+    ring = t >= t_go
+    v[ring] += amp * np.cos(2 * np.pi * f0 * (t[ring] - t_go))
+    return t, sign * v, t_go + 0.25 / f0 - t_edge
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("hold", [8.73e-9, 10.75e-9, 25e-9])
+def test_a_level_held_after_the_edge_is_no_swing(sign, hold):
+    """Issue 23: a level held after the enable edge, whatever its sign, is no swing; full swing
+    counts from the ring's first transition, so the time comes after the hold, in both
+    polarities."""
+    t, v, first = held_then_ringing(sign, hold)
+    ts = m.time_to_full_swing(t, v, 1e-9, 0.462)
+    assert ts > hold
+    assert ts == pytest.approx(first, abs=5e-12)
+
+
 def test_stuck_waveform_is_no_start():
     t = np.linspace(0, 60e-9, 6000)
     with pytest.raises(m.MeasureError):
