@@ -41,9 +41,8 @@ xmtail tnd vbr 0 0 sky130_fd_pr__nfet_01v8 W=80 L=0.3 nf=16
 set num_threads=1
 * 1.4 V: 60 ns runs, as the startup bench's, so that the last quarter (45 to 60 ns), which sets
 * the settled swing that full swing is judged against, comes after the lines' start-up sequence
-* (vbn's and vbl's bypass opens 20 to 33 ns after the edge): with 40 ns runs that quarter held the
-* sequence's one-cycle swing dip, and two of 20 samples at ss_cold_rclow read full swing 21 and
-* 23 ns after the edge where 60 ns runs read 4.5 ns (design failure note 57T).
+* (vbn's and vbl's bypass opens 20 to 33 ns after the edge), not the sequence's one-cycle swing dip
+* (design failure note 57T).
 alterparam vc=1.4
 alterparam tr_en=50p
 reset

@@ -154,12 +154,11 @@ def swing_kept(t: np.ndarray, v: np.ndarray, t_from: float, ref_pp: float) -> fl
     than full swing to begin with). Raises when it does not, or with too few cycles to tell."""
     if not ref_pp > 0.0:
         raise m.MeasureError("no swing to keep")
-    sel = t >= t_from
-    tw, vw = t[sel], v[sel]
-    xs = m.rising_crossings(tw, vw)
-    if len(xs) - 1 < m.MIN_CYCLES:
-        raise m.MeasureError(f"{max(len(xs) - 1, 0)} cycles after {t_from * 1e9:.1f} ns: stopped")
-    ok = m.cycle_pp(tw, vw, xs) >= m.FULL_SWING_SHARE * ref_pp
+    need = m.FULL_SWING_SHARE * ref_pp
+    xs, pp = m.swing_periods(t, v, t_from, need)
+    if len(pp) < m.MIN_CYCLES:
+        raise m.MeasureError(f"{len(pp)} cycles after {t_from * 1e9:.1f} ns: stopped")
+    ok = pp >= need
     if not ok[-1]:
         raise m.MeasureError("the last cycle has lost its swing")
     bad = np.nonzero(~ok)[0]

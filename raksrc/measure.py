@@ -16,8 +16,10 @@ be trusted, so that the bench fails instead of printing a figure that passes by 
   starts from, before the enable edge.
 
 Frequency comes from interpolated rising zero crossings of the differential output at the load.
-Full swing: the output holds at least 90 % of its settled peak-to-peak (and at least 200 mVpp)
-every cycle from then on.
+Full swing: counted from the ring's first transition after the enable edge (a zero crossing from
+beyond a quarter of the full-swing peak-to-peak on one side to beyond it on the other, so a level
+held after the edge is no swing), the output holds at least 90 % of its settled peak-to-peak (and
+at least 200 mVpp) in every period from then on.
 """
 
 from __future__ import annotations
@@ -34,6 +36,11 @@ HALF_FREQ_TOL = 0.003      # first against second half of the window: 0.3 %
 HALF_AMP_TOL = 0.02        # 2 %
 FULL_SWING_SHARE = 0.90    # of the settled peak-to-peak
 FULL_SWING_MIN_V = 0.200   # and never less than 200 mVpp
+# A transition swings the output from beyond a quarter of the full-swing peak-to-peak on one side
+# of zero to beyond it on the other: half of a full-swing period's amplitude, so every full-swing
+# period (even one offset by a fifth of its swing) holds two transitions, while a level held after
+# the enable edge or a disabled output's noise holds none.
+TRANSITION_SHARE = 0.25
 KICK_APART_MIN_V = 0.200   # stage 1 driven apart at the enable edge (design review DR9)
 SETTLE_MAX_V = 0.5e-3      # a line counts as settled below 0.5 mV across its filter resistor
 # The line filters' resistors as the benches save them: line, master end, ring end (nets of the
@@ -296,29 +303,66 @@ def first_reach(t: np.ndarray, v: np.ndarray, level: float, t_from: float) -> fl
     return float(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
 
 
-def time_to_full_swing(t: np.ndarray, v: np.ndarray, t_edge: float, settled_pp: float) -> float:
-    """Time from t_edge until v holds full swing in every cycle from then on.
+def transitions(t: np.ndarray, v: np.ndarray, h: float) -> tuple[np.ndarray, np.ndarray]:
+    """The transitions of v with hysteresis h: zero crossings that carry v from at or below -h to
+    at or above +h (rising, +1) or back (falling, -1), each timed at the last zero crossing
+    (interpolated) before v reaches the far side. The first excursion beyond +-h only sets the
+    state: a level that v steps to and holds is no transition, whatever its sign, and neither is
+    anything that stays inside +-h (a disabled output's noise)."""
+    side = np.where(v >= h, 1, np.where(v <= -h, -1, 0))
+    marks = np.nonzero(side)[0]
+    if len(marks) < 2:
+        return np.empty(0), np.empty(0, dtype=int)
+    sm = side[marks]
+    turns = np.nonzero(sm[1:] != sm[:-1])[0]
+    times = np.empty(len(turns))
+    dirs = sm[turns + 1].astype(int)
+    for n, k in enumerate(turns):
+        i, j = marks[k], marks[k + 1]           # last sample on the old side, first on the new
+        seg = v[i:j + 1]
+        if dirs[n] > 0:
+            cross = np.nonzero((seg[:-1] < 0.0) & (seg[1:] >= 0.0))[0]
+        else:
+            cross = np.nonzero((seg[:-1] >= 0.0) & (seg[1:] < 0.0))[0]
+        a = i + int(cross[-1])
+        times[n] = t[a] - v[a] * (t[a + 1] - t[a]) / (v[a + 1] - v[a])
+    return times, dirs
 
-    Full swing: at least 90 % of settled_pp and at least 200 mVpp. Raises (a stuck run) when the
-    waveform never gets there or has too few cycles after the edge to tell."""
+
+def swing_periods(t: np.ndarray, v: np.ndarray, t_from: float,
+                  need_pp: float) -> tuple[np.ndarray, np.ndarray]:
+    """The ring's periods after t_from, counted from its first transition there: the times of
+    every second transition (the first one's direction) and the peak-to-peak of each period
+    between them. Transitions with hysteresis TRANSITION_SHARE of need_pp, the swing the caller
+    judges each period against."""
+    sel = t >= t_from
+    tw, vw = t[sel], v[sel]
+    tx, _ = transitions(tw, vw, TRANSITION_SHARE * need_pp)
+    xs = tx[0::2]
+    return xs, cycle_pp(tw, vw, xs) if len(xs) > 1 else np.empty(0)
+
+
+def time_to_full_swing(t: np.ndarray, v: np.ndarray, t_edge: float, settled_pp: float) -> float:
+    """Time from t_edge until v holds full swing in every period from then on.
+
+    Full swing: at least 90 % of settled_pp and at least 200 mVpp. Periods count from the ring's
+    first transition after the edge (swing_periods), so a level held after the edge is no swing.
+    Raises (a stuck run) when the waveform never gets there or has too few periods after the edge
+    to tell."""
     if not settled_pp >= FULL_SWING_MIN_V:
         raise MeasureError(f"settled swing {settled_pp * 1e3:.4g} mVpp is below full swing")
-    sel = t >= t_edge
-    tw, vw = t[sel], v[sel]
-    xs = rising_crossings(tw, vw)
-    if len(xs) - 1 < MIN_CYCLES:
-        raise MeasureError(f"{max(len(xs) - 1, 0)} cycles after the edge: stuck")
-    # Half cycles between any zero crossings: growth shows in every half period.
-    pp = cycle_pp(tw, vw, xs)
-    ok = pp >= max(FULL_SWING_SHARE * settled_pp, FULL_SWING_MIN_V)
+    need = max(FULL_SWING_SHARE * settled_pp, FULL_SWING_MIN_V)
+    xs, pp = swing_periods(t, v, t_edge, need)
+    if len(pp) < MIN_CYCLES:
+        raise MeasureError(f"{len(pp)} cycles after the edge: stuck")
+    ok = pp >= need
     if not ok[-1]:
         raise MeasureError("the last cycle is not at full swing")
     bad = np.nonzero(~ok)[0]
     first = 0 if len(bad) == 0 else bad[-1] + 1
     if len(ok) - first < MIN_CYCLES:
         raise MeasureError("fewer than 10 full-swing cycles at the end: not settled")
-    # The cycle that starts at xs[first] is the first of the unbroken run: full swing from the
-    # previous crossing's half period onward, taken conservatively as that crossing.
+    # The period that starts at xs[first] is the first of the unbroken run of full-swing periods.
     return float(xs[first] - t_edge)
 
 

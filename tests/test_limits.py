@@ -181,7 +181,7 @@ def test_a_good_run_prints_every_figure(tmp_path, capsys):
     lim.post_limits(str(tmp_path))
     f = figures(capsys.readouterr().out)
     assert f["restart_stuck"] == 0 and f["seq_faults"] == 0
-    # full swing: the envelope's 90 % point (2.3 ns) taken at the next rising crossing
+    # full swing: the envelope's 90 % point (2.3 ns) taken at the start of the next period
     assert 1.5 < f["t_restart_ns"] < 4.5
     assert f["t_b_ns"] == pytest.approx(25.0, abs=0.1)
     assert f["rests_ctl0"] == 0 and f["rests_ctlvdd"] == 0
