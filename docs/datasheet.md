@@ -19,8 +19,10 @@ pending list) unless a line names another run. That commit holds issue 18 (desig
 R18): the start kick released by stage 1's tail current, vbnc a buffered diode, W=36 loads and
 replica, the tail master a full tail copy with vi's 1:5 mirror, a latch floor, the band re-centred
 (failure notes 56K to 59T). **Sections not rerun on those cells say so and name their run**: the
-model table, control input, limits table and the enable section's least en-low times are of the
-CI run of 7ad8798; the curves of make sweep on 921830c; the grid of make corners on 921830c.
+model table, control input and the enable section's least en-low times are of the CI run of
+7ad8798; the curves of make sweep on 921830c. The start-up and restart figures, the limits table
+and the grid of make corners are of issue 23's runs on commit 63093a9 (the cells of 411c699, full
+swing read from the ring's first transition; see "Start-up").
 Every simulation bins a multi-finger device by its finger width (ngspice's wnflag=1). The ring's
 netlist has each device's fingers joined (`layout/join.py`); against Magic's finger-by-finger
 netlist it reads f at 0.2 V 0.9 % high at ss_cold_rclow and f at 1.4 V within 0.06 % at ss_hot,
@@ -72,7 +74,7 @@ vi is not drawn) or **model**.
 | largest 100 mV step (%) | <= 90 | 75.45 | 77.96 | 78.24 | 70.33 | 81.10 | extracted |
 | least swing into the load over the band (mVpp) | >= 200 | 424.9 | 434.6 | 470.8 | 367.5 | 295.3 | extracted |
 | power, control 1.4 V (mW) | <= 50 at tt | 34.81 | | | | | extracted |
-| start-up to full swing, worst state (ns) | <= 20 | 5.38 | 8.06 | 6.91 | 3.48 | 4.23 | extracted |
+| start-up to full swing, worst state (ns) | <= 20 | 11.85 | 14.17 | 14.51 | 9.86 | 11.13 | extracted (issue 23's runs, below) |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | supply pushing, control 0.8 V (%/V) | <= 12 at tt | 4.59 | | | | | extracted |
 | V-I loop phase margin, least (deg) | >= 45 | 62.8 | 66.4 | 69.0 | 58.3 | 57.5 | schematic |
@@ -84,10 +86,17 @@ The pushing row is the specification's at tt; the same bench gives, at tt, 4.91 
 and 4.87 %/V at 1.4 V control (push bench at tt, cells of d80e29e, the same as 411c699's in vi and
 bias; 11.67 and 1.87 %/V before issue 18: failure note 59M).
 
-Start-up: the buffer limits (its gain stage), so its output reaches 90 % of its settled swing
-before the ring itself has settled. Over mismatch at the top of the band two of 20 samples at
-ss_cold_rclow reach full swing only after the lines' start-up sequence, 23.5 and 26.8 ns after the
-edge (kick bench; failure note 57T, pending `startup-mm`); the specification's row is nominal.
+Start-up (the start-up row above and the figures here: signoff sim of the startup, kick and
+limits benches at the five corners on commit 63093a9, the cells of 411c699): while en rises the
+buffer turns on onto the third stage's held state, and the output holds that level until stage 1's
+tail current is up and the kick lets go (at 85 to 89 % of its final value); the ring's first
+transition follows, and full swing with it. The worst state at every corner is the 0.2 V run with
+the 5 ns enable edge: 9.86 to 14.51 ns (6.92 to 10.87 ns with the 50 ps edge); at 1.4 V control
+1.49 to 6.31 ns; released from a forced latch state, 0.14 to 4.92 ns. Over mismatch (kick bench,
+its 20 samples at each of the five corners, both control ends, both edges): 8.90 to 17.21 ns, the
+latest at ss_cold (sigma 0.96 ns), no run stuck. At the top of the band the opening of vbn's and
+vbl's bypass (20 to 33 ns after the edge) still dips one output period, to 91.6 % of the settled
+swing in the lowest sample (ss_cold_rclow; failure notes 57T and 60).
 
 Diagnostics of the same runs (no limit): least tail drain voltage at the crossings
 250 / 275 / 195 / 264 / 180 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
@@ -105,7 +114,7 @@ largest line offset across a filter resistor in any tune window 0.07 / 0.11 / 0.
 | replica_pm: load replica loop, least of 0.2 and 1.4 V, disabled and running (deg) | >= 45 | tt 48.9, ss_hot 55.6, ss_cold 50.6, ff_cold 48.1, ss_cold_rclow 51.1: met | schematic |
 | swing_iref: least swing at 0.2, 0.4 and 1.4 V control, iref 19 and 21 uA (mVpp) | >= 200 | tt 399.7, ss_hot 417.5, ss_cold 449.3, ff_cold 341.1, ss_cold_rclow 277.2: met | extracted |
 | wake_settle_fault, wake_stuck, wake_apart (wake bench) | 0, 0, >= 200 mV | tt 4, 3, 95.9 mV; ss_hot 5, 3, 64.1; ss_cold 4, 3, 0.18; ff_cold 5, 3, 134.2; ss_cold_rclow 6, 3, 0.008: **missed**, pending | extracted |
-| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 0.50, ss_hot 0.78, ss_cold 0.67, ff_cold 0.40, ss_cold_rclow 0.59 (the kick re-arms as en falls, failure note 58T) | extracted |
+| t_restart: enable dropped and raised while running (ns) | <= 20 | tt 8.68, ss_hot 10.70, ss_cold 10.84, ff_cold 6.89, ss_cold_rclow 7.44 (issue 23's runs; the 0.2 V restarts, the kick re-arms as en falls, failure note 58T) | extracted |
 | restart_stuck, restart_sequence | 0, 0 | 0, 0 at each of the five corners | extracted |
 
 ## Output swing and the buffer's gain stage (design review R11)
@@ -276,28 +285,29 @@ shorted).
   attempt, failure note 50: a quarter-size replica and a half-size kick gave 2.47 mA at tt, 1.4 V
   control, with stage 1 too close at the edge).
 
-## Limits of use (limits bench, extracted; CI run of 7ad8798, before issue 18; issue 18's run: restart 0.40 to 0.78 ns, standby 5.29 / 5.53 / 8.85 / 7.11 mA at ss_hot / ss_cold / ff_cold / ss_cold_rclow and 6.80 at tt, f at 0 V control 0.079 to 0.117 GHz, CI run of 411c699)
+## Limits of use (limits bench, extracted; issue 23's runs: signoff sim at the five corners on commit 63093a9, the cells of 411c699)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rclow |
 |---|---|---|---|---|---|
 | control 0 V: rests (1) or oscillates (0) | 0 | 0 | 0 | 0 | 0 |
-| control 0 V: f (GHz) / swing (mVpp) | 0.1446 / 268 | 0.1236 / 290 | 0.1487 / 324 | 0.1690 / 233 | 0.1927 / 145 |
-| control 0 V back to 0.8 V: recovery (ns) | 156 | 172 | 170 | 142 | 154 |
+| control 0 V: f (GHz) / swing (mVpp) | 0.0933 / 395 | 0.0789 / 417 | 0.0828 / 457 | 0.1080 (unsettled window) / 340 | 0.1166 / 273 |
+| control 0 V back to 0.8 V: recovery (ns) | 224 | 256 | 238 | 194 | 196 |
 | control at vdd: rests (1) or oscillates (0) | 0 | 0 | 0 | 0 | 0 |
-| control at vdd: f (GHz) / swing (mVpp) / supply current (mA) | 2.6182 / 451 / 19.9 | 1.8247 / 459 / 16.7 | 2.1671 / 488 / 17.3 | 3.9171 / 379 / 23.4 | 2.7207 / 393 / 19.4 |
-| control at vdd back to 0.8 V: recovery (ns) | 92 | 92 | 80 | 98 | 82 |
-| restart after an enable drop, worst (ns) | 4.84 | 4.60 | 4.44 | 4.44 | 7.25 |
+| control at vdd: f (GHz) / swing (mVpp) / supply current (mA) | 2.7867 / 424 / 21.6 | 1.9444 / 440 / 18.0 | 2.3235 / 479 / 18.7 | 4.0807 / 348 / 25.5 | 3.1976 / 297 / 21.4 |
+| control at vdd back to 0.8 V: recovery (ns) | 88 | 92 | 82 | 88 | 90 |
+| restart after an enable drop, worst (ns) | 8.68 | 10.70 | 10.84 | 6.89 | 7.44 |
 | bypass opening of vbn and vbl, T_b + T_o (ns) | 24.5 | 32.4 | 28.8 | 19.4 | 23.4 |
-| bypass opening of vbp, T_p + T_o' (ns) | 39.3 | 51.7 | 45.7 | 31.1 | 37.0 |
-| standby current, en low, worst of 1.4 V and vdd control (mA) | 5.21 | 4.09 | 4.22 | 6.79 | 5.36 |
-| line time constant, slowest (us) / control bandwidth (kHz) | 3.00 / 53 | 3.39 / 47 | 3.36 / 47 | 2.62 / 61 | 2.72 / 59 |
+| bypass opening of vbp, T_p + T_o' (ns) | 39.3 | 51.7 | 45.7 | 31.1 | 36.9 |
+| standby current, en low, worst of 1.4 V and vdd control (mA) | 6.80 | 5.29 | 5.53 | 8.85 | 7.11 |
+| line time constant, slowest (us) / control bandwidth (kHz) | 3.02 / 53 | 3.39 / 47 | 3.36 / 47 | 2.63 / 61 | 2.70 / 59 |
 
-Figures of the CI run of 7ad8798; every restart reruns both steps of the sequence (vbn and vbl,
-then vbp) with the same timing as the first start. At 0 V control the window now settles at every
-corner (in the CI run of 8e2abc3 the ff_cold figure was read from a window that failed the
-settling rule, printed apart as unsettled). "Recovery": from the control's return to the ring holding its swing and the lines' masters back at
-their 0.8 V values; the ring side of the lines then follows R_f C_f (the row above). At 0 V control
-only the floor current flows and the swing is below the 200 mVpp of the specified range.
+Every restart reruns both steps of the sequence (vbn and vbl, then vbp) with the same timing as
+the first start. At 0 V control the window (60 to 240 ns) settles at four corners; at ff_cold vbn
+is still 1.79 mV across its filter resistor there, so that figure is printed apart as unsettled.
+"Recovery": from the control's return to the ring holding its swing and the lines' masters back
+at their 0.8 V values; the ring side of the lines then follows R_f C_f (the row above). At 0 V
+control only the floor currents flow, and the ring still runs (0.079 to 0.117 GHz, 273 mVpp or
+more at the load), below the specified range.
 
 ## Area
 

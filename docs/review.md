@@ -228,8 +228,8 @@ Findings R9 to R14 and the lesser points of the review held on the design of iss
 | R14 sign-off takes 60 minutes | `layout/join.py` joins the fingers of signoff extract's ring netlist (total w, nf, summed junction areas, no `m=`; pytest cases in `tests/test_join.py`), run by `make layout`; the ring cell's `extracted` key names it. Tune at tt on the joined netlist equals the finger-by-finger run of CI (4b3a456) to four digits; at the other corners it differs by up to 1 % (f_lo 0.4123 against 0.4087 GHz at ss_cold_rclow): the kit's size-dependent model terms see the whole device's width, as in the schematic, where Magic's netlist gave each finger its own | **partly fixed**: .ci/run 1537 s (25.6 minutes) on 8 cores with nothing else on the machine (target 20 minutes; pending row ci-time). Attempt 2: KLU in the transient benches (figures equal to their printed digits, about a tenth less time a run), the limits bench's 0 V run shorter, the project's rows longest bench first; R9's attempt 2 added about 40 devices and took the gain back (spec check CPU 7656 to 9190 s) |
 
 Lesser points: t_start at ff_cold was set by the bypass opening: the sequence now reconnects C_f
-before the bypass opens and the dummies switch with the switches (notes 40, 42), t_start 7.9 to
-11.6 ns at the five corners, and the operating-range point that missed (ff, 1.98 V, 85 C, poly
+before the bypass opens and the dummies switch with the switches (notes 40, 42), t_start 9.86 to
+14.51 ns at the five corners (issue 23's runs), and the operating-range point that missed (ff, 1.98 V, 85 C, poly
 low, note 38) is in the grid again (README); pushing at 0.2 V control from bias's uncascoded latch
 mirror (11.67 %/V: the chain that would remove it, note 31B, was not kept; pending row
 `budgets`); the datasheet's control-step settling says 7 to 8 line time constants (21 to 27 us),
@@ -245,7 +245,7 @@ master are named in failure notes 56K to 58K, 56L to 58L and 56M to 59M.
 
 | Finding | What answers it | Status |
 |---|---|---|
-| R15 the kick let go before the tail current was at half; vbnc dipped 174 mV | `ring`: the kick released by stage 1's tail current: a quarter copy of stage 1's tail (cascode gate gc1, bottom at vbn) against 5/8 of an always-on reference copy of equal finger width through an LVT PMOS mirror, two inverters to the kick gate; the trip point's sigma from the kit's matching figures about 2 % of k at the top of the band and 6 % at the bottom (three sigma: 0.59 to 0.66 and 0.52 to 0.74 of the final current); a pull-up XMka re-arms it as en falls (failure note 58T). `bias`: vbnc a buffered diode (native follower inside the diode's loop) with a 10 pF bypass. `benches/kick.sp`: the startup bench's enable runs alone at 1.4 and 0.2 V (both edges), judged by the same code; rows kick_stuck (every corner) and stuck_mm (20 samples at ss_cold_rclow and ff_cold, the two corners with the least hold in the nominal kick runs, 300 and 320 mV); the planted no-kick fault now fails kick_stuck | **met**: kick_stuck 0 at the five corners; stuck_mm 0 in every sample at ss_cold_rclow and ff_cold; the kick lets go at 83 to 89 % of the tail's final current (50.7 % least before, ss_cold_rclow samples) with stage 1 212 mV or more apart in the samples; vbnc dips 38 to 48 mV (184 to 223 before; target under 50); t_start and the restart rows met (t_start 3.48 to 8.06 ns). Standby rose instead of falling by I_T (5.29 to 8.85 mA; failure note 58K, pending `budgets`). The grid point sf, 1.62 V, -20 C, poly low: no stuck run in the startup bench and none in ten kick samples (helper runs, notes 56K to 58K); make corners not rerun (pending `corners`). Two of 20 kick samples at ss_cold_rclow reach full swing 23.5 and 26.8 ns after the edge, after the lines' sequence (failure note 57T, pending `startup-mm`) |
+| R15 the kick let go before the tail current was at half; vbnc dipped 174 mV | `ring`: the kick released by stage 1's tail current: a quarter copy of stage 1's tail (cascode gate gc1, bottom at vbn) against 5/8 of an always-on reference copy of equal finger width through an LVT PMOS mirror, two inverters to the kick gate; the trip point's sigma from the kit's matching figures about 2 % of k at the top of the band and 6 % at the bottom (three sigma: 0.59 to 0.66 and 0.52 to 0.74 of the final current); a pull-up XMka re-arms it as en falls (failure note 58T). `bias`: vbnc a buffered diode (native follower inside the diode's loop) with a 10 pF bypass. `benches/kick.sp`: the startup bench's enable runs alone at 1.4 and 0.2 V (both edges), judged by the same code; rows kick_stuck (every corner) and stuck_mm (20 samples at ss_cold_rclow and ff_cold, the two corners with the least hold in the nominal kick runs, 300 and 320 mV); the planted no-kick fault now fails kick_stuck | **met**: kick_stuck 0 at the five corners; stuck_mm 0 in every sample at ss_cold_rclow and ff_cold; the kick lets go at 83 to 89 % of the tail's final current (50.7 % least before, ss_cold_rclow samples) with stage 1 212 mV or more apart in the samples; vbnc dips 38 to 48 mV (184 to 223 before; target under 50); t_start and the restart rows met (t_start 9.86 to 14.51 ns, t_restart 6.89 to 10.84 ns; issue 23's runs). Standby rose instead of falling by I_T (5.29 to 8.85 mA; failure note 58K, pending `budgets`). The grid point sf, 1.62 V, -20 C, poly low: no stuck run in the startup bench and none in ten kick samples (helper runs, notes 56K to 58K); make corners not rerun (pending `corners`). Over mismatch, 20 kick samples a corner: 8.90 to 17.21 ns; the bypass opening dips one period to 91.6 % of the settled swing in the lowest sample, ss_cold_rclow, 1.4 V (failure notes 57T, 60; issue 23's runs) |
 | R16 the loads and replica without headroom cold | loads and replica standard-Vt W=36 L=0.15 nf=8 (were W=24): at ss_cold_rclow, 1.4 V control, the load carries (1 + beta) I_T at dV with vbpm 185 mV above its rail (19 mV before), and would carry 2.40 mA at vbp = 0 against the 1.6 mA it must; the replica-loop capacitor 27 pF (22). pfet_01v8_lvt at its least L (W=32 L=0.35 for the same job) was weighed and not taken: 2.1 times the gate capacitance and 3.3 times the gate charge a load takes at enable, 3.3 against 2.5 mV of threshold sigma, 28 % less current hot (failure notes 56L to 58L) | **met**: replica_pm 48.1 to 55.6 deg at the five corners (open at ss_cold_rclow before); least step 5.09 % (2.67 before), tail V_DS 180 mV least; the grid's replica loop has a crossing at all 40 points, 43.6 deg least at fs, 1.98 V, poly high, 0.2 V control (outside the lock's corners; failure note 58L) |
 | R17 the bottom of the band over mismatch and iref; poly twice at the bottom | `bias`: the tail master a full tail copy (W=80 L=0.3, 0.80 mV against 1.83 mV), the 1:5 step in `vi`'s output mirror (XMD W=160, XMO W=800, L=3), the floor copy at 35 uA into the full master; the latch chain copied from the full master at four times its former area with a 30 uA latch floor (the latch line tied to the master itself left the replica short of current at ss_hot, 0.2 V: failure note 56M). Swing reference: res_high_po kept; over the binding corners (ss_hot: high and 85 C; ss_cold_rclow: low and -20 C) its R spans 1.407, res_generic_nd 1.418 (120 ohm/sq +-10 % in the models signoff runs, tc1 +1.42e-3/K adding to the corner at both ends, no mismatch draw in the kit, pw2nd junctions), res_generic_po 1.45, res_generic_pd 1.57 (failure note 57M); res_high_po makes no thermal noise in ngspice (tool notes). The band re-centred with the delay capacitors (MIM 3.5 x 3.5 um, were 4.6). Rows f_lo_iref (five corners) and f_hi_iref (ss_hot) on the swing_iref bench's runs | **met** for the rows, target partly: f_lo_mm 0.324 to 0.379 GHz at ff_cold and 0.327 to 0.395 at ss_cold_rclow; f_hi_mm 1.685 to 1.800 GHz; f_lo_iref 0.3935 GHz least margin (ss_cold_rclow), f_hi_iref 1.7007 GHz; nominal f_lo 0.3671 GHz at most (target 0.39) and f_hi(ss_hot) 1.7411 (target 1.62): ratio 4.74; sigma/mean at 0.2 V 3.95 % at ff_cold and 4.57 % at ss_cold_rclow against 4 % (failure note 58M, pending `budgets`); make mmbudget not rerun on these cells. Costs: pushing 4.59 %/V at 0.8 V (row met, 0.22 before; note 59M), beta above 0.5 at the bottom (latch floor), standby higher |
 | R18 sign-off does not fit two cores | the no-kick fault on the short kick bench (83 s in the CI run of c0f2ebd against 313 s); f_lo_mm read from the kick bench's 0.2 V run in the same samples as stuck_mm (the mm_lo bench only for make mmbudget); the wake bench's en-low stretches at the solver's own step (a 100 ps maximum step with an en-gated 14 GHz step pacer: figures equal, 206 against 310 s of CPU at tt, commit 2483822); the same pacer on the limits bench was slower and not kept (failure note 56T) | **open**: .ci/run 1714 s wall and 12,490 s of CPU on 8 cores (targets 20 minutes, 8,000 s): the kick bench's 20 samples at two corners, which the issue asks for, cost more than the fault and bench they replace; pending `ci-time` with three recorded attempts |
@@ -267,3 +267,9 @@ its fingers, and the kit's geometry terms are fitted on them); the joined one re
 the band 0.9 % high (the safe side of f_lo) and the top within 0.06 %, inside the margins the rows
 keep, and it is four times faster, so the sign-off keeps it and states the difference.
 `docs/swing.png` now shows every corner's whole curve (its top follows the largest swing).
+
+## After the second landing
+
+| Finding | What answers it | Status |
+|---|---|---|
+| Issue 23: full swing dated from the buffer's turn-on | `time_to_full_swing` counts periods from the ring's first transition (hysteresis); pytest: held level, both polarities; failure note 60 | **fixed**: t_start 9.86 to 14.51 ns, t_restart 6.89 to 10.84 ns (signoff sim, 63093a9) |

@@ -918,3 +918,30 @@ main); what main kept of each is said at the end of this section.
     ss_hot from 0.175 to 0.152 GHz, below the 0.18 GHz those windows were sized for. Fix: both
     windows 90 ns (13.7 cycles at 0.152 GHz), as the tune bench's; the other benches' windows at
     0.2 V control already hold ten cycles there (tune, swing_iref, startup: 90 ns or more).
+
+## The start-up measurement (issue 23)
+
+60. **The start-up measurement dated full swing from the buffer's turn-on, not from the ring's
+    start.** Issue 23, on the enable runs of the startup, kick and limits benches: while en is low
+    the buffer is off and outp - outn rests at 0 V; at the edge the buffer turns on onto the third
+    stage's held state (the kick holds stage 1 apart), so the output steps to about +-235 mV and
+    holds there until the ring's first transition, 7 to 15 ns later at 0.2 V control. Cause:
+    `measure.time_to_full_swing` cut the output into cycles at rising zero crossings, so a step up
+    to a positive held level was a crossing, and the held level together with the ring's first
+    half swing made one cycle at full peak-to-peak: 0.45 ns at tt, 0.2 V, where the same waveform
+    with its polarity swapped read 8.73 ns. The datasheet's t_start (3.48 to 8.06 ns) and t_restart
+    (0.40 to 0.78 ns) were read so; the pytest cases had a growing sine and a flat line, never a
+    held level. Fix: transitions with hysteresis (a quarter of the full-swing peak-to-peak either
+    side of zero; the first excursion only sets the state, so a held level of either sign is no
+    transition), and periods from the ring's first transition on (every second transition), each
+    held to 90 % of the settled swing and 200 mVpp as before; pytest case of a held level in both
+    polarities. signoff sim of the startup, kick and limits benches at the five corners on 63093a9:
+    t_start 11.85 / 14.17 / 14.51 / 9.86 / 11.13 ns (tt / ss_hot / ss_cold / ff_cold /
+    ss_cold_rclow; the 0.2 V run with the 5 ns edge each time), t_restart 8.68 / 10.70 / 10.84 /
+    6.89 / 7.44 ns, the kick bench's 20 samples a corner 8.90 to 17.21 ns (ss_cold the latest), no
+    run stuck: the row holds. Read from the first transition, the two samples of note 57T at
+    ss_cold_rclow (1.4 V) reach full swing 2.45 ns after the edge: the period that holds the
+    lines' bypass opening reads 91.6 and 92.3 % of the settled swing from falling to falling
+    transition (their first is falling), where rising-to-rising periods read 89.9 and 90.1 %. The
+    dip itself (vbl's step at the bypass opening) is not answered; its margin is about two points
+    of the 90 %.
