@@ -98,7 +98,7 @@ latest at ss_cold (sigma 0.96 ns), no run stuck. At the top of the band the open
 vbl's bypass (20 to 33 ns after the edge) still dips one output period, to 91.6 % of the settled
 swing in the lowest sample (ss_cold_rclow; failure notes 57T and 60).
 
-Diagnostics of the same runs (no limit): least tail drain voltage at the crossings
+Diagnostics of the CI run named above (no limit): least tail drain voltage at the crossings
 250 / 275 / 195 / 264 / 180 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);
 largest line offset across a filter resistor in any tune window 0.07 / 0.11 / 0.08 / 0.16 / 0.09 mV
 (the settling rule's limit is 0.5).
