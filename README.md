@@ -116,9 +116,11 @@ Mismatch at tt, 0.8 V control, 20 samples (reported rows): sigma/mean 3.06 %, du
 0.04 to 3.01 %. Standby with en low (limits bench, worse of 1.4 V and vdd control): 6.80 / 5.29 /
 5.53 / 8.85 / 7.11 mA (target 1 mA; pending row `budgets`).
 
-Not run on this issue's cells: `make corners` (the grid in `docs/corners.csv` is of the cells of
-7ad8798; pending row `corners`), `make sweep` (`docs/sweep.csv` and its plots are of the same
-older cells; pending row `sweep`) and `make mmbudget` (`docs/mm_budget.csv` is of the cells of
+`make corners` on bebd20e (the same cells, 3339 s alone on 8 cores): all 40 points of the
+operating range meet every binding row, no start-up run stuck, the latest start-up 15.11 ns (ss,
+1.98 V, 85 C, poly high), and the kick bench's 20 samples there 13.84 to 17.43 ns (signoff sim on
+bebd20e). Not run on these cells: `make sweep` (`docs/sweep.csv` and its plots are of the cells
+of 7ad8798; pending row `sweep`) and `make mmbudget` (`docs/mm_budget.csv` is of the cells of
 8e2abc3).
 
 Tuning table at tt from the same run (`python -m raksrc.table` on the run's tune folder; `make
@@ -141,8 +143,8 @@ sim` prints the same table from its own run):
 | 1.4 | 2.3224 | +5.9 | 426 | 34.81 | 50.0 | -29.1 |
 
 What is open stands in `signoff/pending` (printed by `make test`): `raksrc:spec:wake_settle_fault`,
-`raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart`, `corners`, `sweep`, `phase-noise`, `budgets`,
-`ci-time`, `startup-mm`.
+`raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart`, `sweep`, `phase-noise`, `budgets`,
+`ci-time`.
 
 ## Commands
 
@@ -157,8 +159,8 @@ On a fresh clone:
                  # make corners), then docs/sweep.csv; fails if a point fails the settling rule
     make corners # the operating range as a grid: tune and startup at 40 points (process tt ss ff
                  # sf fs, 1.62 and 1.98 V, -20 and 85 C, poly and MIM low and high), then
-                 # docs/corners.csv; fails if a point misses a binding row (2560 s alone on 8
-                 # cores for 8e2abc3; 5865 s for 921830c beside make sweep)
+                 # docs/corners.csv; fails if a point misses a binding row (3339 s alone on 8
+                 # cores in its last run, of bebd20e)
     make mmbudget # the mismatch budget of the band's ends: mm_lo (ff_cold, ss_cold_rclow) and
                  # mm_hi (ss_hot) with their 20 samples, one sensitivity run a device at each,
                  # then docs/mm_budget.csv and the sample check docs/mm_budget_samples.csv (2500 s

@@ -20,9 +20,9 @@ R18): the start kick released by stage 1's tail current, vbnc a buffered diode, 
 replica, the tail master a full tail copy with vi's 1:5 mirror, a latch floor, the band re-centred
 (failure notes 56K to 59T). **Sections not rerun on those cells say so and name their run**: the
 model table, control input and the enable section's least en-low times are of the CI run of
-7ad8798; the curves of make sweep on 921830c. The start-up and restart figures, the limits table
-and the grid of make corners are of issue 23's runs on commit 63093a9 (the cells of 411c699, full
-swing read from the ring's first transition; see "Start-up").
+7ad8798; the curves of make sweep on 921830c. The start-up and restart figures and the limits table are of
+issue 23's runs on commit 63093a9, the grid of make corners of its run on bebd20e (both the cells
+of 411c699, full swing read from the ring's first transition; see "Start-up").
 Every simulation bins a multi-finger device by its finger width (ngspice's wnflag=1). The ring's
 netlist has each device's fingers joined (`layout/join.py`); against Magic's finger-by-finger
 netlist it reads f at 0.2 V 0.9 % high at ss_cold_rclow and f at 1.4 V within 0.06 % at ss_hot,
@@ -54,11 +54,14 @@ width (review table, lesser points of R15 to R18).
 The lock's five corners sample this range: tt (tt, 1.80 V, 27 C), ss_hot (ss, 1.62 V, 85 C, poly and
 MIM high), ss_cold (ss, 1.62 V, -20 C, high), ff_cold (ff, 1.98 V, -20 C, low), ss_cold_rclow (ss,
 1.62 V, -20 C, poly and MIM low). The grid of `make corners` (`docs/corners.csv`; README,
-results) runs the tune and startup benches at 40 points of the range: on the cells of 7ad8798
-(make corners on 921830c) 39 points meet every binding row and one misses: sf, 1.62 V, -20 C, poly
-low, where one start-up run at 1.4 V control lost stage 1's hold at half tail current (failure
-note 55, pending row `corners`; that point met on the cells of 8e2abc3). Worst start-up 13.64 ns at
-ss, 1.62 V, 85 C, poly low; least swing 246.9 mVpp there; largest line offset 0.36 mV there.
+results) runs the tune and startup benches at 40 points of the range: on the cells of 411c699
+(make corners on bebd20e, 3339 s on 8 cores) every point meets every binding row, the point of
+failure note 55 (sf, 1.62 V, -20 C, poly low) among them, with no stuck run. Highest f_lo
+0.3671 GHz (ss, 1.62 V, -20 C, poly low); f_hi 1.7229 GHz or more at every point (the least at fs,
+1.62 V, 85 C, poly high); least swing 238.8 mVpp (ss, 1.62 V, 85 C, poly low); largest
+step 84.6 % (ss, 1.98 V, 85 C, poly low); worst start-up 15.11 ns (ss, 1.98 V, 85 C, poly high),
+and over the kick bench's 20 samples there (signoff sim on bebd20e) 13.84 to 17.43 ns (mean 15.31, sigma 0.94: three sigma above the
+mean 18.1 ns); largest line offset 0.28 mV (sf, 1.98 V, 85 C, poly low).
 
 ## Rows of the specification
 
@@ -338,8 +341,7 @@ show the former design's shape, not today's figures.
 The list `signoff/pending`, printed by every CI run, holds (CI run of 411c699):
 `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not
 ready 100 to 300 ns after power-up nor 200 ns after a control step made while en is low: see the
-least en-low time), `corners` and `sweep` (not rerun on issue 18's cells), `phase-noise` (stretch
+least en-low time), `sweep` (not rerun on issue 18's cells), `phase-noise` (stretch
 row, -81.2 to -82.9 dBc/Hz against -85), `budgets` (architecture targets missed: standby, sigma/mean
 at ss_cold_rclow, beta, area among them), `ci-time` (.ci/run 28.6 minutes and 12,490 s of CPU on 8
-cores against 20 and 8,000), `startup-mm` (two mismatch samples that reach full swing after the
-lines' sequence). Each row gives its best figure, its cause and its attempts.
+cores against 20 and 8,000). Each row gives its best figure, its cause and its attempts.

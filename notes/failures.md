@@ -944,4 +944,6 @@ main); what main kept of each is said at the end of this section.
     lines' bypass opening reads 91.6 and 92.3 % of the settled swing from falling to falling
     transition (their first is falling), where rising-to-rising periods read 89.9 and 90.1 %. The
     dip itself (vbl's step at the bypass opening) is not answered; its margin is about two points
-    of the 90 %.
+    of the 90 %. make corners on bebd20e (the same cells): every one of the 40 points meets every
+    binding row, the latest start-up 15.11 ns at ss, 1.98 V, 85 C, poly high, and the kick bench's
+    20 samples there 13.84 to 17.43 ns (three sigma above the mean 18.1 ns).
