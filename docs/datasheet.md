@@ -93,11 +93,16 @@ Start-up (the start-up row above and the figures here: signoff sim of the startu
 limits benches at the five corners on commit 63093a9, the cells of 411c699): while en rises the
 buffer turns on onto the third stage's held state, and the output holds that level until stage 1's
 tail current is up and the kick lets go (at 85 to 89 % of its final value); the ring's first
-transition follows, and full swing with it. The worst state at every corner is the 0.2 V run with
-the 5 ns enable edge: 9.86 to 14.51 ns (6.92 to 10.87 ns with the 50 ps edge); at 1.4 V control
-1.49 to 6.31 ns; released from a forced latch state, 0.14 to 4.92 ns. Over mismatch (kick bench,
-its 20 samples at each of the five corners, both control ends, both edges): 8.90 to 17.21 ns, the
-latest at ss_cold (sigma 0.96 ns), no run stuck. At the top of the band the opening of vbn's and
+transition follows, and full swing with it. Full swing is counted from the ring's first
+transition after the enable edge, and from then on every period's differential peak-to-peak at the
+load (a period: from one transition to the next in the same direction) stays at or above 90 % of
+its settled value (its mean over the run's last quarter) and 200 mVpp; a transition is a zero
+crossing from beyond a quarter of that full-swing peak-to-peak on one side to beyond it on the
+other, so the level the output holds before the ring starts is no swing. The worst state at every
+corner is the 0.2 V run with the 5 ns enable edge: 9.86 to 14.51 ns (6.92 to 10.87 ns with the
+50 ps edge); at 1.4 V control 1.49 to 6.31 ns; released from a forced latch state, 0.14 to
+4.92 ns. Over mismatch (kick bench, its 20 samples at each of the five corners, both control ends,
+both edges): 8.90 to 17.21 ns, the latest at ss_cold (sigma 0.96 ns), no run stuck. At the top of the band the opening of vbn's and
 vbl's bypass (20 to 33 ns after the edge) still dips one output period, to 91.6 % of the settled
 swing in the lowest sample (ss_cold_rclow; failure notes 57T and 60).
 

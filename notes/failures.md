@@ -947,3 +947,14 @@ main); what main kept of each is said at the end of this section.
     of the 90 %. make corners on bebd20e (the same cells): every one of the 40 points meets every
     binding row, the latest start-up 15.11 ns at ss, 1.98 V, 85 C, poly high, and the kick bench's
     20 samples there 13.84 to 17.43 ns (three sigma above the mean 18.1 ns).
+
+## How full swing is read (issue 24)
+
+61. **The datasheet did not say how full swing is read.** Issue 24: the rows table gave "start-up
+    to full swing" and the start-up paragraph "90 % of its settled swing", but not over what. Read
+    from each half cycle's peak, the nominal run at ss_cold_rclow, 1.4 V control, reaches full swing
+    only about 25 ns after the edge, because one half cycle falls just below 90 % when vbn's and
+    vbl's bypass opens; read as the measurement reads it (each period's peak-to-peak), it holds from
+    a few ns. Fix: the start-up paragraph states the rule as the measurement applies it since
+    issue 23 (from the ring's first transition, each period's peak-to-peak, 90 % of the settled
+    value and 200 mVpp, the transition's hysteresis). Documents only.
