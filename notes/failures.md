@@ -955,6 +955,6 @@ main); what main kept of each is said at the end of this section.
     from each half cycle's peak, the nominal run at ss_cold_rclow, 1.4 V control, reaches full swing
     only about 25 ns after the edge, because one half cycle falls just below 90 % when vbn's and
     vbl's bypass opens; read as the measurement reads it (each period's peak-to-peak), it holds from
-    a few ns. Fix: the start-up paragraph states the rule as the measurement applies it since
+    2.48 ns (50 ps edge) and 6.11 ns (5 ns edge; startup bench, signoff sim on 63093a9). Fix: the start-up paragraph states the rule as the measurement applies it since
     issue 23 (from the ring's first transition, each period's peak-to-peak, 90 % of the settled
     value and 200 mVpp, the transition's hysteresis). Documents only.
