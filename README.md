@@ -58,15 +58,18 @@ sequence and bias has none.
 
 All figures below are from one run: `.ci/run` (that is, `make test`: pytest, the ring's layout
 and its joined netlist, `signoff run signoff/ring.toml`, then `signoff run signoff/raksrc.toml`)
-with an empty HOME and CI=true on a fresh clone of commit 411c699 beside a read-only copy of the
-shared documents, 2026-12-24, on 8 cores with nothing else running: exit 0 in **1714 s (28.6
-minutes) of wall time and 12,490 s of CPU** (user 12,390 s, system 101 s, GNU time over the whole
-`.ci/run`): pytest 136 passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row); the
-whole block SIGNOFF OPEN, not signed off: lock PASS, spec OPEN after 1548 s with 22 of 25 items
+with an empty HOME and CI=true on a fresh clone of commit 00ebf5e beside a read-only copy of the
+shared documents, 2026-12-24, on 8 cores with nothing else running: exit 0 in **1753 s (29.2
+minutes) of wall time and 12,928 s of CPU** (user 12,827 s, system 101 s, GNU time over the whole
+`.ci/run`): pytest 142 passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row); the
+whole block SIGNOFF OPEN, not signed off: lock PASS, spec OPEN after 1584 s with 22 of 25 items
 passed and the three others on the pending list (the wake rows), faults PASS (the planted no-kick
-fault fails kick_stuck, 89 s). Both times miss the 20 minutes and 8,000 s the issue asks (pending
-row `ci-time`): on a 2-core machine the run would take about 105 minutes of CI's 120 (12,490 s /
-2, not measured). The commits after 411c699 change documents, the pending list and comments in `cells/dcell.spice` only (no device, bench, code or layout).
+fault fails kick_stuck, 92 s). Both times miss the 20 minutes and 8,000 s the issue asks (pending
+row `ci-time`): on a 2-core machine the run would take about 108 minutes of CI's 120 (12,928 s /
+2, not measured). The cells are those of 411c699; 00ebf5e reads full swing from the ring's first
+transition after the enable edge (issue 23), which sets t_start and t_restart. The commits
+after 00ebf5e change the README, the datasheet, the review table's figures and the pending list's
+text only (no cell, bench, code or layout).
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined; every simulation bins a multi-finger device by its finger width, ngspice's wnflag=1), the
@@ -84,7 +87,7 @@ rule: below 0.5 mV across each line-filter resistor, from 60 ns after enable). C
 | largest 100 mV step (%) | <= 90 | 75.45 | 77.96 | 78.24 | 70.33 | 81.10 | met |
 | swing into the load, least over the band (mVpp) | >= 200 | 424.9 | 434.6 | 470.8 | 367.5 | 295.3 | met |
 | power, control 1.4 V (mW) | <= 50 at tt | 34.81 |  |  |  |  | met |
-| t_start, worst state, both control ends (ns) | <= 20 | 5.38 | 8.06 | 6.91 | 3.48 | 4.23 | met |
+| t_start, worst state, both control ends (ns) | <= 20 | 11.85 | 14.17 | 14.51 | 9.86 | 11.13 | met |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | supply pushing, control 0.8 V (%/V) | <= 12 at tt | 4.59 |  |  |  |  | met |
 | V-I loop phase margin, least (deg) | >= 45 | 62.8 | 66.4 | 69.0 | 58.3 | 57.5 | met (schematic: vi is not drawn) |
@@ -110,7 +113,7 @@ The project's own rows, same run:
 | replica_pm: replica loop phase margin (deg) | >= 45 | 48.9 / 55.6 / 50.6 / 48.1 / 51.1 | met |
 | swing_iref: least swing at 0.2, 0.4, 1.4 V, iref 19 and 21 uA (mVpp) | >= 200 | 399.7 / 417.5 / 449.3 / 341.1 / 277.2 | met |
 | wake_settle_fault / wake_stuck / wake_apart | 0 / 0 / >= 200 mV | tt 4 / 3 / 95.9; ss_hot 5 / 3 / 64.1; ss_cold 4 / 3 / 0.18; ff_cold 5 / 3 / 134.2; ss_cold_rclow 6 / 3 / 0.008 | **missed**: pending |
-| t_restart / restart_stuck / restart_sequence | <= 20 ns / 0 / 0 | 0.50 / 0.78 / 0.67 / 0.40 / 0.59 ns; 0 / 0 at each | met |
+| t_restart / restart_stuck / restart_sequence | <= 20 ns / 0 / 0 | 8.68 / 10.70 / 10.84 / 6.89 / 7.44 ns; 0 / 0 at each | met |
 
 Mismatch at tt, 0.8 V control, 20 samples (reported rows): sigma/mean 3.06 %, duty-cycle error
 0.04 to 3.01 %. Standby with en low (limits bench, worse of 1.4 V and vdd control): 6.80 / 5.29 /

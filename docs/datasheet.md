@@ -12,10 +12,12 @@ How to read the figures. Every figure names its source:
 other blocks from their SPICE netlists), **schematic** (transistor simulation of a block that is
 not drawn), **model** (the Python model, `raksrc/model.py`, fitted at the same corner to block
 simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the
-CI run of commit 411c699 (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-24, exit 0 in
-1714 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
-PASS and the spec check OPEN after 1548 s, 22 of 25 items passed and the three wake rows on the
-pending list) unless a line names another run. That commit holds issue 18 (design review R15 to
+CI run of commit 00ebf5e (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-24, exit 0 in
+1753 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
+PASS and the spec check OPEN after 1584 s, 22 of 25 items passed and the three wake rows on the
+pending list) unless a line names another run; a line that names the CI run of 411c699 (the same
+cells, the former reading of full swing) gives a figure that this run repeated or that full swing
+does not touch. Those cells are 411c699's, which holds issue 18 (design review R15 to
 R18): the start kick released by stage 1's tail current, vbnc a buffered diode, W=36 loads and
 replica, the tail master a full tail copy with vi's 1:5 mirror, a latch floor, the band re-centred
 (failure notes 56K to 59T). **Sections not rerun on those cells say so and name their run**: the
@@ -77,7 +79,7 @@ vi is not drawn) or **model**.
 | largest 100 mV step (%) | <= 90 | 75.45 | 77.96 | 78.24 | 70.33 | 81.10 | extracted |
 | least swing into the load over the band (mVpp) | >= 200 | 424.9 | 434.6 | 470.8 | 367.5 | 295.3 | extracted |
 | power, control 1.4 V (mW) | <= 50 at tt | 34.81 | | | | | extracted |
-| start-up to full swing, worst state (ns) | <= 20 | 11.85 | 14.17 | 14.51 | 9.86 | 11.13 | extracted (issue 23's runs, below) |
+| start-up to full swing, worst state (ns) | <= 20 | 11.85 | 14.17 | 14.51 | 9.86 | 11.13 | extracted |
 | stuck start-up runs (of 20) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | supply pushing, control 0.8 V (%/V) | <= 12 at tt | 4.59 | | | | | extracted |
 | V-I loop phase margin, least (deg) | >= 45 | 62.8 | 66.4 | 69.0 | 58.3 | 57.5 | schematic |
@@ -343,10 +345,10 @@ show the former design's shape, not today's figures.
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds (CI run of 411c699):
+The list `signoff/pending`, printed by every CI run, holds (CI run of 00ebf5e):
 `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not
 ready 100 to 300 ns after power-up nor 200 ns after a control step made while en is low: see the
 least en-low time), `sweep` (not rerun on issue 18's cells), `phase-noise` (stretch
 row, -81.2 to -82.9 dBc/Hz against -85), `budgets` (architecture targets missed: standby, sigma/mean
-at ss_cold_rclow, beta, area among them), `ci-time` (.ci/run 28.6 minutes and 12,490 s of CPU on 8
+at ss_cold_rclow, beta, area among them), `ci-time` (.ci/run 29.2 minutes and 12,928 s of CPU on 8
 cores against 20 and 8,000). Each row gives its best figure, its cause and its attempts.
