@@ -7,7 +7,7 @@ answers it and its status. Figures of the sections before "Review of the landed 
 the CI run of 4b3a456 (issue 7's design: the ring and the V-I converter as now; the buffer, the
 line filters' start-up sequence and the replica OTA have changed since) unless the line names
 another run; they were not read again from a later run. The last section's figures are from the
-CI run of 8e2abc3, which the README names. Ring core extracted from its layout, other blocks as
+CI run of 8e2abc3. Ring core extracted from its layout, other blocks as
 schematics.
 
 Status words: **met** (the test ran and the figure holds at every corner it names), **open**
@@ -215,8 +215,8 @@ somewhat, because the latch tails would then follow it.
 ## Review of the landed design (issue 12)
 
 Findings R9 to R14 and the lesser points of the review held on the design of issues 6 and 7
-(design review, section "Review of the landed design"). Figures: the CI run named in the README
-(CI run of 7ad8798) unless the line names another run.
+(design review, section "Review of the landed design"). Figures: the CI run of
+7ad8798 unless the line names another run.
 
 | Finding | What answers it | Status |
 |---|---|---|
@@ -239,8 +239,8 @@ against the architecture's budget is still not estimated (pending row `budgets`)
 ## Review of the second landing (issue 18)
 
 Findings R15 to R18 and the lesser points of the review held on the design of issue 12 (design
-review, section "Review of the second landing"). Figures: the CI run named in the README
-(CI run of 411c699) unless the line names another run; helper runs on the branches kick, loads and
+review, section "Review of the second landing"). Figures: the CI run of
+411c699 unless the line names another run; helper runs on the branches kick, loads and
 master are named in failure notes 56K to 58K, 56L to 58L and 56M to 59M.
 
 | Finding | What answers it | Status |
