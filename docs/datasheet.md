@@ -287,8 +287,10 @@ shorted).
   sequence, within the start-up limit (rows t_restart, restart_stuck, restart_sequence).
 - Standby current (en low, from a transient with the lines live): see the limits table. It scales
   with the control voltage: the load replica carries (1 + beta) I_T and the start kick sinks about
-  I_T from stage 1 while disabled, so at the worse of 1.4 V and vdd control standby is 4.1 to
-  6.8 mA (limits bench, CI run of 7ad8798; 1.29 mA at 0.2 V control at tt; the second R9 attempt
+  I_T from stage 1 while disabled, so at the worse of 1.4 V and vdd control standby is 5.29 to
+  8.85 mA (limits bench, issue 23's runs; it rose with issue 18's full tail master, vi's 1:5 leg and
+  the release detector's reference leg, failure note 58K; 4.1 to 6.8 mA in the CI run of 7ad8798,
+  1.29 mA at 0.2 V control at tt there; the second R9 attempt
   added about 0.5 mA: the replica OTA at 120 uA and the buffered masters' followers and sinks; 3.6
   to 6.3 mA in the CI run of 8e2abc3); the architecture's 1 mA budget is missed (pending, `budgets`,
   with the analysis of why neither the kick nor the replica can simply be cut, and the first
