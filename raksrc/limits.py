@@ -149,23 +149,12 @@ def _disabled_state(p: m.Plot, what: str) -> None:
 
 
 def swing_kept(t: np.ndarray, v: np.ndarray, t_from: float, ref_pp: float) -> float:
-    """Time from t_from until v holds at least FULL_SWING_SHARE of ref_pp in every cycle from
+    """Time from t_from until v holds at least FULL_SWING_SHARE of ref_pp in every period from
     then on (time_to_full_swing's rule without its 200 mVpp floor, for a ring that held less
-    than full swing to begin with). Raises when it does not, or with too few cycles to tell."""
+    than full swing to begin with). Raises when it does not, or with too few periods to tell."""
     if not ref_pp > 0.0:
         raise m.MeasureError("no swing to keep")
-    need = m.FULL_SWING_SHARE * ref_pp
-    xs, pp = m.swing_periods(t, v, t_from, need)
-    if len(pp) < m.MIN_CYCLES:
-        raise m.MeasureError(f"{len(pp)} cycles after {t_from * 1e9:.1f} ns: stopped")
-    ok = pp >= need
-    if not ok[-1]:
-        raise m.MeasureError("the last cycle has lost its swing")
-    bad = np.nonzero(~ok)[0]
-    first = 0 if len(bad) == 0 else bad[-1] + 1
-    if len(ok) - first < m.MIN_CYCLES:
-        raise m.MeasureError("fewer than 10 cycles at the end hold their swing")
-    return float(xs[first] - t_from)
+    return m.time_to_swing(t, v, t_from, m.FULL_SWING_SHARE * ref_pp)
 
 
 def runs_to_end(t: np.ndarray, v: np.ndarray, t_from: float, t_to: float) -> None:

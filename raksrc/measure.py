@@ -303,67 +303,66 @@ def first_reach(t: np.ndarray, v: np.ndarray, level: float, t_from: float) -> fl
     return float(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
 
 
-def transitions(t: np.ndarray, v: np.ndarray, h: float) -> tuple[np.ndarray, np.ndarray]:
-    """The transitions of v with hysteresis h: zero crossings that carry v from at or below -h to
-    at or above +h (rising, +1) or back (falling, -1), each timed at the last zero crossing
-    (interpolated) before v reaches the far side. The first excursion beyond +-h only sets the
-    state: a level that v steps to and holds is no transition, whatever its sign, and neither is
-    anything that stays inside +-h (a disabled output's noise)."""
+def transitions(t: np.ndarray, v: np.ndarray, h: float) -> np.ndarray:
+    """Times of the transitions of v with hysteresis h: zero crossings that carry v from at or
+    below -h to at or above +h or back, each timed at the last zero crossing (interpolated) before
+    v reaches the far side; they alternate in direction. The first excursion beyond +-h only sets
+    the state: a level that v steps to and holds is no transition, whatever its sign, and neither
+    is anything that stays inside +-h (a disabled output's noise)."""
     side = np.where(v >= h, 1, np.where(v <= -h, -1, 0))
     marks = np.nonzero(side)[0]
-    if len(marks) < 2:
-        return np.empty(0), np.empty(0, dtype=int)
     sm = side[marks]
     turns = np.nonzero(sm[1:] != sm[:-1])[0]
     times = np.empty(len(turns))
-    dirs = sm[turns + 1].astype(int)
     for n, k in enumerate(turns):
         i, j = marks[k], marks[k + 1]           # last sample on the old side, first on the new
         seg = v[i:j + 1]
-        if dirs[n] > 0:
+        if sm[k + 1] > 0:
             cross = np.nonzero((seg[:-1] < 0.0) & (seg[1:] >= 0.0))[0]
         else:
             cross = np.nonzero((seg[:-1] >= 0.0) & (seg[1:] < 0.0))[0]
         a = i + int(cross[-1])
         times[n] = t[a] - v[a] * (t[a + 1] - t[a]) / (v[a + 1] - v[a])
-    return times, dirs
+    return times
 
 
-def swing_periods(t: np.ndarray, v: np.ndarray, t_from: float,
-                  need_pp: float) -> tuple[np.ndarray, np.ndarray]:
-    """The ring's periods after t_from, counted from its first transition there: the times of
-    every second transition (the first one's direction) and the peak-to-peak of each period
-    between them. Transitions with hysteresis TRANSITION_SHARE of need_pp, the swing the caller
-    judges each period against."""
+def time_to_swing(t: np.ndarray, v: np.ndarray, t_from: float, need_pp: float,
+                  what: str = "its swing") -> float:
+    """Time from t_from until v holds need_pp (what the errors call it) in every period from then
+    on.
+
+    Periods count from the ring's first transition after t_from (transitions with hysteresis
+    TRANSITION_SHARE of need_pp), from each transition to the next in the same direction, so a
+    level held after t_from is no swing. Raises when fewer than MIN_CYCLES periods follow t_from
+    (stuck or stopped), when the last period falls short, or when fewer than MIN_CYCLES periods at
+    the end hold need_pp."""
     sel = t >= t_from
     tw, vw = t[sel], v[sel]
-    tx, _ = transitions(tw, vw, TRANSITION_SHARE * need_pp)
-    xs = tx[0::2]
-    return xs, cycle_pp(tw, vw, xs) if len(xs) > 1 else np.empty(0)
-
-
-def time_to_full_swing(t: np.ndarray, v: np.ndarray, t_edge: float, settled_pp: float) -> float:
-    """Time from t_edge until v holds full swing in every period from then on.
-
-    Full swing: at least 90 % of settled_pp and at least 200 mVpp. Periods count from the ring's
-    first transition after the edge (swing_periods), so a level held after the edge is no swing.
-    Raises (a stuck run) when the waveform never gets there or has too few periods after the edge
-    to tell."""
-    if not settled_pp >= FULL_SWING_MIN_V:
-        raise MeasureError(f"settled swing {settled_pp * 1e3:.4g} mVpp is below full swing")
-    need = max(FULL_SWING_SHARE * settled_pp, FULL_SWING_MIN_V)
-    xs, pp = swing_periods(t, v, t_edge, need)
+    xs = transitions(tw, vw, TRANSITION_SHARE * need_pp)[0::2]
+    pp = cycle_pp(tw, vw, xs)
     if len(pp) < MIN_CYCLES:
-        raise MeasureError(f"{len(pp)} cycles after the edge: stuck")
-    ok = pp >= need
+        raise MeasureError(f"{len(pp)} periods after {t_from * 1e9:.2f} ns: stuck or stopped")
+    ok = pp >= need_pp
     if not ok[-1]:
-        raise MeasureError("the last cycle is not at full swing")
+        raise MeasureError(f"the last period is not at {what} ({need_pp * 1e3:.1f} mVpp)")
     bad = np.nonzero(~ok)[0]
     first = 0 if len(bad) == 0 else bad[-1] + 1
     if len(ok) - first < MIN_CYCLES:
-        raise MeasureError("fewer than 10 full-swing cycles at the end: not settled")
-    # The period that starts at xs[first] is the first of the unbroken run of full-swing periods.
-    return float(xs[first] - t_edge)
+        raise MeasureError(f"fewer than {MIN_CYCLES} periods at the end hold {what} "
+                           f"({need_pp * 1e3:.1f} mVpp): not settled")
+    # The period that starts at xs[first] is the first of the unbroken run that holds need_pp.
+    return float(xs[first] - t_from)
+
+
+def time_to_full_swing(t: np.ndarray, v: np.ndarray, t_edge: float, settled_pp: float) -> float:
+    """Time from t_edge until v holds full swing in every period from then on (time_to_swing).
+
+    Full swing: at least 90 % of settled_pp and at least 200 mVpp. Raises (a stuck run) when the
+    waveform never gets there or has too few periods after the edge to tell."""
+    if not settled_pp >= FULL_SWING_MIN_V:
+        raise MeasureError(f"settled swing {settled_pp * 1e3:.4g} mVpp is below full swing")
+    return time_to_swing(t, v, t_edge, max(FULL_SWING_SHARE * settled_pp, FULL_SWING_MIN_V),
+                         "full swing")
 
 
 def harmonic_dbc(t: np.ndarray, v: np.ndarray, t_from: float, n: int = 3,
