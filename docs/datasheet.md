@@ -22,9 +22,9 @@ R18): the start kick released by stage 1's tail current, vbnc a buffered diode, 
 replica, the tail master a full tail copy with vi's 1:5 mirror, a latch floor, the band re-centred
 (failure notes 56K to 59T). **Sections not rerun on those cells say so and name their run**: the
 model table, control input and the enable section's least en-low times are of the CI run of
-7ad8798; the curves of make sweep on 921830c. The start-up and restart figures and the limits table are of
-issue 23's runs on commit 63093a9, the grid of make corners of its run on bebd20e (both the cells
-of 411c699, full swing read from the ring's first transition; see "Start-up").
+7ad8798; the curves of make sweep on 921830c. The start-up and restart figures and the limits
+table are of issue 23's runs on commit 63093a9, the grid of make corners of its run on bebd20e
+(both the cells of 411c699, full swing read from the ring's first transition; see "Start-up").
 Every simulation bins a multi-finger device by its finger width (ngspice's wnflag=1). The ring's
 netlist has each device's fingers joined (`layout/join.py`); against Magic's finger-by-finger
 netlist it reads f at 0.2 V 0.9 % high at ss_cold_rclow and f at 1.4 V within 0.06 % at ss_hot,
@@ -62,8 +62,9 @@ failure note 55 (sf, 1.62 V, -20 C, poly low) among them, with no stuck run. Hig
 0.3671 GHz (ss, 1.62 V, -20 C, poly low); f_hi 1.7229 GHz or more at every point (the least at fs,
 1.62 V, 85 C, poly high); least swing 238.8 mVpp (ss, 1.62 V, 85 C, poly low); largest
 step 84.6 % (ss, 1.98 V, 85 C, poly low); worst start-up 15.11 ns (ss, 1.98 V, 85 C, poly high),
-and over the kick bench's 20 samples there (signoff sim on bebd20e) 13.84 to 17.43 ns (mean 15.31, sigma 0.94: three sigma above the
-mean 18.1 ns); largest line offset 0.28 mV (sf, 1.98 V, 85 C, poly low).
+and over the kick bench's 20 samples there (signoff sim on bebd20e) 13.84 to 17.43 ns (mean
+15.31, sigma 0.94: three sigma above the mean 18.1 ns); largest line offset 0.28 mV (sf, 1.98 V,
+85 C, poly low).
 
 ## Rows of the specification
 
@@ -104,9 +105,10 @@ other, so the level the output holds before the ring starts is no swing. The wor
 corner is the 0.2 V run with the 5 ns enable edge: 9.86 to 14.51 ns (6.92 to 10.87 ns with the
 50 ps edge); at 1.4 V control 1.49 to 6.31 ns; released from a forced latch state, 0.14 to
 4.92 ns. Over mismatch (kick bench, its 20 samples at each of the five corners, both control ends,
-both edges): 8.90 to 17.21 ns, the latest at ss_cold (sigma 0.96 ns), no run stuck. At the top of the band the opening of vbn's and
-vbl's bypass (20 to 33 ns after the edge) still dips one output period, to 91.6 % of the settled
-swing in the lowest sample (ss_cold_rclow; failure notes 57T and 60).
+both edges): 8.90 to 17.21 ns, the latest at ss_cold (sigma 0.96 ns), no run stuck. At the top
+of the band the opening of vbn's and vbl's bypass (20 to 33 ns after the edge) still dips one
+output period, to 91.6 % of the settled swing in the lowest sample (ss_cold_rclow; failure notes
+57T and 60).
 
 Diagnostics of the CI run named above (no limit): least tail drain voltage at the crossings
 250 / 275 / 195 / 264 / 180 mV (tt / ss_hot / ss_cold / ff_cold / ss_cold_rclow);

@@ -928,8 +928,8 @@ main); what main kept of each is said at the end of this section.
     holds there until the ring's first transition, 7 to 15 ns later at 0.2 V control. Cause:
     `measure.time_to_full_swing` cut the output into cycles at rising zero crossings, so a step up
     to a positive held level was a crossing, and the held level together with the ring's first
-    half swing made one cycle at full peak-to-peak: 0.45 ns at tt, 0.2 V, where the same waveform
-    with its polarity swapped read 8.73 ns. The datasheet's t_start (3.48 to 8.06 ns) and t_restart
+    half swing made one cycle at full peak-to-peak: in the issue's case (tt, 0.2 V) 0.45 ns, where
+    the same waveform with its polarity swapped read 8.73 ns. The datasheet's t_start (3.48 to 8.06 ns) and t_restart
     (0.40 to 0.78 ns) were read so; the pytest cases had a growing sine and a flat line, never a
     held level. Fix: transitions with hysteresis (a quarter of the full-swing peak-to-peak either
     side of zero; the first excursion only sets the state, so a held level of either sign is no
@@ -955,6 +955,7 @@ main); what main kept of each is said at the end of this section.
     from each half cycle's peak, the nominal run at ss_cold_rclow, 1.4 V control, reaches full swing
     only about 25 ns after the edge, because one half cycle falls just below 90 % when vbn's and
     vbl's bypass opens; read as the measurement reads it (each period's peak-to-peak), it holds from
-    2.48 ns (50 ps edge) and 6.11 ns (5 ns edge; startup bench, signoff sim on 63093a9). Fix: the start-up paragraph states the rule as the measurement applies it since
-    issue 23 (from the ring's first transition, each period's peak-to-peak, 90 % of the settled
-    value and 200 mVpp, the transition's hysteresis). Documents only.
+    2.48 ns (50 ps edge) and 6.11 ns (5 ns edge; startup bench, signoff sim on 63093a9). Fix: the
+    start-up paragraph states the rule as the measurement applies it since issue 23 (from the
+    ring's first transition, each period's peak-to-peak, 90 % of the settled value and 200 mVpp,
+    the transition's hysteresis). Documents only.
