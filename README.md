@@ -58,18 +58,20 @@ sequence and bias has none.
 
 All figures below are from one run: `.ci/run` (that is, `make test`: pytest, the ring's layout
 and its joined netlist, `signoff run signoff/ring.toml`, then `signoff run signoff/raksrc.toml`)
-with an empty HOME and CI=true on a fresh clone of commit 00ebf5e beside a read-only copy of the
-shared documents, 2026-12-24, on 8 cores with nothing else running: exit 0 in **1753 s (29.2
-minutes) of wall time and 12,928 s of CPU** (user 12,827 s, system 101 s, GNU time over the whole
-`.ci/run`): pytest 142 passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its swing row); the
-whole block SIGNOFF OPEN, not signed off: lock PASS, spec OPEN after 1584 s with 22 of 25 items
+with an empty HOME (a new mktemp folder) and CI=true on a fresh clone of commit 0917800 beside a
+read-only copy of the shared documents, 2026-12-24, on 8 cores with nothing else running: exit 0
+in **1669 s (27.8 minutes) of wall time and 12,294 s of CPU** (user 12,200 s, system 94 s, GNU
+time over the whole `.ci/run`): pytest 142 passed; the ring alone SIGNOFF PASS (drc, lvs, pex, its
+swing row); the whole block SIGNOFF OPEN, not signed off: lock PASS, spec OPEN after 1514 s with 22
+of 25 items
 passed and the three others on the pending list (the wake rows), faults PASS (the planted no-kick
-fault fails kick_stuck, 92 s). Both times miss the 20 minutes and 8,000 s the issue asks (pending
-row `ci-time`): on a 2-core machine the run would take about 108 minutes of CI's 120 (12,928 s /
-2, not measured). The cells are those of 411c699; 00ebf5e reads full swing from the ring's first
-transition after the enable edge (issue 23), which sets t_start and t_restart. The commits
-after 00ebf5e change the README, the datasheet, the review table's figures and the pending list's
-text only (no cell, bench, code or layout).
+fault fails kick_stuck, 88 s). Both times miss the 20 minutes and 8,000 s the issue asks (pending
+row `ci-time`): on a 2-core machine the run would take about 103 minutes of CI's 120 (12,294 s /
+2, not measured). The cells are those of 411c699; 0917800 reads full swing from the ring's first
+transition after the enable edge (issue 23), which sets t_start and t_restart. Every figure of
+this run equals that of the CI run of 00ebf5e (the same 225 values; the commits between them
+put the full-swing rule into one function and mended documents). The commit after 0917800 changes
+the README, the datasheet header and the pending list's ci-time row only.
 
 **extracted**: the ring core from its layout (Magic, capacitance only, each device's fingers
 joined; every simulation bins a multi-finger device by its finger width, ngspice's wnflag=1), the

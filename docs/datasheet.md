@@ -12,9 +12,9 @@ How to read the figures. Every figure names its source:
 other blocks from their SPICE netlists), **schematic** (transistor simulation of a block that is
 not drawn), **model** (the Python model, `raksrc/model.py`, fitted at the same corner to block
 simulations), or **analysis** (arithmetic in the error budget). Transistor figures are from the
-CI run of commit 00ebf5e (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-24, exit 0 in
-1753 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
-PASS and the spec check OPEN after 1584 s, 22 of 25 items passed and the three wake rows on the
+CI run of commit 0917800 (`.ci/run` on a fresh clone, empty HOME, CI=true, 2026-12-24, exit 0 in
+1669 s on 8 cores: the ring alone SIGNOFF PASS; the whole block SIGNOFF OPEN, with lock and faults
+PASS and the spec check OPEN after 1514 s, 22 of 25 items passed and the three wake rows on the
 pending list) unless a line names another run; a line that names the CI run of 411c699 (the same
 cells, the former reading of full swing) gives a figure that this run repeated or that full swing
 does not touch. Those cells are 411c699's, which holds issue 18 (design review R15 to
@@ -349,10 +349,10 @@ show the former design's shape, not today's figures.
 
 ## What is pending
 
-The list `signoff/pending`, printed by every CI run, holds (CI run of 00ebf5e):
+The list `signoff/pending`, printed by every CI run, holds (CI run of 0917800):
 `raksrc:spec:wake_settle_fault`, `raksrc:spec:wake_stuck`, `raksrc:spec:wake_apart` (the lines not
 ready 100 to 300 ns after power-up nor 200 ns after a control step made while en is low: see the
 least en-low time), `sweep` (not rerun on issue 18's cells), `phase-noise` (stretch
 row, -81.2 to -82.9 dBc/Hz against -85), `budgets` (architecture targets missed: standby, sigma/mean
-at ss_cold_rclow, beta, area among them), `ci-time` (.ci/run 29.2 minutes and 12,928 s of CPU on 8
+at ss_cold_rclow, beta, area among them), `ci-time` (.ci/run 27.8 minutes and 12,294 s of CPU on 8
 cores against 20 and 8,000). Each row gives its best figure, its cause and its attempts.
